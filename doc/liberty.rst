@@ -192,6 +192,43 @@ arcs (``clear``, ``preset``) need at least one edge with both of its tables.  A 
 malformed, for example with a table whose shape differs from its indices or a value that is not
 finite, raises ``ShardError`` naming the shard, the cell and the table.
 
+Read-back
+---------
+
+After a library is written, its noise groups are read again with liberty-parser and compared
+with the tables that ``verify noise`` judged.  ``clinc.verify.readback.expected_tables(shards,
+left_out)`` gives the judged tables in SI units, keyed by ``(cell, pin, related_pin, group)``.
+It takes the shards as the writer received them, so a table that missed its verdict and was
+deleted from its entry is not expected, and it leaves out the cells that ``write_library``
+returned as left out.  ``clinc.verify.readback.readback(path, header, expected, kit, corner)``
+returns one row (``clinc.verify.Row``, check ``readback``) for each group.
+
+Every index and value of a written group must equal the judged number exactly, once that number
+is converted to the header's units and rounded to six significant digits as the writer rounds it.  The template must be
+a ``noise_lut_template`` or ``propagation_lut_template`` with the variables listed above.  A
+failing row gives the first differing place in its note (``values[2][0]``, ``index_3[1]``), the
+written value as ``model`` and the judged one as ``direct``, both in SI units.
+
+==================  ===========================================================================
+result              case
+==================  ===========================================================================
+passing row         every index and value of the group equals the judged one after rounding
+failing row         an index or value differs (the note names the first differing place)
+failing row         a group is judged but not written, written but not judged, or written twice
+failing row         a noise group stands outside a ``cell``, ``pin`` and ``timing`` group
+failing row         a template, index or values row does not fit the table's shape, or its text
+                    is not a number
+``ReadbackError``   the library cannot be read or parsed, or its ``time_unit``,
+                    ``voltage_unit`` or ``capacitive_load_unit`` differs from the header's
+``ReadbackError``   a judged table's values do not fit its indices
+==================  ===========================================================================
+
+The tests write two case cells (``tests/cases/readback``) under the header of
+``tests/cases/liberty/header.lib``, which declares a 1 ns time unit.  The planted fault
+``tests/faults/noise_width_ps.patch`` makes a copy of the writer divide the propagated noise
+width by 1e-12 in place of the time unit.  The read-back must fail on every
+``propagated_noise_width_*`` group of that library and pass on the library of the unpatched copy.
+
 Tests
 -----
 
