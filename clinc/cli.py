@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -45,26 +46,75 @@ def prepare(root, kit_names, corner_names, cell_names=None):
     return jobs
 
 
-def write_libraries(root, kit_names, corner_names, command):
-    from . import liberty
+def left_out_path(root, kit_name, corner_name):
+    return Path(root, "build", "verify", f"left_out_{kit_name}_{corner_name}.json")
+
+
+def judged(root, kit_name, corner_name):
+    """Corner, header and shards of one library, without the noise tables whose verdict is a miss.
+
+    A noise table with no verdict, or a verdict on other values than its shard holds, stops the stage."""
     from .header import read_header
+    from .verify import noise as noise_check
+
+    corner = corners.resolve(kit_name, corner_name, root)
+    shards, unfinished = [], []
+    for cell in corner.kit.cells:
+        path = characterise.shard_path(root, kit_name, corner_name, cell)
+        if not path.is_file():
+            unfinished.append((kit_name, corner_name, cell, "characterisation did not finish"))
+            continue
+        shards.append(json.loads(path.read_text()))
+    try:
+        missed = noise_check.left_out(root, kit_name, corner_name, shards)
+    except noise_check.NoiseCheckError as error:
+        raise RunError(str(error)) from None
+    shards = [noise_check.strip(shard, missed) for shard in shards]
+    return corner, read_header(corner.kit.shipped_liberty(corner)), shards, unfinished
+
+
+def library_path(root, kit_name, corner):
+    return Path(root, "build", "lib", kit_name, f"{corner.library_name}.lib")
+
+
+def read_back(root, kit_names, corner_names):
+    """Every noise group of the written libraries against the judged tables; returns the rows that differ."""
+    from . import liberty
+    from .verify import readback, write_rows
+
+    rows = []
+    for kit_name in kit_names:
+        for corner_name in corner_names:
+            corner, header, shards, _ = judged(root, kit_name, corner_name)
+            # the cells that the writer leaves out for their timing hold no noise groups either
+            _, dropped = liberty.render_library(header, shards, "", "")
+            try:
+                rows += readback.readback(library_path(root, kit_name, corner), header,
+                                          readback.expected_tables(shards, dropped), kit_name, corner_name)
+            except readback.ReadbackError as error:
+                raise RunError(str(error)) from None
+    write_rows(Path(root, "build", "verify", "readback.csv"), rows)
+    return [row for row in rows if not row.passed]
+
+
+def write_libraries(root, kit_names, corner_names, command):
+    """Liberty of every kit and corner without the noise tables that missed, and the list of left-out tables."""
+    from . import liberty
 
     written, left_out = [], []
     for kit_name in kit_names:
         for corner_name in corner_names:
-            corner = corners.resolve(kit_name, corner_name, root)
-            shards = []
-            for cell in corner.kit.cells:
-                path = characterise.shard_path(root, kit_name, corner_name, cell)
-                if not path.is_file():
-                    left_out.append((kit_name, corner_name, cell, "characterisation did not finish"))
-                    continue
-                shards.append(json.loads(path.read_text()))
-            header = read_header(corner.kit.shipped_liberty(corner))
-            target = Path(root, "build", "lib", kit_name, f"{corner.library_name}.lib")
+            corner, header, shards, unfinished = judged(root, kit_name, corner_name)
+            left_out += unfinished
+            target = library_path(root, kit_name, corner)
             target.parent.mkdir(parents=True, exist_ok=True)
             dropped = liberty.write_library(header, shards, target, command, commit(root))
             left_out += [(kit_name, corner_name, cell, reason) for cell, reason in dropped]
+            tables = {f"clinc:omitted:{kit_name}/{corner_name}/{shard['cell']}/{item['what']}": item["reason"]
+                      for shard in shards for item in shard["failed"]}
+            path = left_out_path(root, kit_name, corner_name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(tables, indent=1, sort_keys=True))
             written.append(target)
     return written, left_out
 
@@ -93,22 +143,32 @@ def summary(root, kit_names, corner_names):
 
 
 def run(args):
+    from .verify import noise as noise_check
+
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
     corner_names = args.corner or list(BUILT)
     jobs = prepare(root, kits, corner_names, args.cell)
     supervisor = Supervisor(args.jobs, root / "build" / "run")
     outcome = supervisor.run(characterise.task, jobs)
-    written, left_out = write_libraries(root, kits, corner_names, "python -m clinc run")
+    broken = [name for name, (status, _) in outcome.items() if status != "done"]
+    for name in broken:
+        print(f"{name}: {outcome[name][0]} after {outcome[name][1]} attempts; see build/run")
+
+    unchecked = noise_check.verify_all(root, kits, corner_names, args.cell, args.jobs)
+    for line in unchecked:
+        print(f"FAIL {line}")
+
+    written, left_out = write_libraries(root, kits, corner_names, args.given)
+    mismatched = read_back(root, kits, corner_names)
     for path in written:
         print(f"wrote {path.relative_to(root)}")
     for kit_name, corner_name, cell, reason in left_out:
         print(f"left out {kit_name}/{corner_name}/{cell}: {reason}")
+    for row in mismatched:
+        print(f"FAIL readback {row.kit}/{row.corner} {row.cell} {row.item} {row.table}: {row.note}")
     summary(root, kits, corner_names)
-    broken = [name for name, (status, _) in outcome.items() if status != "done"]
-    for name in broken:
-        print(f"{name}: {outcome[name][0]} after {outcome[name][1]} attempts; see build/run")
-    return 1 if broken else 0
+    return 1 if broken or unchecked or mismatched else 0
 
 
 def show_pending(args):
@@ -118,7 +178,7 @@ def show_pending(args):
     try:
         status = pending.report(path)
         if args.shards:
-            missing, stale = pending.compare_left_out(pending.rows(path), Path(args.root, "build", "shards"))
+            missing, stale = pending.compare_left_out(pending.rows(path), Path(args.root, "build", "verify"))
             for key, reason in missing:
                 print(f"{path}: no row for {key}, which the run left out: {reason}")
             for key in stale:
@@ -133,7 +193,7 @@ def show_pending(args):
 def verify(args):
     from . import checks, mapping, paths
 
-    args.what = args.what or ["noise", "paths", "map", "second"]
+    args.what = args.what or ["readback", "paths", "map", "second"]
 
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
@@ -178,10 +238,18 @@ def verify(args):
                 print(f"map: {kit_name}/{corner_name}: {'pass' if result.passed else 'FAIL'} {result.reason}")
                 if not result.passed:
                     failures.append(f"map {kit_name}/{corner_name}: {result.reason}")
+    if "readback" in args.what:
+        try:
+            mismatched = read_back(root, kits, BUILT)
+        except RunError as error:
+            failures.append(f"readback: {error}")
+            mismatched = []
+        failures += [f"readback {row.kit}/{row.corner} {row.cell} {row.item} {row.table}: {row.note}"
+                     for row in mismatched]
     if "noise" in args.what:
-        from . import noisecheck
+        from .verify import noise as noise_check
 
-        failures += noisecheck.verify_all(root, kits, BUILT, args.jobs)
+        failures += noise_check.verify_all(root, kits, BUILT, None, args.jobs)
     for line in failures:
         print(f"FAIL {line}")
     print(f"verify: {'FAIL' if failures else 'pass'} ({', '.join(args.what)})")
@@ -223,8 +291,9 @@ def main(argv=None):
     build.add_argument("--cell", action="append")
     build.add_argument("--jobs", type=int, default=os.cpu_count())
     check = commands.add_parser("verify", help="CLINC's own checks of the written Liberty")
-    check.add_argument("what", nargs="*", choices=["noise", "paths", "map", "second"],
-                       help="the checks to run; all of them when none is named")
+    check.add_argument("what", nargs="*", choices=["readback", "noise", "paths", "map", "second"],
+                       help="the checks to run; without one, readback, paths, map and second (noise judges "
+                            "the shards again, so the Liberty must be written again after it)")
     check.add_argument("--kit", action="append")
     check.add_argument("--jobs", type=int, default=os.cpu_count())
     commands.add_parser("report", help="histograms of the reference and noise errors under build/report")
@@ -236,6 +305,7 @@ def main(argv=None):
     bench.add_argument("--cell", default=None)
     bench.add_argument("--runs", type=int, default=2000)
     args = parser.parse_args(argv)
+    args.given = "python -m clinc " + shlex.join(sys.argv[1:] if argv is None else argv)
     from .header import HeaderError
 
     try:

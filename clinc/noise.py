@@ -1,4 +1,5 @@
 import bisect
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -27,7 +28,9 @@ HEIGHT_BOUND = (2.5, 7.5e-3)
 FLAT = 5e-3
 DOUBLINGS = 6
 ACCURATE = 0.8
-SAFE_PROBES = (0.9, 0.98)
+BOUND = (5.0, 15e-3)
+HALF = 0.5
+NO_FAILURE = 10.0
 
 
 class SearchFailed(RuntimeError):
@@ -76,14 +79,9 @@ def regula_falsi(evaluate, low, high, tolerance, runs):
     raise SearchFailed(f"bracket {a:.6g} to {b:.6g} still wider than {tolerance:.3g} after {runs} runs")
 
 
-def interpolate(index, values, x):
-    """Linear interpolation along one axis, extrapolating linearly past either end."""
-    index = np.asarray(index, float)
-    if index.size < 2 or index.size != len(values) or np.any(np.diff(index) <= 0):
-        raise GridError(f"index of {index.size} values does not fit {len(values)} values or does not rise")
-    i = int(np.clip(np.searchsorted(index, x, side="right") - 1, 0, index.size - 2))
-    u = (x - index[i]) / (index[i + 1] - index[i])
-    return float((1 - u) * values[i] + u * values[i + 1])
+def band_bound(value):
+    percent, floor = BOUND
+    return max(abs(value) * percent / 100, floor)
 
 
 def pulse(time, excursion):
@@ -142,13 +140,6 @@ def shape_badness(pulse, interpolated, bound):
         worst = max(worst, abs(width - pulse.width) / (share * pulse.width),
                     abs(ratio - pulse.ratio) / (share * pulse.ratio))
     return worst
-
-
-def agreement(estimate, bound):
-    """Heights between which a measured immunity must lie for the estimate not to miss it."""
-    percent, floor = bound
-    share = percent / 100
-    return min(estimate / (1 + share), estimate - floor), max(estimate / (1 - share), estimate + floor)
 
 
 class ArcTiming:
@@ -322,13 +313,6 @@ class Glitch:
             raise SearchFailed(f"every {self.pin} glitch down to {above[0]:.3g} V fails at {width:.4g} s, {load:.4g} F")
         return regula_falsi(lambda h: self.margin(width, h, load), below, above, HEIGHT_TOLERANCE, SEARCH_RUNS)
 
-    def agrees(self, width, load, estimate):
-        """True when the immunity at a point lies within the refinement bound of an estimate, in two runs."""
-        low, high = agreement(estimate, HEIGHT_BOUND)
-        if low > 0 and self.margin(width, low, load) >= 0:
-            return False
-        return self.margin(width, min(high, LIMIT * self.vdd), load) >= 0
-
     def narrowest(self, height, load, reach=WIDTH_REACH):
         """Narrowest glitch of a height that fails at a load, or None if none fails within `reach` delays."""
         delay = self.timing.delay(load)
@@ -367,7 +351,10 @@ def geometric(start, stop, count):
 
 
 class Table:
-    """The immunity and propagation tables of one input at one rest level, refined together."""
+    """The immunity and propagation tables of one input at one rest level, refined together.
+
+    Misses are kept in multiples of the full bound of their band, and an interval is split where a
+    midpoint misses by more than half of it."""
 
     def __init__(self, glitch, widths, loads):
         self.glitch = glitch
@@ -377,51 +364,106 @@ class Table:
         self.heights = []
         self.sweep = [k * self.vdd for k in SWEEP]
         self.immunities = {}
-        self.miss = "a direct run just under immunity reads above the table"
+        self.misses = {}
+        self.capped = {}
+        self.notes = {}
 
-    def immunity(self, width, load):
-        if (width, load) not in self.immunities:
-            self.immunities[(width, load)] = self.glitch.immunity(width, load, self.sweep)
-        return self.immunities[(width, load)]
+    def immunity(self, width, load, estimate=None):
+        """Immunity at a plane point: a full search on the grid, a search around the estimate between."""
+        key = (width, load)
+        if key not in self.immunities:
+            if estimate is None:
+                value = self.glitch.immunity(width, load, self.sweep)
+            else:
+                value = self.glitch.immunity_near(width, load, estimate)
+                if value is None:
+                    value = math.inf
+            self.immunities[key] = value
+        return self.immunities[key]
 
     @staticmethod
     def middle(a, b):
         return math.sqrt(a * b)
 
-    def edges(self, a, b, axis):
-        """Midpoints of one interval at every value of the other axis, with their two neighbours."""
-        middle = self.middle(a, b)
-        for value in (self.loads if axis == 0 else self.widths):
-            if axis == 0:
-                yield (middle, value), [(a, value), (b, value)]
-            else:
-                yield (value, middle), [(value, a), (value, b)]
+    def axes(self, propagation):
+        return {"width": self.widths, "height": self.heights, "load": self.loads} if propagation \
+            else {"width": self.widths, "load": self.loads}
 
-    def badness(self, point, corners, propagation):
-        """Worst miss of the interpolated figures at a point, as a multiple of the refinement bound."""
+    # midpoint misses
+
+    def immunity_miss(self, width, load, corners):
         estimate = sum(self.immunity(*corner) for corner in corners) / len(corners)
-        worst = 0.0 if self.glitch.agrees(*point, estimate) else 2.0
-        if worst > 1:
-            self.miss = f"the immunity at {point[0]:.4g} s and {point[1]:.4g} F lies outside the bound of {estimate:.4g} V"
-        if not propagation:
-            return worst
-        for height in self.heights:
-            if height > estimate or worst > 1:
-                break
-            found = [self.glitch.run(corner[0], height, corner[1]) for corner in corners]
-            if height > ACCURATE * estimate:
-                # between 80% and 100% of immunity the table may only err high
-                run = self.glitch.run(point[0], height, point[1])
-                table = sum(pulse.height for pulse in found) / len(found)
-                if table < run.height:
-                    worst = max(worst, 2.0)
-                    self.miss = (f"a {height:.4g} V glitch of {point[0]:.4g} s at {point[1]:.4g} F gives {run.height * 1e3:.1f} mV "
-                                 f"where the table reads {table * 1e3:.1f} mV")
-                continue
-            if self.settled(found):
-                continue
-            worst = max(worst, self.pulse_badness(self.glitch.run(point[0], height, point[1]), found))
-        return worst
+        value = self.immunity(width, load, estimate)
+        if math.isinf(value):
+            return NO_FAILURE, f"no glitch up to {LIMIT:g} times the supply fails at {width:.4g} s, {load:.4g} F"
+        miss = abs(estimate - value) / band_bound(value)
+        return miss, (f"the immunity at {width:.4g} s and {load:.4g} F is {value * 1e3:.1f} mV where the "
+                      f"grid reads {estimate * 1e3:.1f} mV")
+
+    def propagation_miss(self, width, height, load, corners, immunity):
+        """Miss of the propagated figures at a midpoint, judged by the band its height lies in."""
+        if height > immunity:
+            return 0.0, ""
+        found = [self.glitch.run(*corner) for corner in corners]
+        if self.settled(found):
+            return 0.0, ""
+        run = self.glitch.run(width, height, load)
+        table = [sum(getattr(pulse, name) for pulse in found) / len(found) for name in ("height", "width", "ratio")]
+        if height > ACCURATE * immunity:
+            miss = max(run.height - table[0], 0.0) / band_bound(run.height)
+            rule = "safe-side"
+        else:
+            miss = shape_badness(run, table, BOUND)
+            rule = "accuracy"
+        return miss, (f"a {height:.4g} V glitch of {width:.4g} s at {load:.4g} F gives {run.height * 1e3:.1f} mV "
+                      f"where the grid reads {table[0] * 1e3:.1f} mV ({rule} band)")
+
+    def edge(self, axis, a, b, other, propagation):
+        """Miss of the midpoint of one interval at one grid value of the other axes, cached."""
+        key = (propagation, axis, a, b, other)
+        if key in self.misses:
+            return self.misses[key][0]
+        if axis == "height":
+            width, load = other
+            middle = (a + b) / 2
+            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)],
+                                          self.immunity(width, load))
+        elif axis == "width":
+            middle = self.middle(a, b)
+            if propagation:
+                height, load = other
+                immunity = self.immunity_miss(middle, load, [(a, load), (b, load)])
+                found = max(immunity, self.propagation_miss(
+                    middle, height, load, [(a, height, load), (b, height, load)], self.immunity(middle, load)))
+            else:
+                (load,) = other
+                found = self.immunity_miss(middle, load, [(a, load), (b, load)])
+        else:
+            middle = self.middle(a, b)
+            if propagation:
+                width, height = other
+                immunity = self.immunity_miss(width, middle, [(width, a), (width, b)])
+                found = max(immunity, self.propagation_miss(
+                    width, height, middle, [(width, height, a), (width, height, b)], self.immunity(width, middle)))
+            else:
+                (width,) = other
+                found = self.immunity_miss(width, middle, [(width, a), (width, b)])
+        self.misses[key] = found
+        return found[0]
+
+    def centre(self, wa, wb, la, lb, height):
+        """Miss at the centre of a plane cell, at one height or, without one, of the immunity."""
+        key = ("centre", wa, wb, la, lb, height)
+        if key in self.misses:
+            return self.misses[key][0]
+        width, load = self.middle(wa, wb), self.middle(la, lb)
+        plane = [(wa, la), (wa, lb), (wb, la), (wb, lb)]
+        found = self.immunity_miss(width, load, plane)
+        if height is not None:
+            found = max(found, self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
+                                                     self.immunity(width, load)))
+        self.misses[key] = found
+        return found[0]
 
     @staticmethod
     def settled(found):
@@ -433,52 +475,82 @@ class Table:
         percent, floor = HEIGHT_BOUND
         return max(heights) < floor and spread <= max(min(heights) * percent / 100, floor)
 
-    @staticmethod
-    def pulse_badness(value, found):
-        return shape_badness(value, [sum(getattr(pulse, name) for pulse in found) / len(found)
-                                     for name in ("height", "width", "ratio")], HEIGHT_BOUND)
+    # cells of the grid
 
-    def refine_plane(self, propagation, checked):
-        """Splits plane intervals whose midpoints miss; cell centres are judged once every edge is met."""
+    def cells(self, propagation):
+        """Every grid cell with the worst edge miss along each axis and the plane centre's miss."""
+        axes = self.axes(propagation)
+        names = list(axes)
+        intervals = [list(zip(axes[name][:-1], axes[name][1:])) for name in names]
+        for spans in itertools.product(*intervals):
+            misses = {}
+            for k, name in enumerate(names):
+                others = [spans[j] for j in range(len(names)) if j != k]
+                misses[name] = max(self.edge(name, *spans[k], other, propagation)
+                                   for other in itertools.product(*others))
+            (wa, wb), (la, lb) = spans[0], spans[-1]
+            heights = spans[1] if propagation else (None,)
+            centre = max(self.centre(wa, wb, la, lb, height) for height in heights)
+            yield dict(zip(names, spans)), misses, centre
+
+    def worst(self):
+        if not self.misses:
+            return "no midpoint was judged"
+        miss, note = max(self.misses.values(), key=lambda found: found[0])
+        return f"{note}, {miss:.2f} times the bound"
+
+    def split(self, name, spans):
+        """Adds the midpoints of the intervals, worst first; an axis stops once it holds MAX_POINTS."""
+        index = {"width": self.widths, "height": self.heights, "load": self.loads}[name]
+        spans = sorted(spans, key=lambda span: -span[1])
+        room = max(MAX_POINTS - len(index), 0)
+        if len(spans) > room:
+            self.capped[name] = self.worst()
+        for (a, b), _ in spans[:room]:
+            bisect.insort(index, (a + b) / 2 if name == "height" else self.middle(a, b))
+        return room > 0
+
+    def refine(self, propagation):
+        """Splits intervals whose midpoints miss by more than half the bound. An axis stops at MAX_POINTS;
+        then the others refine until the misses of every cell add up to at most the full bound."""
         while True:
-            added = False
-            for axis, index in ((0, self.widths), (1, self.loads)):
-                for a, b in list(zip(index[:-1], index[1:])):
-                    if (axis, a, b) in checked:
+            splits = {}
+            for span, misses, centre in self.cells(propagation):
+                if max(misses.values()) <= HALF and centre <= HALF:
+                    continue
+                open_axes = {name: miss for name, miss in misses.items() if name not in self.capped}
+                wanted = [name for name, miss in open_axes.items() if miss > HALF]
+                if not wanted and centre > HALF:
+                    plane = [name for name in ("width", "load") if name in open_axes]
+                    wanted = [max(plane, key=open_axes.get)] if plane else []
+                if not wanted:
+                    # a stopped axis leaves this cell over half the bound
+                    if sum(misses.values()) <= 1 and centre <= 1:
                         continue
-                    checked.add((axis, a, b))
-                    if any(self.badness(point, corners, propagation) > 1 for point, corners in self.edges(a, b, axis)):
-                        bisect.insort(index, self.middle(a, b))
-                        added = True
-            if not added:
-                added = self.refine_centres(propagation, checked)
-            if len(self.widths) > MAX_POINTS or len(self.loads) > MAX_POINTS:
-                raise GridError(f"the noise plane needs more than {MAX_POINTS} points "
-                                f"({len(self.widths)} widths by {len(self.loads)} loads); {self.miss}")
-            if not added:
+                    stopped = sum(miss for name, miss in misses.items() if name in self.capped)
+                    if stopped > 1 or not open_axes or max(open_axes.values()) <= 0:
+                        raise GridError(f"the {' and '.join(self.capped)} axis stops at {MAX_POINTS} points and "
+                                        f"the misses of a cell add up to {sum(misses.values()):.2f} times the "
+                                        f"bound; {self.worst()}")
+                    wanted = [max(open_axes, key=open_axes.get)]
+                for name in wanted:
+                    worst = max(open_axes[name], centre)
+                    splits.setdefault(name, {})[span[name]] = max(worst, splits.get(name, {}).get(span[name], 0.0))
+            if propagation and not splits:
+                top = self.top()
+                if top > self.heights[-1] + HEIGHT_TOLERANCE:
+                    if len(self.heights) >= MAX_POINTS:
+                        raise GridError(f"the height axis is full at {MAX_POINTS} points below the table's "
+                                        f"greatest immunity of {top:.4g} V")
+                    self.heights.append(top)
+                    continue
+            if not splits:
                 return
-
-    def refine_centres(self, propagation, checked):
-        splits = set()
-        for wa, wb in zip(self.widths[:-1], self.widths[1:]):
-            for la, lb in zip(self.loads[:-1], self.loads[1:]):
-                if (2, wa, wb, la, lb) in checked:
-                    continue
-                checked.add((2, wa, wb, la, lb))
-                w, load = self.middle(wa, wb), self.middle(la, lb)
-                corners = [(wa, la), (wa, lb), (wb, la), (wb, lb)]
-                if self.badness((w, load), corners, propagation) <= 1:
-                    continue
-                # the edges alone were met, so split the axis along which they come closest to a miss
-                along_width = max(self.badness((w, l), [(wa, l), (wb, l)], propagation) for l in (la, lb))
-                along_load = max(self.badness((x, load), [(x, la), (x, lb)], propagation) for x in (wa, wb))
-                if along_width >= along_load:
-                    splits.add((0, wa, wb))
-                else:
-                    splits.add((1, la, lb))
-        for axis, a, b in splits:
-            bisect.insort(self.widths if axis == 0 else self.loads, self.middle(a, b))
-        return bool(splits)
+            stopped = len(self.capped)
+            added = [self.split(name, list(splits[name].items())) for name in ("height", "width", "load")
+                     if name in splits]
+            if not any(added) and len(self.capped) == stopped:
+                raise GridError(f"no axis can take a point; {self.worst()}")
 
     def top(self):
         """Greatest immunity of the table that lies within the rail."""
@@ -488,78 +560,19 @@ class Table:
             raise SearchFailed("no immunity of the table lies between the lowest height and the rail")
         return max(inside)
 
-    def height_misses(self, a, b):
-        middle = (a + b) / 2
-        for width in self.widths:
-            for load in self.loads:
-                if middle > ACCURATE * self.immunity(width, load):
-                    continue
-                found = [self.glitch.run(width, height, load) for height in (a, b)]
-                if self.settled(found):
-                    continue
-                run = self.glitch.run(width, middle, load)
-                badness = self.pulse_badness(run, found)
-                if badness > 1:
-                    estimate = (found[0].height + found[1].height) / 2
-                    self.miss = (f"a {middle:.4g} V glitch of {width:.4g} s at {load:.4g} F gives {run.height * 1e3:.1f} mV "
-                                 f"where the heights around it give {estimate * 1e3:.1f} mV ({badness:.2f} times the bound)")
-                    return True
-        return False
-
-    def unsafe_height(self):
-        """A probe just below a grid point's own immunity at which the table reads lower than the run."""
-        for width in self.widths:
-            for load in self.loads:
-                immunity = self.immunity(width, load)
-                for fraction in SAFE_PROBES:
-                    height = fraction * immunity
-                    if not self.heights[0] < height < self.heights[-1]:
-                        continue
-                    column = [self.glitch.run(width, h, load).height for h in self.heights]
-                    if interpolate(self.heights, column, height) < self.glitch.run(width, height, load).height:
-                        return height
-        return None
-
     def refine_immunity(self):
-        self.refine_plane(False, set())
-
-    def next_height(self, intervals):
-        """A height to add: a midpoint that misses, then one below an unsafe probe, then a new top."""
-        for a, b in zip(self.heights[:-1], self.heights[1:]):
-            if (a, b) not in intervals:
-                intervals.add((a, b))
-                if self.height_misses(a, b):
-                    return (a + b) / 2
-        unsafe = self.unsafe_height()
-        if unsafe is not None:
-            k = bisect.bisect(self.heights, unsafe)
-            return (self.heights[k - 1] + self.heights[k]) / 2
-        if self.top() > self.heights[-1] + HEIGHT_TOLERANCE:
-            return self.top()
-        return None
+        self.refine(False)
 
     def refine_propagation(self):
-        """Heights first on the immunity plane, then the plane against the propagated figures, until both hold."""
         top = self.top()
         self.heights = [h for h in self.sweep if h < top * (1 - 1e-3)] + [top]
-        checked, intervals = set(), set()
-        while True:
-            added = self.next_height(intervals)
-            if added is not None:
-                bisect.insort(self.heights, added)
-                if len(self.heights) > MAX_POINTS:
-                    raise GridError(f"the height axis needs more than {MAX_POINTS} points; "
-                                    f"{self.miss}")
-                continue
-            size = (len(self.widths), len(self.loads))
-            self.refine_plane(True, checked)
-            if (len(self.widths), len(self.loads)) == size:
-                return
-            intervals.clear()
+        self.refine(True)
 
     def immunity_table(self):
-        return {"index_1": list(self.widths), "index_2": list(self.loads),
-                "values": [[self.immunity(w, load) for load in self.loads] for w in self.widths]}
+        values = [[self.immunity(w, load) for load in self.loads] for w in self.widths]
+        if any(math.isinf(value) for row in values for value in row):
+            raise SearchFailed(f"a grid point of the table has no failure up to {LIMIT:g} times the supply")
+        return {"index_1": list(self.widths), "index_2": list(self.loads), "values": values}
 
     def propagation_tables(self):
         propagation = {"index_1": list(self.widths), "index_2": list(self.heights), "index_3": list(self.loads)}
@@ -646,6 +659,8 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
         entry["propagation"] = table.propagation_tables()
     except (SearchFailed, GridError, SimulationFailed) as error:
         failed.append({"what": f"{pin}-{output}/propagated_noise_{entry['output_rest']}", "reason": str(error)})
+    notes += [f"the {name} axis stopped at {MAX_POINTS} points, so every cell holds the sum of its axis misses "
+              f"to the bound ({worst})" for name, worst in table.capped.items()]
     if notes:
         entry["notes"] = notes
     return entry

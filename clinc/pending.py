@@ -45,25 +45,26 @@ def report(path):
     return 1 if gates else 0
 
 
-def left_out(shards):
-    """Every table that a shard leaves out, as the pending key that must list it."""
+def left_out(folder):
+    """Every table that the last run's Liberty stage left out, as {pending key: reason}."""
+    paths = sorted(Path(folder).glob("left_out_*.json"))
+    if not paths:
+        raise PendingError(f"{folder}: no list of left-out tables; the Liberty stage has not run")
     found = {}
-    for path in sorted(Path(shards).glob("*/*/*.json")):
+    for path in paths:
         try:
-            shard = json.loads(path.read_text())
-            for entry in shard["failed"]:
-                key = f"clinc:omitted:{shard['kit']}/{shard['corner']}/{shard['cell']}/{entry['what']}"
-                found[key] = entry["reason"]
-        except (ValueError, KeyError, TypeError) as error:
-            raise PendingError(f"{path}: not a shard ({error})") from None
+            tables = json.loads(path.read_text())
+            if not isinstance(tables, dict) or not all(isinstance(reason, str) for reason in tables.values()):
+                raise ValueError("not a mapping of keys to reasons")
+        except ValueError as error:
+            raise PendingError(f"{path}: not a list of left-out tables ({error})") from None
+        found.update(tables)
     return found
 
 
-def compare_left_out(found, shards):
-    """Rows missing for tables that the shards leave out, and omitted rows whose table is now written."""
-    if not Path(shards).is_dir() or not any(Path(shards).glob("*/*/*.json")):
-        raise PendingError(f"{shards}: no shards to compare the pending list with")
-    wanted = left_out(shards)
+def compare_left_out(found, folder):
+    """Rows missing for tables that the run leaves out, and omitted rows whose table is now written."""
+    wanted = left_out(folder)
     listed = {key for _, key, _ in found if key.startswith("clinc:omitted:")}
     missing = [(key, wanted[key]) for key in sorted(set(wanted) - listed)]
     stale = sorted(listed - set(wanted))

@@ -1,4 +1,5 @@
 import csv
+import math
 from pathlib import Path
 
 
@@ -58,21 +59,60 @@ def reference_errors(path):
 
 
 def noise_shares(path):
-    """Each verify noise row's error as a share of its bound, by the kind of row."""
+    """Each judged noise row's signed error over its bound, by (table kind, band); narrow rows in mV.
+
+    Rows that could not be judged count as not a number."""
+    from .verify import RowError, read_rows
+
+    try:
+        rows = read_rows(path)
+    except RowError as error:
+        raise ReportError(str(error)) from None
+    if not rows:
+        raise ReportError(f"{path}: no rows")
     found = {}
-    for number, row in enumerate(_rows(path, ["table", "error", "bound"]), 2):
-        try:
-            error, bound = float(row["error"]), float(row["bound"])
-        except (TypeError, ValueError):
-            raise ReportError(f"{path}:{number}: cannot read {row}") from None
-        kind = row["table"].split()[-1] if " " in row["table"] else "accuracy"
-        found.setdefault(kind, []).append(error / bound if bound else error * 1e3)
+    for row in rows:
+        kind = "immunity" if row.table.startswith("noise_immunity") else row.table.removeprefix("propagated_noise_").rsplit("_", 1)[0]
+        if row.error is None:
+            share = math.nan
+        elif row.bound:
+            share = row.error / row.bound
+        else:
+            share = row.error * 1e3
+        found.setdefault((kind, row.band), []).append(share)
     return found
 
 
-def worst_of(kind, values):
-    """The largest error either way, or on the safe-side rows the least margin below the run."""
-    return max(values) if kind == "narrow" else max(values, key=abs)
+def noise_means(path):
+    """Signed mean error of the judged rows, by (table kind, band), in mV, ps or plain."""
+    from .verify import RowError, read_rows
+
+    try:
+        rows = read_rows(path)
+    except RowError as error:
+        raise ReportError(str(error)) from None
+    sums = {}
+    for row in rows:
+        if row.error is None or not math.isfinite(row.error):
+            continue
+        kind = "immunity" if row.table.startswith("noise_immunity") else row.table.removeprefix("propagated_noise_").rsplit("_", 1)[0]
+        scale = {"V": 1e3, "s": 1e12}.get(row.unit, 1.0)
+        total, count = sums.get((kind, row.band), (0.0, 0))
+        sums[(kind, row.band)] = (total + row.error * scale, count + 1)
+    return {key: total / count for key, (total, count) in sums.items()}
+
+
+def worst_of(band, values):
+    """The largest error either way; on the safe-side rows the most below the run, on the narrow rows the
+    least margin."""
+    if band == "narrow":
+        return max(values)
+    if band == "safe":
+        return min(values)
+    return max(values, key=abs)
+
+
+UNITS = {"immunity": "mV", "height": "mV", "width": "ps", "peak_time_ratio": ""}
 
 
 def histograms(root, kit_names, corner_names):
@@ -100,25 +140,30 @@ def histograms(root, kit_names, corner_names):
             lines.append(f"{kit_name}/{corner_name} reference: {len(errors)} entries, 90% of them from {low:+.1f}% "
                          f"to {high:+.1f}%")
 
-            shares = noise_shares(Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv"))
-            figure, (shared, margins) = plt.subplots(1, 2, figsize=(10, 4))
-            for kind, values in sorted(shares.items()):
+            path = Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv")
+            shares, means = noise_shares(path), noise_means(path)
+            figure, (shared, margins) = plt.subplots(1, 2, figsize=(11, 4))
+            for (kind, band), values in sorted(shares.items()):
                 finite = [value for value in values if np.isfinite(value)]
-                axes = margins if kind == "narrow" else shared
-                axes.hist(finite, bins=30, alpha=0.6, label=f"{kind} ({len(finite)})")
-            shared.set_xlabel("error over its bound")
+                axes = margins if band == "narrow" else shared
+                axes.hist(finite, bins=30, alpha=0.5, label=f"{kind} {band} ({len(finite)})")
+            shared.set_xlabel("table less direct run, over its bound")
             margins.set_xlabel("table less direct run (mV), narrower widths")
             shared.set_ylabel("points")
-            figure.suptitle(f"{kit_name} {corner_name}: noise tables against direct runs")
-            shared.legend()
-            margins.legend()
+            figure.suptitle(f"{kit_name} {corner_name}: noise tables against direct runs at unseen points")
+            shared.legend(fontsize=7)
+            margins.legend(fontsize=7)
             figure.savefig(folder / f"noise_{kit_name}_{corner_name}.png", dpi=100)
             plt.close(figure)
-            for kind, values in sorted(shares.items()):
+            for (kind, band), values in sorted(shares.items()):
                 finite = [value for value in values if np.isfinite(value)]
-                unbounded = len(values) - len(finite)
-                worst = f"worst {worst_of(kind, finite):+.3f}" if finite else "none finite"
-                lines.append(f"{kit_name}/{corner_name} noise {kind}: {len(values)} points, {worst}"
-                             + (f", {unbounded} where no glitch up to twice the supply fails" if unbounded else ""))
+                unjudged = len(values) - len(finite)
+                worst = f"worst {worst_of(band, finite):+.3f} of its bound" if finite else "none judged"
+                if band == "narrow" and finite:
+                    worst = f"least margin {worst_of(band, finite):+.1f} mV"
+                mean = means.get((kind, band))
+                signed = f", signed mean {mean:+.4g} {UNITS[kind]}".rstrip() if mean is not None else ""
+                lines.append(f"{kit_name}/{corner_name} noise {kind} {band}: {len(values)} points, {worst}{signed}"
+                             + (f", {unjudged} not judged" if unjudged else ""))
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
     return lines

@@ -112,11 +112,10 @@ def test_pulse_refuses_garbled_waves():
 
 # refinement bounds
 
-def test_agreement_limits():
-    low, high = noise.agreement(1.0, (2.5, 7.5e-3))
-    assert low == pytest.approx(1 / 1.025) and high == pytest.approx(1 / 0.975)
-    low, high = noise.agreement(0.1, (2.5, 7.5e-3))
-    assert low == pytest.approx(0.0925) and high == pytest.approx(0.1075)
+def test_band_bound_takes_percent_or_floor():
+    assert noise.band_bound(1.0) == pytest.approx(0.05)
+    assert noise.band_bound(0.3) == pytest.approx(0.015)
+    assert noise.band_bound(-1.0) == pytest.approx(0.05)
 
 
 def test_shape_badness_just_past_the_bound():
@@ -131,15 +130,6 @@ def test_shape_badness_just_past_the_bound():
     assert noise.shape_badness(small, (0.03, 1.25e-10 + 1e-16, 0.4), bound) > 1
     tiny = noise.Pulse(0.005, 1e-10, 0.4, False)
     assert noise.shape_badness(tiny, (0.005, 9e-10, 0.9), bound) < 1
-
-
-def test_interpolate_off_grid_last_interval_and_garbled():
-    assert noise.interpolate([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], 3.0) == pytest.approx(25.0)
-    assert noise.interpolate([1.0, 2.0, 4.0], [10.0, 20.0, 30.0], 1.5) == pytest.approx(15.0)
-    with pytest.raises(GridError):
-        noise.interpolate([1.0, 1.0], [1.0, 2.0], 1.0)
-    with pytest.raises(GridError):
-        noise.interpolate([1.0, 2.0], [1.0], 1.0)
 
 
 def test_settled_needs_a_small_spread_and_small_glitches():
@@ -224,15 +214,6 @@ def test_narrowest_width_and_its_reach():
     assert probe.run(width, model.VDD, 2e-15).failed
     assert not probe.run(width / (1 + 2 * noise.WIDTH_TOLERANCE), model.VDD, 2e-15).failed
     assert probe.narrowest(0.3 * model.VDD, 2e-15) is None
-
-
-def test_agrees_just_past_the_bound():
-    model, bench, probe = glitch()
-    found = probe.immunity(60e-12, 2e-15, [k * model.VDD for k in noise.SWEEP])
-    assert probe.agrees(60e-12, 2e-15, found)
-    assert probe.agrees(60e-12, 2e-15, found * 1.02)
-    assert not probe.agrees(60e-12, 2e-15, found * 1.04)
-    assert not probe.agrees(60e-12, 2e-15, found * 0.96)
 
 
 def test_run_is_cached():

@@ -79,36 +79,46 @@ def test_missing_list_raises(tmp_path):
         report(tmp_path / "pending")
 
 
-def shard(folder, cell, failed):
-    path = folder / "sky130" / "tt" / f"{cell}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"kit": "sky130", "corner": "tt", "cell": cell, "failed": failed}))
+def listed(folder, tables, kit="sky130", corner="tt"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"left_out_{kit}_{corner}.json").write_text(json.dumps(tables))
 
 
 def test_left_out_table_needs_its_row(tmp_path):
-    shard(tmp_path / "shards", "inv", [{"what": "A-Y/propagated_noise_high", "reason": "axis of 17 heights"}])
-    shard(tmp_path / "shards", "buf", [])
-    key = "clinc:omitted:sky130/tt/inv/A-Y/propagated_noise_high"
-    missing, stale = compare_left_out(rows(written(tmp_path, f"clinc:ring:sky130 {REASON}")), tmp_path / "shards")
-    assert missing == [(key, "axis of 17 heights")] and stale == []
-    missing, stale = compare_left_out(rows(written(tmp_path, f"{key} {REASON}")), tmp_path / "shards")
+    key = "clinc:omitted:sky130/tt/inv/A-Y/propagated_noise_height_high"
+    listed(tmp_path / "verify", {key: "accuracy band at width 1e-10 s: error +30mV against 15mV"})
+    listed(tmp_path / "verify", {}, "ihp")
+    missing, stale = compare_left_out(rows(written(tmp_path, f"clinc:ring:sky130 {REASON}")), tmp_path / "verify")
+    assert missing == [(key, "accuracy band at width 1e-10 s: error +30mV against 15mV")] and stale == []
+    missing, stale = compare_left_out(rows(written(tmp_path, f"{key} {REASON}")), tmp_path / "verify")
     assert missing == [] and stale == []
 
 
 def test_row_of_a_table_that_is_written_is_stale(tmp_path):
-    shard(tmp_path / "shards", "inv", [])
+    listed(tmp_path / "verify", {})
     key = "clinc:omitted:sky130/tt/inv/A-Y/propagated_noise_low"
-    assert compare_left_out(rows(written(tmp_path, f"{key} {REASON}")), tmp_path / "shards") == ([], [key])
+    assert compare_left_out(rows(written(tmp_path, f"{key} {REASON}")), tmp_path / "verify") == ([], [key])
 
 
-def test_comparison_without_shards_fails(tmp_path):
-    with pytest.raises(PendingError, match="no shards"):
-        compare_left_out([], tmp_path / "shards")
+def test_missing_and_stale_rows_in_both_orders(tmp_path):
+    first, second = (f"clinc:omitted:sky130/tt/inv/A-Y/noise_immunity_{rest}" for rest in ("low", "high"))
+    listed(tmp_path / "verify", {first: "missed by 20 mV"})
+    assert compare_left_out(rows(written(tmp_path, f"{second} {REASON}")), tmp_path / "verify") == \
+        ([(first, "missed by 20 mV")], [second])
+    listed(tmp_path / "verify", {second: "missed by 20 mV"})
+    assert compare_left_out(rows(written(tmp_path, f"{first} {REASON}")), tmp_path / "verify") == \
+        ([(second, "missed by 20 mV")], [first])
 
 
-def test_garbled_shard_fails(tmp_path):
-    path = tmp_path / "shards" / "sky130" / "tt" / "inv.json"
+def test_comparison_without_a_left_out_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="Liberty stage has not run"):
+        compare_left_out([], tmp_path / "verify")
+
+
+@pytest.mark.parametrize("text", ['{"clinc:omitted:a": ', '["clinc:omitted:a"]', '{"clinc:omitted:a": 3}'])
+def test_garbled_left_out_list_fails(tmp_path, text):
+    path = tmp_path / "verify" / "left_out_sky130_tt.json"
     path.parent.mkdir(parents=True)
-    path.write_text('{"kit": "sky130", "failed": [')
-    with pytest.raises(PendingError, match="not a shard"):
-        compare_left_out([], tmp_path / "shards")
+    path.write_text(text)
+    with pytest.raises(PendingError, match="not a list of left-out tables"):
+        compare_left_out([], tmp_path / "verify")
