@@ -66,14 +66,38 @@ def batch(corner, cell, netlist, folder, count):
     return {"points_per_s": count / (time.perf_counter() - start)}
 
 
-def run(root, kit_name, cell_name, runs=2000, batch_points=20):
+class BenchmarkError(RuntimeError):
+    pass
+
+
+def output_paths(root, kit_name):
+    """Run folder and report file, both absolute, because a session changes the working folder."""
     root = Path(root).resolve()
+    return root / "build" / "run" / f"benchmark_{kit_name}", root / "build" / "report" / f"benchmark_{kit_name}.txt"
+
+
+def measure(root, kit_name, cell_name, folder, runs, batch_points):
     corner = corners.resolve(kit_name, "tt", root)
     netlist = netlists.path(corner.kit, "tt", cell_name, root)
-    cell = cells.describe(corner.kit, cell_name, netlist)
-    folder = root / "build" / "run" / f"benchmark_{kit_name}"
+    if not netlist.is_file():
+        raise BenchmarkError(f"no netlist {netlist}; python -m clinc run --kit {kit_name} --cell {cell_name} writes it")
+    try:
+        cell = cells.describe(corner.kit, cell_name, netlist)
+    except cells.CellError as error:
+        raise BenchmarkError(str(error)) from None
     (folder / "batch").mkdir(parents=True, exist_ok=True)
     found = {"kit": kit_name, "cell": cell_name, "runs": runs, "batch_points": batch_points}
     found.update({f"shared_{key}": value for key, value in shared(corner, cell, netlist, folder / "shared", runs).items()})
     found.update({f"batch_{key}": value for key, value in batch(corner, cell, netlist, folder / "batch", batch_points).items()})
     return found
+
+
+def run(root, kit_name, cell_name, runs=2000, batch_points=20):
+    root = Path(root).resolve()
+    folder, report = output_paths(root, kit_name)
+    found = measure(root, kit_name, cell_name, folder, runs, batch_points)
+    text = "".join(f"{key} {value:.4g}\n" if isinstance(value, float) else f"{key} {value}\n"
+                   for key, value in found.items())
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    return report, text
