@@ -203,38 +203,62 @@ def report(args):
 def benchmark(args):
     from . import benchmark as bench
 
+    root = Path(args.root).resolve()
     kit = corners.kit(args.kit)
-    found = bench.run(args.root, args.kit, args.cell or kit.cells[0], args.runs)
-    report = Path(args.root, "build", "report", f"benchmark_{args.kit}.txt")
-    report.parent.mkdir(parents=True, exist_ok=True)
-    text = "".join(f"{key} {value:.4g}\n" if isinstance(value, float) else f"{key} {value}\n" for key, value in found.items())
-    report.write_text(text)
+    cell = args.cell or kit.cells[0]
+    if cell not in kit.cells:
+        raise RunError(f"unknown cell {cell} for {args.kit}; its cells are {', '.join(kit.cells)}")
+    try:
+        _, text = bench.run(root, args.kit, cell, args.runs)
+    except bench.BenchmarkError as error:
+        print(f"clinc: {error}", file=sys.stderr)
+        return 2
     print(text, end="")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="clinc")
-    parser.add_argument("--root", default=".")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser.add_argument("--root", default=".",
+                        help="project folder that holds signoff/ and receives build/, for example ../clinc "
+                             "(default: the working folder)")
+    commands = parser.add_subparsers(dest="command", required=True, help="the step to run")
+    kits = ", ".join(corners.KITS)
+    cpus = os.cpu_count()
+
     build = commands.add_parser("run", help="characterise every built corner and write the Liberty")
-    build.add_argument("--kit", action="append")
-    build.add_argument("--corner", action="append")
-    build.add_argument("--cell", action="append")
-    build.add_argument("--jobs", type=int, default=os.cpu_count())
+    build.add_argument("--kit", action="append",
+                       help=f"kit to build, one of {kits}; repeat for more (default: every kit)")
+    build.add_argument("--corner", action="append",
+                       help="corner of the locked table, for example tt or hh; repeat for more "
+                            f"(default: {', '.join(BUILT)})")
+    build.add_argument("--cell", action="append",
+                       help="full cell name, for example sky130_fd_sc_hd__inv_1; repeat for more "
+                            "(default: every cell of the kit)")
+    build.add_argument("--jobs", type=int, default=cpus,
+                       help=f"worker processes, one ngspice session each (default: {cpus}, the CPU count)")
+
     check = commands.add_parser("verify", help="CLINC's own checks of the written Liberty")
     check.add_argument("what", nargs="*", choices=["noise", "paths", "map", "second"],
                        help="the checks to run; all of them when none is named")
-    check.add_argument("--kit", action="append")
-    check.add_argument("--jobs", type=int, default=os.cpu_count())
+    check.add_argument("--kit", action="append",
+                       help=f"kit to check, one of {kits}; repeat for more (default: every kit)")
+    check.add_argument("--jobs", type=int, default=cpus,
+                       help=f"worker processes of verify noise, one per cell at a time (default: {cpus}, the CPU count)")
+
     commands.add_parser("report", help="histograms of the reference and noise errors under build/report")
+
     listing = commands.add_parser("pending", help="print signoff/pending; fails if an accuracy gate stands on it")
     listing.add_argument("--shards", action="store_true",
                          help="also fail where a table left out by the run has no row, or a row no table")
+
     bench = commands.add_parser("benchmark", help="points per second of a session against ngspice -b per point")
-    bench.add_argument("--kit", default="sky130")
-    bench.add_argument("--cell", default=None)
-    bench.add_argument("--runs", type=int, default=2000)
+    bench.add_argument("--kit", default="sky130", help=f"kit of the cell, one of {kits} (default: %(default)s)")
+    firsts = ", ".join(f"{kit.cells[0]} on {name}" for name, kit in corners.KITS.items())
+    bench.add_argument("--cell", default=None,
+                       help=f"full cell name, for example sg13g2_inv_1 with --kit ihp (default: {firsts})")
+    bench.add_argument("--runs", type=int, default=2000,
+                       help="transient runs in the shared session, one delay point each (default: %(default)s)")
     args = parser.parse_args(argv)
     from .header import HeaderError
 

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -123,3 +124,46 @@ def test_pending_with_an_accuracy_row(root, capsys):
     number = len(pending.read_text().splitlines())
     assert main(["--root", str(root), "pending"]) == 1
     assert f"{pending}:{number}: sky130:second:tt is an accuracy gate and can't be pending" in capsys.readouterr().out
+
+
+def parsers(monkeypatch):
+    """The parser of main() and of each sub-command, caught before any argument is read."""
+    caught = []
+
+    def catch(parser, *arguments, **options):
+        caught.append(parser)
+        raise SystemExit(0)
+
+    monkeypatch.setattr(argparse.ArgumentParser, "parse_args", catch)
+    with pytest.raises(SystemExit):
+        main([])
+    top = caught[0]
+    commands = next(action for action in top._actions if isinstance(action, argparse._SubParsersAction))
+    return {"clinc": top, **commands.choices}
+
+
+def test_every_option_has_help(monkeypatch):
+    found = parsers(monkeypatch)
+    assert sorted(found) == ["benchmark", "clinc", "pending", "report", "run", "verify"]
+    bare = [f"{name} {'/'.join(action.option_strings) or action.dest}"
+            for name, parser in found.items() for action in parser._actions
+            if not (action.help or "").strip() or action.help == argparse.SUPPRESS]
+    assert bare == []
+
+
+@pytest.mark.parametrize("command, option, shown", [
+    ("clinc", "--root", "for example"),
+    ("run", "--kit", "sky130, ihp"),
+    ("run", "--corner", "for example tt"),
+    ("run", "--cell", "for example sky130_fd_sc_hd__inv_1"),
+    ("run", "--jobs", "worker processes"),
+    ("verify", "--kit", "sky130, ihp"),
+    ("verify", "--jobs", "worker processes"),
+    ("benchmark", "--kit", "sky130, ihp"),
+    ("benchmark", "--cell", "for example sg13g2_inv_1"),
+    ("benchmark", "--runs", "transient runs"),
+])
+def test_option_help_gives_a_unit_or_example(monkeypatch, command, option, shown):
+    parser = parsers(monkeypatch)[command]
+    action = next(action for action in parser._actions if option in action.option_strings)
+    assert shown in action.help
