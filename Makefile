@@ -1,22 +1,29 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
+INSTALLED := .venv/installed
 
 .PHONY: lib test unit verify signoff report pending pending-shards
 
-lib:
+lib: $(INSTALLED)
 	$(PYTHON) -m clinc run --jobs $(JOBS)
 
-unit:
+unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-verify:
+verify: $(INSTALLED)
 	$(PYTHON) -m clinc verify --jobs $(JOBS)
 
-pending:
+pending: $(INSTALLED)
 	$(PYTHON) -m clinc pending
 
-report:
+report: $(INSTALLED)
 	$(PYTHON) -m clinc report
+
+# date the install by a stamp file, because .venv/bin/python is a link that carries the date of the system interpreter
+$(INSTALLED): pyproject.toml
+	test -x .venv/bin/pip || /usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -e .
+	touch $@
 
 signoff:
 	@status=0; \
@@ -24,7 +31,7 @@ signoff:
 	signoff run signoff/ihp.toml || status=1; \
 	exit $$status
 
-test:
+test: $(INSTALLED)
 	@status=0; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
@@ -35,5 +42,5 @@ test:
 	$(MAKE) --no-print-directory pending-shards || status=1; \
 	exit $$status
 
-pending-shards:
+pending-shards: $(INSTALLED)
 	$(PYTHON) -m clinc pending --shards
