@@ -14,7 +14,7 @@ A run passes through these stages, each reading what the one before wrote under 
 | verify | Liberty, shards, fresh ngspice runs, OpenSTA, Yosys | `build/verify/*.csv` |
 | report | `signoff`'s reference table and the noise verification | histograms and a summary under `build/report/` |
 
-The corner table is the locked `signoff/<kit>.limits.toml`; `signoff/<kit>.toml` adds each built corner's library. The method is described in `doc/`.
+The corner table is the locked `signoff/<kit>.limits.toml`; `signoff/<kit>.toml` adds each built corner's library. The method is described in `doc/`, and the measured results, each with the commit and command of its run, are in `doc/results.rst`.
 
 ## Built so far
 
@@ -35,7 +35,7 @@ The tests run the unit tests, the main job, CLINC's own checks (`verify noise`, 
 
     make test
 
-`.ci/run` installs what these need on a fresh machine and calls `make test`. The main job shows its progress as tasks done of the total; `JOBS=2 make lib` limits the worker processes.
+Both commands set up a fresh clone themselves, given the tools below on the PATH. Every make target that runs Python first creates `.venv` with `/usr/bin/python3 -m venv` and installs CLINC into it with the pinned packages of `pyproject.toml` (`pip install -e .`). The install is repeated when `pyproject.toml` is newer than it. `.ci/run` installs the system packages, checks that the tools below are on the PATH and calls `make test` with an empty HOME. The main job shows its progress as tasks done of the total; `JOBS=2 make lib` limits the worker processes. `make unit` runs the unit tests alone.
 
 ## Tools
 
