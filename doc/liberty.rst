@@ -15,7 +15,8 @@ Kit header
 ----------
 
 Only the text before the first ``cell`` group of the kit's Liberty is parsed, with the library
-group closed off after it.  This takes about 10 ms for the 12 MB sky130 file.
+group closed off after it.  The time this takes on the 12 MB sky130 file is given in
+``doc/results.rst``.
 
 =====================================================  ===================  =====================
 attribute or group                                     sky130               IHP

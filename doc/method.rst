@@ -5,7 +5,8 @@ CLINC characterises each cell on the netlist that ``signoff`` simulates, with th
 that ``signoff`` composes, so that the written Liberty and its sign-off agree by construction.
 One ngspice session is opened per kit, corner and cell.  It loads the corner's models and the
 cell deck once and sweeps every measurement of the cell with ``alter`` on the sources and the
-load capacitor.
+load capacitor.  Measured results, each with the commit and command of its run, are collected in
+``doc/results.rst``.
 
 Corners
 -------
@@ -53,11 +54,8 @@ meter and the corner witness.  The options are ``method=gear reltol=1e-4`` with 
 The charge meter is a current-controlled current source that copies the current of every
 supply at vdd, scaled by -vdd, into a 1 F capacitor, so that its voltage is the supply energy.
 The capacitor is integrated by the simulator with the same method as the circuit, which
-converges faster with the time step than a trapezoidal sum of the sampled current.  On
-sky130_fd_sc_hd__nand2_1, A rising and Y falling at 23 ps slew and 0.5 fF, the supply energy is
--0.162 fJ.  A batch run of ``decks/second.sp`` with the meter added and ``tmax`` of 2, 0.5 and
-0.05 ps gave -0.1568, -0.1618 and -0.1622 fJ from the meter, and -0.1787, -0.1635 and -0.1622 fJ
-from the sampled sum.
+converges faster with the time step than a trapezoidal sum of the sampled current.  The runs that
+compare the two on sky130_fd_sc_hd__nand2_1 are in ``doc/results.rst`` (Supply energy).
 
 The corner witness is the kit's precision poly resistor (sky130 ``sky130_fd_pr__res_high_po``
 0.35 um wide, IHP ``rppd`` 0.5 um wide) at 5 um and 20 um, and a 10 um by 10 um MIM capacitor,

@@ -5,7 +5,8 @@ CLINC describes the noise behaviour of every input of a combinational cell at bo
 an immunity table, three propagation tables and a list of rejection widths. All of them come from
 transient runs of the cell testbench in the characterisation session of the cell
 (``clinc/noise.py``). ``verify noise`` compares them with fresh runs in a separate session
-(``clinc/noisecheck.py``).
+(``clinc/noisecheck.py``). The measured results, and the cases behind the rules below, are in
+``doc/results.rst``.
 
 Glitch and failure
 ------------------
@@ -26,8 +27,8 @@ Every run bounds the time step to a tenth of the faster of the glitch edge (its 
 output edge. The output edge is the smaller of the rise and fall transitions in the timing tables of
 the arc, read at the load and at the slew that a full-supply ramp of the glitch's own slope would
 have. The window ends a delay plus five output time constants after the glitch, and is doubled,
-at most three times, if the output glitch has not ended. Tenfold finer steps change an inv_1
-immunity by 0.1 mV.
+at most three times, if the output glitch has not ended. The effect of a finer step is given in
+``doc/results.rst``.
 
 Tables
 ------
@@ -47,10 +48,7 @@ entry                                  content
 
 A propagation entry whose glitch fails holds the output height that the run measured, not the
 threshold. Clipping failures at the threshold makes an interpolated table read low just below
-immunity. On sky130 inv_1 (A at rest low, 272 ps, 8 fF) the immunity is 1.193 V. The output
-glitch is 0.596 V at 1.10 V and 1.284 V at 1.30 V. At 1.183 V a table clipped at 0.9 V reads
-0.722 V, the direct run gives 0.866 V and the table with measured heights reads 0.882 V. That case
-took 12 runs.
+immunity, as the sky130 inv_1 case in ``doc/results.rst`` shows.
 
 Immunity search
 ---------------
@@ -79,24 +77,17 @@ to the first width, and the immunity is larger at narrower widths, so the clampe
 the safe side. ``verify noise`` checks that. If no glitch up to twice the supply fails at the
 largest load within 20 delays, the pin keeps the load cut of the architecture: the width axis starts
 at the rejection width of the smallest load, the load axis ends at the last kit load at which a
-glitch of that width and twice the supply fails, and the entry carries a note. No pin of the six
-cells needed the cut.
+glitch of that width and twice the supply fails, and the entry carries a note.
 
 The immunity table alone goes on past four delays.  Near its trip point a cell's output
 conductance is small, so the immunity of a wide glitch reaches the DC trip level only after many
-delays: sky130 inv_1 (A at rest low, smallest load) gives 0.831 V at 2.4 ns, 0.805 V at 10 ns and
-0.795 V at 40 ns, against 0.7915 V at DC.  The widest width is therefore doubled until the immunity
-at the smallest load moves by less than 5 mV between doublings, at most six times, and the
+delays (sky130 inv_1 in ``doc/results.rst``).  The widest width is therefore doubled until the
+immunity at the smallest load moves by less than 5 mV between doublings, at most six times, and the
 immunity plane is refined again over the wider axis.  A pin whose immunity has not flattened by
 then has its noise tables left out and named in ``failed``.  The propagation tables keep the
 narrower width axis.
 
-The cut alone ends the tables far too early. On nand3_4 (A at rest low) the narrowest
-full-supply glitch that fails at 0.5 fF is 33.1 ps. A glitch of that width and 3.6 V fails at
-15.3 fF (1.015 V at the output) but not at 48.0 fF (0.438 V), so the cut load axis would end at
-15.3 fF, against a kit index that ends at 469.7 fF. At 469.7 fF a 3.6 V glitch fails from
-573.6 ps, and the delay is 918 ps, so the width axis spans 573.6 ps to 3.67 ns. That case took 18
-runs.
+The cut alone ends the load axis far short of the kit index (nand3_4 in ``doc/results.rst``).
 
 Grids
 -----
@@ -119,6 +110,11 @@ because the output glitch grows with width and height and shrinks with load.
 The safe-side rule is refined as well. At every grid point the heights 90% and 98% of its own
 immunity are run, and where the table interpolated along height reads lower than the run, the
 height interval is split.
+
+A safe-side rule with no tolerance, under which the table may not read below a direct run, cannot
+be met by linear interpolation wherever the output height is concave in width or load, because
+every chord of a concave curve lies below it.  Splitting the interval shrinks the shortfall but
+never changes its sign.
 
 Each axis holds at most 16 points. When the propagation axes need more, the propagation tables of
 that pin are left out and named in ``failed``, and the immunity table is kept on the plane that the
@@ -163,31 +159,3 @@ failing row with its reason, and a garbled entry stops the check with the key an
 ``build/verify/noise_<kit>_<corner>.csv`` (the columns of the table above, plus the point, both
 values, the error, the bound, pass and a note) and returns one line for every row that misses and
 every cell that could not be checked.
-
-Results
--------
-
-Measured at tt with seed 1 by ``python -m clinc run`` and ``python -m clinc verify noise`` at commit
-b38bb98 (8 worker processes).  Every input pin of the seven cells has its immunity table and its
-rejection widths at both rest levels, 22 pairs in all.  Every propagation table was left out:
-15 height axes would need more than 16 points against half the bound, and 7 planes more than 16
-loads, where the safe-side rule at plane midpoints kept splitting.  Each left-out table stands in
-``signoff/pending`` with the miss that stopped it.
-
-=======  ====================  ==================================  ============================
-kit      rows                  worst accuracy point                worst DC row
-=======  ====================  ==================================  ============================
-sky130   84 accuracy,          nand2_1 A at rest high: 52.1 mV     buf_1 A at rest high:
-         28 narrow, 14 DC      against a bound of 60.8 mV          8.0 mV of 15 mV
-IHP      48 accuracy,          nor2_1 B at rest high: 33.2 mV      buf_1 A at rest low:
-         16 narrow, 8 DC       against a bound of 40.1 mV          7.6 mV of 15 mV
-=======  ====================  ==================================  ============================
-
-Every narrow row read at or below its direct run (the least margin was 19.5 mV on sky130 and
-19.3 mV on IHP).
-
-A zero-tolerance rule that the table may not read below a direct run cannot be met by linear
-interpolation wherever the output height is concave in width or load, because every chord of a
-concave curve lies below it; splitting the interval shrinks the shortfall but never changes its
-sign.  With the height cap raised to 32 points for a trial, no propagation table of the IHP
-cells, sky130 inv_1, buf_1 or nand2_1 was written either.

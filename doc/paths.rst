@@ -135,6 +135,6 @@ or error, or an OpenSTA instance count that differs from Yosys's. ``build/verify
 holds kit, corner, design, cells, sta_cells, pass and the reason for a failure.
 
 ABC's mappers need a cell that gives a two-input AND or NAND. The IHP cells provide it with
-``sg13g2_nor2_1`` and an inverter. The sky130 cells of the written library (inv_1, buf_1,
-nand3_4, and also mux2_1 and ebufn_2 when present) do not, and ABC stops on an assertion, so
-the sky130 mapping fails until the library holds a two-input gate.
+``sg13g2_nor2_1`` and an inverter, and the sky130 cells with ``sky130_fd_sc_hd__nand2_1``, which
+is built for that purpose. Without a two-input gate ABC stops on an assertion
+(``doc/results.rst``, Mapping).

@@ -1,0 +1,104 @@
+Results
+=======
+
+Each figure on this page is given with the commit and the command of its run.  Where the manual
+recorded a figure without them, the commit that first wrote the figure into the manual is given,
+marked "recorded at", and the run is described as the manual described it.  The method behind the
+figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst`` and
+``doc/paths.rst``.
+
+Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
+
+Noise at tt
+-----------
+
+Measured at tt with seed 1 by ``python -m clinc run`` and ``python -m clinc verify noise`` at commit
+b38bb98 (8 worker processes).  Every input pin of the seven cells has its immunity table and its
+rejection widths at both rest levels, 22 pairs in all.  Every propagation table was left out.
+15 height axes would need more than 16 points against half the bound, and 7 planes more than 16
+loads, where the safe-side rule at plane midpoints kept splitting.  Each left-out table stands in
+``signoff/pending`` with the miss that stopped it.
+
+=======  ====================  ==================================  ============================
+kit      rows                  worst accuracy point                worst DC row
+=======  ====================  ==================================  ============================
+sky130   84 accuracy,          nand2_1 A at rest high: 52.1 mV     buf_1 A at rest high:
+         28 narrow, 14 DC      against a bound of 60.8 mV          8.0 mV of 15 mV
+IHP      48 accuracy,          nor2_1 B at rest high: 33.2 mV      buf_1 A at rest low:
+         16 narrow, 8 DC       against a bound of 40.1 mV          7.6 mV of 15 mV
+=======  ====================  ==================================  ============================
+
+Every narrow row read at or below its direct run (the least margin was 19.5 mV on sky130 and
+19.3 mV on IHP).
+
+No pin of the seven cells needed the load cut.  The two libraries written by that run, committed
+under ``lib/`` with commit b38bb98 in their header comment, hold no ``note`` line, which a pin that
+keeps the cut would have.
+
+With the height cap raised to 32 points for a trial, no propagation table of the IHP cells, sky130
+inv_1, buf_1 or nand2_1 was written either (recorded at b010b44, with the results above).
+
+Noise method cases
+------------------
+
+The cases below are the reasons for rules of ``doc/noise.rst``.
+
+A time step ten times finer changes an inv_1 immunity by 0.1 mV (recorded at 0219f83).
+
+A propagation entry whose glitch fails holds the measured output height rather than the
+threshold.  On sky130 inv_1 (A at rest low, 272 ps, 8 fF) the immunity is 1.193 V.  The output
+glitch is 0.596 V at 1.10 V and 1.284 V at 1.30 V.  At 1.183 V the three readings below were
+compared, and the case took 12 runs (recorded at 0219f83).
+
+===================================  ==============
+reading at 1.183 V                   output glitch
+===================================  ==============
+table clipped at 0.9 V               0.722 V
+direct run                           0.866 V
+table with measured heights          0.882 V
+===================================  ==============
+
+The immunity of a wide glitch approaches the DC trip level slowly.  On sky130 inv_1 (A at rest
+low, smallest load) the DC trip is 0.7915 V (recorded at fe06967).
+
+=============  =========
+glitch width   immunity
+=============  =========
+2.4 ns         0.831 V
+10 ns          0.805 V
+40 ns          0.795 V
+=============  =========
+
+The load cut of the architecture ends the tables far too early.  On nand3_4 (A at rest low) the
+narrowest full-supply glitch that fails at 0.5 fF is 33.1 ps.  A glitch of that width and 3.6 V
+fails at 15.3 fF (1.015 V at the output) but not at 48.0 fF (0.438 V), so the cut load axis would
+end at 15.3 fF, against a kit index that ends at 469.7 fF.  At 469.7 fF a 3.6 V glitch fails from
+573.6 ps, and the delay is 918 ps, so the width axis spans 573.6 ps to 3.67 ns.  That case took 18
+runs (recorded at 0219f83).
+
+Supply energy
+-------------
+
+On sky130_fd_sc_hd__nand2_1, A rising and Y falling at 23 ps slew and 0.5 fF, the supply energy is
+-0.162 fJ.  A batch run of ``decks/second.sp`` with the charge meter added was repeated at three
+values of ``tmax`` (recorded at fe06967).
+
+============  =============  ==================
+tmax          charge meter   sum of the sampled
+                             current
+============  =============  ==================
+2 ps          -0.1568 fJ     -0.1787 fJ
+0.5 ps        -0.1618 fJ     -0.1635 fJ
+0.05 ps       -0.1622 fJ     -0.1622 fJ
+============  =============  ==================
+
+Liberty header
+--------------
+
+``read_header`` takes about 10 ms on the 12 MB sky130 Liberty (recorded at 88992f3).
+
+Mapping
+-------
+
+With a sky130 library of inv_1, buf_1 and nand3_4, which holds no two-input AND or NAND, ABC
+stopped on an assertion and the sky130 mapping failed (recorded at 88992f3).
