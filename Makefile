@@ -1,4 +1,4 @@
-PYTHON ?= .venv/bin/python
+PYTHON := .venv/bin/python
 JOBS ?= $(shell nproc)
 INSTALLED := .venv/installed
 
