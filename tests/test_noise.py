@@ -248,3 +248,66 @@ def test_characterise_records_a_pin_without_timing():
     found, runs, failed = noise.characterise(model.Bench(), model.cell(), [], [1e-15, 2e-15], Thresholds())
     assert found == [] and runs == 0
     assert [item["what"] for item in failed] == ["A-Y/noise_immunity_low", "A-Y/noise_immunity_high"]
+
+
+# grids of the propagation tables
+
+def surface(scale, immunity=10.0):
+    spec = importlib.util.spec_from_file_location("surface", CASES / "surface.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    table = noise.Table(module.Surface(scale, immunity), [1e-10, 2e-10, 4e-10], [1e-15, 1e-14])
+    table.refine_immunity()
+    table.top = lambda: 1.0
+    return table
+
+
+def test_a_height_axis_that_needs_19_points_leaves_the_table_out_with_its_miss(monkeypatch):
+    monkeypatch.setattr(noise, "MAX_POINTS", 40)
+    unbounded = surface(0.12)
+    unbounded.refine_propagation()
+    assert len(unbounded.heights) == 19 and not unbounded.capped
+    monkeypatch.setattr(noise, "MAX_POINTS", 16)
+    table = surface(0.12)
+    with pytest.raises(GridError, match=r"height axis stops at 16 points .* times the bound; a [0-9.]+ V glitch"):
+        table.refine_propagation()
+    assert len(table.heights) == 16
+
+
+def test_a_stopped_height_axis_is_met_by_refining_the_others(monkeypatch):
+    monkeypatch.setattr(noise, "MAX_POINTS", 40)
+    unbounded = surface(0.16)
+    unbounded.refine_propagation()
+    assert len(unbounded.heights) == 17
+    monkeypatch.setattr(noise, "MAX_POINTS", 16)
+    table = surface(0.16)
+    table.refine_propagation()
+    assert list(table.capped) == ["height"] and len(table.heights) == 16
+    assert len(table.widths) * len(table.loads) > len(unbounded.widths) * len(unbounded.loads)
+    sums = [sum(misses.values()) for _, misses, _ in table.cells(True)]
+    assert max(sums) <= 1 and any(misses["height"] > noise.HALF for _, misses, _ in table.cells(True))
+
+
+def fixed_midpoint(table, run_height, height=0.5):
+    # corners of 0.2 V output around a midpoint whose run is set by hand, so the 15 mV floor is the bound
+    glitch = table.glitch
+    for corner in (1e-10, 2e-10):
+        glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(0.2, 1e-10, 0.5, False)
+    glitch.fixed[(math.sqrt(2e-20), height, 1e-15)] = noise.Pulse(run_height, 1e-10, 0.5, False)
+    return table.propagation_miss(math.sqrt(2e-20), height, 1e-15, [(1e-10, height, 1e-15), (2e-10, height, 1e-15)],
+                                  glitch.level)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_accuracy_band_midpoint_just_past_half_the_bound_both_ways(sign):
+    assert fixed_midpoint(surface(0.16), 0.2 + sign * 0.0074)[0] < noise.HALF
+    assert fixed_midpoint(surface(0.16), 0.2 + sign * 0.0076)[0] > noise.HALF
+
+
+def test_safe_band_midpoint_counts_only_a_table_below_the_run():
+    # at 0.5 V of an immunity of 0.55 V the point lies between 80% and 100%
+    assert fixed_midpoint(surface(0.16, 0.55), 0.2 + 0.0076)[0] > noise.HALF
+    assert fixed_midpoint(surface(0.16, 0.55), 0.2 + 0.0074)[0] < noise.HALF
+    assert fixed_midpoint(surface(0.16, 0.55), 0.2 - 0.15)[0] == 0.0
+    # above its own immunity a point is in no band
+    assert fixed_midpoint(surface(0.16, 0.45), 0.2 + 0.15)[0] == 0.0
