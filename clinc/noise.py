@@ -31,6 +31,7 @@ ACCURATE = 0.8
 BOUND = (5.0, 15e-3)
 HALF = 0.5
 NO_FAILURE = 10.0
+SAFE_SEED = 0.9
 
 
 class SearchFailed(RuntimeError):
@@ -564,8 +565,16 @@ class Table:
         self.refine(False)
 
     def refine_propagation(self):
+        """Heights from the sweep below the table's top, and one just under the least immunity of the plane.
+
+        The widest glitches all fail near the least immunity, so without a height in its safe-side band the
+        interval below it would span the cliff with its midpoint in the accuracy band at every wide width."""
         top = self.top()
-        self.heights = [h for h in self.sweep if h < top * (1 - 1e-3)] + [top]
+        least = SAFE_SEED * min(self.immunity(w, load) for w in self.widths for load in self.loads)
+        heights = [h for h in self.sweep if h < top * (1 - 1e-3)] + [top]
+        if heights[0] < least < top and all(abs(least - h) > HEIGHT_TOLERANCE for h in heights):
+            heights.append(least)
+        self.heights = sorted(heights)
         self.refine(True)
 
     def immunity_table(self):
