@@ -1,11 +1,9 @@
 import resource
-import subprocess
 import time
 from pathlib import Path
 
 from . import cells, corners, netlists
-from .checks import _environment
-from .engine import Session
+from .engine import Session, batch as batch_run
 from .measure import crossing, ramp
 from .testbench import Bench
 from .testbench import deck as cell_deck
@@ -57,12 +55,8 @@ def batch(corner, cell, netlist, folder, count):
         deck = (f"{body}\n.control\n{others}\nalter @v{pin.lower()}[pwl] = [ {points} ]\n"
                 f"alter cload_{output.lower()} = {load:g}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
                 f"meas tran tout when v({output.lower()})={corner.vdd / 2} fall=1\nquit\n.endc\n.end\n")
-        path = folder / f"point{number}.sp"
-        path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(corner, folder),
-                              capture_output=True, text=True)
-        if done.returncode != 0 or "tout" not in done.stdout:
-            raise RuntimeError(f"ngspice -b failed on {path}")
+        if "tout" not in batch_run(corner, folder, f"point{number}", deck):
+            raise RuntimeError(f"ngspice -b printed no delay for {folder / f'point{number}.sp'}")
     return {"points_per_s": count / (time.perf_counter() - start)}
 
 

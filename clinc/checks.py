@@ -1,14 +1,13 @@
 import csv
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 from . import cells, corners, netlists
-from .testbench import DECKS, LEAKAGE_GMIN, source
+from .engine import DECKS, SimulationFailed, batch as ngspice_batch, options
+from .testbench import LEAKAGE_GMIN, source
 from .timing import ENERGY_WINDOW
 
 BOUNDS = {"capacitance": 2.0, "leakage": 2.0, "energy": 1.0}
@@ -56,34 +55,23 @@ def worst(rows):
     return max(rows, key=lambda row: row.error_pct / row.bound_pct)
 
 
-def _environment(corner, folder):
-    lines = ["set num_threads=1", "set ng_nomodcheck", *corner.init]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
-
-
 def batch(corner, folder, name, deck):
     """One ngspice batch run; returns the printed values. A run with an error fails the check."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=_environment(corner, folder),
-                          capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*(error|fatal)|timestep too small|aborted", text, re.I | re.M):
-        raise CheckError(f"ngspice failed on {path}: {text.strip()[-300:]}")
+    try:
+        text = ngspice_batch(corner, folder, name, deck)
+    except SimulationFailed as error:
+        raise CheckError(str(error)) from None
     return {key: float(value) for key, value in VALUE.findall(text)}
 
 
-def _deck(corner, cell, netlist, what, sources, output, load_value, control, gmin="1e-12"):
+def _deck(corner, cell, netlist, what, sources, output, load_value, control, gmin=None):
     supplies = [f"{source(port)} {port.lower()} 0 {corner.vdd if level == 'vdd' else 0}"
                 for port, level in cell.supplies.items()]
     return Template((DECKS / "second.sp").read_text()).substitute(
         cell=cell.name, corner=corner.name, what=what, models="\n".join(corner.model_lines), temp=f"{corner.temp:g}",
         netlist=netlist, ports=" ".join(port.lower() for port in cell.ports), supplies="\n".join(supplies),
         sources="\n".join(sources), output=output.lower(), load=f"{max(load_value, 1e-21):.6g}",
-        abstol=f"{1e-9 * corner.vdd:.3g}", gmin=gmin, control="\n".join(control))
+        options=options(corner, gmin), control="\n".join(control))
 
 
 def _ramp_source(pin, rising, vdd, slew, start, swing=0.6):
@@ -165,7 +153,7 @@ def second_cell(corner, cell, netlist, group, header, folder):
         control.append(f"print leak{number}")
     sources = _side_sources(cell, {p: 0 for p in cell.inputs}, vdd)
     values = batch(corner, folder, "leakage",
-                   _deck(corner, cell, netlist, "leakage", sources, output, 1e-15, control, gmin=f"{LEAKAGE_GMIN:g}"))
+                   _deck(corner, cell, netlist, "leakage", sources, output, 1e-15, control, gmin=LEAKAGE_GMIN))
     listed = {str(entry["when"]).strip('"'): float(entry["value"]) for entry in group.get_groups("leakage_power")}
     leakage = {}
     for number, state in enumerate(cell.states()):

@@ -3,21 +3,70 @@ import multiprocessing
 import multiprocessing.connection
 import os
 import re
+import subprocess
 import sys
 import time
 import traceback
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
-FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|simulation interrupted|"
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# ngspice settings
+SETTINGS = ("set num_threads=1", "set ng_nomodcheck")
+OPTIONS = {"reltol": "1e-4", "chgtol": "1e-16", "trtol": "1", "gmin": "1e-12"}
+
+# a line that matches fails the run, in a session and in a batch run alike
+FAILURE = re.compile(r"timestep too small|aborted|simulation interrupted|"
                      r"no convergence|singular matrix|gmin stepping failed|source stepping failed|"
-                     r"^error|fatal|could not find a valid modelname|unknown subckt|unable to find definition",
+                     r"^[ \t]*error|fatal|could not find a valid modelname|unknown subckt|unable to find definition",
                      re.I | re.M)
+
+# time-outs of the tools run as subprocesses
+TOOL_SECONDS = {"ngspice": 600, "sta": 600, "yosys": 600, "signoff": 600}
 
 
 class SimulationFailed(RuntimeError):
     pass
+
+
+def settings(corner):
+    """Commands that open every ngspice run of a corner: one thread, no model check, the corner's own lines."""
+    return [*SETTINGS, *corner.init]
+
+
+def options(corner, gmin=None):
+    """The .option block of every deck, from decks/options.sp."""
+    values = OPTIONS | {"abstol": f"{1e-9 * corner.vdd:.3g}"}
+    if gmin is not None:
+        values["gmin"] = f"{gmin:g}"
+    return Template((DECKS / "options.sp").read_text()).substitute(values).rstrip("\n")
+
+
+def batch(corner, folder, name, deck):
+    """Runs one deck with ngspice -b in folder, as <name>.sp with its output in <name>.out; returns the output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(settings(corner)) + "\n")
+    seconds = TOOL_SECONDS["ngspice"]
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=seconds, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    except FileNotFoundError as error:
+        raise SimulationFailed("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationFailed(f"ngspice did not finish {path} within {seconds} s") from error
+    text = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(text)
+    problems = FAILURE.findall(text)
+    if done.returncode != 0 or problems:
+        reason = problems[0] if problems else f"exit {done.returncode}"
+        raise SimulationFailed(f"ngspice failed on {path} ({reason}): {text.strip()[-300:]}")
+    return text
 
 
 class Session:
@@ -35,7 +84,7 @@ class Session:
         self.runs = 0
         self.load_seconds = 0.0
         self.run_seconds = 0.0
-        for command in ["set num_threads=1", "set ng_nomodcheck", *corner.init]:
+        for command in settings(corner):
             self.command(command)
 
     def command(self, text):

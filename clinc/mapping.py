@@ -5,6 +5,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .engine import TOOL_SECONDS
 from .report import merge_csv
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -13,7 +14,6 @@ STA_SCRIPT = REPOSITORY / "tcl" / "link.tcl"
 DESIGN = REPOSITORY / "tcl" / "parity4.v"
 TOP = "parity4"
 COLUMNS = ["kit", "corner", "design", "cells", "sta_cells", "pass", "reason"]
-TOOL_SECONDS = 600
 PROBLEM = re.compile(r"\b(warning|error)\b", re.I)
 GENERIC_ASSIGN = re.compile(r"^\s*assign\s+[^=]+=\s*[^;]*[~&|^?!][^;]*;", re.M)
 
@@ -53,13 +53,14 @@ def library_cells(liberty):
 def run(command, folder, environment, log):
     # ABC hangs on a long TMPDIR when TERM is unset or dumb, so its temporary files go to a short relative folder
     (folder / "tmp").mkdir(exist_ok=True)
+    seconds = TOOL_SECONDS[command[0]]
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TOOL_SECONDS,
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=seconds,
                               env=os.environ | {"TMPDIR": "tmp"} | environment)
     except FileNotFoundError as error:
         raise MapError(f"{command[0]} is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise MapError(f"{command[0]} did not finish within {TOOL_SECONDS} s in {folder}") from error
+        raise MapError(f"{command[0]} did not finish within {seconds} s in {folder}") from error
     text = done.stdout + done.stderr
     (folder / log).write_text(text)
     return done.returncode, text

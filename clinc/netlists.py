@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from .engine import TOOL_SECONDS
+
 
 class NetlistError(RuntimeError):
     pass
@@ -13,7 +15,14 @@ CAPACITOR = re.compile(r"^(C\S*\s+\S+\s+\S+\s+)([-+0-9.eE]+)(.*)$", re.I)
 def extract(kit, root="."):
     """Runs signoff extract on the kit's configuration; returns {cell: extracted netlist}."""
     config = Path("signoff", f"{kit.name}.toml")
-    done = subprocess.run(["signoff", "extract", str(config), *kit.cells], cwd=root, capture_output=True, text=True)
+    seconds = TOOL_SECONDS["signoff"]
+    try:
+        done = subprocess.run(["signoff", "extract", str(config), *kit.cells], cwd=root, capture_output=True,
+                              text=True, timeout=seconds)
+    except FileNotFoundError as error:
+        raise NetlistError("signoff is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise NetlistError(f"signoff extract {config} did not finish within {seconds} s") from error
     found = {cell: Path(root, "build", "extracted", f"{cell}.spice") for cell in kit.cells}
     missing = [cell for cell, path in found.items() if not path.is_file()]
     if done.returncode != 0 or missing:

@@ -8,6 +8,7 @@ from pathlib import Path
 from string import Template
 
 from . import rcx
+from .engine import TOOL_SECONDS, options
 from .report import merge_csv
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -19,7 +20,6 @@ LIMIT_PCT = 10.0
 SDF_AGREEMENT_PS = 0.05
 COLUMNS = ["kit", "corner", "edge", "sta_ps", "spice_ps", "error_pct", "pass"]
 PROBLEM = re.compile(r"\b(warning|error)\b", re.I)
-TOOL_SECONDS = 600
 
 
 class PathError(RuntimeError):
@@ -261,13 +261,14 @@ def run_sta(folder, name, values):
     lines.append(f"source {{{SCRIPT}}}")
     preamble.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
+    seconds = TOOL_SECONDS["sta"]
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(preamble)], cwd=folder,
-                              capture_output=True, text=True, timeout=TOOL_SECONDS)
+                              capture_output=True, text=True, timeout=seconds)
     except FileNotFoundError as error:
         raise PathError("OpenSTA (sta) is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise PathError(f"OpenSTA did not finish {preamble} within {TOOL_SECONDS} s") from error
+        raise PathError(f"OpenSTA did not finish {preamble} within {seconds} s") from error
     text = done.stdout + done.stderr
     log.write_text(text)
     problems = [line for line in text.splitlines() if PROBLEM.search(line)]
@@ -410,7 +411,7 @@ def deck(design, corner, nets, netlists, source):
         kit=corner.kit.name, corner=corner.name, vdd=f"{corner.vdd:g}", temp=f"{corner.temp:g}",
         models="\n".join(corner.model_lines), includes="\n".join(includes), cells="\n".join(cells),
         spef=source, wires="\n".join(wires), input=node(design.input), output=node(design.output),
-        load=f"{design.load_pf * 1e-12:.9g}", abstol=f"{1e-9 * corner.vdd:.3g}")
+        load=f"{design.load_pf * 1e-12:.9g}", options=options(corner))
 
 
 def _simulate(corner, text, folder, probes, ramps, levels, inverting, stop, step):

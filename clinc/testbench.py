@@ -4,16 +4,13 @@ from string import Template
 
 import numpy as np
 
+from .engine import DECKS, OPTIONS, options
 from .measure import integral
-
-DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 WITNESS = {
     "sky130": {"width": 0.35, "length_short": 5.0, "length_long": 20.0, "mim_side": 10.0},
     "ihp": {"width": 0.5, "length_short": 5.0, "length_long": 20.0, "mim_side": 10.0},
 }
-
-OPTIONS = {"reltol": "1e-4", "trtol": "1", "gmin": "1e-12"}
 
 LEAKAGE_GMIN = 1e-15
 
@@ -50,7 +47,7 @@ def deck(corner, cell, netlist):
         models="\n".join(corner.model_lines), netlist=Path(netlist).resolve(),
         ports=" ".join(port.lower() for port in cell.ports), supplies="\n".join(supplies),
         sources="\n".join(sources), loads="\n".join(loads), witness=witness, meter="\n".join(meter),
-        abstol=f"{1e-9 * corner.vdd:.3g}", saves=" ".join(saves), **OPTIONS)
+        options=options(corner), saves=" ".join(saves))
 
 
 class Bench:

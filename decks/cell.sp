@@ -1,6 +1,6 @@
 * clinc ${cell} at ${corner}, ${vdd} V, ${temp} C
 ${models}
-.option seed=1
+${options}
 .temp ${temp}
 .param vdd=${vdd}
 .include "${netlist}"
@@ -24,6 +24,5 @@ ${loads}
 * corner witness
 ${witness}
 
-.option noinit klu method=gear reltol=${reltol} chgtol=1e-16 trtol=${trtol} abstol=${abstol} gmin=${gmin}
 .save ${saves}
 .end

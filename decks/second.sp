@@ -1,6 +1,6 @@
 * clinc second simulation, ${cell} at ${corner}: ${what}
 ${models}
-.option seed=1
+${options}
 .temp ${temp}
 .include "${netlist}"
 
@@ -9,7 +9,6 @@ ${supplies}
 ${sources}
 cload ${output} 0 ${load}
 
-.option noinit klu method=gear reltol=1e-4 chgtol=1e-16 abstol=${abstol} gmin=${gmin}
 .control
 ${control}
 quit

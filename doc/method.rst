@@ -48,7 +48,23 @@ Cell deck
 
 ``decks/cell.sp`` holds the corner's model lines, ``.temp`` from the corner, the extracted
 netlist, the supplies, one PWL source per input, a load capacitor per output, a supply charge
-meter and the corner witness.  The options are ``method=gear reltol=1e-4`` with KLU.
+meter and the corner witness.
+
+The cell deck, the second-simulation deck ``decks/second.sp`` and the timed-path deck
+``decks/path.sp`` take one option block, ``decks/options.sp``, which ``clinc.engine`` fills for the
+corner and places after the model lines:
+
+=========  ==================================  =========================================
+option     value                               note
+=========  ==================================  =========================================
+seed       1
+method     gear, with KLU and ``noinit``
+reltol     1e-4
+chgtol     1e-16
+trtol      1
+abstol     1e-9 of the supply                  1.8e-9 A on sky130, 1.2e-9 A on IHP
+gmin       1e-12 S                             1e-15 S for the leakage operating points
+=========  ==================================  =========================================
 
 The charge meter is a current-controlled current source that copies the current of every
 supply at vdd, scaled by -vdd, into a 1 F capacitor, so that its voltage is the supply energy.
@@ -74,6 +90,19 @@ ngspice runs inside Python through libngspice and InSpice's ``NgSpiceShared``, w
 thread.  Waveforms are read from memory and each plot is destroyed after it is read.  A run that
 stops short of its end time or reports a convergence failure is tried once more at half the
 step; a second failure fails the point, and the table that holds it is not written.
+
+Every ngspice run, in a session or in batch (``ngspice -b``), starts with ``set num_threads=1``,
+``set ng_nomodcheck`` and the corner's own lines (``ngbehavior=hsa`` on sky130, the OSDI modules on
+IHP).  A batch run reads them from a ``.spiceinit`` in its run folder.  One pattern of ngspice
+output fails a run in both kinds: a timestep too small, an aborted or interrupted simulation, no
+convergence, a singular matrix, failed gmin or source stepping, a line that starts with "error",
+"fatal", and an unknown model, subcircuit or definition.  A batch run also fails on a non-zero
+exit.
+
+The ngspice batch runs, OpenSTA, Yosys and ``signoff extract`` each have a time-out of 600 s,
+kept in one table in ``clinc.engine``.  A tool that does not finish in time fails its step.
+``signoff extract`` of the four sky130 cells took 4.5 s (measured at commit 2177827 on two
+cores).
 
 Tasks are (kit, corner, cell).  Each runs in a worker process that CLINC starts, with its own run
 folder under ``build/run/``.  A worker that dies is charged with its own task only, which is tried

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from clinc.engine import Progress, Session, SimulationFailed, Supervisor
+from clinc.engine import DECKS, Progress, Session, SimulationFailed, Supervisor, batch, options, settings
 from clinc.measure import crossing
 
 CASES = Path(__file__).parent / "cases" / "core"
@@ -30,6 +30,7 @@ class TestCorner:
     __test__ = False
 
     init: tuple = ()
+    vdd: float = 1.8
 
 
 # supervisor
@@ -130,3 +131,39 @@ def test_missing_vector_raises(tmp_path, monkeypatch):
     session.load(RC_DECK)
     with pytest.raises(SimulationFailed, match="no vector v\\(nowhere\\)"):
         session.tran(10e-9, 1e-7, ["v(nowhere)"])
+
+
+# deck options and batch runs
+
+def test_every_deck_takes_the_one_option_block():
+    for name in ("cell.sp", "second.sp", "path.sp"):
+        assert (DECKS / name).read_text().count("${options}") == 1
+    others = [path.name for path in DECKS.glob("*.sp") if path.name != "options.sp"]
+    assert len(others) >= 3
+    assert not [name for name in others if ".option" in (DECKS / name).read_text().lower()]
+
+
+def test_option_block():
+    assert options(TestCorner(vdd=1.2)).splitlines() == [
+        ".option seed=1", ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 trtol=1 abstol=1.2e-09 gmin=1e-12"]
+    assert options(TestCorner(), gmin=1e-15).endswith(" abstol=1.8e-09 gmin=1e-15")
+
+
+def test_settings_open_with_the_corner_lines():
+    corner = TestCorner(init=("set ngbehavior=hsa",))
+    assert settings(corner) == ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+
+def test_batch_run_prints_a_measure(tmp_path):
+    deck = RC_DECK.replace(".end\n", ".control\ntran 10n 5u\nmeas tran vend find v(out) at=5u\nquit\n.endc\n.end\n")
+    text = batch(TestCorner(), tmp_path, "rc", deck)
+    assert float(text.split("vend")[1].split("=")[1].split()[0]) == pytest.approx(1 - math.exp(-5), rel=0.01)
+    assert (tmp_path / "rc.out").read_text() == text
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\nset ng_nomodcheck\n"
+
+
+def test_batch_run_with_an_error_raises(tmp_path):
+    deck = BROKEN_DECK.replace(".end\n", ".control\ntran 10n 5u\nquit\n.endc\n.end\n")
+    with pytest.raises(SimulationFailed, match=rf"ngspice failed on {tmp_path / 'broken.sp'}"):
+        batch(TestCorner(), tmp_path, "broken", deck)
+    assert (tmp_path / "broken.out").is_file()
