@@ -131,7 +131,9 @@ def show_pending(args):
 
 
 def verify(args):
-    from . import checks, mapping, paths
+    from .verify import map as mapping
+    from .verify import paths, second
+    from .verify.rows import RowError
 
     args.what = args.what or ["noise", "paths", "map", "second"]
 
@@ -143,41 +145,40 @@ def verify(args):
         for kit_name in kits:
             for corner_name in BUILT:
                 try:
-                    rows += checks.second(kit_name, corner_name, root)
-                except checks.CheckError as error:
+                    rows += second.verify_second(kit_name, corner_name, root)
+                except (second.CheckError, RowError) as error:
                     failures.append(f"second {kit_name}/{corner_name}: {error}")
-        checks.write_csv(root / "build" / "verify" / "second.csv", rows)
         for row in rows:
             if not row.passed:
-                failures.append(f"second {row.kit}/{row.corner}/{row.cell} {row.figure} {row.item}: "
-                                f"library {row.library:.4g}, ngspice {row.simulated:.4g}, "
-                                f"{row.error_pct:.2f}% over {row.bound_pct:g}%")
+                failures.append(f"second {row.kit}/{row.corner}/{row.cell} {row.table} {row.item}: "
+                                f"library {row.model:.4g}, ngspice {row.direct:.4g}, "
+                                f"{row.error:.2f}% over {row.bound:g}%")
         if rows:
-            top = checks.worst(rows)
-            print(f"second: {len(rows)} figures, worst {top.cell} {top.figure} {top.item} at "
-                  f"{top.error_pct:.2f}% of {top.bound_pct:g}%")
+            top = second.worst(rows)
+            print(f"second: {len(rows)} figures, worst {top.cell} {top.table} {top.item} at "
+                  f"{top.error:.2f}% of {top.bound:g}%")
     if "paths" in args.what:
         for kit_name in kits:
             for corner_name in BUILT:
                 try:
                     for row in paths.verify_paths(kit_name, corner_name, root):
-                        print(f"paths: {kit_name}/{corner_name} {row.edge}: OpenSTA {row.sta_ps:.1f} ps, "
-                              f"ngspice {row.spice_ps:.1f} ps, {row.error_pct:+.2f}%")
+                        print(f"paths: {kit_name}/{corner_name} {row.item}: OpenSTA {row.model:.1f} ps, "
+                              f"ngspice {row.direct:.1f} ps, {row.error:+.2f}%")
                         if not row.passed:
-                            failures.append(f"paths {kit_name}/{corner_name} {row.edge}: {row.error_pct:+.2f}%")
-                except paths.PathError as error:
+                            failures.append(f"paths {kit_name}/{corner_name} {row.item}: {row.error:+.2f}%")
+                except (paths.PathError, RowError) as error:
                     failures.append(f"paths {kit_name}/{corner_name}: {error}")
     if "map" in args.what:
         for kit_name in kits:
             for corner_name in BUILT:
                 try:
-                    result = mapping.verify_map(kit_name, corner_name, root)
-                except mapping.MapError as error:
+                    row = mapping.verify_map(kit_name, corner_name, root)
+                except (mapping.MapError, RowError) as error:
                     failures.append(f"map {kit_name}/{corner_name}: {error}")
                     continue
-                print(f"map: {kit_name}/{corner_name}: {'pass' if result.passed else 'FAIL'} {result.reason}")
-                if not result.passed:
-                    failures.append(f"map {kit_name}/{corner_name}: {result.reason}")
+                print(f"map: {kit_name}/{corner_name}: {'pass' if row.passed else 'FAIL'} {row.note}")
+                if not row.passed:
+                    failures.append(f"map {kit_name}/{corner_name}: {row.note}")
     if "noise" in args.what:
         from . import noisecheck
 

@@ -163,6 +163,40 @@ energy         the simulated supply energy of the     1%
 A swapped edge or a factor of two is caught by each: the rise and fall energies of every cell
 differ by more than 1% of either supply energy.
 
+Check rows
+----------
+
+The second simulations, the timed paths and the mapping write one row per judged figure, in one
+shape, to ``build/verify/second.csv``, ``paths.csv`` and ``map.csv``.  A run replaces the rows of
+its own kit and corner and keeps the others.  A file with a wrong header, a field that is not a
+number or a ``passed`` field other than ``pass`` or ``fail`` fails the check that reads or
+extends it, with its line.
+
+=======  ======================================================================================
+column   content
+=======  ======================================================================================
+kit      ``sky130`` or ``ihp``
+corner   corner name
+cell     the cell, or the design of a path or mapping check (``path``, ``parity4``)
+check    ``second``, ``paths`` or ``map``
+table    ``capacitance``, ``leakage``, ``energy``, ``delay`` or ``mapping``
+item     the pin and attribute, the leakage state, the energy arc, the launch edge
+point    slew and load of the run, where there is one
+model    the value from the written library (OpenSTA's delay or linked instances)
+direct   the value of the second simulation, ngspice path run or Yosys's cell count
+error    the relative error in percent (unsigned for the second simulations, signed for the
+         paths), or model less direct for the mapping
+bound    the bound of the check, in the unit of ``error``
+unit     ``%`` or ``instances``
+band     ``accuracy``
+passed   ``pass`` or ``fail``
+note     the reference of an energy row, the delay unit of a path row, the cells by type of a
+         mapping or the reason it failed
+digest   empty for these checks
+=======  ======================================================================================
+
+The second simulations write ``model`` and ``direct`` in SI units and the paths in ps.
+
 Reports
 -------
 

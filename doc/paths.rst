@@ -100,20 +100,8 @@ kits), by linear interpolation between simulator points.
 
 A launch passes when OpenSTA's path delay is within 10% of ngspice's, in either sign and
 including 10% itself. The error is (OpenSTA - ngspice) / ngspice. ``build/verify/paths.csv``
-holds one row for each kit, corner and launch edge, and a new run replaces the rows of its own
-kit and corner only.
-
-=========  =================================================
-column     content
-=========  =================================================
-kit        ``sky130`` or ``ihp``
-corner     corner name
-edge       ``rise`` or ``fall``, the edge launched at ``in``
-sta_ps     OpenSTA path delay with the SPEF
-spice_ps   ngspice path delay
-error_pct  signed error against ngspice
-pass       ``pass`` or ``fail``
-=========  =================================================
+holds one row for each kit, corner and launch edge, in the columns of "Check rows" in
+``doc/method.rst``, with OpenSTA's delay as ``model`` and ngspice's as ``direct``.
 
 A missing Liberty, netlist or report, a report without a data arrival time or with the wrong
 output edge, an SDF that disagrees with the SPEF run, and a failed simulation raise
@@ -132,7 +120,8 @@ long, so Yosys runs with TMPDIR set to the relative folder ``tmp`` inside the ru
 The result fails on a Yosys error, a mapped design of zero cells, a cell type that is generic
 or not in the library, logic that ``write_verilog`` left as an expression, any OpenSTA warning
 or error, or an OpenSTA instance count that differs from Yosys's. ``build/verify/map.csv``
-holds kit, corner, design, cells, sta_cells, pass and the reason for a failure.
+holds one row for each kit and corner, with OpenSTA's instance count as ``model``, Yosys's as
+``direct`` and the cells by type, or the reason for a failure, as ``note``.
 
 ABC's mappers need a cell that gives a two-input AND or NAND. The IHP cells provide it with
 ``sg13g2_nor2_1`` and an inverter. The sky130 cells of the written library (inv_1, buf_1,

@@ -1,4 +1,4 @@
-# variables set by clinc.mapping: liberty verilog top
+# variables set by clinc.verify.map: liberty verilog top
 
 read_liberty $liberty
 read_verilog $verilog

@@ -1,4 +1,4 @@
-# variables set by clinc.paths: liberty verilog top input output slew load spef sdf_in sdf_out
+# variables set by clinc.verify.paths: liberty verilog top input output slew load spef sdf_in sdf_out
 
 read_liberty $liberty
 read_verilog $verilog

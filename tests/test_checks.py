@@ -1,8 +1,10 @@
 import math
+from dataclasses import dataclass
 
 import pytest
 
-from clinc.checks import BOUNDS, CheckError, Row, compare, worst
+from clinc.verify.rows import Row
+from clinc.verify.second import BOUNDS, CheckError, compare, run, worst
 
 WHERE = ("sky130", "tt", "sky130_fd_sc_hd__inv_1")
 
@@ -21,9 +23,9 @@ def test_two_percent_of_the_simulated_value(figure, sign):
     simulated = 1.5e-15
     inside = check(figure, simulated * (1 + sign * 0.0199), simulated)
     past = check(figure, simulated * (1 + sign * 0.0201), simulated)
-    assert inside.passed and inside.error_pct == pytest.approx(1.99)
-    assert not past.passed and past.error_pct == pytest.approx(2.01)
-    assert inside.bound_pct == past.bound_pct == 2.0
+    assert inside.passed and inside.error == pytest.approx(1.99)
+    assert not past.passed and past.error == pytest.approx(2.01)
+    assert inside.bound == past.bound == 2.0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -40,9 +42,11 @@ def test_energy_against_one_percent_of_the_supply(sign):
     simulated, supply = 1e-13, 1e-12
     inside = check("energy", simulated + sign * 0.0099e-12, simulated, supply)
     past = check("energy", simulated + sign * 0.0101e-12, simulated, supply)
-    assert inside.passed and inside.error_pct == pytest.approx(0.99)
-    assert not past.passed and past.error_pct == pytest.approx(1.01)
-    assert past.reference == supply
+    assert inside.passed and inside.error == pytest.approx(0.99)
+    assert not past.passed and past.error == pytest.approx(1.01)
+    # the error is a share of the supply energy, which the row names
+    assert past.error == pytest.approx(abs(past.model - past.direct) / supply * 100)
+    assert past.note == "of the supply energy 1e-12 J"
 
 
 def test_energy_with_a_negative_supply_reference():
@@ -52,8 +56,10 @@ def test_energy_with_a_negative_supply_reference():
 
 def test_row_fields():
     row = check("capacitance", 1.01e-15, 1e-15)
-    assert row == Row("sky130", "tt", "sky130_fd_sc_hd__inv_1", "capacitance", "A/rise_capacitance",
-                      1.01e-15, 1e-15, 1e-15, pytest.approx(1.0), 2.0, True)
+    assert row == Row("sky130", "tt", "sky130_fd_sc_hd__inv_1", "second", "capacitance", "A/rise_capacitance", "",
+                      1.01e-15, 1e-15, pytest.approx(1.0), 2.0, "%", "accuracy", True)
+    point = compare(*WHERE, "energy", "A-Y/fall_power/slew1", 1.0e-13, 1.0e-13, 1e-12, "slew 25 ps, load 0.5 fF")
+    assert point.point == "slew 25 ps, load 0.5 fF"
 
 
 GARBLED = [(argument, value) for argument in ("library", "simulated", "reference")
@@ -82,8 +88,8 @@ def test_unknown_figure_raises():
 
 
 def row(figure, error):
-    return Row("sky130", "tt", "sky130_fd_sc_hd__inv_1", figure, "item", 1.0, 1.0, 1.0, error, BOUNDS[figure],
-               error <= BOUNDS[figure])
+    return Row("sky130", "tt", "sky130_fd_sc_hd__inv_1", "second", figure, "item", "", 1.0, 1.0, error,
+               BOUNDS[figure], "%", "accuracy", error <= BOUNDS[figure])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -102,3 +108,14 @@ def test_worst_of_one_figure(order):
 def test_worst_of_no_rows_raises():
     with pytest.raises(CheckError, match="no second-simulation rows"):
         worst([])
+
+
+def test_failed_batch_run_fails_the_check(tmp_path):
+    @dataclass(frozen=True)
+    class Corner:
+        init: tuple = ()
+
+    deck = "rc with an unknown subcircuit\nv1 in 0 1\nx1 in out nosuch\nc1 out 0 1n\n" \
+           ".control\nop\nprint v(out)\nquit\n.endc\n.end\n"
+    with pytest.raises(CheckError, match=r"(?s)ngspice failed on .*broken.sp \(Error\): .*unknown subckt"):
+        run(Corner(), tmp_path, "broken", deck)

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from clinc import mapping
+from clinc.verify import map as mapping
+from clinc.verify.rows import RowError, read_rows, replace_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = Path(__file__).parent / "cases" / "paths" / "cells.lib"
@@ -22,16 +23,19 @@ def stat(folder, counts):
 
 
 def test_library_maps_and_links(tmp_path):
-    result = mapping.map_library(CELLS, tmp_path, "test", "tt")
-    assert result.passed, result.reason
-    assert result.cells > 0 and result.sta_cells == result.cells
-    assert set(result.by_type) <= {"clinc_inv", "clinc_buf", "clinc_nand3", "clinc_nor2"}
+    row = mapping.map_library(CELLS, tmp_path, "test", "tt")
+    assert row.passed, row.note
+    assert row.direct > 0 and row.model == row.direct and row.error == 0
+    # a passing row lists the mapped cells by type
+    by_type = dict(entry.split() for entry in row.note.split(", "))
+    assert set(by_type) <= {"clinc_inv", "clinc_buf", "clinc_nand3", "clinc_nor2"}
+    assert sum(int(count) for count in by_type.values()) == row.direct
 
 
 def test_library_without_two_input_cell_fails(tmp_path):
-    result = mapping.map_library(NAND3, tmp_path)
-    assert not result.passed
-    assert result.reason.startswith("Yosys failed")
+    row = mapping.map_library(NAND3, tmp_path)
+    assert not row.passed
+    assert row.note.startswith("Yosys failed")
 
 
 def test_good_run_passes(tmp_path):
@@ -105,12 +109,28 @@ def test_verify_without_written_liberty_fails(tmp_path):
         mapping.verify_map("sky130", "tt", tmp_path)
 
 
+@pytest.mark.parametrize("yosys, sta, passed", [(19, 19, True), (19, 18, False), (18, 19, False)])
+def test_instance_counts_must_agree(yosys, sta, passed):
+    row = mapping.map_row("ihp", "tt", yosys, sta, "", {"sg13g2_nor2_1": yosys})
+    assert row.passed is passed and row.error == sta - yosys and row.bound == 0
+    assert row.note == ("sg13g2_nor2_1 19" if passed else f"OpenSTA links {sta} instances, Yosys wrote {yosys}")
+
+
+@pytest.mark.parametrize("yosys, sta", [(None, 19), (19, None), (None, None)])
+def test_missing_count_fails(yosys, sta):
+    row = mapping.map_row("ihp", "tt", yosys, sta, "")
+    assert not row.passed and row.error is None
+    assert row.note == "no instance count from Yosys or OpenSTA"
+
+
 def test_csv_keeps_other_kits(tmp_path):
     target = tmp_path / "map.csv"
-    mapping.write_csv(target, mapping.MapResult("sky130", "tt", "parity4", reason="Yosys failed"))
-    mapping.write_csv(target, mapping.MapResult("ihp", "tt", "parity4", 19, 19, passed=True))
-    lines = target.read_text().splitlines()
-    assert lines[1:] == ["ihp,tt,parity4,19,19,pass,", "sky130,tt,parity4,0,0,fail,Yosys failed"]
-    target.write_text("kit,corner,design,cells,sta_cells,pass,reason\nihp,tt\n")
-    with pytest.raises(mapping.MapError, match=rf"{target}:2: expected 7 fields"):
-        mapping.write_csv(target, mapping.MapResult("ihp", "tt", "parity4"))
+    replace_rows(target, [mapping.map_row("sky130", "tt", None, None, "Yosys failed")])
+    replace_rows(target, [mapping.map_row("ihp", "tt", 19, 19, "", {"sg13g2_nor2_1": 15, "sg13g2_inv_1": 4})])
+    replace_rows(target, [mapping.map_row("ihp", "tt", 19, 19, "", {"sg13g2_nor2_1": 16, "sg13g2_inv_1": 3})])
+    found = [(row.kit, row.corner, row.cell, row.model, row.direct, row.passed, row.note) for row in read_rows(target)]
+    assert found == [("sky130", "tt", "parity4", None, None, False, "Yosys failed"),
+                     ("ihp", "tt", "parity4", 19.0, 19.0, True, "sg13g2_inv_1 3, sg13g2_nor2_1 16")]
+    target.write_text(target.read_text().splitlines()[0] + "\nihp,tt\n")
+    with pytest.raises(RowError, match=rf"{target}:2: 2 fields, 16 expected"):
+        replace_rows(target, [mapping.map_row("ihp", "tt", None, None, "Yosys failed")])

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from clinc import paths, rcx
+from clinc import rcx
+from clinc.verify import paths
+from clinc.verify.rows import RowError, read_rows, replace_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -30,7 +32,7 @@ ROUND = rcx.Layer("met1", 0.14, 0.14, 1.25, 0.2e-15)
 def test_limit_in_both_signs(sta, passed):
     row = paths.compare("sky130", "tt", "rise", sta, 100.0)
     assert row.passed is passed
-    assert row.error_pct == pytest.approx(sta - 100.0)
+    assert row.error == pytest.approx(sta - 100.0)
 
 
 @pytest.mark.parametrize("value", [None, float("nan"), float("inf"), 0.0, -5.0, "12"])
@@ -199,17 +201,26 @@ def test_verify_unknown_kit():
         paths.verify_paths("nokit", "tt", ROOT)
 
 
+def test_row_fields():
+    row = paths.compare("ihp", "tt", "fall", 120.0, 100.0, point="slew 0.05 ns, load 0.005 pF")
+    assert (row.kit, row.corner, row.cell, row.check, row.table, row.item) == ("ihp", "tt", "path", "paths", "delay",
+                                                                                "fall")
+    assert (row.model, row.direct, row.bound, row.unit) == (120.0, 100.0, 10.0, "%")
+    assert row.error == pytest.approx(20.0) and not row.passed
+    assert row.point == "slew 0.05 ns, load 0.005 pF"
+
+
 def test_csv_keeps_other_corners(tmp_path):
     target = tmp_path / "paths.csv"
-    paths.write_csv(target, [paths.compare("sky130", "tt", "rise", 100.0, 100.0)])
-    paths.write_csv(target, [paths.compare("ihp", "tt", "fall", 120.0, 100.0)])
-    paths.write_csv(target, [paths.compare("ihp", "tt", "rise", 101.0, 100.0)])
-    lines = target.read_text().splitlines()
-    assert lines[0] == ",".join(paths.COLUMNS)
-    assert lines[1:] == ["ihp,tt,rise,101.000,100.000,1.000,pass", "sky130,tt,rise,100.000,100.000,0.000,pass"]
+    replace_rows(target, [paths.compare("sky130", "tt", "rise", 100.0, 100.0)])
+    replace_rows(target, [paths.compare("ihp", "tt", "fall", 120.0, 100.0)])
+    replace_rows(target, [paths.compare("ihp", "tt", "rise", 101.0, 100.0)])
+    found = [(row.kit, row.corner, row.item, row.model, row.direct, round(row.error, 3), row.passed)
+             for row in read_rows(target)]
+    assert found == [("sky130", "tt", "rise", 100.0, 100.0, 0.0, True), ("ihp", "tt", "rise", 101.0, 100.0, 1.0, True)]
     target.write_text("kit,corner\n")
-    with pytest.raises(paths.PathError, match=rf"{target}:1: header"):
-        paths.write_csv(target, [])
+    with pytest.raises(RowError, match=rf"{target}:1: header"):
+        replace_rows(target, [])
 
 
 # simulation

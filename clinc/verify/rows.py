@@ -56,6 +56,12 @@ def write_rows(path, rows, keep=None):
             writer.writerow([_text(getattr(row, name)) for name in COLUMNS])
 
 
+def replace_rows(path, rows):
+    """Writes rows in place of the file's rows of the same kits and corners; the rows of others stay."""
+    pairs = {(row.kit, row.corner) for row in rows}
+    write_rows(path, rows, keep=lambda row: (row.kit, row.corner) not in pairs)
+
+
 def read_rows(path):
     path = Path(path)
     if not path.is_file():

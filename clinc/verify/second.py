@@ -1,14 +1,13 @@
-import csv
 import math
 import re
-from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import cells, corners, netlists
-from .engine import DECKS, SimulationFailed, batch as ngspice_batch, options
-from .testbench import LEAKAGE_GMIN, source
-from .timing import ENERGY_WINDOW
+from .. import cells, corners, netlists
+from ..engine import DECKS, SimulationFailed, batch, options
+from ..testbench import LEAKAGE_GMIN, source
+from ..timing import ENERGY_WINDOW
+from .rows import Row, replace_rows
 
 BOUNDS = {"capacitance": 2.0, "leakage": 2.0, "energy": 1.0}
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -18,22 +17,7 @@ class CheckError(RuntimeError):
     pass
 
 
-@dataclass
-class Row:
-    kit: str
-    corner: str
-    cell: str
-    figure: str
-    item: str
-    library: float
-    simulated: float
-    reference: float
-    error_pct: float
-    bound_pct: float
-    passed: bool
-
-
-def compare(kit, corner, cell, figure, item, library, simulated, reference=None):
+def compare(kit, corner, cell, figure, item, library, simulated, reference=None, point=""):
     """Error as a share of the reference (the simulated value itself, or the supply energy for energy)."""
     if figure not in BOUNDS:
         raise CheckError(f"{cell} {item}: no bound for figure {figure!r}")
@@ -46,19 +30,21 @@ def compare(kit, corner, cell, figure, item, library, simulated, reference=None)
         raise CheckError(f"{cell} {figure} {item}: reference is zero")
     error = abs(library - simulated) / reference * 100
     bound = BOUNDS[figure]
-    return Row(kit, corner, cell, figure, item, library, simulated, reference, error, bound, error <= bound)
+    note = f"of the supply energy {reference:.6g} J" if figure == "energy" else ""
+    return Row(kit, corner, cell, "second", figure, item, point, float(library), float(simulated), error, bound,
+               "%", "accuracy", error <= bound, note)
 
 
 def worst(rows):
     if not rows:
         raise CheckError("no second-simulation rows")
-    return max(rows, key=lambda row: row.error_pct / row.bound_pct)
+    return max(rows, key=lambda row: row.error / row.bound)
 
 
-def batch(corner, folder, name, deck):
+def run(corner, folder, name, deck):
     """One ngspice batch run; returns the printed values. A run with an error fails the check."""
     try:
-        text = ngspice_batch(corner, folder, name, deck)
+        text = batch(corner, folder, name, deck)
     except SimulationFailed as error:
         raise CheckError(str(error)) from None
     return {key: float(value) for key, value in VALUE.findall(text)}
@@ -72,6 +58,10 @@ def _deck(corner, cell, netlist, what, sources, output, load_value, control, gmi
         netlist=netlist, ports=" ".join(port.lower() for port in cell.ports), supplies="\n".join(supplies),
         sources="\n".join(sources), output=output.lower(), load=f"{max(load_value, 1e-21):.6g}",
         options=options(corner, gmin), control="\n".join(control))
+
+
+def _point(slew, load):
+    return f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
 
 
 def _ramp_source(pin, rising, vdd, slew, start, swing=0.6):
@@ -135,13 +125,14 @@ def second_cell(corner, cell, netlist, group, header, folder):
         control = [f"tran {max(slew / swing / 20, 0.2e-12):.4g} {stop:.6g}",
                    f"meas tran charge integ i({source(pin)}) from=0 to={stop:.6g}", "print charge"]
         sources = [_ramp_source(pin, rising, vdd, slew, 10e-12, swing), *_side_sources(cell, side, vdd)]
-        values = batch(corner, folder, f"capacitance_{pin}_{'rise' if rising else 'fall'}",
-                       _deck(corner, cell, netlist, f"charge of {pin}", sources, output, load_value, control))
+        values = run(corner, folder, f"capacitance_{pin}_{'rise' if rising else 'fall'}",
+                     _deck(corner, cell, netlist, f"charge of {pin}", sources, output, load_value, control))
         if "charge" not in values:
             raise CheckError(f"{cell.name}: the charge measure printed nothing")
         key = "rise_capacitance" if rising else "fall_capacitance"
         rows.append(compare(kit, name, cell.name, "capacitance", f"{pin}/{key}",
-                            float(pins[pin][key]) * cap_unit, abs(values["charge"]) / vdd))
+                            float(pins[pin][key]) * cap_unit, abs(values["charge"]) / vdd,
+                            point=_point(slew, load_value)))
 
     # leakage of every state
     control = []
@@ -152,8 +143,8 @@ def second_cell(corner, cell, netlist, group, header, folder):
         control += [f"let leak{number} = leak{number} - {vdd:g}*i({source(p)})" for p, v in state.items() if v]
         control.append(f"print leak{number}")
     sources = _side_sources(cell, {p: 0 for p in cell.inputs}, vdd)
-    values = batch(corner, folder, "leakage",
-                   _deck(corner, cell, netlist, "leakage", sources, output, 1e-15, control, gmin=LEAKAGE_GMIN))
+    values = run(corner, folder, "leakage",
+                 _deck(corner, cell, netlist, "leakage", sources, output, 1e-15, control, gmin=LEAKAGE_GMIN))
     listed = {str(entry["when"]).strip('"'): float(entry["value"]) for entry in group.get_groups("leakage_power")}
     leakage = {}
     for number, state in enumerate(cell.states()):
@@ -187,8 +178,8 @@ def second_cell(corner, cell, netlist, group, header, folder):
                        "meas tran pend find supply at=$&tend",
                        "let pstart = supply[0]", "print esupply pstart pend thalf tend"]
             sources = [_ramp_source(pin, rising, vdd, slew, start, swing), *_side_sources(cell, side, vdd)]
-            values = batch(corner, folder, f"energy_{pin}_{table}_{i}",
-                           _deck(corner, cell, netlist, f"energy of {table}", sources, output, load_value, control))
+            values = run(corner, folder, f"energy_{pin}_{table}_{i}",
+                         _deck(corner, cell, netlist, f"energy of {table}", sources, output, load_value, control))
             if not {"esupply", "pstart", "pend", "tend"} <= set(values):
                 raise CheckError(f"{cell.name}: the supply energy measures printed nothing")
             supply = values["esupply"]
@@ -196,12 +187,14 @@ def second_cell(corner, cell, netlist, group, header, folder):
             if output_rising:
                 internal -= load_value * vdd ** 2
             library = float(values_table[i][0]) * energy_unit
-            rows.append(compare(kit, name, cell.name, "energy", f"{pin}-{output}/{table}/slew{i}", library, internal, supply))
+            rows.append(compare(kit, name, cell.name, "energy", f"{pin}-{output}/{table}/slew{i}", library, internal,
+                                supply, _point(slew, load_value)))
     return rows
 
 
-def second(kit_name, corner_name, root="."):
-    from .header import read_header
+def verify_second(kit_name, corner_name, root="."):
+    """Second simulations of every cell of one library; the rows go to build/verify/second.csv."""
+    from ..header import read_header
 
     root = Path(root).resolve()
     corner = corners.resolve(kit_name, corner_name, root)
@@ -217,17 +210,6 @@ def second(kit_name, corner_name, root="."):
         cell = cells.describe(corner.kit, name, netlist)
         folder = root / "build" / "verify" / "second" / kit_name / corner_name / name
         rows += second_cell(corner, cell, netlist, groups[name], header, folder)
+    replace_rows(root / "build" / "verify" / "second.csv", rows)
     return rows
 
-
-def write_csv(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["kit", "corner", "cell", "figure", "item", "library", "simulated", "reference",
-                         "error_pct", "bound_pct", "pass"])
-        for row in rows:
-            writer.writerow([row.kit, row.corner, row.cell, row.figure, row.item, f"{row.library:.6g}",
-                             f"{row.simulated:.6g}", f"{row.reference:.6g}", f"{row.error_pct:.3f}",
-                             f"{row.bound_pct:g}", "pass" if row.passed else "FAIL"])

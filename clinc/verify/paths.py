@@ -7,18 +7,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import rcx
-from .engine import TOOL_SECONDS, options
-from .report import merge_csv
+from .. import rcx
+from ..engine import DECKS, TOOL_SECONDS, options
+from .rows import Row, replace_rows
 
-REPOSITORY = Path(__file__).resolve().parent.parent
-DECK = REPOSITORY / "decks" / "path.sp"
-SCRIPT = REPOSITORY / "tcl" / "path.tcl"
+SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "path.tcl"
 
 LIMIT_PCT = 10.0
 # the SDF holds six decimals in ns, so summed rounding over a path stays far below this
 SDF_AGREEMENT_PS = 0.05
-COLUMNS = ["kit", "corner", "edge", "sta_ps", "spice_ps", "error_pct", "pass"]
 PROBLEM = re.compile(r"\b(warning|error)\b", re.I)
 
 
@@ -150,7 +147,7 @@ def spef(design, nets, note):
     cells = {stage.instance: stage.cell for stage in design.stages}
     pins = {stage.instance: (stage.input, stage.output) for stage in design.stages}
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design.top}"', '*DATE "not recorded"',
-             '*VENDOR "clinc"', '*PROGRAM "clinc.paths"', '*VERSION "1"',
+             '*VENDOR "clinc"', '*PROGRAM "clinc.verify.paths"', '*VERSION "1"',
              '*DESIGN_FLOW "PIN_CAP NONE"', f"// {note}", "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
              "*PORTS", f"{design.input} I", f"{design.output} O", ""]
@@ -313,38 +310,20 @@ def sta_delays(text, design, where="OpenSTA report"):
 
 # comparison
 
-@dataclass(frozen=True)
-class Row:
-    kit: str
-    corner: str
-    edge: str
-    sta_ps: float
-    spice_ps: float
-    error_pct: float
-    passed: bool
-
-    def fields(self):
-        return [self.kit, self.corner, self.edge, f"{self.sta_ps:.3f}", f"{self.spice_ps:.3f}",
-                f"{self.error_pct:.3f}", "pass" if self.passed else "fail"]
-
-
-def compare(kit, corner, edge, sta_ps, spice_ps, limit_pct=LIMIT_PCT):
+def compare(kit, corner, edge, sta_ps, spice_ps, limit_pct=LIMIT_PCT, cell="path", point=""):
+    """OpenSTA's delay of one launch edge (model) against ngspice's (direct), as a signed error in percent."""
     for name, value in (("sta_ps", sta_ps), ("spice_ps", spice_ps)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise PathError(f"{kit} {corner} {edge}: {name} is {value!r}, not a positive delay")
     error = (sta_ps - spice_ps) / spice_ps * 100
-    return Row(kit, corner, edge, float(sta_ps), float(spice_ps), error, abs(error) <= limit_pct)
+    return Row(kit, corner, cell, "paths", "delay", edge, point, float(sta_ps), float(spice_ps), error,
+               float(limit_pct), "%", "accuracy", abs(error) <= limit_pct, "delays in ps")
 
 
 def worst(rows):
     if not rows:
         raise PathError("no path rows to judge")
-    return max(rows, key=lambda row: abs(row.error_pct))
-
-
-def write_csv(path, rows):
-    """Writes rows, keeping those of other (kit, corner) pairs that the file already holds."""
-    merge_csv(path, COLUMNS, [row.fields() for row in rows], PathError)
+    return max(rows, key=lambda row: abs(row.error))
 
 
 # simulation
@@ -383,7 +362,7 @@ def node(name):
 
 
 def deck(design, corner, nets, netlists, source):
-    from .cells import subckt_ports
+    from ..cells import subckt_ports
 
     cells = []
     for stage in design.stages:
@@ -407,7 +386,7 @@ def deck(design, corner, nets, netlists, source):
             wires.append(f"c{node(net.name)}_{index} {node(point)} 0 {value:.9g}f")
 
     includes = sorted({f'.include "{Path(netlists[stage.cell]).resolve()}"' for stage in design.stages})
-    return Template(DECK.read_text()).substitute(
+    return Template((DECKS / "path.sp").read_text()).substitute(
         kit=corner.kit.name, corner=corner.name, vdd=f"{corner.vdd:g}", temp=f"{corner.temp:g}",
         models="\n".join(corner.model_lines), includes="\n".join(includes), cells="\n".join(cells),
         spef=source, wires="\n".join(wires), input=node(design.input), output=node(design.output),
@@ -415,8 +394,8 @@ def deck(design, corner, nets, netlists, source):
 
 
 def _simulate(corner, text, folder, probes, ramps, levels, inverting, stop, step):
-    from .engine import Session
-    from .measure import crossing
+    from ..engine import Session
+    from ..measure import crossing
 
     session = Session(corner, folder)
     session.load(text)
@@ -462,8 +441,8 @@ def simulate(design, corner, text, folder, liberty):
 # verify paths
 
 def verify_paths(kit, corner_name, root="."):
-    from .corners import resolve
-    from .netlists import path as netlist_path
+    from ..corners import resolve
+    from ..netlists import path as netlist_path
 
     root = Path(root).resolve()
     this = design(kit)
@@ -501,6 +480,8 @@ def verify_paths(kit, corner_name, root="."):
     text = deck(this, corner, list(read_spef(spef_path).values()), netlists, spef_path.relative_to(root))
     (folder / "path.sp").write_text(text)
     simulated = simulate(this, corner, text, folder / "run", liberty)
-    rows = [compare(kit, corner_name, edge, timed[edge], simulated[edge]) for edge in ("rise", "fall")]
-    write_csv(root / "build" / "verify" / "paths.csv", rows)
+    point = f"slew {this.slew_ns:g} ns, load {this.load_pf:g} pF"
+    rows = [compare(kit, corner_name, edge, timed[edge], simulated[edge], cell=this.top, point=point)
+            for edge in ("rise", "fall")]
+    replace_rows(root / "build" / "verify" / "paths.csv", rows)
     return rows

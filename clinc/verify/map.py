@@ -2,40 +2,22 @@ import json
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from .engine import TOOL_SECONDS
-from .report import merge_csv
+from ..engine import TOOL_SECONDS
+from .rows import Row, replace_rows
 
-REPOSITORY = Path(__file__).resolve().parent.parent
+REPOSITORY = Path(__file__).resolve().parents[2]
 YOSYS_SCRIPT = REPOSITORY / "tcl" / "map.tcl"
 STA_SCRIPT = REPOSITORY / "tcl" / "link.tcl"
 DESIGN = REPOSITORY / "tcl" / "parity4.v"
 TOP = "parity4"
-COLUMNS = ["kit", "corner", "design", "cells", "sta_cells", "pass", "reason"]
 PROBLEM = re.compile(r"\b(warning|error)\b", re.I)
 GENERIC_ASSIGN = re.compile(r"^\s*assign\s+[^=]+=\s*[^;]*[~&|^?!][^;]*;", re.M)
 
 
 class MapError(RuntimeError):
     pass
-
-
-@dataclass
-class MapResult:
-    kit: str
-    corner: str
-    design: str
-    cells: int = 0
-    sta_cells: int = 0
-    by_type: dict = field(default_factory=dict)
-    passed: bool = False
-    reason: str = ""
-
-    def fields(self):
-        return [self.kit, self.corner, self.design, str(self.cells), str(self.sta_cells),
-                "pass" if self.passed else "fail", self.reason]
 
 
 def library_cells(liberty):
@@ -107,8 +89,17 @@ def judge_sta(code, log):
     return int(found.group(1)), ""
 
 
-def write_csv(path, result):
-    merge_csv(path, COLUMNS, [result.fields()], MapError)
+def map_row(kit, corner, yosys_cells, sta_cells, reason, by_type=None):
+    """OpenSTA's linked instances (model) against the cells Yosys wrote (direct); the reason of a failure is the note."""
+    error = sta_cells - yosys_cells if yosys_cells is not None and sta_cells is not None else None
+    if error is None and not reason:
+        reason = "no instance count from Yosys or OpenSTA"
+    elif error and not reason:
+        reason = f"OpenSTA links {sta_cells} instances, Yosys wrote {yosys_cells}"
+    note = reason or ", ".join(f"{name} {count}" for name, count in sorted((by_type or {}).items()))
+    return Row(kit, corner, TOP, "map", "mapping", "instances", "",
+               None if sta_cells is None else float(sta_cells), None if yosys_cells is None else float(yosys_cells),
+               None if error is None else float(error), 0.0, "instances", "accuracy", not reason, note)
 
 
 def map_library(liberty, folder, kit="", corner=""):
@@ -119,35 +110,33 @@ def map_library(liberty, folder, kit="", corner=""):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("stat.json", "mapped.v"):
         (folder / stale).unlink(missing_ok=True)
-    result = MapResult(kit, corner, TOP)
 
     code, log = run(["yosys", "-q", "-l", "yosys.log", "-c", str(YOSYS_SCRIPT)], folder,
                     {"CLINC_LIBERTY": str(liberty), "CLINC_DESIGN": str(DESIGN), "CLINC_TOP": TOP}, "yosys.out")
     log += (folder / "yosys.log").read_text() if (folder / "yosys.log").exists() else ""
-    result.by_type, result.reason = judge_yosys(code, log, folder / "stat.json", folder / "mapped.v", cells)
-    if result.reason:
-        return result
-    result.cells = sum(result.by_type.values())
+    by_type, reason = judge_yosys(code, log, folder / "stat.json", folder / "mapped.v", cells)
+    if reason:
+        return map_row(kit, corner, None, None, reason)
+    mapped = sum(by_type.values())
 
     script = folder / "link.tcl"
     script.write_text(f"set liberty {{{liberty}}}\nset verilog {{{folder.resolve() / 'mapped.v'}}}\n"
                       f"set top {TOP}\nsource {{{STA_SCRIPT}}}\n")
     code, log = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, {}, "sta.log")
-    result.sta_cells, result.reason = judge_sta(code, log)
-    if not result.reason and result.sta_cells != result.cells:
-        result.reason = f"OpenSTA links {result.sta_cells} instances, Yosys wrote {result.cells}"
-    result.passed = not result.reason
-    return result
+    linked, reason = judge_sta(code, log)
+    if reason:
+        return map_row(kit, corner, mapped, None, reason)
+    return map_row(kit, corner, mapped, linked, "", by_type)
 
 
 def verify_map(kit, corner_name, root="."):
-    from .corners import resolve
+    from ..corners import resolve
 
     root = Path(root).resolve()
     corner = resolve(kit, corner_name, root)
     liberty = root / "build" / "lib" / kit / f"{corner.library_name}.lib"
     if not liberty.is_file():
         raise MapError(f"{liberty}: no written Liberty for {kit} {corner_name}")
-    result = map_library(liberty, root / "build" / "verify" / "map" / kit / corner_name, kit, corner_name)
-    write_csv(root / "build" / "verify" / "map.csv", result)
-    return result
+    row = map_library(liberty, root / "build" / "verify" / "map" / kit / corner_name, kit, corner_name)
+    replace_rows(root / "build" / "verify" / "map.csv", [row])
+    return row

@@ -1,0 +1,114 @@
+from pathlib import Path
+
+import pytest
+
+from clinc.verify.rows import COLUMNS, Row, RowError, read_rows, replace_rows, write_rows
+
+CASE = Path(__file__).parent / "cases" / "verify" / "rows.csv"
+
+ROWS = [
+    Row("sky130", "tt", "sky130_fd_sc_hd__inv_1", "second", "capacitance", "A/rise_capacitance",
+        "slew 6.667 ps, load 0.5 fF", 1.01e-15, 1e-15, 1.0000000000000009, 2.0, "%", "accuracy", True),
+    Row("ihp", "tt", "path", "paths", "delay", "fall", "slew 0.05 ns, load 0.005 pF", 120.0, 100.0, 20.0, 10.0, "%",
+        "accuracy", False, "delays in ps"),
+    Row("sky130", "tt", "parity4", "map", "mapping", "instances", "", None, None, None, 0.0, "instances", "accuracy",
+        False, 'Yosys failed; ERROR: ABC: "map", exit 1'),
+]
+
+
+def edited(tmp_path, old, new):
+    text = CASE.read_text()
+    assert old in text
+    path = tmp_path / "rows.csv"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# round trip
+
+def test_case_file_reads_as_written():
+    assert read_rows(CASE) == ROWS
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "verify" / "rows.csv"
+    write_rows(path, ROWS)
+    assert read_rows(path) == ROWS
+    assert path.read_text() == CASE.read_text()
+
+
+def test_keep_holds_rows_before_the_new_ones(tmp_path):
+    path = tmp_path / "rows.csv"
+    write_rows(path, ROWS)
+    write_rows(path, ROWS[:1], keep=lambda row: row.check != "second")
+    assert read_rows(path) == [*ROWS[1:], ROWS[0]]
+
+
+def test_replace_rows_replaces_own_kit_and_corner_only(tmp_path):
+    path = tmp_path / "rows.csv"
+    write_rows(path, ROWS)
+    again = Row("sky130", "tt", "path", "paths", "delay", "rise", "", 101.0, 100.0, 1.0, 10.0, "%", "accuracy", True)
+    replace_rows(path, [again])
+    assert read_rows(path) == [ROWS[1], again]
+    replace_rows(path, [])
+    assert read_rows(path) == [ROWS[1], again]
+
+
+def test_new_file_without_keep(tmp_path):
+    path = tmp_path / "rows.csv"
+    write_rows(path, ROWS, keep=lambda row: True)
+    assert read_rows(path) == ROWS
+
+
+# garbled files fail with their line
+
+@pytest.mark.parametrize("old, new, message", [
+    (",120.0,", ",12O.0,", r":3: model '12O.0' is not a number"),
+    (",100.0,20.0,", ",100.0,", r":3: 15 fields, 16 expected"),
+    (",1e-15,", ",nan,", r":2: direct is not a number"),
+    (",20.0,10.0,", ",20.0,ten,", r":3: bound 'ten' is not a number"),
+])
+def test_garbled_number_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(RowError, match=rf"{path}{message}"):
+        read_rows(path)
+
+
+@pytest.mark.parametrize("old, new", [("digest", "hash"), ("kit,corner,", "corner,kit,"), (",digest", "")])
+def test_wrong_header_fails(tmp_path, old, new):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(RowError, match=rf"{path}:1: header"):
+        read_rows(path)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "rows.csv"
+    path.write_text("")
+    with pytest.raises(RowError, match=rf"{path}:1: header None"):
+        read_rows(path)
+
+
+@pytest.mark.parametrize("old, new, line", [("accuracy,pass", "accuracy,yes", 2), ("accuracy,fail", "accuracy,", 3),
+                                            ("accuracy,pass", "accuracy,PASS", 2)])
+def test_bad_passed_field_fails(tmp_path, old, new, line):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(RowError, match=rf"{path}:{line}: passed is '{new.split(',')[1]}', not pass or fail"):
+        read_rows(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RowError, match=rf"{tmp_path / 'absent.csv'}: no rows"):
+        read_rows(tmp_path / "absent.csv")
+
+
+def test_garbled_file_is_not_overwritten(tmp_path):
+    path = edited(tmp_path, "accuracy,pass", "accuracy,yes")
+    text = path.read_text()
+    with pytest.raises(RowError, match=":2: passed"):
+        replace_rows(path, ROWS[1:2])
+    assert path.read_text() == text
+
+
+def test_columns_follow_the_row():
+    assert COLUMNS[:3] == ("kit", "corner", "cell") and COLUMNS[-3:] == ("passed", "note", "digest")
+    assert len(COLUMNS) == 16
