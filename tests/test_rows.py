@@ -37,6 +37,17 @@ def test_round_trip(tmp_path):
     assert path.read_text() == CASE.read_text()
 
 
+def test_numpy_numbers_are_written_as_plain_numbers(tmp_path):
+    import numpy as np
+
+    path = tmp_path / "rows.csv"
+    row = Row("ihp", "tt", "inv", "noise", "noise_immunity_low", "A-Y rest low", "", np.float64(0.72), np.float32(0.5),
+              np.float64(0.22), 0.015, "V", "accuracy", False)
+    write_rows(path, [row])
+    assert "np.float" not in path.read_text()
+    assert read_rows(path)[0].model == 0.72 and read_rows(path)[0].direct == 0.5
+
+
 def test_keep_holds_rows_before_the_new_ones(tmp_path):
     path = tmp_path / "rows.csv"
     write_rows(path, ROWS)

@@ -1,5 +1,6 @@
 import csv
 import math
+import numbers
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
@@ -39,8 +40,8 @@ def _text(value):
         return ""
     if isinstance(value, bool):
         return "pass" if value else "fail"
-    if isinstance(value, float):
-        return repr(value)
+    if isinstance(value, numbers.Real):
+        return repr(float(value))
     return str(value)
 
 
