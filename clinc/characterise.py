@@ -23,39 +23,84 @@ def kit_indices(liberty, cell):
     return found
 
 
-def task(job, folder):
-    """One (kit, corner, cell): loads the corner once and sweeps every measurement of the cell."""
-    root, kit_name, corner_name, cell_name = job
-    start = time.perf_counter()
+def _write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True))
+    os.replace(temporary, path)
+
+
+def _setting(root, kit_name, corner_name, cell_name):
     from .header import read_header
 
     corner = corners.resolve(kit_name, corner_name, root)
     shipped = corner.kit.shipped_liberty(corner)
-    header = read_header(shipped)
     netlist = netlists.path(corner.kit, corner_name, cell_name, root)
     cell = cells.describe(corner.kit, cell_name, netlist)
-    indices = kit_indices(shipped, cell_name)
+    thresholds = timing.Thresholds.from_header(read_header(shipped))
+    return corner, shipped, netlist, cell, thresholds
+
+
+def part_path(root, kit_name, corner_name, cell, pin, output, input_high):
+    rest = "high" if input_high else "low"
+    return shard_path(root, kit_name, corner_name, cell).with_suffix("") / f"{pin}-{output}_{rest}.json"
+
+
+def task(job, folder):
+    """Timing and power of one (kit, corner, cell): loads the corner once and sweeps every arc."""
+    root, kit_name, corner_name, cell_name = job
+    start = time.perf_counter()
+    corner, shipped, netlist, cell, thresholds = _setting(root, kit_name, corner_name, cell_name)
     session = Session(corner, folder)
     bench = Bench(session, corner, cell, netlist)
-    thresholds = timing.Thresholds.from_header(header)
     witness = bench.witness()
-    result = timing.characterise(bench, cell, indices, thresholds)
-    failed = result["failed"]
-    from . import noise
-
-    loads = {key: value["cell_rise"][1] for key, value in indices.items()}
-    noise_list, noise_runs, noise_failed = noise.characterise(bench, cell, result["timing"], loads, thresholds)
-    failed += noise_failed
+    result = timing.characterise(bench, cell, kit_indices(shipped, cell_name), thresholds)
     shard = {
         "kit": kit_name, "corner": corner_name, "cell": cell_name, "library": corner.library_name,
         "area": cell.area, "pg_pins": {port: {"pg_type": corner.kit.pg_types[port], "voltage_name": port} for port in cell.supplies},
         "pins": result["pins"], "leakage": result["leakage"], "timing": result["timing"],
-        "internal_power": result["internal_power"], "noise": noise_list, "witness": witness, "failed": failed,
+        "internal_power": result["internal_power"], "noise": [], "witness": witness, "failed": result["failed"],
         "runs": session.runs, "load_seconds": session.load_seconds, "run_seconds": session.run_seconds,
         "seconds": time.perf_counter() - start,
     }
+    _write(shard_path(root, kit_name, corner_name, cell_name), shard)
+
+
+def noise_task(job, folder):
+    """Noise tables of one input of a cell at one rest level, from the timing tables of its shard."""
+    from . import noise
+
+    root, kit_name, corner_name, cell_name, pin, output, input_high = job
+    start = time.perf_counter()
+    corner, shipped, netlist, cell, thresholds = _setting(root, kit_name, corner_name, cell_name)
+    shard = json.loads(shard_path(root, kit_name, corner_name, cell_name).read_text())
+    session = Session(corner, folder)
+    bench = Bench(session, corner, cell, netlist)
+    loads = {key: value["cell_rise"][1] for key, value in kit_indices(shipped, cell_name).items()}
+    entry, failed = noise.characterise_rest(bench, cell, pin, output, input_high, shard["timing"], loads, thresholds)
+    _write(part_path(root, kit_name, corner_name, cell_name, pin, output, input_high),
+           {"entry": entry, "failed": failed, "runs": session.runs, "load_seconds": session.load_seconds,
+            "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start})
+
+
+def merge(root, kit_name, corner_name, cell_name, rests, outcome):
+    """The cell's shard with the noise parts of its rests in order; a rest whose task did not finish is
+    listed under failed, never filled in."""
     path = shard_path(root, kit_name, corner_name, cell_name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(shard, indent=1, sort_keys=True))
-    os.replace(temporary, path)
+    shard = json.loads(path.read_text())
+    shard["noise"] = []
+    shard["failed"] = [item for item in shard["failed"] if "noise" not in item["what"]]
+    for pin, output, input_high in rests:
+        part = part_path(root, kit_name, corner_name, cell_name, pin, output, input_high)
+        rest = "high" if input_high else "low"
+        status = outcome.get(f"{kit_name}/{corner_name}/{cell_name}/{part.stem}", ("missing", 0))[0]
+        if status != "done" or not part.is_file():
+            shard["failed"].append({"what": f"{pin}-{output}/noise_immunity_{rest}",
+                                    "reason": f"the noise task {status} twice or wrote nothing; see build/run"})
+            continue
+        found = json.loads(part.read_text())
+        shard["noise"] += [found["entry"]] if found["entry"] else []
+        shard["failed"] += found["failed"]
+        for key in ("runs", "load_seconds", "run_seconds", "seconds"):
+            shard[key] += found[key]
+    _write(path, shard)

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import characterise, corners, netlists
+from . import cells, characterise, corners, netlists
 from .engine import Supervisor
 
 BUILT = ("tt",)
@@ -26,10 +26,11 @@ def commit(root):
 
 
 def prepare(root, kit_names, corner_names, cell_names=None):
-    """Corner records, headers and netlists; every bad input stops here, before any worker starts."""
+    """Timing tasks and the noise rests of each cell; every bad input stops here, before any worker starts."""
     from .header import read_header
+    from .noise import rests
 
-    jobs = []
+    jobs, noise = [], {}
     for kit_name in kit_names:
         kit = corners.kit(kit_name)
         chosen = cell_names or kit.cells
@@ -42,8 +43,36 @@ def prepare(root, kit_names, corner_names, cell_names=None):
         extracted = netlists.extract(kit, root)
         for corner in resolved:
             netlists.write(corner, extracted, root)
-            jobs += [(f"{kit_name}/{corner.name}/{cell}", (str(root), kit_name, corner.name, cell)) for cell in chosen]
-    return jobs
+            for cell in chosen:
+                name = f"{kit_name}/{corner.name}/{cell}"
+                jobs.append((name, (str(root), kit_name, corner.name, cell)))
+                described = cells.describe(kit, cell, netlists.path(kit, corner.name, cell, root))
+                noise[name] = rests(described)
+    return jobs, noise
+
+
+def characterise_all(root, jobs, noise, workers):
+    """Timing of every cell, then the noise of every input and rest level as tasks of their own, merged
+    into the cell's shard; returns the tasks that did not finish."""
+    supervisor = Supervisor(workers, root / "build" / "run")
+    outcome = supervisor.run(characterise.task, jobs)
+    tasks = []
+    for name, job in jobs:
+        if outcome[name][0] != "done":
+            continue
+        for pin, output, input_high in noise[name]:
+            rest = "high" if input_high else "low"
+            tasks.append((f"{name}/{pin}-{output}_{rest}", (*job, pin, output, input_high)))
+    # dearest runs first, so that the largest cell does not start last
+    def cost(task):
+        shard = json.loads(characterise.shard_path(*task[1][:4]).read_text())
+        return -shard["run_seconds"] / max(shard["runs"], 1)
+
+    outcome.update(supervisor.run(characterise.noise_task, sorted(tasks, key=cost)))
+    for name, job in jobs:
+        if outcome[name][0] == "done":
+            characterise.merge(*job, noise[name], outcome)
+    return [name for name, (status, _) in outcome.items() if status != "done"]
 
 
 def left_out_path(root, kit_name, corner_name):
@@ -148,12 +177,10 @@ def run(args):
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
     corner_names = args.corner or list(BUILT)
-    jobs = prepare(root, kits, corner_names, args.cell)
-    supervisor = Supervisor(args.jobs, root / "build" / "run")
-    outcome = supervisor.run(characterise.task, jobs)
-    broken = [name for name, (status, _) in outcome.items() if status != "done"]
+    jobs, noise = prepare(root, kits, corner_names, args.cell)
+    broken = characterise_all(root, jobs, noise, args.jobs)
     for name in broken:
-        print(f"{name}: {outcome[name][0]} after {outcome[name][1]} attempts; see build/run")
+        print(f"{name}: did not finish; see its worker log under build/run")
 
     unchecked = noise_check.verify_all(root, kits, corner_names, args.cell, args.jobs)
     for line in unchecked:

@@ -31,7 +31,7 @@ ACCURATE = 0.8
 BOUND = (5.0, 15e-3)
 HALF = 0.5
 NO_FAILURE = 10.0
-SAFE_SEED = 0.9
+LADDER = 0.85
 
 
 class SearchFailed(RuntimeError):
@@ -540,9 +540,9 @@ class Table:
             if propagation and not splits:
                 top = self.top()
                 if top > self.heights[-1] + HEIGHT_TOLERANCE:
+                    # a full axis moves its last point up to the new top rather than passing MAX_POINTS
                     if len(self.heights) >= MAX_POINTS:
-                        raise GridError(f"the height axis is full at {MAX_POINTS} points below the table's "
-                                        f"greatest immunity of {top:.4g} V")
+                        self.heights.pop()
                     self.heights.append(top)
                     continue
             if not splits:
@@ -565,15 +565,18 @@ class Table:
         self.refine(False)
 
     def refine_propagation(self):
-        """Heights from the sweep below the table's top, and one just under the least immunity of the plane.
+        """Heights from the sweep below the table's top, and a ladder from the top down to a little under
+        the least immunity of the plane, each rung LADDER times the one above.
 
-        The widest glitches all fail near the least immunity, so without a height in its safe-side band the
-        interval below it would span the cliff with its midpoint in the accuracy band at every wide width."""
+        A point's cliff then lies in an interval whose midpoint falls in the safe-side band, because
+        the rung below the cliff is at least LADDER of the point's own immunity; without the ladder the
+        interval below each cliff spans it with its midpoint in the accuracy band."""
         top = self.top()
-        least = SAFE_SEED * min(self.immunity(w, load) for w in self.widths for load in self.loads)
-        heights = [h for h in self.sweep if h < top * (1 - 1e-3)] + [top]
-        if heights[0] < least < top and all(abs(least - h) > HEIGHT_TOLERANCE for h in heights):
-            heights.append(least)
+        least = min(self.immunity(w, load) for w in self.widths for load in self.loads)
+        rungs = [top]
+        while rungs[-1] >= least and rungs[-1] * LADDER > self.sweep[0]:
+            rungs.append(rungs[-1] * LADDER)
+        heights = [h for h in self.sweep if h < rungs[-1] * (1 - 1e-3)] + rungs
         self.heights = sorted(heights)
         self.refine(True)
 
@@ -685,22 +688,37 @@ def arc_loads(kit_loads, pin, output):
     return loads
 
 
+def rests(cell):
+    """Every (input, output, input at rest high) that gets noise tables, in the order of the shard."""
+    return [(pin, output, input_high) for output in cell.outputs for pin, _, _ in cell.arcs(output)
+            for input_high in (False, True)]
+
+
+def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds):
+    """Noise tables of one input at one rest level; returns the entry, or None, and what was left out."""
+    rest = "high" if input_high else "low"
+    sides = next(sides for name, _, sides in cell.arcs(output) if name == pin)
+    failed = []
+    before = bench.session.runs
+    try:
+        loads = arc_loads(kit_loads, pin, output)
+        entry = characterise_pin(bench, cell, pin, output, sides[0], input_high, timing_entries, loads, thresholds,
+                                 failed)
+    except (SearchFailed, GridError, SimulationFailed, NoiseError) as error:
+        entry = None
+        failed.append({"what": f"{pin}-{output}/noise_immunity_{rest}", "reason": str(error)})
+    print(f"{pin} at rest {rest}: {bench.session.runs - before} noise runs", flush=True)
+    return entry, failed
+
+
 def characterise(bench, cell, timing_entries, kit_loads, thresholds):
     """Noise tables of every input of a combinational cell at both rest levels.
 
     kit_loads is the kit's load index, one list for the cell or a dict keyed by (input, output)."""
     noise, failed = [], []
     first = bench.session.runs
-    for output in cell.outputs:
-        for pin, sense, sides in cell.arcs(output):
-            for input_high in (False, True):
-                rest = "high" if input_high else "low"
-                before = bench.session.runs
-                try:
-                    loads = arc_loads(kit_loads, pin, output)
-                    noise.append(characterise_pin(bench, cell, pin, output, sides[0], input_high,
-                                                  timing_entries, loads, thresholds, failed))
-                except (SearchFailed, GridError, SimulationFailed, NoiseError) as error:
-                    failed.append({"what": f"{pin}-{output}/noise_immunity_{rest}", "reason": str(error)})
-                print(f"{pin} at rest {rest}: {bench.session.runs - before} noise runs", flush=True)
+    for pin, output, input_high in rests(cell):
+        entry, missed = characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds)
+        noise += [entry] if entry else []
+        failed += missed
     return noise, bench.session.runs - first, failed

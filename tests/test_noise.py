@@ -311,3 +311,14 @@ def test_safe_band_midpoint_counts_only_a_table_below_the_run():
     assert fixed_midpoint(surface(0.16, 0.55), 0.2 - 0.15)[0] == 0.0
     # above its own immunity a point is in no band
     assert fixed_midpoint(surface(0.16, 0.45), 0.2 + 0.15)[0] == 0.0
+
+
+def test_height_axis_starts_from_the_sweep_and_a_ladder_under_the_top():
+    table = surface(0.3, immunity=0.6)
+    table.top = lambda: 0.9
+    table.refine_propagation()
+    # rungs at 0.9, 0.765 and 0.650 stay at or above the least immunity of 0.6, so one more is placed under it
+    rungs = [0.9 * noise.LADDER ** k for k in range(4)]
+    assert all(any(abs(h - rung) < 1e-12 for h in table.heights) for rung in rungs)
+    assert not any(abs(h - 0.9 * noise.LADDER ** 4) < 1e-12 for h in table.heights)
+    assert table.heights[:3] == pytest.approx([0.1, 0.3, 0.5])
