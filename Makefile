@@ -2,22 +2,29 @@ PYTHON := .venv/bin/python
 JOBS ?= $(shell nproc)
 INSTALLED := .venv/installed
 
-.PHONY: lib test unit verify signoff report pending pending-shards
+.PHONY: lib sample test unit verify signoff signoff-full report pending pending-shards
 
 lib: $(INSTALLED)
-	$(PYTHON) -m clinc run --jobs $(JOBS)
+	@status=0; \
+	$(PYTHON) -m clinc run --jobs $(JOBS) || status=1; \
+	$(MAKE) --no-print-directory signoff-full || status=1; \
+	$(PYTHON) -m clinc pending --shards || status=1; \
+	exit $$status
+
+sample: $(INSTALLED)
+	$(PYTHON) -m clinc run --sample --jobs $(JOBS)
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 verify: $(INSTALLED)
-	$(PYTHON) -m clinc verify --jobs $(JOBS)
+	$(PYTHON) -m clinc verify --sample --jobs $(JOBS)
 
 pending: $(INSTALLED)
 	$(PYTHON) -m clinc pending
 
 report: $(INSTALLED)
-	$(PYTHON) -m clinc report
+	$(PYTHON) -m clinc report --sample
 
 # date the install by a stamp file, because .venv/bin/python is a link that carries the date of the system interpreter
 $(INSTALLED): pyproject.toml
@@ -27,6 +34,12 @@ $(INSTALLED): pyproject.toml
 
 signoff:
 	@status=0; \
+	signoff run signoff/sky130-sample.toml || status=1; \
+	signoff run signoff/ihp-sample.toml || status=1; \
+	exit $$status
+
+signoff-full:
+	@status=0; \
 	signoff run signoff/sky130.toml || status=1; \
 	signoff run signoff/ihp.toml || status=1; \
 	exit $$status
@@ -35,7 +48,7 @@ test: $(INSTALLED)
 	@status=0; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
-	$(MAKE) --no-print-directory lib || status=1; \
+	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory verify || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory report || status=1; \

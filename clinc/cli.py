@@ -4,6 +4,7 @@ import os
 import shlex
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import cells, characterise, corners, netlists
@@ -25,25 +26,46 @@ def commit(root):
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
-def prepare(root, kit_names, corner_names, cell_names=None):
+def sample_cells(root, kit_name):
+    """The fixed CI sample of a kit, as its sample configuration lists it."""
+    path = Path(root, "signoff", f"{kit_name}-sample.toml")
+    try:
+        cells_ = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise RunError(f"{path}: no [library] cells list ({error})") from None
+    if not isinstance(cells_, list) or not cells_ or not all(isinstance(cell, str) for cell in cells_):
+        raise RunError(f"{path}: [library] cells is not a list of cell names")
+    return cells_
+
+
+def selection(root, kit_names, cell_names=None, sample=False):
+    """The cells of each kit that a run builds: the named ones, the sample, or every cell."""
+    chosen = {}
+    for kit_name in kit_names:
+        kit = corners.kit(kit_name)
+        cells_ = sample_cells(root, kit_name) if sample else cell_names or kit.cells
+        unknown = [cell for cell in cells_ if cell not in kit.cells]
+        if unknown:
+            raise RunError(f"unknown cell {', '.join(unknown)} for {kit_name}; its cells are {', '.join(kit.cells)}")
+        chosen[kit_name] = list(cells_)
+    return chosen
+
+
+def prepare(root, chosen, corner_names):
     """Timing tasks and the noise rests of each cell; every bad input stops here, before any worker starts."""
     from .header import read_header
     from .noise import rests
 
     jobs, noise = [], {}
-    for kit_name in kit_names:
+    for kit_name, chosen_cells in chosen.items():
         kit = corners.kit(kit_name)
-        chosen = cell_names or kit.cells
-        unknown = [cell for cell in chosen if cell not in kit.cells]
-        if unknown:
-            raise RunError(f"unknown cell {', '.join(unknown)} for {kit_name}; its cells are {', '.join(kit.cells)}")
         resolved = [corners.resolve(kit_name, name, root) for name in corner_names]
         for corner in resolved:
             read_header(corner.kit.shipped_liberty(corner))
         extracted = netlists.extract(kit, root)
         for corner in resolved:
             netlists.write(corner, extracted, root)
-            for cell in chosen:
+            for cell in chosen_cells:
                 name = f"{kit_name}/{corner.name}/{cell}"
                 jobs.append((name, (str(root), kit_name, corner.name, cell)))
                 described = cells.describe(kit, cell, netlists.path(kit, corner.name, cell, root))
@@ -79,7 +101,7 @@ def left_out_path(root, kit_name, corner_name):
     return Path(root, "build", "verify", f"left_out_{kit_name}_{corner_name}.json")
 
 
-def judged(root, kit_name, corner_name):
+def judged(root, kit_name, corner_name, cell_names):
     """Corner, header and shards of one library, without the noise tables whose verdict is a miss.
 
     A noise table with no verdict, or a verdict on other values than its shard holds, stops the stage."""
@@ -88,7 +110,7 @@ def judged(root, kit_name, corner_name):
 
     corner = corners.resolve(kit_name, corner_name, root)
     shards, unfinished = [], []
-    for cell in corner.kit.cells:
+    for cell in cell_names:
         path = characterise.shard_path(root, kit_name, corner_name, cell)
         if not path.is_file():
             unfinished.append((kit_name, corner_name, cell, "characterisation did not finish"))
@@ -106,15 +128,15 @@ def library_path(root, kit_name, corner):
     return Path(root, "build", "lib", kit_name, f"{corner.library_name}.lib")
 
 
-def read_back(root, kit_names, corner_names):
+def read_back(root, chosen, corner_names):
     """Every noise group of the written libraries against the judged tables; returns the rows that differ."""
     from . import liberty
     from .verify import readback, write_rows
 
     rows = []
-    for kit_name in kit_names:
+    for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
-            corner, header, shards, _ = judged(root, kit_name, corner_name)
+            corner, header, shards, _ = judged(root, kit_name, corner_name, cell_names)
             # the cells that the writer leaves out for their timing hold no noise groups either
             _, dropped = liberty.render_library(header, shards, "", "")
             try:
@@ -126,14 +148,14 @@ def read_back(root, kit_names, corner_names):
     return [row for row in rows if not row.passed]
 
 
-def write_libraries(root, kit_names, corner_names, command):
+def write_libraries(root, chosen, corner_names, command):
     """Liberty of every kit and corner without the noise tables that missed, and the list of left-out tables."""
     from . import liberty
 
     written, left_out = [], []
-    for kit_name in kit_names:
+    for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
-            corner, header, shards, unfinished = judged(root, kit_name, corner_name)
+            corner, header, shards, unfinished = judged(root, kit_name, corner_name, cell_names)
             left_out += unfinished
             target = library_path(root, kit_name, corner)
             target.parent.mkdir(parents=True, exist_ok=True)
@@ -143,7 +165,7 @@ def write_libraries(root, kit_names, corner_names, command):
                       for shard in shards for item in shard["failed"]}
             path = left_out_path(root, kit_name, corner_name)
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(tables, indent=1, sort_keys=True))
+            path.write_text(json.dumps({"cells": cell_names, "tables": tables}, indent=1, sort_keys=True))
             written.append(target)
     return written, left_out
 
@@ -177,17 +199,18 @@ def run(args):
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
     corner_names = args.corner or list(BUILT)
-    jobs, noise = prepare(root, kits, corner_names, args.cell)
+    chosen = selection(root, kits, args.cell, args.sample)
+    jobs, noise = prepare(root, chosen, corner_names)
     broken = characterise_all(root, jobs, noise, args.jobs)
     for name in broken:
         print(f"{name}: did not finish; see its worker log under build/run")
 
-    unchecked = noise_check.verify_all(root, kits, corner_names, args.cell, args.jobs)
+    unchecked = noise_check.verify_all(root, chosen, corner_names, args.jobs)
     for line in unchecked:
         print(f"FAIL {line}")
 
-    written, left_out = write_libraries(root, kits, corner_names, args.given)
-    mismatched = read_back(root, kits, corner_names)
+    written, left_out = write_libraries(root, chosen, corner_names, args.given)
+    mismatched = read_back(root, chosen, corner_names)
     for path in written:
         print(f"wrote {path.relative_to(root)}")
     for kit_name, corner_name, cell, reason in left_out:
@@ -226,13 +249,14 @@ def verify(args):
 
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
+    chosen = selection(root, kits, None, args.sample)
     failures = []
     if "second" in args.what:
         rows = []
         for kit_name in kits:
             for corner_name in BUILT:
                 try:
-                    rows += second.verify_second(kit_name, corner_name, root)
+                    rows += second.verify_second(kit_name, corner_name, root, chosen[kit_name])
                 except (second.CheckError, RowError) as error:
                     failures.append(f"second {kit_name}/{corner_name}: {error}")
         for row in rows:
@@ -268,7 +292,7 @@ def verify(args):
                     failures.append(f"map {kit_name}/{corner_name}: {row.note}")
     if "readback" in args.what:
         try:
-            mismatched = read_back(root, kits, BUILT)
+            mismatched = read_back(root, chosen, BUILT)
         except RunError as error:
             failures.append(f"readback: {error}")
             mismatched = []
@@ -277,7 +301,7 @@ def verify(args):
     if "noise" in args.what:
         from .verify import noise as noise_check
 
-        failures += noise_check.verify_all(root, kits, BUILT, None, args.jobs)
+        failures += noise_check.verify_all(root, chosen, BUILT, args.jobs)
     for line in failures:
         print(f"FAIL {line}")
     print(f"verify: {'FAIL' if failures else 'pass'} ({', '.join(args.what)})")
@@ -288,7 +312,7 @@ def report(args):
     from .report import ReportError, histograms
 
     try:
-        for line in histograms(args.root, list(corners.KITS), BUILT):
+        for line in histograms(args.root, list(corners.KITS), BUILT, "-sample" if args.sample else ""):
             print(line)
     except ReportError as error:
         print(f"clinc: {error}", file=sys.stderr)
@@ -331,6 +355,8 @@ def main(argv=None):
     build.add_argument("--cell", action="append",
                        help="full cell name, for example sky130_fd_sc_hd__inv_1; repeat for more "
                             "(default: every cell of the kit)")
+    build.add_argument("--sample", action="store_true",
+                       help="build only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
     build.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes, one ngspice session each (default: {cpus}, the CPU count)")
 
@@ -338,12 +364,16 @@ def main(argv=None):
     check.add_argument("what", nargs="*", choices=["readback", "noise", "paths", "map", "second"],
                        help="the checks to run; without one, readback, paths, map and second (noise judges "
                             "the shards again, so the Liberty must be written again after it)")
+    check.add_argument("--sample", action="store_true",
+                       help="check only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
     check.add_argument("--kit", action="append",
                        help=f"kit to check, one of {kits}; repeat for more (default: every kit)")
     check.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes of verify noise, one per cell at a time (default: {cpus}, the CPU count)")
 
-    commands.add_parser("report", help="histograms of the reference and noise errors under build/report")
+    drawing = commands.add_parser("report", help="histograms of the reference and noise errors under build/report")
+    drawing.add_argument("--sample", action="store_true",
+                         help="take the reference errors from the signoff run of signoff/<kit>-sample.toml")
 
     listing = commands.add_parser("pending", help="print signoff/pending; fails if an accuracy gate stands on it")
     listing.add_argument("--shards", action="store_true",

@@ -382,6 +382,10 @@ class Table:
             self.immunities[key] = value
         return self.immunities[key]
 
+    def between(self, width, load, corners):
+        """Immunity at a point off the grid, searched around the mean of its neighbours."""
+        return self.immunity(width, load, sum(self.immunity(*corner) for corner in corners) / len(corners))
+
     @staticmethod
     def middle(a, b):
         return math.sqrt(a * b)
@@ -433,9 +437,8 @@ class Table:
             middle = self.middle(a, b)
             if propagation:
                 height, load = other
-                immunity = self.immunity_miss(middle, load, [(a, load), (b, load)])
-                found = max(immunity, self.propagation_miss(
-                    middle, height, load, [(a, height, load), (b, height, load)], self.immunity(middle, load)))
+                found = self.propagation_miss(middle, height, load, [(a, height, load), (b, height, load)],
+                                              self.between(middle, load, [(a, load), (b, load)]))
             else:
                 (load,) = other
                 found = self.immunity_miss(middle, load, [(a, load), (b, load)])
@@ -443,9 +446,8 @@ class Table:
             middle = self.middle(a, b)
             if propagation:
                 width, height = other
-                immunity = self.immunity_miss(width, middle, [(width, a), (width, b)])
-                found = max(immunity, self.propagation_miss(
-                    width, height, middle, [(width, height, a), (width, height, b)], self.immunity(width, middle)))
+                found = self.propagation_miss(width, height, middle, [(width, height, a), (width, height, b)],
+                                              self.between(width, middle, [(width, a), (width, b)]))
             else:
                 (width,) = other
                 found = self.immunity_miss(width, middle, [(width, a), (width, b)])
@@ -459,10 +461,11 @@ class Table:
             return self.misses[key][0]
         width, load = self.middle(wa, wb), self.middle(la, lb)
         plane = [(wa, la), (wa, lb), (wb, la), (wb, lb)]
-        found = self.immunity_miss(width, load, plane)
-        if height is not None:
-            found = max(found, self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
-                                                     self.immunity(width, load)))
+        if height is None:
+            found = self.immunity_miss(width, load, plane)
+        else:
+            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
+                                          self.between(width, load, plane))
         self.misses[key] = found
         return found[0]
 
@@ -665,9 +668,9 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
     entry = {"pin": output, "related_pin": pin, "input_rest": "high" if input_high else "low",
              "output_rest": "high" if output_high else "low", "when": when(side) if side else None,
              "immunity": table.immunity_table(), "rejection": rejection}
+    # the propagation plane refines on its own from here, so the immunity table keeps its grid
     try:
         table.refine_propagation()
-        entry["immunity"] = table.immunity_table()
         entry["propagation"] = table.propagation_tables()
     except (SearchFailed, GridError, SimulationFailed) as error:
         failed.append({"what": f"{pin}-{output}/propagated_noise_{entry['output_rest']}", "reason": str(error)})

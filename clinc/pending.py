@@ -46,26 +46,34 @@ def report(path):
 
 
 def left_out(folder):
-    """Every table that the last run's Liberty stage left out, as {pending key: reason}."""
+    """Every table that the last run's Liberty stage left out, as {pending key: reason}, and the cells it
+    built, as kit/corner/cell."""
     paths = sorted(Path(folder).glob("left_out_*.json"))
     if not paths:
         raise PendingError(f"{folder}: no list of left-out tables; the Liberty stage has not run")
-    found = {}
+    found, built = {}, set()
     for path in paths:
         try:
-            tables = json.loads(path.read_text())
+            listed = json.loads(path.read_text())
+            tables, cells = listed["tables"], listed["cells"]
             if not isinstance(tables, dict) or not all(isinstance(reason, str) for reason in tables.values()):
-                raise ValueError("not a mapping of keys to reasons")
-        except ValueError as error:
+                raise ValueError("tables is not a mapping of keys to reasons")
+            if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+                raise ValueError("cells is not a list of names")
+        except (ValueError, KeyError, TypeError) as error:
             raise PendingError(f"{path}: not a list of left-out tables ({error})") from None
+        kit_corner = path.stem.removeprefix("left_out_").replace("_", "/", 1)
         found.update(tables)
-    return found
+        built.update(f"{kit_corner}/{cell}" for cell in cells)
+    return found, built
 
 
 def compare_left_out(found, folder):
-    """Rows missing for tables that the run leaves out, and omitted rows whose table is now written."""
-    wanted = left_out(folder)
+    """Rows missing for tables that the run leaves out, and omitted rows of cells that the run built whose
+    table is now written; rows of cells that the run did not build are not judged."""
+    wanted, built = left_out(folder)
     listed = {key for _, key, _ in found if key.startswith("clinc:omitted:")}
+    listed = {key for key in listed if "/".join(key.removeprefix("clinc:omitted:").split("/")[:3]) in built}
     missing = [(key, wanted[key]) for key in sorted(set(wanted) - listed)]
     stale = sorted(listed - set(wanted))
     return missing, stale

@@ -92,8 +92,9 @@ def worst_of(band, values):
 UNITS = {"immunity": "mV", "height": "mV", "width": "ps", "peak_time_ratio": ""}
 
 
-def histograms(root, kit_names, corner_names):
-    """PNG histograms of the reference errors and of the noise errors, and a short summary."""
+def histograms(root, kit_names, corner_names, suffix=""):
+    """PNG histograms of the reference errors and of the noise errors, and a short summary; suffix names
+    the signoff configuration of each kit (kit plus suffix)."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -105,7 +106,8 @@ def histograms(root, kit_names, corner_names):
     lines = []
     for kit_name in kit_names:
         for corner_name in corner_names:
-            errors = reference_errors(Path(root, "build", "signoff", kit_name, "models", f"reference.{corner_name}.csv"))
+            errors = reference_errors(Path(root, "build", "signoff", kit_name + suffix, "models",
+                                           f"reference.{corner_name}.csv"))
             figure, axes = plt.subplots(figsize=(6, 4))
             axes.hist(errors, bins=40)
             axes.set_xlabel("own table against the kit's table (%)")

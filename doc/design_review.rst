@@ -303,3 +303,102 @@ Review of the changes
      - minor
      - Corrected, with the runs that gave the figures.
      - None needed beyond the corrected text.
+
+Review of the noise and CI changes
+----------------------------------
+
+The revised noise rules and CI plan of the architecture (findings R10 to R16 and m10 to m12 of the
+shared design review) are built as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R10
+     - A safe-side rule with no tolerance split planes past 16 points on misses of 0.1 mV
+       (sg13g2_inv_1, A at rest low: 49.4 mV read against 49.5 mV run).
+     - serious
+     - Between 80% and 100% of a point's own immunity the table may read above a run, and below
+       it by no more than 5% or 15 mV (``judge_safe``; ``Table.propagation_miss`` at midpoints,
+       against half that bound).  The class bound was not widened.
+     - ``tests/test_verify_noise.py::test_judge_safe_below_the_run_just_past_the_percent_bound``,
+       ``..._floor``, ``test_judge_safe_allows_any_reading_above_the_run``;
+       ``tests/test_noise.py::test_safe_band_midpoint_counts_only_a_table_below_the_run``;
+       ``clinc verify noise`` safe-band rows of both kits.
+   * - R11
+     - Height axes needed more than 16 points against half the bound, so every propagation table
+       was left out.
+     - serious
+     - An axis stops at 16 points with its worst miss; every cell whose stopped axis misses by
+       more than half the bound must hold the sum of its three axis misses to the full bound,
+       and the open axes refine until it does, or the table is left out with its miss.  The
+       height axis starts from a ladder of rungs 0.85 apart under the table's top, so that every
+       plane point's cliff lies in an interval whose midpoint is in the safe-side band.
+     - ``tests/test_noise.py::test_a_height_axis_that_needs_19_points_leaves_the_table_out_with_its_miss``,
+       ``test_a_stopped_height_axis_is_met_by_refining_the_others``,
+       ``test_height_axis_starts_from_the_sweep_and_a_ladder_under_the_top``; the count of
+       written tables in ``runs/``.
+   * - R12
+     - Noise cost 2,000 to 4,100 runs per pin and rest level, and nand3_4 held the stage.
+     - serious
+     - Noise is one task per (kit, corner, cell, pin, rest level) after the cell's timing task,
+       merged into the cell's shard.  CI builds the fixed sample of ``signoff/<kit>-sample.toml``;
+       ``make lib`` builds every cell.  The sample at every corner and the cost goal belong to
+       later issues.
+     - ``tests/test_characterise.py`` (merge order, a crashed task listed and not filled in);
+       CI time on two cores in the closing note.
+   * - R13
+     - A safe-side rule on the input height accepts 0.665 V where the run gives 0.858 V.
+     - serious
+     - Not built; the one-sided output bound of R10 stands instead.
+     - As R10.
+   * - R14
+     - Midpoints were judged by the output bound in the safe-side band, and unseen points
+       placed relative to the grid flipped a verdict when a neighbouring grid moved.
+     - serious
+     - Each midpoint is judged by its band.  Unseen points lie at seeded fractions of each axis's
+       domain (logarithmic in width and load), moved off grid values, with one generator per
+       table; only the last-interval point is tied to the grid.
+     - ``tests/test_noise.py::test_accuracy_band_midpoint_just_past_half_the_bound_both_ways``;
+       ``tests/test_verify_noise.py::test_an_unchanged_table_keeps_its_verdict_when_a_neighbouring_grid_changes``,
+       ``test_points_move_only_when_the_domain_moves``.
+   * - R15
+     - A writer fault or a stale verdict passed every check.
+     - serious
+     - Every verdict row carries a digest of the table it judged; the Liberty stage stops on a
+       missing or stale verdict and leaves out the tables that missed; every written noise group
+       is read back and compared exactly; ``clinc pending --shards`` fails where a left-out
+       table has no row or a row's table is written.
+     - ``tests/test_verify_noise.py::test_a_stale_verdict_stops_the_liberty_stage``,
+       ``test_a_missing_verdict_stops_the_liberty_stage``;
+       ``tests/test_readback.py::test_planted_width_in_ps_fails`` with
+       ``tests/faults/noise_width_ps.patch``;
+       ``tests/test_pending.py::test_left_out_table_needs_its_row``.
+   * - R16
+     - A timing arc left out after missing ``signoff`` was never simulated again.
+     - serious
+     - No timing arc is left out now.  The rule stands in the header of ``signoff/pending``: a
+       timing row goes only when a build that includes the arc passes ``signoff``.
+     - ``signoff run`` on the sample configurations.
+   * - m10
+     - A CLK glitch above immunity flips Q, so its output glitch has no width.
+     - minor
+     - Comes with dfrbp_1 (``clinc:cells:sg13g2_dfrbp_1``).
+     - ``clinc verify noise`` on dfrbp_1, when it is built.
+   * - m11
+     - ebufn_2 TE_B at rest low never fails.
+     - minor
+     - Comes with ebufn_2 (``clinc:cells:sky130_fd_sc_hd__ebufn_2``).
+     - ``clinc verify noise`` on ebufn_2, when it is built.
+   * - m12
+     - A second ``verify noise`` after the Liberty would repeat the direct runs and overwrite the
+       verdict the Liberty was written from.
+     - minor
+     - ``clinc run`` judges the noise tables before the Liberty; ``clinc verify`` without a named
+       check runs the read-back, paths, mapping and second simulations only.
+     - Order of the CI log (``make test``).

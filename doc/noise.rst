@@ -5,7 +5,7 @@ CLINC describes the noise behaviour of every input of a combinational cell at bo
 an immunity table, three propagation tables and a list of rejection widths. All of them come from
 transient runs of the cell testbench in the characterisation session of the cell
 (``clinc/noise.py``). ``verify noise`` compares them with fresh runs in a separate session
-(``clinc/noisecheck.py``). The measured results, and the cases behind the rules below, are in
+(``clinc/verify/noise.py``). The measured results, and the cases behind the rules below, are in
 ``doc/results.rst``.
 
 Glitch and failure
@@ -92,40 +92,58 @@ The cut alone ends the load axis far short of the kit index (nand3_4 in ``doc/re
 Grids
 -----
 
-The immunity plane starts from four geometric widths and the kit loads. Each interval of either axis
-is judged at its geometric midpoint for every value of the other axis, and cell centres are judged
-once every edge is met. A centre that misses splits the axis along which its edges come closest to
-a miss. The bound is half of 5% or 15 mV. An immunity midpoint is judged with two runs, at the
-heights just inside the bound below and above the interpolated value, which must pass and fail.
+Every midpoint is judged by the rule of the band its height lies in, against half of that rule's
+bound, and its miss is kept as a multiple of the full bound.
 
-Propagation heights start at the sweep heights below the greatest immunity of the table that lies
-within the rail, and end at that immunity. The height axis is refined first on the immunity plane,
-then the plane against the propagation figures, until both hold. Each figure is judged only where
-the glitch height is at most 80% of the point's own immunity. Width and peak-time ratio are judged
-against the bound's percentage or the share of the glitch height that the floor represents,
-whichever is larger, so that a shape error moves the glitch by no more than the floor. A midpoint
-whose neighbours are both below the floor and differ by less than the bound is not simulated,
-because the output glitch grows with width and height and shrinks with load.
+=================================  =================================  ==============================
+band                               rule                               miss at a midpoint
+=================================  =================================  ==============================
+up to 80% of own immunity          5% or 15 mV either way; width and  largest of the three figures
+                                   peak-time ratio 5% or the share
+                                   of the height that 15 mV is
+80% to 100% of own immunity        the table may read above the run,  shortfall of the table below
+                                   and below it by 5% or 15 mV        the run
+above own immunity                 none                               0
+=================================  =================================  ==============================
 
-The safe-side rule is refined as well. At every grid point the heights 90% and 98% of its own
-immunity are run, and where the table interpolated along height reads lower than the run, the
-height interval is split.
+The immunity plane starts from four geometric widths and the kit loads.  Each interval of either
+axis is judged at its geometric midpoint for every value of the other axis, and at the centre of
+every cell.  The immunity at a midpoint is searched around the mean of its neighbours.  An interval
+whose midpoint misses by more than half the bound is split.  A centre that misses splits the axis
+whose edges miss more.
 
-A safe-side rule with no tolerance, under which the table may not read below a direct run, cannot
-be met by linear interpolation wherever the output height is concave in width or load, because
-every chord of a concave curve lies below it.  Splitting the interval shrinks the shortfall but
-never changes its sign.
+The propagation tables refine their own plane from the immunity plane on.  Their heights start at
+the sweep heights below a ladder, and the ladder runs from the greatest immunity of the plane that
+lies within the rail down to the first rung below the least immunity, each rung 0.85 times the one
+above.  A point whose immunity lies between two rungs has its cliff in an interval whose midpoint is
+above 80% of that immunity, so the interval that spans the cliff is judged by the safe-side rule.
+Without the ladder the interval below each cliff spans it with its midpoint in the accuracy band,
+and the height axis fills before every plane point has a height near its own cliff.  Width, height
+and load intervals are judged at every grid value of the other two axes, and the width and load
+centres at every height.  A midpoint whose neighbours are both below the floor and differ by less
+than half the bound is not simulated, because the output glitch grows with width and height and
+shrinks with load.  The immunity of a width or load midpoint, which sets its band, is searched
+around the mean of its neighbours.
 
-Each axis holds at most 16 points. When the propagation axes need more, the propagation tables of
-that pin are left out and named in ``failed``, and the immunity table is kept on the plane that the
-immunity alone needed.
+Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
+stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound
+must then hold the sum of its axis misses (and its centre) to the full bound, and the open axes
+refine until it does.  A cell whose stopped axes alone miss by more than the bound, or whose axes
+have all stopped, leaves the table out with its worst miss, named in ``failed``.  A table that was
+written with a stopped axis carries a note in the library comment.  When the plane gains a point
+whose immunity is a new greatest one within the rail, the height axis gains it as its last point,
+and a full height axis moves its last point up to it.
 
 Verification
 ------------
 
 ``verify noise`` loads the cell once in a fresh session and draws unseen points with
-``numpy.random.default_rng(seed)``. Width and load lie strictly between grid values, and the first
-point of each table lies in the last interval of both axes.
+``numpy.random.default_rng``, seeded for each table by the seed and the table's cell, pin, rest
+level and kind, so that the points of one table do not move when another table changes.  The first
+point of a table lies in the last interval of its width and load axes.  The others lie at seeded
+fractions of each axis's domain (logarithmic in width and load, linear in height), moved to 5% of
+their interval away from any grid value they would hit, so that they move only when the table's
+domain moves.
 
 ============================================  ======  ============================================
 row table                                     points  rule
@@ -135,7 +153,7 @@ row table                                     points  rule
 ``propagated_noise_height_<rest>``            12      5% or 15 mV
 ``propagated_noise_width_<rest>``             12      5%, or 15 mV over the glitch height
 ``propagated_noise_peak_time_ratio_<rest>``   12      5%, or 15 mV over the glitch height
-``propagated_noise_height_<rest> safe``       12      table not below the run
+``propagated_noise_height_<rest> safe``       12      not below the run by more than 5% or 15 mV
 ``noise_immunity_<rest> dc``                  1       within 15 mV of the DC trip
 ============================================  ======  ============================================
 
@@ -155,7 +173,26 @@ threshold. For a buffer that is the trip of the whole cell. The time step of a d
 the timing tables when they are given, else the rejection widths. A direct run that fails gives a
 failing row with its reason, and a garbled entry stops the check with the key and place.
 
-``verify_all`` runs one worker per built (kit, corner, cell) on the cell's shard, writes the rows to
-``build/verify/noise_<kit>_<corner>.csv`` (the columns of the table above, plus the point, both
-values, the error, the bound, pass and a note) and returns one line for every row that misses and
-every cell that could not be checked.
+Order and binding
+-----------------
+
+``clinc run`` characterises, then runs ``verify noise`` on the shards, then writes the Liberty, then
+reads every written noise group back.  ``verify_all`` runs one worker per chosen (kit, corner, cell)
+and writes the rows to ``build/verify/noise_<kit>_<corner>.csv`` in the row shape of every own check
+(``clinc/verify/rows.py``), with the table's Liberty group in ``table``, the rule in ``band`` and a
+digest of the judged table's axes and values in ``digest``.  A table passes when every one of its
+rows passes.
+
+The Liberty stage reads these verdicts.  A noise table of a shard with no verdict, or with a verdict
+whose digest differs from the table the shard holds, stops the stage with its name.  A table whose
+verdict is a miss is left out of the library, listed under the cell's omitted tables in the header
+comment with its worst row, and written to ``build/verify/left_out_<kit>_<corner>.json`` with the
+cells that the run built.  ``clinc pending --shards`` fails where such a table has no
+``clinc:omitted:`` row in ``signoff/pending``, or where a row of a built cell names a table that is
+written now.  After writing, every ``noise_immunity_*`` and ``propagated_noise_*`` group is read
+back with liberty-parser, converted by the header's units and compared, digit for digit as the
+writer formats it, with the judged table (``clinc/verify/readback.py``).  A group that differs, is
+missing or is not judged fails the run.
+
+``clinc verify`` after the Liberty runs the read-back again with the other checks and never repeats
+the direct runs, so the verdict the Liberty was written from stays as it is.

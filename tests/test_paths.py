@@ -88,7 +88,7 @@ def test_garbled_report_fails(text, message):
 
 def test_verilog_ties_side_inputs():
     text = paths.verilog(paths.DESIGNS["sky130"])
-    assert "sky130_fd_sc_hd__nand3_4 u2 (.A(n1), .B(1'b1), .C(1'b1), .Y(n2));" in text
+    assert "sky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));" in text
     assert "sg13g2_nor2_1 u2 (.A(n1), .B(1'b0), .Y(n2));" in paths.verilog(paths.DESIGNS["ihp"])
     assert all(len(design.stages) >= 4 for design in paths.DESIGNS.values())
 

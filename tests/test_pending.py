@@ -79,9 +79,9 @@ def test_missing_list_raises(tmp_path):
         report(tmp_path / "pending")
 
 
-def listed(folder, tables, kit="sky130", corner="tt"):
+def listed(folder, tables, kit="sky130", corner="tt", cells=("inv",)):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"left_out_{kit}_{corner}.json").write_text(json.dumps(tables))
+    (folder / f"left_out_{kit}_{corner}.json").write_text(json.dumps({"cells": list(cells), "tables": tables}))
 
 
 def test_left_out_table_needs_its_row(tmp_path):
@@ -115,7 +115,19 @@ def test_comparison_without_a_left_out_list_fails(tmp_path):
         compare_left_out([], tmp_path / "verify")
 
 
-@pytest.mark.parametrize("text", ['{"clinc:omitted:a": ', '["clinc:omitted:a"]', '{"clinc:omitted:a": 3}'])
+def test_rows_of_cells_that_the_run_did_not_build_are_not_judged(tmp_path):
+    built = "clinc:omitted:sky130/tt/inv/A-Y/noise_immunity_low"
+    other = "clinc:omitted:sky130/tt/nand3_4/A-Y/noise_immunity_low"
+    listed(tmp_path / "verify", {}, cells=["inv"])
+    text = f"{built} {REASON}\n{other} {REASON}"
+    assert compare_left_out(rows(written(tmp_path, text)), tmp_path / "verify") == ([], [built])
+    listed(tmp_path / "verify", {}, cells=["inv", "nand3_4"])
+    assert compare_left_out(rows(written(tmp_path, text)), tmp_path / "verify") == ([], [built, other])
+
+
+@pytest.mark.parametrize("text", ['{"cells": [], "tables": ', '["clinc:omitted:a"]',
+                                  '{"cells": [], "tables": {"clinc:omitted:a": 3}}',
+                                  '{"tables": {}}', '{"cells": "inv", "tables": {}}'])
 def test_garbled_left_out_list_fails(tmp_path, text):
     path = tmp_path / "verify" / "left_out_sky130_tt.json"
     path.parent.mkdir(parents=True)

@@ -456,7 +456,7 @@ def test_verify_all_fails_every_cell_without_a_shard(tmp_path, capsys):
     from clinc.corners import kit
     from clinc.verify.noise import verify_all
 
-    failures = verify_all(tmp_path, ["ihp"], ["tt"], jobs=3)
+    failures = verify_all(tmp_path, {"ihp": kit("ihp").cells}, ["tt"], jobs=3)
     assert len(failures) == len(kit("ihp").cells)
     assert all("failed" in line for line in failures)
     assert result_path(tmp_path, "ihp", "tt").read_text().startswith("kit,corner,cell")

@@ -491,28 +491,27 @@ def result_path(root, kit_name, corner_name):
     return Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv")
 
 
-def verify_all(root, kits, corner_names, cell_names=None, jobs=1):
-    """Runs every built cell in its own worker, writes build/verify/noise_<kit>_<corner>.csv and
-    returns one line for every cell that could not be checked."""
-    from .. import corners
+def verify_all(root, chosen, corner_names, jobs=1):
+    """Runs every chosen cell ({kit: cells}) in its own worker, writes build/verify/noise_<kit>_<corner>.csv
+    and returns one line for every cell that could not be checked."""
     from ..engine import Supervisor
 
     staging = Path(root, "build", "verify", "noise")
     staging.mkdir(parents=True, exist_ok=True)
     tasks = []
-    for kit_name in kits:
+    for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
-            for cell_name in cell_names or corners.kit(kit_name).cells:
+            for cell_name in cell_names:
                 target = staging / f"{kit_name}_{corner_name}_{cell_name}.csv"
                 target.unlink(missing_ok=True)
                 tasks.append((f"{kit_name}/{corner_name}/{cell_name}",
                               (str(Path(root).resolve()), kit_name, corner_name, cell_name, str(target))))
     outcome = Supervisor(jobs, Path(root, "build", "run", "verify-noise")).run(task, tasks)
     failures = []
-    for kit_name in kits:
+    for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
             rows = []
-            for cell_name in corners.kit(kit_name).cells:
+            for cell_name in cell_names:
                 target = staging / f"{kit_name}_{corner_name}_{cell_name}.csv"
                 name = f"{kit_name}/{corner_name}/{cell_name}"
                 status = outcome.get(name, ("done", 0))[0]

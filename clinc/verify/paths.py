@@ -60,7 +60,7 @@ DESIGNS = {
         kit="sky130",
         stages=(
             Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
-            Stage("u2", "sky130_fd_sc_hd__nand3_4", "A", "Y", True, {"B": 1, "C": 1}),
+            Stage("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
             Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
             Stage("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
             Stage("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False),

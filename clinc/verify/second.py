@@ -192,8 +192,9 @@ def second_cell(corner, cell, netlist, group, header, folder):
     return rows
 
 
-def verify_second(kit_name, corner_name, root="."):
-    """Second simulations of every cell of one library; the rows go to build/verify/second.csv."""
+def verify_second(kit_name, corner_name, root=".", cell_names=None):
+    """Second simulations of the cells of one library, every cell of the kit without a list; the rows go to
+    build/verify/second.csv."""
     from ..header import read_header
 
     root = Path(root).resolve()
@@ -203,7 +204,7 @@ def verify_second(kit_name, corner_name, root="."):
     library = library_values(path)
     groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
     rows = []
-    for name in corner.kit.cells:
+    for name in cell_names or corner.kit.cells:
         if name not in groups:
             raise CheckError(f"{path}: no cell {name}")
         netlist = netlists.path(corner.kit, corner_name, name, root)
