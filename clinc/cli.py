@@ -170,20 +170,29 @@ def write_libraries(root, chosen, corner_names, command):
     return written, left_out
 
 
-def summary(root, kit_names, corner_names):
-    """Runs and simulator time of each library, from its shards."""
+def summary(root, chosen, corner_names):
+    """Runs, simulator time and noise tables of each library, from its shards and noise parts."""
+    from .verify.noise import tables
+
     lines = []
-    for kit_name in kit_names:
+    for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
-            shards = [json.loads(path.read_text())
-                      for path in sorted(Path(root, "build", "shards", kit_name, corner_name).glob("*.json"))]
+            _, _, shards, _ = judged(root, kit_name, corner_name, cell_names)
             if not shards:
                 continue
             runs = sum(shard["runs"] for shard in shards)
             seconds = sum(shard["run_seconds"] for shard in shards)
             loads = [shard["load_seconds"] for shard in shards]
+            written = sum(len(tables(entry)) for shard in shards for entry in shard["noise"])
+            omitted = sum(1 for shard in shards for item in shard["failed"] if "noise" in item["what"])
+            parts = sorted(json.loads(path.read_text())["runs"] for cell in cell_names
+                           for path in characterise.shard_path(root, kit_name, corner_name, cell).with_suffix("").glob("*.json"))
             lines.append(f"{kit_name}/{corner_name}: {len(shards)} cells, {runs} runs, {seconds:.0f} s in analyses "
-                         f"({1e3 * seconds / max(runs, 1):.1f} ms a run), deck load {sum(loads) / len(loads):.2f} s a session")
+                         f"({1e3 * seconds / max(runs, 1):.1f} ms a run), deck load {sum(loads) / len(loads):.2f} s a session; "
+                         f"{written} noise tables written, {omitted} left out")
+            if parts:
+                lines.append(f"  noise runs per pin and rest level: median {parts[len(parts) // 2]}, largest {parts[-1]} "
+                             f"({len(parts)} tasks)")
             for shard in shards:
                 lines.append(f"  {shard['cell']}: {shard['runs']} runs, {shard['run_seconds']:.0f} s in analyses, "
                              f"{shard['seconds']:.0f} s in all, {len(shard['failed'])} tables left out")
@@ -217,7 +226,7 @@ def run(args):
         print(f"left out {kit_name}/{corner_name}/{cell}: {reason}")
     for row in mismatched:
         print(f"FAIL readback {row.kit}/{row.corner} {row.cell} {row.item} {row.table}: {row.note}")
-    summary(root, kits, corner_names)
+    summary(root, chosen, corner_names)
     return 1 if broken or unchecked or mismatched else 0
 
 

@@ -483,33 +483,48 @@ class Table:
 
     def cells(self, propagation):
         """Every grid cell with the worst edge miss along each axis and the plane centre's miss."""
+        for span, found, centre in self.judged_cells(propagation):
+            yield span, {name: miss for name, (miss, _) in found.items()}, centre[0]
+
+    def judged_cells(self, propagation):
+        """The same, each miss with its note."""
         axes = self.axes(propagation)
         names = list(axes)
         intervals = [list(zip(axes[name][:-1], axes[name][1:])) for name in names]
         for spans in itertools.product(*intervals):
-            misses = {}
+            found = {}
             for k, name in enumerate(names):
                 others = [spans[j] for j in range(len(names)) if j != k]
-                misses[name] = max(self.edge(name, *spans[k], other, propagation)
-                                   for other in itertools.product(*others))
+                found[name] = max(self.note(name, *spans[k], other, propagation) for other in itertools.product(*others))
             (wa, wb), (la, lb) = spans[0], spans[-1]
             heights = spans[1] if propagation else (None,)
-            centre = max(self.centre(wa, wb, la, lb, height) for height in heights)
-            yield dict(zip(names, spans)), misses, centre
+            centre = max(self.note_centre(wa, wb, la, lb, height) for height in heights)
+            yield dict(zip(names, spans)), found, centre
 
-    def worst(self):
-        if not self.misses:
+    def note(self, axis, a, b, other, propagation):
+        self.edge(axis, a, b, other, propagation)
+        return self.misses[(propagation, axis, a, b, other)]
+
+    def note_centre(self, wa, wb, la, lb, height):
+        self.centre(wa, wb, la, lb, height)
+        return self.misses[("centre", wa, wb, la, lb, height)]
+
+    def worst(self, propagation=None):
+        """The worst miss judged so far, of the propagation or the immunity grid when one is named."""
+        found = [value for key, value in self.misses.items()
+                 if propagation is None or (key[-1] is not None if key[0] == "centre" else key[0] == propagation)]
+        if not found:
             return "no midpoint was judged"
-        miss, note = max(self.misses.values(), key=lambda found: found[0])
+        miss, note = max(found, key=lambda item: item[0])
         return f"{note}, {miss:.2f} times the bound"
 
-    def split(self, name, spans):
+    def split(self, name, spans, propagation):
         """Adds the midpoints of the intervals, worst first; an axis stops once it holds MAX_POINTS."""
         index = {"width": self.widths, "height": self.heights, "load": self.loads}[name]
         spans = sorted(spans, key=lambda span: -span[1])
         room = max(MAX_POINTS - len(index), 0)
         if len(spans) > room:
-            self.capped[name] = self.worst()
+            self.capped[name] = self.worst(propagation)
         for (a, b), _ in spans[:room]:
             bisect.insort(index, (a + b) / 2 if name == "height" else self.middle(a, b))
         return room > 0
@@ -519,7 +534,8 @@ class Table:
         then the others refine until the misses of every cell add up to at most the full bound."""
         while True:
             splits = {}
-            for span, misses, centre in self.cells(propagation):
+            for span, found, (centre, centre_note) in self.judged_cells(propagation):
+                misses = {name: miss for name, (miss, _) in found.items()}
                 if max(misses.values()) <= HALF and centre <= HALF:
                     continue
                 open_axes = {name: miss for name, miss in misses.items() if name not in self.capped}
@@ -533,9 +549,10 @@ class Table:
                         continue
                     stopped = sum(miss for name, miss in misses.items() if name in self.capped)
                     if stopped > 1 or not open_axes or max(open_axes.values()) <= 0:
+                        miss, note = max([*found.values(), (centre, centre_note)], key=lambda item: item[0])
                         raise GridError(f"the {' and '.join(self.capped)} axis stops at {MAX_POINTS} points and "
                                         f"the misses of a cell add up to {sum(misses.values()):.2f} times the "
-                                        f"bound; {self.worst()}")
+                                        f"bound; worst there: {note}, {miss:.2f} times the bound")
                     wanted = [max(open_axes, key=open_axes.get)]
                 for name in wanted:
                     worst = max(open_axes[name], centre)
@@ -551,10 +568,10 @@ class Table:
             if not splits:
                 return
             stopped = len(self.capped)
-            added = [self.split(name, list(splits[name].items())) for name in ("height", "width", "load")
+            added = [self.split(name, list(splits[name].items()), propagation) for name in ("height", "width", "load")
                      if name in splits]
             if not any(added) and len(self.capped) == stopped:
-                raise GridError(f"no axis can take a point; {self.worst()}")
+                raise GridError(f"no axis can take a point; {self.worst(propagation)}")
 
     def top(self):
         """Greatest immunity of the table that lies within the rail."""

@@ -269,7 +269,7 @@ def test_a_height_axis_that_needs_19_points_leaves_the_table_out_with_its_miss(m
     assert len(unbounded.heights) == 19 and not unbounded.capped
     monkeypatch.setattr(noise, "MAX_POINTS", 16)
     table = surface(0.12)
-    with pytest.raises(GridError, match=r"height axis stops at 16 points .* times the bound; a [0-9.]+ V glitch"):
+    with pytest.raises(GridError, match=r"height axis stops at 16 points .* times the bound; worst there: a [0-9.]+ V glitch"):
         table.refine_propagation()
     assert len(table.heights) == 16
 
