@@ -230,6 +230,21 @@ def run(args):
     return 1 if broken or unchecked or mismatched else 0
 
 
+def write_liberty(args):
+    """The Liberty stage alone, from the shards and verdicts that an earlier run left under build/."""
+    root = Path(args.root).resolve()
+    chosen = selection(root, args.kit or list(corners.KITS), args.cell, args.sample)
+    written, left_out = write_libraries(root, chosen, BUILT, args.given)
+    mismatched = read_back(root, chosen, BUILT)
+    for path in written:
+        print(f"wrote {path.relative_to(root)}")
+    for kit_name, corner_name, cell, reason in left_out:
+        print(f"left out {kit_name}/{corner_name}/{cell}: {reason}")
+    for row in mismatched:
+        print(f"FAIL readback {row.kit}/{row.corner} {row.cell} {row.item} {row.table}: {row.note}")
+    return 1 if mismatched or left_out else 0
+
+
 def show_pending(args):
     from . import pending
 
@@ -369,6 +384,16 @@ def main(argv=None):
     build.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes, one ngspice session each (default: {cpus}, the CPU count)")
 
+    stage = commands.add_parser("liberty", help="write the Liberty again from the shards and noise verdicts "
+                                                 "under build/, and read its noise groups back")
+    stage.add_argument("--kit", action="append",
+                       help=f"kit to write, one of {kits}; repeat for more (default: every kit)")
+    stage.add_argument("--cell", action="append",
+                       help="full cell name, for example sky130_fd_sc_hd__inv_1; repeat for more "
+                            "(default: every cell of the kit)")
+    stage.add_argument("--sample", action="store_true",
+                       help="write only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
+
     check = commands.add_parser("verify", help="CLINC's own checks of the written Liberty")
     check.add_argument("what", nargs="*", choices=["readback", "noise", "paths", "map", "second"],
                        help="the checks to run; without one, readback, paths, map and second (noise judges "
@@ -401,7 +426,7 @@ def main(argv=None):
     from .header import HeaderError
 
     try:
-        return {"run": run, "verify": verify, "pending": show_pending, "benchmark": benchmark,
+        return {"run": run, "liberty": write_liberty, "verify": verify, "pending": show_pending, "benchmark": benchmark,
                 "report": report}[args.command](args)
     except (corners.CornerError, netlists.NetlistError, RunError, HeaderError) as error:
         print(f"clinc: {error}", file=sys.stderr)

@@ -9,8 +9,9 @@ A run passes through these stages, each reading what the one before wrote under 
 | corners | `signoff/<kit>.limits.toml`, the kit's model library and RCX rules | model lines, supply, temperature, wiring scale |
 | header | the kit's shipped Liberty of the same condition | units, thresholds, driver waveform, voltage map, operating conditions |
 | netlists | `signoff extract` for each cell | `build/netlists/<kit>/<corner>/<cell>.sp` |
-| characterise | corner, header, netlist, `decks/cell.sp` | `build/shards/<kit>/<corner>/<cell>.json` |
-| liberty | shards and header | `build/lib/<kit>/<library>.lib` |
+| characterise | corner, header, netlist, `decks/cell.sp` | `build/shards/<kit>/<corner>/<cell>.json`, timing per cell and noise per input and rest level |
+| verify noise | shards, fresh ngspice runs | `build/verify/noise_<kit>_<corner>.csv`, a verdict with a digest for every noise table |
+| liberty | shards, header, noise verdicts | `build/lib/<kit>/<library>.lib` without the noise tables that missed, read back after writing |
 | verify | Liberty, shards, fresh ngspice runs, OpenSTA, Yosys | `build/verify/*.csv` |
 | report | `signoff`'s reference table and the noise verification | histograms and a summary under `build/report/` |
 
@@ -27,16 +28,18 @@ Everything of the specification that is not built or not met yet stands in `sign
 
 ## Commands
 
-The main job characterises every built cell and corner of both kits and writes the Liberty and reports under `build/`:
+The main job characterises every built cell at every built corner of both kits, judges the noise tables, writes the Liberty and reports under `build/`, runs `signoff run` on the full configurations (`signoff/sky130.toml`, `signoff/ihp.toml`) and compares the tables it left out with `signoff/pending`:
 
     make lib
 
-The tests run the unit tests, the main job, CLINC's own checks (`verify noise`, `verify paths`, `verify map`, the second simulations) and `signoff run` on both configurations, draw the histograms, and print the pending list:
+The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations) and `signoff run` on the sample configurations, draw the histograms, and print the pending list:
 
     make test
+
+The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones.
 
 Both commands set up a fresh clone themselves, given the tools below on the PATH. Every make target that runs Python first creates `.venv` with `/usr/bin/python3 -m venv` and installs CLINC into it with the pinned packages of `pyproject.toml` (`pip install -e .`). The install is repeated when `pyproject.toml` is newer than it. `.ci/run` installs the system packages, checks that the tools below are on the PATH and calls `make test` with an empty HOME. The main job shows its progress as tasks done of the total; `JOBS=2 make lib` limits the worker processes. `make unit` runs the unit tests alone.
 
 ## Tools
 
-CLINC needs, on the PATH: ngspice with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`), and `signoff`, the sign-off command for the written Liberty (kind `models`). `signoff run signoff/<kit>.toml` ends with its verdict on the last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.12 or newer is needed, because InSpice needs it; the pinned packages are in `pyproject.toml`.
+CLINC needs, on the PATH: ngspice with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`), and `signoff`, the sign-off command for the written Liberty (kind `models`). `signoff run signoff/<kit>.toml` (or `signoff/<kit>-sample.toml`) ends with its verdict on the last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.12 or newer is needed, because InSpice needs it; the pinned packages are in `pyproject.toml`.
