@@ -218,7 +218,14 @@ def run(args):
     for line in unchecked:
         print(f"FAIL {line}")
 
-    written, left_out = write_libraries(root, chosen, corner_names, args.given)
+    mismatched = liberty_stage(root, chosen, corner_names, args.given)
+    summary(root, chosen, corner_names)
+    return 1 if broken or unchecked or mismatched else 0
+
+
+def liberty_stage(root, chosen, corner_names, command):
+    """Writes the libraries, reads their noise groups back and prints both; returns the groups that differ."""
+    written, left_out = write_libraries(root, chosen, corner_names, command)
     mismatched = read_back(root, chosen, corner_names)
     for path in written:
         print(f"wrote {path.relative_to(root)}")
@@ -226,23 +233,14 @@ def run(args):
         print(f"left out {kit_name}/{corner_name}/{cell}: {reason}")
     for row in mismatched:
         print(f"FAIL readback {row.kit}/{row.corner} {row.cell} {row.item} {row.table}: {row.note}")
-    summary(root, chosen, corner_names)
-    return 1 if broken or unchecked or mismatched else 0
+    return mismatched
 
 
 def write_liberty(args):
     """The Liberty stage alone, from the shards and verdicts that an earlier run left under build/."""
     root = Path(args.root).resolve()
     chosen = selection(root, args.kit or list(corners.KITS), args.cell, args.sample)
-    written, left_out = write_libraries(root, chosen, BUILT, args.given)
-    mismatched = read_back(root, chosen, BUILT)
-    for path in written:
-        print(f"wrote {path.relative_to(root)}")
-    for kit_name, corner_name, cell, reason in left_out:
-        print(f"left out {kit_name}/{corner_name}/{cell}: {reason}")
-    for row in mismatched:
-        print(f"FAIL readback {row.kit}/{row.corner} {row.cell} {row.item} {row.table}: {row.note}")
-    return 1 if mismatched or left_out else 0
+    return 1 if liberty_stage(root, chosen, BUILT, args.given) else 0
 
 
 def show_pending(args):
