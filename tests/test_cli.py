@@ -167,3 +167,31 @@ def test_option_help_gives_a_unit_or_example(monkeypatch, command, option, shown
     parser = parsers(monkeypatch)[command]
     action = next(action for action in parser._actions if option in action.option_strings)
     assert shown in action.help
+
+
+# the fixed CI sample
+
+def test_sample_comes_from_the_sample_configurations():
+    from clinc.cli import selection
+
+    chosen = selection(ROOT, ["sky130", "ihp"], sample=True)
+    assert chosen == {"sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"],
+                      "ihp": ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nor2_1"]}
+    assert selection(ROOT, ["ihp"])["ihp"] == ["sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no \\[library\\] cells"),
+    ("[library]\nnetlist = 'x'\n", "no \\[library\\] cells"),
+    ("[library\ncells = ['sg13g2_inv_1']\n", "no \\[library\\] cells"),
+    ("[library]\ncells = 'sg13g2_inv_1'\n", "not a list of cell names"),
+    ("[library]\ncells = []\n", "not a list of cell names"),
+    ("[library]\ncells = ['sg13g2_inv_1', 'nokit_inv_1']\n", "unknown cell nokit_inv_1"),
+])
+def test_missing_or_garbled_sample_stops_the_run(root, capsys, text, words):
+    path = root / "signoff" / "ihp-sample.toml"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    assert re.search(words, stopped(root, capsys, "run", "--kit", "ihp", "--sample"))
