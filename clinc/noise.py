@@ -367,7 +367,6 @@ class Table:
         self.immunities = {}
         self.misses = {}
         self.capped = {}
-        self.notes = {}
 
     def immunity(self, width, load, estimate=None):
         """Immunity at a plane point: a full search on the grid, a search around the estimate between."""
@@ -424,10 +423,10 @@ class Table:
                       f"where the grid reads {table[0] * 1e3:.1f} mV ({rule} band)")
 
     def edge(self, axis, a, b, other, propagation):
-        """Miss of the midpoint of one interval at one grid value of the other axes, cached."""
+        """Miss and note of the midpoint of one interval at one grid value of the other axes, cached."""
         key = (propagation, axis, a, b, other)
         if key in self.misses:
-            return self.misses[key][0]
+            return self.misses[key]
         if axis == "height":
             width, load = other
             middle = (a + b) / 2
@@ -452,13 +451,13 @@ class Table:
                 (width,) = other
                 found = self.immunity_miss(width, middle, [(width, a), (width, b)])
         self.misses[key] = found
-        return found[0]
+        return found
 
     def centre(self, wa, wb, la, lb, height):
-        """Miss at the centre of a plane cell, at one height or, without one, of the immunity."""
+        """Miss and note at the centre of a plane cell, at one height or, without one, of the immunity."""
         key = ("centre", wa, wb, la, lb, height)
         if key in self.misses:
-            return self.misses[key][0]
+            return self.misses[key]
         width, load = self.middle(wa, wb), self.middle(la, lb)
         plane = [(wa, la), (wa, lb), (wb, la), (wb, lb)]
         if height is None:
@@ -467,7 +466,7 @@ class Table:
             found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
                                           self.between(width, load, plane))
         self.misses[key] = found
-        return found[0]
+        return found
 
     @staticmethod
     def settled(found):
@@ -495,19 +494,11 @@ class Table:
             found = {}
             for k, name in enumerate(names):
                 others = [spans[j] for j in range(len(names)) if j != k]
-                found[name] = max(self.note(name, *spans[k], other, propagation) for other in itertools.product(*others))
+                found[name] = max(self.edge(name, *spans[k], other, propagation) for other in itertools.product(*others))
             (wa, wb), (la, lb) = spans[0], spans[-1]
             heights = spans[1] if propagation else (None,)
-            centre = max(self.note_centre(wa, wb, la, lb, height) for height in heights)
+            centre = max(self.centre(wa, wb, la, lb, height) for height in heights)
             yield dict(zip(names, spans)), found, centre
-
-    def note(self, axis, a, b, other, propagation):
-        self.edge(axis, a, b, other, propagation)
-        return self.misses[(propagation, axis, a, b, other)]
-
-    def note_centre(self, wa, wb, la, lb, height):
-        self.centre(wa, wb, la, lb, height)
-        return self.misses[("centre", wa, wb, la, lb, height)]
 
     def worst(self, propagation=None):
         """The worst miss judged so far, of the propagation or the immunity grid when one is named."""
