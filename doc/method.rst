@@ -102,8 +102,14 @@ kept in one table in ``clinc.engine``.  A tool that does not finish in time fail
 ``signoff extract`` of the four sky130 cells took 4.5 s (measured at commit 2177827 on two
 cores).
 
-Tasks are (kit, corner, cell).  Each runs in a worker process that CLINC starts, with its own run
-folder under ``build/run/``.  A worker that dies is charged with its own task only, which is tried
+A timing task is one (kit, corner, cell) and writes the cell's shard with its timing, power and
+witness.  Once every timing task has ended, each input of each cell at each rest level becomes a
+noise task of its own, which reads the timing tables of its arc from the shard, runs in a session
+of its own and writes its part under ``build/shards/<kit>/<corner>/<cell>/``.  Noise tasks start
+with the cells whose runs cost most, and the parts are merged into the shard in the order of the
+cell's inputs; a part whose task did not finish is listed under ``failed`` and never filled in.
+Each task runs in a worker process that CLINC starts, with its own run folder under
+``build/run/``.  A worker that dies is charged with its own task only, which is tried
 once more in a new worker.  A task that raises an error is recorded as failed and not repeated.
 The main command prints the tasks done out of the total.
 
