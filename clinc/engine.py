@@ -1,3 +1,4 @@
+import itertools
 import logging
 import multiprocessing
 import multiprocessing.connection
@@ -204,6 +205,8 @@ class Supervisor:
         self.retries = retries
         self.progress = progress or Progress()
         self.context = multiprocessing.get_context("spawn")
+        # numbered across runs, so that a second task list keeps the logs of the first
+        self.workers = itertools.count(1)
 
     def run(self, function, tasks):
         """Returns {task name: (status, attempts)} with status 'done', 'failed' or 'crashed'."""
@@ -212,11 +215,10 @@ class Supervisor:
         outcome = {}
         total = len(queue)
         self.progress.start(total)
-        workers = iter(range(1, 10**9))
         while queue or running:
             while queue and len(running) < self.jobs:
                 name, task, attempt = queue.pop(0)
-                folder = self.run_folder / f"worker{next(workers)}"
+                folder = self.run_folder / f"worker{next(self.workers)}"
                 folder.mkdir(parents=True, exist_ok=True)
                 process = self.context.Process(target=_child, args=(function, task, folder), name=name)
                 process.start()
