@@ -557,6 +557,11 @@ class Table:
                     self.heights.append(top)
                     continue
             if not splits:
+                for name in self.capped:
+                    if name in self.axes(propagation):
+                        miss, note = max((found[name] for _, found, _ in self.judged_cells(propagation)),
+                                         key=lambda item: item[0])
+                        self.capped[name] = f"{note or 'no midpoint judged'}, {miss:.2f} times the bound"
                 return
             stopped = len(self.capped)
             added = [self.split(name, list(splits[name].items()), propagation) for name in ("height", "width", "load")
@@ -682,8 +687,8 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
         entry["propagation"] = table.propagation_tables()
     except (SearchFailed, GridError, SimulationFailed) as error:
         failed.append({"what": f"{pin}-{output}/propagated_noise_{entry['output_rest']}", "reason": str(error)})
-    notes += [f"the {name} axis stopped at {MAX_POINTS} points, so every cell holds the sum of its axis misses "
-              f"to the bound ({worst})" for name, worst in table.capped.items()]
+    notes += [f"the {name} axis stopped at {MAX_POINTS} points, and every cell holds the sum of its axis misses "
+              f"to the bound; the worst miss left along it: {worst}" for name, worst in table.capped.items()]
     if notes:
         entry["notes"] = notes
     return entry

@@ -286,6 +286,9 @@ def test_a_stopped_height_axis_is_met_by_refining_the_others(monkeypatch):
     assert len(table.widths) * len(table.loads) > len(unbounded.widths) * len(unbounded.loads)
     sums = [sum(misses.values()) for _, misses, _ in table.cells(True)]
     assert max(sums) <= 1 and any(misses["height"] > noise.HALF for _, misses, _ in table.cells(True))
+    # the note names the worst miss left along the stopped axis, not the one that stopped it
+    left = max(misses["height"] for _, misses, _ in table.cells(True))
+    assert table.capped["height"].endswith(f"{left:.2f} times the bound")
 
 
 def fixed_midpoint(table, run_height, height=0.5):
