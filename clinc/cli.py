@@ -189,13 +189,13 @@ def summary(root, chosen, corner_names):
                            for path in characterise.shard_path(root, kit_name, corner_name, cell).with_suffix("").glob("*.json"))
             lines.append(f"{kit_name}/{corner_name}: {len(shards)} cells, {runs} runs, {seconds:.0f} s in analyses "
                          f"({1e3 * seconds / max(runs, 1):.1f} ms a run), deck load {sum(loads) / len(loads):.2f} s a session; "
-                         f"{written} noise tables written, {omitted} left out")
+                         f"{written} noise tables written, {omitted} entries of build/verify/left_out_{kit_name}_{corner_name}.json")
             if parts:
                 lines.append(f"  noise runs per pin and rest level: median {parts[len(parts) // 2]}, largest {parts[-1]} "
                              f"({len(parts)} tasks)")
             for shard in shards:
                 lines.append(f"  {shard['cell']}: {shard['runs']} runs, {shard['run_seconds']:.0f} s in analyses, "
-                             f"{shard['seconds']:.0f} s in all, {len(shard['failed'])} tables left out")
+                             f"{shard['seconds']:.0f} s in all, {len(shard['failed'])} entries left out")
     path = Path(root, "build", "report", "runs.txt")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
