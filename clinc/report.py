@@ -136,13 +136,15 @@ def histograms(root, kit_names, corner_names, suffix=""):
             plt.close(figure)
             for (kind, band), values in sorted(shares.items()):
                 finite = [value for value in values if np.isfinite(value)]
-                unjudged = len(values) - len(finite)
+                unjudged = sum(1 for value in values if np.isnan(value))
+                unbounded = len(values) - len(finite) - unjudged
                 worst = f"worst {worst_of(band, finite):+.3f} of its bound" if finite else "none judged"
                 if band == "narrow" and finite:
                     worst = f"least margin {worst_of(band, finite):+.1f} mV"
                 mean = means.get((kind, band))
                 signed = f", signed mean {mean:+.4g} {UNITS[kind]}".rstrip() if mean is not None else ""
                 lines.append(f"{kit_name}/{corner_name} noise {kind} {band}: {len(values)} points, {worst}{signed}"
+                             + (f", {unbounded} with no failure up to twice the supply" if unbounded else "")
                              + (f", {unjudged} not judged" if unjudged else ""))
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
     return lines
