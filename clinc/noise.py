@@ -581,8 +581,8 @@ class Table:
         self.refine(False)
 
     def refine_propagation(self):
-        """Heights from the sweep below the table's top, and a ladder from the top down to a little under
-        the least immunity of the plane, each rung LADDER times the one above.
+        """Heights from 10% of the supply and a ladder from the top down to a little under the least
+        immunity of the plane, each rung LADDER times the one above; refinement adds the rest.
 
         A point's cliff then lies in an interval whose midpoint falls in the safe-side band, because
         the rung below the cliff is at least LADDER of the point's own immunity; without the ladder the
@@ -592,8 +592,7 @@ class Table:
         rungs = [top]
         while rungs[-1] >= least and rungs[-1] * LADDER > self.sweep[0]:
             rungs.append(rungs[-1] * LADDER)
-        heights = [h for h in self.sweep if h < rungs[-1] * (1 - 1e-3)] + rungs
-        self.heights = sorted(heights)
+        self.heights = sorted([self.sweep[0], *rungs])
         self.refine(True)
 
     def immunity_table(self):

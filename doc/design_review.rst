@@ -339,9 +339,9 @@ shared design review) are built as follows.
        and the open axes refine until it does, or the table is left out with its miss.  The
        height axis starts from a ladder of rungs 0.85 apart under the table's top, so that every
        plane point's cliff lies in an interval whose midpoint is in the safe-side band.
-     - ``tests/test_noise.py::test_a_height_axis_that_needs_19_points_leaves_the_table_out_with_its_miss``,
+     - ``tests/test_noise.py::test_a_height_axis_that_needs_31_points_leaves_the_table_out_with_its_miss``,
        ``test_a_stopped_height_axis_is_met_by_refining_the_others``,
-       ``test_height_axis_starts_from_the_sweep_and_a_ladder_under_the_top``; the count of
+       ``test_height_axis_starts_from_ten_percent_and_a_ladder_under_the_top``; the count of
        written tables in ``runs/``.
    * - R12
      - Noise cost 2,000 to 4,100 runs per pin and rest level, and nand3_4 held the stage.

@@ -113,9 +113,9 @@ whose midpoint misses by more than half the bound is split.  A centre that misse
 whose edges miss more.
 
 The propagation tables refine their own plane from the immunity plane on.  Their heights start at
-the sweep heights below a ladder, and the ladder runs from the greatest immunity of the plane that
-lies within the rail down to the first rung below the least immunity, each rung 0.85 times the one
-above.  A point whose immunity lies between two rungs has its cliff in an interval whose midpoint is
+10% of the supply and a ladder, which runs from the greatest immunity of the plane that lies within
+the rail down to the first rung below the least immunity, each rung 0.85 times the one above.
+Refinement adds every other height.  A point whose immunity lies between two rungs has its cliff in an interval whose midpoint is
 above 80% of that immunity, so the interval that spans the cliff is judged by the safe-side rule.
 Without the ladder the interval below each cliff spans it with its midpoint in the accuracy band,
 and the height axis fills before every plane point has a height near its own cliff.  Width, height

@@ -262,13 +262,13 @@ def surface(scale, immunity=10.0):
     return table
 
 
-def test_a_height_axis_that_needs_19_points_leaves_the_table_out_with_its_miss(monkeypatch):
+def test_a_height_axis_that_needs_31_points_leaves_the_table_out_with_its_miss(monkeypatch):
     monkeypatch.setattr(noise, "MAX_POINTS", 40)
-    unbounded = surface(0.12)
+    unbounded = surface(0.11)
     unbounded.refine_propagation()
-    assert len(unbounded.heights) == 19 and not unbounded.capped
+    assert len(unbounded.heights) == 31 and not unbounded.capped
     monkeypatch.setattr(noise, "MAX_POINTS", 16)
-    table = surface(0.12)
+    table = surface(0.11)
     with pytest.raises(GridError, match=r"height axis stops at 16 points .* times the bound; worst there: a [0-9.]+ V glitch"):
         table.refine_propagation()
     assert len(table.heights) == 16
@@ -276,11 +276,11 @@ def test_a_height_axis_that_needs_19_points_leaves_the_table_out_with_its_miss(m
 
 def test_a_stopped_height_axis_is_met_by_refining_the_others(monkeypatch):
     monkeypatch.setattr(noise, "MAX_POINTS", 40)
-    unbounded = surface(0.16)
+    unbounded = surface(0.12)
     unbounded.refine_propagation()
-    assert len(unbounded.heights) == 17
+    assert len(unbounded.heights) == 30
     monkeypatch.setattr(noise, "MAX_POINTS", 16)
-    table = surface(0.16)
+    table = surface(0.12)
     table.refine_propagation()
     assert list(table.capped) == ["height"] and len(table.heights) == 16
     assert len(table.widths) * len(table.loads) > len(unbounded.widths) * len(unbounded.loads)
@@ -316,7 +316,7 @@ def test_safe_band_midpoint_counts_only_a_table_below_the_run():
     assert fixed_midpoint(surface(0.16, 0.45), 0.2 + 0.15)[0] == 0.0
 
 
-def test_height_axis_starts_from_the_sweep_and_a_ladder_under_the_top():
+def test_height_axis_starts_from_ten_percent_and_a_ladder_under_the_top():
     table = surface(0.3, immunity=0.6)
     table.top = lambda: 0.9
     table.refine_propagation()
@@ -324,4 +324,6 @@ def test_height_axis_starts_from_the_sweep_and_a_ladder_under_the_top():
     rungs = [0.9 * noise.LADDER ** k for k in range(4)]
     assert all(any(abs(h - rung) < 1e-12 for h in table.heights) for rung in rungs)
     assert not any(abs(h - 0.9 * noise.LADDER ** 4) < 1e-12 for h in table.heights)
-    assert table.heights[:3] == pytest.approx([0.1, 0.3, 0.5])
+    # the sweep gives only the first height; the others below the ladder come from refinement
+    assert table.heights[0] == pytest.approx(0.1)
+    assert not any(abs(h - sweep) < 1e-12 for h in table.heights for sweep in (0.3, 0.5, 0.7))
