@@ -14,23 +14,25 @@ Noise at tt under the revised rules
 -----------------------------------
 
 Measured at tt with seed 1 by ``make lib`` (``python -m clinc run --jobs 6``, which characterises,
-runs ``verify noise`` and writes the Liberty) at commit 4e50584, on six worker processes.  The run
-took 29 min 46 s, with 140 min of CPU.
+runs ``verify noise`` and writes the Liberty) at commit 56fdf4e, on six worker processes.  The run
+took 27 min 43 s, with 131 min of CPU.
 
 =======  ========  ===========================  ====================  ===============================
 kit      pin and   noise tables written         left out             noise runs per pin and rest
          rest                                                         level
 =======  ========  ===========================  ====================  ===============================
-sky130   14        38 (14 immunity, 8 sets of   6 propagation sets    median 10,243, largest 12,715
+sky130   14        44 (14 immunity, 10 sets of  4 propagation sets    median 9,893, largest 12,701
                    three propagation tables)
-IHP      8         32 (8 immunity, 8 sets of    none                  median 8,494, largest 9,442
+IHP      8         32 (8 immunity, 8 sets of    none                  median 8,790, largest 9,916
                    three propagation tables)
 =======  ========  ===========================  ====================  ===============================
 
 Every left-out set stopped in its grid, with its height axis at 16 points and the misses of a cell
-adding up to 1.05 to 1.31 times the bound (sky130 buf_1 at both rest levels, nand2_1 B at rest
-high, nand3_4 A at rest low and B and C at rest high).  Each stands in ``signoff/pending`` with its
-miss.  Every written table passed ``verify noise`` at every unseen point.
+adding up to 1.15 to 1.40 times the bound (sky130 buf_1 A at rest high, nand2_1 B at rest low and
+nand3_4 B and C at rest low, each named in ``signoff/pending`` by its output rest level with its
+miss).  Every written table passed ``verify noise`` at every unseen point.  The run before it, at
+commit 4e50584 with the sweep heights 10% and 30% of the supply below the ladder, wrote 38 tables
+on sky130 and left out 6 sets.
 
 =======  ==========================  ======  ==============================  ===============
 kit      table and band              rows    worst point                     signed mean
@@ -41,32 +43,35 @@ sky130   immunity, DC                14      buf_1 A at rest high: +8.0 mV   +5.
                                              of 15 mV
 sky130   immunity, narrow            28      inv_1 A at rest low: 9.5 mV     -126 mV
                                              below the run
-sky130   height, accuracy            96      nand2_1 A at rest low:          +0.68 mV
-                                             +5.3 mV of 15 mV
-sky130   height, safe side           96      nand3_4 A at rest low:          +8.92 mV
+sky130   height, accuracy            120     nand3_4 A at rest low:          +0.58 mV
+                                             +5.9 mV of 15 mV
+sky130   height, safe side           120     nand3_4 A at rest low:          +18.5 mV
                                              -6.3 mV of 33.2 mV
-sky130   width, accuracy             96      nand3_4 A at rest low: +79 ps   -3.2 ns
-                                             of 663 ps
+sky130   width, accuracy             120     inv_1 A at rest low: +119 ps    -3.6 ns
+                                             of 369 ps
+sky130   peak-time ratio, accuracy   120     nand3_4 A at rest high:         +0.027
+                                             +0.033 of 0.131
 IHP      immunity, accuracy          48      nor2_1 B at rest high:          +5.15 mV
                                              +33.4 mV of 39.6 mV
 IHP      immunity, DC                8       buf_1 A at rest low: +7.6 mV    +5.64 mV
                                              of 15 mV
 IHP      immunity, narrow            16      nor2_1 A at rest high: 4.6 mV   -127 mV
                                              below the run
-IHP      height, accuracy            96      nor2_1 A at rest high:          +0.72 mV
-                                             +4.9 mV of 15 mV
+IHP      height, accuracy            96      nor2_1 A at rest high:          +0.73 mV
+                                             +6.9 mV of 15 mV
 IHP      height, safe side           96      buf_1 A at rest low:            +25.8 mV
                                              -6.8 mV of 26.4 mV
-IHP      width, accuracy             96      nor2_1 A at rest low: +282 ps   +5.7 ps
+IHP      width, accuracy             96      nor2_1 A at rest low: +368 ps   -0.03 ns
                                              of 3.88 ns
+IHP      peak-time ratio, accuracy   96      inv_1 A at rest low:            +0.017
+                                             +0.083 of 0.572
 =======  ==========================  ======  ==============================  ===============
 
 The signed means are table less direct run.  The immunity tables read above the run on average,
 so a glitch a little below the table's immunity can already fail; the worst such point lies within
-the bound.  In the safe-side band the tables read above the run by 9 mV (sky130) and 26 mV (IHP) on
-average, as the one-sided rule allows.  The peak-time ratio rows passed too; their worst were
-+0.146 (sky130 nand3_4) and +0.176 (IHP inv_1) against bounds of 0.458 and 1.333, at glitches a few
-millivolts high whose peak lies at their start.
+the bound.  In the safe-side band the tables read above the run by 19 mV (sky130) and 26 mV (IHP)
+on average, as the one-sided rule allows.  The width means are dominated by the widest glitches,
+whose output glitches last tens of nanoseconds.
 
 ``signoff run`` on the full configurations of that run ended SIGNOFF OPEN for both kits, with only
 the ``<kit>*:liberty:<corner>/present`` rows of sf, fs, ll and hh open (arcs 81 of 81 on sky130 and
