@@ -11,7 +11,7 @@ figure                                   value
 wall time, six workers                   27 min 43 s (131 min of CPU)
 sky130 runs                              146,947 (5,218 s in analyses, 35.5 ms a run)
 IHP runs                                 67,258 (2,432 s in analyses, 36.2 ms a run)
-longest tasks                            the six nand3_4 noise tasks, 12 min to 14 min each
+longest tasks                            the six nand3_4 noise tasks, 7.9 min to 12.6 min each
 noise tables written                     sky130 44, IHP 32
 left out                                 sky130 4 sets of propagation tables, IHP none
 ``verify noise``                         every row of every written table passed
