@@ -28,7 +28,7 @@ IHP      8         32 (8 immunity, 8 sets of    none                  median 8,7
 =======  ========  ===========================  ====================  ===============================
 
 Every left-out set stopped in its grid, with its height axis at 16 points and the misses of a cell
-adding up to 1.15 to 1.40 times the bound (sky130 buf_1 A at rest high, nand2_1 B at rest low and
+adding up to 1.15 to 1.40 times the bound (sky130 buf_1 A at rest low, nand2_1 B at rest low and
 nand3_4 B and C at rest low, each named in ``signoff/pending`` by its output rest level with its
 miss).  Every written table passed ``verify noise`` at every unseen point.  The run before it, at
 commit 4e50584 with the sweep heights 10% and 30% of the supply below the ladder, wrote 38 tables
