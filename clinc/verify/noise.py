@@ -117,8 +117,12 @@ def digest(indices, values):
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
+def arc_name(entry):
+    return f"{entry['related_pin']}-{entry['pin']}"
+
+
 def arc_item(entry):
-    return f"{entry['related_pin']}-{entry['pin']} rest {entry['input_rest']}"
+    return f"{arc_name(entry)} rest {entry['input_rest']}"
 
 
 # unseen points
@@ -514,9 +518,9 @@ def verify_all(root, chosen, corner_names, jobs=1):
             for cell_name in cell_names:
                 target = staging / f"{kit_name}_{corner_name}_{cell_name}.csv"
                 name = f"{kit_name}/{corner_name}/{cell_name}"
-                status = outcome.get(name, ("done", 0))[0]
+                status = outcome[name][0]
                 if status != "done" or not target.is_file():
-                    failures.append(f"noise {name}: {status if name in outcome else 'no rows'}, "
+                    failures.append(f"noise {name}: {status if status != 'done' else 'no rows'}, "
                                     f"see the worker log under build/run/verify-noise")
                     continue
                 try:
@@ -553,7 +557,7 @@ def left_out(root, kit_name, corner_name, shards):
                     raise NoiseCheckError(f"{path}: the verdict on {'/'.join(key)} judged other values than the "
                                           f"shard holds, so it is stale")
                 if not passed:
-                    arc = f"{entry['related_pin']}-{entry['pin']}"
+                    arc = arc_name(entry)
                     missed[f"clinc:omitted:{kit_name}/{corner_name}/{shard['cell']}/{arc}/{name}"] = describe(row)
     return missed
 
@@ -562,7 +566,7 @@ def strip(shard, missed):
     """The shard without the tables that missed, each listed under failed with its worst error."""
     kept = json.loads(json.dumps(shard))
     for entry in kept.get("noise", []):
-        arc = f"{entry['related_pin']}-{entry['pin']}"
+        arc = arc_name(entry)
         prefix = f"clinc:omitted:{shard['kit']}/{shard['corner']}/{shard['cell']}/{arc}/"
         for name in list(tables(entry)):
             if prefix + name not in missed:
