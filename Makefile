@@ -9,6 +9,7 @@ lib: $(INSTALLED)
 	$(PYTHON) -m clinc run --jobs $(JOBS) || status=1; \
 	$(MAKE) --no-print-directory signoff-full || status=1; \
 	$(PYTHON) -m clinc pending --shards || status=1; \
+	$(PYTHON) -m clinc record || status=1; \
 	exit $$status
 
 sample: $(INSTALLED)

@@ -4,6 +4,7 @@ import os
 import shlex
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -73,24 +74,24 @@ def prepare(root, chosen, corner_names):
     return jobs, noise
 
 
-def characterise_all(root, jobs, noise, workers):
-    """Timing of every cell, then the noise of every input and rest level as tasks of their own, merged
-    into the cell's shard; returns the tasks that did not finish."""
-    supervisor = Supervisor(workers, root / "build" / "run")
-    outcome = supervisor.run(characterise.task, jobs)
-    tasks = []
-    for name, job in jobs:
-        if outcome[name][0] != "done":
-            continue
-        for pin, output, input_high in noise[name]:
-            rest = "high" if input_high else "low"
-            tasks.append((f"{name}/{pin}-{output}_{rest}", (*job, pin, output, input_high)))
-    # dearest runs first, so that the largest cell does not start last
-    def cost(task):
-        shard = json.loads(characterise.shard_path(*task[1][:4]).read_text())
-        return -shard["run_seconds"] / max(shard["runs"], 1)
+def characterise_all(root, jobs, noise, workers, supervisor=None):
+    """Timing of every cell, and the noise of every input and rest level as tasks of their own, each queued
+    as soon as its cell's timing shard exists and merged into it at the end; returns the tasks that did
+    not finish."""
+    supervisor = supervisor or Supervisor(workers, root / "build" / "run")
+    named = dict(jobs)
 
-    outcome.update(supervisor.run(characterise.noise_task, sorted(tasks, key=cost)))
+    # dearest runs first, so that the largest cell does not start last
+    def follow(name, status):
+        if status != "done" or name not in noise:
+            return []
+        job = named[name]
+        shard = json.loads(characterise.shard_path(*job).read_text())
+        cost = -shard["run_seconds"] / max(shard["runs"], 1)
+        return [(f"{name}/{pin}-{output}_{'high' if input_high else 'low'}", characterise.noise_task,
+                 (*job, pin, output, input_high), (cost,)) for pin, output, input_high in noise[name]]
+
+    outcome = supervisor.run(characterise.task, jobs, follow)
     for name, job in jobs:
         if outcome[name][0] == "done":
             characterise.merge(*job, noise[name], outcome)
@@ -201,8 +202,16 @@ def summary(root, chosen, corner_names):
     path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
+    from .report import read_stages, read_tasks, task_lines
+
+    folder = Path(root, "build", "report")
+    lines = task_lines(read_tasks(folder / "tasks.csv"), read_stages(folder / "run.json")[1])
+    (folder / "tasks.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
 
 def run(args):
+    from .engine import write_records
     from .verify import noise as noise_check
 
     root = Path(args.root).resolve()
@@ -210,15 +219,28 @@ def run(args):
     corner_names = args.corner or list(BUILT)
     chosen = selection(root, kits, args.cell, args.sample)
     jobs, noise = prepare(root, chosen, corner_names)
-    broken = characterise_all(root, jobs, noise, args.jobs)
+    supervisor = Supervisor(args.jobs, root / "build" / "run")
+    stages = {"started": time.strftime("%Y-%m-%d %H:%M:%S %Z"), "command": args.given, "commit": commit(root),
+              "jobs": args.jobs, "sample": args.sample, "chosen": chosen, "corners": corner_names}
+
+    begin = supervisor.clock()
+    broken = characterise_all(root, jobs, noise, args.jobs, supervisor)
+    stages["characterise"] = [begin, supervisor.clock()]
     for name in broken:
         print(f"{name}: did not finish; see its worker log under build/run")
 
-    unchecked = noise_check.verify_all(root, chosen, corner_names, args.jobs)
+    begin = supervisor.clock()
+    unchecked = noise_check.verify_all(root, chosen, corner_names, args.jobs, supervisor)
+    stages["verify noise"] = [begin, supervisor.clock()]
     for line in unchecked:
         print(f"FAIL {line}")
 
+    begin = supervisor.clock()
     mismatched = liberty_stage(root, chosen, corner_names, args.given)
+    stages["liberty"] = [begin, supervisor.clock()]
+    folder = root / "build" / "report"
+    write_records(folder / "tasks.csv", supervisor.records)
+    (folder / "run.json").write_text(json.dumps(stages, indent=1))
     summary(root, chosen, corner_names)
     return 1 if broken or unchecked or mismatched else 0
 
@@ -342,6 +364,23 @@ def report(args):
     return 0
 
 
+def record(args):
+    from . import pending
+    from .report import ReportError, run_report
+
+    root = Path(args.root).resolve()
+    path = root / "signoff" / "pending"
+    try:
+        missing, stale = pending.compare_left_out(pending.rows(path), root / "build" / "verify")
+        lines = [f"no row for {key}" for key, _ in missing] + [f"{key} is written now" for key in stale]
+        written = run_report(root, lines)
+    except (ReportError, pending.PendingError) as error:
+        print(f"clinc: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {written.relative_to(root)}")
+    return 0
+
+
 def benchmark(args):
     from . import benchmark as bench
 
@@ -412,6 +451,9 @@ def main(argv=None):
                          help="also fail where a table that the last Liberty stage left out has no row, or a row's "
                               "table is written now")
 
+    commands.add_parser("record", help="write the short report of the last run under runs/, named by its commit, "
+                                       "from build/report and the signoff reports")
+
     bench = commands.add_parser("benchmark", help="points per second of a session against ngspice -b per point")
     bench.add_argument("--kit", default="sky130", help=f"kit of the cell, one of {kits} (default: %(default)s)")
     firsts = ", ".join(f"{kit.cells[0]} on {name}" for name, kit in corners.KITS.items())
@@ -425,7 +467,7 @@ def main(argv=None):
 
     try:
         return {"run": run, "liberty": write_liberty, "verify": verify, "pending": show_pending, "benchmark": benchmark,
-                "report": report}[args.command](args)
+                "report": report, "record": record}[args.command](args)
     except (corners.CornerError, netlists.NetlistError, RunError, HeaderError) as error:
         print(f"clinc: {error}", file=sys.stderr)
         return 2

@@ -1,13 +1,18 @@
+import csv
+import heapq
 import itertools
+import json
 import logging
 import multiprocessing
 import multiprocessing.connection
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 import traceback
+from dataclasses import dataclass, fields
 from pathlib import Path
 from string import Template
 
@@ -186,14 +191,34 @@ def _child(function, task, folder):
     log = os.open(Path(folder) / "worker.log", os.O_WRONLY | os.O_CREAT | os.O_TRUNC)
     os.dup2(log, 1)
     os.dup2(log, 2)
+    code = 0
     try:
         function(task, folder)
     except BaseException:
         traceback.print_exc()
-        sys.stderr.flush()
-        os._exit(3)
+        code = 3
+    # libngspice runs in this process, so its own usage is the task's CPU
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    Path(folder, "usage.json").write_text(json.dumps({"cpu_seconds": usage.ru_utime + usage.ru_stime,
+                                                      "max_rss_kb": usage.ru_maxrss}))
     sys.stdout.flush()
-    os._exit(0)
+    sys.stderr.flush()
+    os._exit(code)
+
+
+@dataclass
+class Record:
+    """One attempt of one task: its worker, wall times from the supervisor's start, and CPU."""
+
+    name: str
+    kind: str
+    worker: str
+    attempt: int
+    status: str
+    start: float
+    end: float
+    cpu_seconds: float | None
+    max_rss_kb: int | None
 
 
 class Supervisor:
@@ -207,39 +232,74 @@ class Supervisor:
         self.context = multiprocessing.get_context("spawn")
         # numbered across runs, so that a second task list keeps the logs of the first
         self.workers = itertools.count(1)
+        self.records = []
+        self.origin = time.monotonic()
 
-    def run(self, function, tasks):
-        """Returns {task name: (status, attempts)} with status 'done', 'failed' or 'crashed'."""
-        queue = [(name, task, 0) for name, task in tasks]
+    def run(self, function, tasks, follow=None):
+        """Returns {task name: (status, attempts)} with status 'done', 'failed' or 'crashed'.
+
+        tasks are (name, task) pairs for function. follow(name, status), called as each task ends, returns
+        further (name, function, task, rank) entries; the queue starts the lowest rank first, and the
+        first list ranks before every follower."""
+        order = itertools.count()
+        queue = [((0,), next(order), name, function, task, 0) for name, task in tasks]
+        heapq.heapify(queue)
         running = {}
         outcome = {}
-        total = len(queue)
-        self.progress.start(total)
+        self.progress.start(len(queue))
         while queue or running:
             while queue and len(running) < self.jobs:
-                name, task, attempt = queue.pop(0)
+                rank, _, name, work, task, attempt = heapq.heappop(queue)
                 folder = self.run_folder / f"worker{next(self.workers)}"
                 folder.mkdir(parents=True, exist_ok=True)
-                process = self.context.Process(target=_child, args=(function, task, folder), name=name)
+                process = self.context.Process(target=_child, args=(work, task, folder), name=name)
                 process.start()
-                running[process.sentinel] = (process, name, task, attempt)
+                running[process.sentinel] = (process, rank, name, work, task, attempt, folder, self.clock())
             ready = multiprocessing.connection.wait(list(running))
             for sentinel in ready:
-                process, name, task, attempt = running.pop(sentinel)
+                process, rank, name, work, task, attempt, folder, started = running.pop(sentinel)
                 process.join()
                 code = process.exitcode
-                if code == 0:
-                    outcome[name] = ("done", attempt + 1)
-                elif code == 3:
-                    outcome[name] = ("failed", attempt + 1)
-                elif attempt < self.retries:
-                    queue.append((name, task, attempt + 1))
+                status = {0: "done", 3: "failed"}.get(code, "crashed")
+                self.records.append(self._record(name, work, folder, attempt, status, started))
+                if status == "crashed" and attempt < self.retries:
+                    heapq.heappush(queue, (rank, next(order), name, work, task, attempt + 1))
                     continue
-                else:
-                    outcome[name] = ("crashed", attempt + 1)
-                self.progress.step(name, outcome[name][0])
+                outcome[name] = (status, attempt + 1)
+                self.progress.step(name, status)
+                for entry in follow(name, status) if follow else ():
+                    more, more_work, more_task, more_rank = entry
+                    heapq.heappush(queue, ((1, *more_rank), next(order), more, more_work, more_task, 0))
+                    self.progress.total += 1
         self.progress.finish()
         return outcome
+
+    def clock(self):
+        return time.monotonic() - self.origin
+
+    def _record(self, name, work, folder, attempt, status, started):
+        try:
+            usage = json.loads((folder / "usage.json").read_text())
+            cpu, rss = float(usage["cpu_seconds"]), int(usage["max_rss_kb"])
+        except (OSError, ValueError, KeyError, TypeError):
+            # a worker that was killed writes no usage, so its CPU stays unknown
+            cpu, rss = None, None
+        return Record(name=name, kind=f"{work.__module__}.{work.__name__}", worker=folder.name, attempt=attempt + 1, status=status,
+                      start=started, end=self.clock(), cpu_seconds=cpu, max_rss_kb=rss)
+
+
+def write_records(path, records):
+    """Every attempt of every task as CSV, for the run report."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = [field.name for field in fields(Record)]
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(names)
+        for record in records:
+            writer.writerow(["" if getattr(record, name) is None else
+                             (f"{getattr(record, name):.3f}" if isinstance(getattr(record, name), float)
+                              else getattr(record, name)) for name in names])
 
 
 class Progress:

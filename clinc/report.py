@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 from pathlib import Path
 
@@ -148,3 +149,127 @@ def histograms(root, kit_names, corner_names, suffix=""):
                              + (f", {unjudged} not judged" if unjudged else ""))
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
     return lines
+
+
+KINDS = {"clinc.characterise.task": "timing and power", "clinc.characterise.noise_task": "noise",
+         "clinc.verify.noise.task": "verify noise"}
+STAGES = ("characterise", "verify noise", "liberty")
+
+
+def read_tasks(path):
+    """Every attempt of every task that build/report/tasks.csv lists; CPU is None for a killed worker."""
+    found = []
+    for number, row in enumerate(_rows(path, ["name", "kind", "status", "start", "end", "cpu_seconds"]), 2):
+        try:
+            start, end = float(row["start"]), float(row["end"])
+            cpu = float(row["cpu_seconds"]) if row["cpu_seconds"] != "" else None
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}:{number}: cannot read {row}") from None
+        if end < start or row["status"] not in ("done", "failed", "crashed"):
+            raise ReportError(f"{path}:{number}: cannot read {row}")
+        found.append({"name": row["name"], "kind": KINDS.get(row["kind"], row["kind"]), "status": row["status"],
+                      "start": start, "end": end, "cpu": cpu})
+    return found
+
+
+def read_stages(path):
+    path = Path(path)
+    try:
+        stages = json.loads(path.read_text())
+        spans = {stage: (float(stages[stage][0]), float(stages[stage][1])) for stage in STAGES}
+    except FileNotFoundError:
+        raise ReportError(f"{path}: missing, so the run can't be reported") from None
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise ReportError(f"{path}: cannot read the stage times ({error!r})") from None
+    return stages, spans
+
+
+def task_figures(tasks, spans):
+    """CPU and task count of each kind, and for each stage its wall time, its longest task and that task's
+    share of the stage."""
+    kinds = {}
+    for task in tasks:
+        count, cpu, unknown = kinds.get(task["kind"], (0, 0.0, 0))
+        kinds[task["kind"]] = (count + 1, cpu + (task["cpu"] or 0.0), unknown + (task["cpu"] is None))
+    stages = {}
+    for stage, (begin, end) in spans.items():
+        inside = [task for task in tasks if begin <= task["start"] and task["end"] <= end + 1e-3]
+        longest = max(inside, key=lambda task: task["end"] - task["start"], default=None)
+        wall = end - begin
+        share = (longest["end"] - longest["start"]) / wall if longest and wall > 0 else None
+        stages[stage] = (wall, longest, share)
+    return kinds, stages
+
+
+def minutes(seconds):
+    return f"{int(seconds // 60)} min {seconds % 60:.0f} s" if seconds >= 60 else f"{seconds:.1f} s"
+
+
+def task_lines(tasks, spans):
+    kinds, stages = task_figures(tasks, spans)
+    lines = []
+    for kind, (count, cpu, unknown) in sorted(kinds.items()):
+        lines.append(f"{kind}: {count} tasks, {minutes(cpu)} of CPU"
+                     + (f", {unknown} without a CPU figure (worker killed)" if unknown else ""))
+    for stage, (wall, longest, share) in stages.items():
+        held = (f", longest task {longest['name']} {minutes(longest['end'] - longest['start'])} "
+                f"({100 * share:.0f}% of the stage)") if longest else ", no tasks"
+        lines.append(f"stage {stage}: {minutes(wall)}{held}")
+    return lines
+
+
+def signoff_verdict(root, name):
+    path = Path(root, "build", "signoff", name, "report.json")
+    try:
+        return json.loads(path.read_text())["verdict"]
+    except FileNotFoundError:
+        raise ReportError(f"{path}: missing, so signoff run signoff/{name}.toml has not run") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no verdict ({error!r})") from None
+
+
+def run_report(root, pending_lines):
+    """The short report of a full run under runs/, named by the commit that ran, from what the run and
+    signoff left under build/; pending_lines are the findings of clinc pending --shards."""
+    folder = Path(root, "build", "report")
+    stages, spans = read_stages(folder / "run.json")
+    tasks = read_tasks(folder / "tasks.csv")
+    summary_path = folder / "runs.txt"
+    if not summary_path.is_file():
+        raise ReportError(f"{summary_path}: missing, so the run can't be reported")
+    suffix = "-sample" if stages.get("sample") else ""
+    verdicts = [(f"{kit}{suffix}", signoff_verdict(root, f"{kit}{suffix}")) for kit in stages["chosen"]]
+    kinds, timed = task_figures(tasks, spans)
+    total = spans["liberty"][1] - spans["characterise"][0]
+    cpu = sum(figure[1] for figure in kinds.values())
+    commit = stages["commit"]
+
+    rows = [("command", f"``{stages['command']}``, {stages['jobs']} workers"),
+            ("started", stages["started"]),
+            ("cells", "; ".join(f"{kit} {len(cells)}" for kit, cells in stages["chosen"].items())),
+            ("corners", ", ".join(stages["corners"])),
+            ("wall time, three stages", f"{minutes(total)} ({minutes(cpu)} of CPU in tasks)")]
+    for kind, (count, seconds, unknown) in sorted(kinds.items()):
+        rows.append((f"CPU, {kind}", f"{minutes(seconds)} in {count} tasks"
+                     + (f", {unknown} without a CPU figure" if unknown else "")))
+    for stage, (wall, longest, share) in timed.items():
+        rows.append((f"stage {stage}", minutes(wall) + (f", longest task {longest['name']} {minutes(longest['end'] - longest['start'])}, "
+                                                          f"{100 * share:.0f}% of the stage" if longest else "")))
+    for name, verdict in verdicts:
+        rows.append((f"``signoff run signoff/{name}.toml``", f"SIGNOFF {verdict}"))
+    rows.append(("``clinc pending --shards``", "; ".join(pending_lines) if pending_lines else "every left-out table has "
+                 "its row, and no row names a written table"))
+
+    width = max(len(label) for label, _ in rows)
+    rule = "=" * width + "  " + "=" * 60
+    title = f"{'Sample' if suffix else 'Full'} run of {commit}"
+    text = [title, "=" * len(title), "",
+            "Written by ``python -m clinc record`` from what the run and ``signoff`` left under ``build/``.", "",
+            rule, f"{'figure':<{width}}  value", rule]
+    text += [f"{label:<{width}}  {value}" for label, value in rows]
+    text += [rule, "", "Runs and noise tables of each library (``build/report/runs.txt``):", "", "::", ""]
+    text += ["   " + line for line in summary_path.read_text().splitlines()]
+    path = Path(root, "runs", f"{commit}.rst")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
+    return path

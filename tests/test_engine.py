@@ -167,3 +167,42 @@ def test_batch_run_with_an_error_raises(tmp_path):
     with pytest.raises(SimulationFailed, match=rf"ngspice failed on {tmp_path / 'broken.sp'}"):
         batch(TestCorner(), tmp_path, "broken", deck)
     assert (tmp_path / "broken.out").is_file()
+
+
+def test_followers_start_as_their_task_ends_lowest_rank_first(tmp_path, work, monkeypatch):
+    from supervised_tasks import second
+
+    def follow(name, status):
+        if status != "done" or "/" in name:
+            return []
+        return [(f"{name}/cheap", second, f"{name}-cheap", (-1.0,)), (f"{name}/dear", second, f"{name}-dear", (-5.0,))]
+
+    supervisor = Supervisor(1, tmp_path / "run", progress=Progress(io.StringIO()))
+    outcome = supervisor.run(work, [("inv", "healthy"), ("buf", "raising")], follow)
+    assert outcome == {"inv": ("done", 1), "buf": ("failed", 1), "inv/dear": ("done", 1), "inv/cheap": ("done", 1)}
+
+    # the first list runs before any follower, and the dearer follower before the cheaper one
+    started = [(folder / "started").read_text() for folder in
+               sorted((tmp_path / "run").iterdir(), key=lambda folder: int(folder.name.removeprefix("worker")))]
+    assert started == ["healthy", "raising", "inv-dear", "inv-cheap"]
+
+
+def test_records_hold_every_attempt_with_its_cpu(tmp_path, work):
+    from clinc.engine import write_records
+
+    supervisor = Supervisor(2, tmp_path / "run", progress=Progress(io.StringIO()))
+    supervisor.run(work, [("inv", "healthy"), ("nand3", "killed")])
+    records = sorted(supervisor.records, key=lambda record: (record.name, record.attempt))
+    assert [(record.name, record.attempt, record.status) for record in records] == [
+        ("inv", 1, "done"), ("nand3", 1, "crashed"), ("nand3", 2, "crashed")]
+    assert all(record.kind == "supervised_tasks.work" for record in records)
+    assert records[0].cpu_seconds > 0 and records[0].max_rss_kb > 0
+    # a killed worker leaves no usage behind, so its CPU is unknown rather than zero
+    assert records[1].cpu_seconds is None and records[2].cpu_seconds is None
+    assert all(0 <= record.start <= record.end for record in records)
+
+    path = tmp_path / "tasks.csv"
+    write_records(path, supervisor.records)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "name,kind,worker,attempt,status,start,end,cpu_seconds,max_rss_kb"
+    assert len(lines) == 4 and any(line.startswith("nand3,") and line.endswith(",,") for line in lines)

@@ -495,7 +495,7 @@ def result_path(root, kit_name, corner_name):
     return Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv")
 
 
-def verify_all(root, chosen, corner_names, jobs=1):
+def verify_all(root, chosen, corner_names, jobs=1, supervisor=None):
     """Runs every chosen cell ({kit: cells}) in its own worker, writes build/verify/noise_<kit>_<corner>.csv
     and returns one line for every cell that could not be checked."""
     from ..engine import Supervisor
@@ -510,7 +510,8 @@ def verify_all(root, chosen, corner_names, jobs=1):
                 target.unlink(missing_ok=True)
                 tasks.append((f"{kit_name}/{corner_name}/{cell_name}",
                               (str(Path(root).resolve()), kit_name, corner_name, cell_name, str(target))))
-    outcome = Supervisor(jobs, Path(root, "build", "run", "verify-noise")).run(task, tasks)
+    supervisor = supervisor or Supervisor(jobs, Path(root, "build", "run", "verify-noise"))
+    outcome = supervisor.run(task, tasks)
     failures = []
     for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
@@ -521,7 +522,7 @@ def verify_all(root, chosen, corner_names, jobs=1):
                 status = outcome[name][0]
                 if status != "done" or not target.is_file():
                     failures.append(f"noise {name}: {status if status != 'done' else 'no rows'}, "
-                                    f"see the worker log under build/run/verify-noise")
+                                    f"see the worker log under {supervisor.run_folder}")
                     continue
                 try:
                     rows += read_rows(target)

@@ -10,3 +10,8 @@ def work(task, folder):
     if task == "raising":
         raise RuntimeError(f"task {task} gives up")
     Path(folder, "finished").write_text(task)
+
+
+def second(task, folder):
+    Path(folder, "started").write_text(task)
+    Path(folder, "finished").write_text(task)
