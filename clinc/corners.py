@@ -199,3 +199,46 @@ def resolve(kit_name, corner_name, root="."):
         lines, init = _ihp_models(this, process, res, cap), _ihp_init(this)
     return Corner(kit=this, name=corner_name, process=process, res=res, cap=cap, vdd=vdd, temp=temp,
                   wiring=wiring, wiring_scale=scale, model_lines=tuple(lines), init=init)
+
+
+PASSIVE_SECTIONS = {"typ": "tt", "low": "ll", "high": "hh"}
+
+
+@dataclass(frozen=True)
+class Passive:
+    kit: Kit
+    name: str
+    res: str
+    cap: str
+    model_lines: tuple
+    init: tuple
+    vdd: float = 1.0
+
+
+def passive(kit_name, corner_name, root="."):
+    """Model lines of the passive corner deck at one corner of the locked table, with no transistor corner mixed in."""
+    this = kit(kit_name)
+    path, entries = table(kit_name, root)
+    if corner_name not in entries:
+        raise CornerError(f"{path}: corner {corner_name!r} is not in the table ({', '.join(entries)})")
+    entry = entries[corner_name]
+    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+    if res not in WIRING or cap not in WIRING or WIRING[res] != WIRING[cap]:
+        raise CornerError(f"{path}: corner {corner_name} has res {res!r} and cap {cap!r}, which do not move together")
+
+    # the r+c sections of ngspice/sky130.lib.spice, not the combined library of the cell runs
+    if this.name == "sky130":
+        if res not in PASSIVE_SECTIONS:
+            raise CornerError(f"{path}: corner {corner_name} has res {res!r}, which sky130.lib.spice has no section for")
+        library = this.pdk("sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
+        section = PASSIVE_SECTIONS[res]
+        _section(library, section)
+        lines, init = [f".lib {library} {section}"], ("set ngbehavior=hsa",)
+    else:
+        folder = this.pdk("ihp-sg13g2", "libs.tech", "ngspice", "models")
+        lines = []
+        for file, section in (("cornerRES.lib", f"res_{res}"), ("cornerCAP.lib", f"cap_{cap}")):
+            _section(folder / file, section)
+            lines.append(f".lib {folder / file} {section}")
+        init = _ihp_init(this)
+    return Passive(kit=this, name=corner_name, res=res, cap=cap, model_lines=tuple(lines), init=init)
