@@ -330,6 +330,31 @@ def verify(args):
     return 1 if failures else 0
 
 
+def own_check(args):
+    from . import passive
+    from .engine import SimulationFailed
+    from .verify.rows import RowError
+
+    root = Path(args.root).resolve()
+    failures = []
+    for kit_name in args.kit or list(corners.KITS):
+        try:
+            rows = passive.check(kit_name, root)
+        except (passive.PassiveError, corners.CornerError, SimulationFailed, RowError) as error:
+            failures.append(f"passive {kit_name}: {error}")
+            continue
+        top = passive.worst(rows)
+        missed = [row for row in rows if not row.passed]
+        print(f"passive {kit_name}: {'FAIL' if missed else 'pass'}, {len(rows)} figures, worst {top.corner} {top.cell} "
+              f"{top.table} {top.item} at {top.error:.3g} of {top.bound:g}{top.unit and ' ' + top.unit}")
+        failures += [f"passive {kit_name}/{row.corner} {row.cell} {row.table} {row.item}: {row.model:.10g} against "
+                     f"{row.direct:.10g}, error {row.error:.3g} over {row.bound:g}{row.unit and ' ' + row.unit}"
+                     for row in missed]
+    for line in failures:
+        print(f"FAIL {line}")
+    return 1 if failures else 0
+
+
 def report(args):
     from .report import ReportError, histograms
 
@@ -403,6 +428,12 @@ def main(argv=None):
     check.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes of verify noise, one per cell at a time (default: {cpus}, the CPU count)")
 
+    own = commands.add_parser("check", help="CLINC's own checks of the kits, apart from any Liberty")
+    own.add_argument("what", choices=["passive"],
+                     help="passive: the R and C corner deck, written to build/passive/<kit>.csv")
+    own.add_argument("--kit", action="append",
+                     help=f"kit to check, one of {kits}; repeat for more (default: every kit)")
+
     drawing = commands.add_parser("report", help="histograms of the reference and noise errors under build/report")
     drawing.add_argument("--sample", action="store_true",
                          help="take the reference errors from the signoff run of signoff/<kit>-sample.toml")
@@ -425,7 +456,7 @@ def main(argv=None):
 
     try:
         return {"run": run, "liberty": write_liberty, "verify": verify, "pending": show_pending, "benchmark": benchmark,
-                "report": report}[args.command](args)
+                "report": report, "check": own_check}[args.command](args)
     except (corners.CornerError, netlists.NetlistError, RunError, HeaderError) as error:
         print(f"clinc: {error}", file=sys.stderr)
         return 2

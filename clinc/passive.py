@@ -311,6 +311,7 @@ def worst(rows):
 
 def check(kit_name, root="."):
     """Runs and judges the passive deck of one kit and writes build/passive/<kit>.csv; returns the rows."""
+    corners.kit(kit_name)
     path, entries = corners.table(kit_name, root)
     hands = {}
     for name in CORNERS:
