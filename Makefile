@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 JOBS ?= $(shell nproc)
 INSTALLED := .venv/installed
 
-.PHONY: lib sample test unit verify signoff signoff-full report pending pending-shards
+.PHONY: lib sample test unit verify passive signoff signoff-full report pending pending-shards
 
 lib: $(INSTALLED)
 	@status=0; \
@@ -19,6 +19,9 @@ unit: $(INSTALLED)
 
 verify: $(INSTALLED)
 	$(PYTHON) -m clinc verify --sample --jobs $(JOBS)
+
+passive: $(INSTALLED)
+	$(PYTHON) -m clinc check passive
 
 pending: $(INSTALLED)
 	$(PYTHON) -m clinc pending
@@ -50,6 +53,7 @@ test: $(INSTALLED)
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory verify || status=1; \
+	$(MAKE) --no-print-directory passive || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory report || status=1; \
 	$(MAKE) --no-print-directory pending-shards || status=1; \
