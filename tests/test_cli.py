@@ -144,7 +144,7 @@ def parsers(monkeypatch):
 
 def test_every_option_has_help(monkeypatch):
     found = parsers(monkeypatch)
-    assert sorted(found) == ["benchmark", "clinc", "liberty", "pending", "report", "run", "verify"]
+    assert sorted(found) == ["benchmark", "check", "clinc", "liberty", "pending", "report", "run", "verify"]
     bare = [f"{name} {'/'.join(action.option_strings) or action.dest}"
             for name, parser in found.items() for action in parser._actions
             if not (action.help or "").strip() or action.help == argparse.SUPPRESS]
