@@ -212,6 +212,7 @@ class Passive:
     cap: str
     model_lines: tuple
     init: tuple
+    # the decks' own 1 V source, which abstol is scaled by
     vdd: float = 1.0
 
 

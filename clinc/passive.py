@@ -276,9 +276,10 @@ def judge(kit_name, measured, hands):
                                  "against 1 + sky130_fd_pr__res_high_po__var of the r+c files"))
         else:
             sheet = (figure["r_b"] - figure["r_a"]) / (typical["r_b"] - typical["r_a"])
+            ohms = (figure["r_b"] - figure["r_a"]) * hand["effective width"] / (LENGTH_B - LENGTH_A)
             rows.append(_row(kit_name, corner, "r_b - r_a", "sheet ratio", item, "", sheet, scale,
                              abs(sheet - scale), BOUNDS["sheet ratio"], "", "ratio",
-                             "against rsh_rppd of cornerRES.lib"))
+                             f"against rsh_rppd of cornerRES.lib; sheet {ohms:.6g} ohm at {corner}"))
 
         # capacitor and low-pass
         expected_c = hand["c_mim"] / typical_hand["c_mim"]
