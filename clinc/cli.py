@@ -223,12 +223,14 @@ def run(args):
     stages = {"started": time.strftime("%Y-%m-%d %H:%M:%S %Z"), "command": args.given, "commit": commit(root),
               "jobs": args.jobs, "sample": args.sample, "chosen": chosen, "corners": corner_names}
 
+    print(f"characterise: {len(jobs)} timing tasks, then the noise tasks of each cell as its timing ends")
     begin = supervisor.clock()
     broken = characterise_all(root, jobs, noise, args.jobs, supervisor)
     stages["characterise"] = [begin, supervisor.clock()]
     for name in broken:
         print(f"{name}: did not finish; see its worker log under build/run")
 
+    print("verify noise: one task per cell")
     begin = supervisor.clock()
     unchecked = noise_check.verify_all(root, chosen, corner_names, args.jobs, supervisor)
     stages["verify noise"] = [begin, supervisor.clock()]

@@ -202,7 +202,10 @@ def task_figures(tasks, spans):
 
 
 def minutes(seconds):
-    return f"{int(seconds // 60)} min {seconds % 60:.0f} s" if seconds >= 60 else f"{seconds:.1f} s"
+    if seconds < 59.95:
+        return f"{seconds:.1f} s"
+    whole = round(seconds)
+    return f"{whole // 60} min {whole % 60} s"
 
 
 def task_lines(tasks, spans):

@@ -103,15 +103,26 @@ kept in one table in ``clinc.engine``.  A tool that does not finish in time fail
 cores).
 
 A timing task is one (kit, corner, cell) and writes the cell's shard with its timing, power and
-witness.  Once every timing task has ended, each input of each cell at each rest level becomes a
-noise task of its own, which reads the timing tables of its arc from the shard, runs in a session
-of its own and writes its part under ``build/shards/<kit>/<corner>/<cell>/``.  Noise tasks start
-with the cells whose runs cost most, and the parts are merged into the shard in the order of the
-cell's inputs; a part whose task did not finish is listed under ``failed`` and never filled in.
-Each task runs in a worker process that CLINC starts, with its own run folder under
-``build/run/``.  A worker that dies is charged with its own task only, which is tried
-once more in a new worker.  A task that raises an error is recorded as failed and not repeated.
-The main command prints the tasks done out of the total.
+witness.  As soon as a cell's timing task has ended, each of its inputs at each rest level becomes
+a noise task of its own, which reads the timing tables of its arc from the shard, runs in a
+session of its own and writes its part under ``build/shards/<kit>/<corner>/<cell>/``.  Every
+timing task ranks ahead of every noise task, because each one unlocks further work, and the noise
+tasks of the cells whose runs cost most start first.  The parts are merged into the shard in the
+order of the cell's inputs at the end of the stage, and a part whose task did not finish is listed
+under ``failed`` and never filled in.  Each task runs in a worker process that CLINC starts, with
+its own run folder under ``build/run/``.  A worker that dies is charged with its own task only,
+which is tried once more in a new worker.  A task that raises an error is recorded as failed and
+not repeated.  The main command prints the tasks done out of the total.
+
+Every attempt of every task is written to ``build/report/tasks.csv`` with its worker, its start
+and end from the start of the run, and the CPU time and peak memory of its worker process (the
+worker's own resource usage, which includes libngspice because it runs in the same process).  A
+worker that was killed leaves no usage behind, so its CPU is left empty rather than written as
+zero.  ``build/report/run.json`` holds the command, the commit and the span of each stage
+(characterise, verify noise, liberty), and ``build/report/tasks.txt`` gives the CPU of each kind of
+task and the longest task of each stage with its share of the stage.  ``python -m clinc record``
+writes these figures, the verdict of ``signoff run`` on each kit's configuration and the findings
+of ``clinc pending --shards`` to ``runs/<commit>.rst``, and ``make lib`` ends with it.
 
 Timing
 ------

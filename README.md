@@ -28,7 +28,7 @@ Everything of the specification that is not built or not met yet stands in `sign
 
 ## Commands
 
-The main job characterises every built cell at every built corner of both kits, judges the noise tables, writes the Liberty and reports under `build/`, runs `signoff run` on the full configurations (`signoff/sky130.toml`, `signoff/ihp.toml`) and compares the tables it left out with `signoff/pending`:
+The main job characterises every built cell at every built corner of both kits, judges the noise tables, writes the Liberty and reports under `build/`, runs `signoff run` on the full configurations (`signoff/sky130.toml`, `signoff/ihp.toml`) compares the tables it left out with `signoff/pending`, and writes a short report of the run to `runs/<commit>.rst` (`python -m clinc record`):
 
     make lib
 
@@ -37,6 +37,8 @@ The tests run the unit tests, then the same job on the fixed CI sample of `signo
     make test
 
 The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones.
+
+Rows of `signoff/pending` are keyed by configuration. A row whose name is `sky130*` or `ihp*` stands for both the full and the sample configuration of that kit, and a row named `sky130` or `ihp` for the full one alone. Rows under `clinc:` are the project's own: `clinc pending --shards` judges the `clinc:omitted:` rows of the cells that the last run built, so CI judges the sample's rows and the main command all of them, and each such row names the full run that left its table out.
 
 Both commands set up a fresh clone themselves, given the tools below on the PATH. Every make target that runs Python first creates `.venv` with `/usr/bin/python3 -m venv` and installs CLINC into it with the pinned packages of `pyproject.toml` (`pip install -e .`). The install is repeated when `pyproject.toml` is newer than it. `.ci/run` installs the system packages, checks that the tools below are on the PATH and calls `make test` with an empty HOME. The main job shows its progress as tasks done of the total; `JOBS=2 make lib` limits the worker processes. `make unit` runs the unit tests alone.
 
