@@ -34,9 +34,10 @@ Serious
      - Witness judged as a ratio to the tt library against the locked table and the kit's
        corner file; ``.temp`` in every deck; one fault entry per check; an IHP passive deck.
      - ``.temp`` is in ``decks/cell.sp``, ``decks/second.sp`` and ``decks/path.sp``; the witness
-       values are recorded in every shard and library header.  ``check witness``, the passive
-       decks and the ``tt_for_hh`` fault come with ll and hh (``clinc:witness:ll-hh``,
-       ``clinc:passive:*``, ``clinc:faults:tt_for_hh``).
+       values are recorded in every shard and library header.  The passive decks of both kits
+       take their expected ratios from the corner files when they run (``clinc check passive``,
+       ``tests/test_passive.py``, ``doc/passive.rst``).  ``check witness`` and the ``tt_for_hh``
+       fault come with ll and hh (``clinc:witness:ll-hh``, ``clinc:faults:tt_for_hh``).
    * - R3
      - Noise at 0.17 s a run needs 63 minutes on two cores before any check.
      - serious
@@ -140,7 +141,8 @@ Minor
      - The combined-library resistor values were measured at 27 C, not 25 C.
      - minor
      - Values labelled with their temperature; decks set ``.temp``.
-     - Comes with the passive decks (``clinc:passive:*``).
+     - The passive decks run sky130 at 27 C, as the reference deck did, and IHP at 25 C; their
+       tables in ``doc/passive.rst`` state the temperature.
 
 Second review of the plan
 -------------------------

@@ -24,6 +24,8 @@ The corner table is the locked `signoff/<kit>.limits.toml`; `signoff/<kit>.toml`
 | sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1 | tt (1.80 V, 25 C) | `clinc_sky130_fd_sc_hd__tt_025C_1v80` |
 | ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1 | tt (1.20 V, 25 C) | `clinc_sg13g2_stdcell_tt_1p20V_25C` |
 
+The passive corner deck of both kits (a precision poly resistor at two lengths, a MIM capacitor and their low-pass) runs at tt, ll and hh, and its figures are in `doc/passive.rst`.
+
 Everything of the specification that is not built or not met yet stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
