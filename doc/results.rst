@@ -10,6 +10,36 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
 The sections below run from the newest run to the oldest.
 
+Tasks of the full run
+---------------------
+
+Measured by ``make lib`` (``python -m clinc run --jobs 6``, then ``signoff run`` on both full
+configurations, ``clinc pending --shards`` and ``clinc record``) at commit c26e78b59300 on six
+worker processes, with noise tasks queued as soon as their cell's timing task ends.  The report
+of the run is ``runs/c26e78b59300.rst``.  The run counts, the tables and every ``verify noise``
+figure are the same as those of the run at 56fdf4e below, and the same four sets of
+propagation tables are left out.  ``make lib`` took 27 min 56 s, of which the three stages took
+27 min 4 s.
+
+=====================  ===============  ================  ===================================================
+stage                  wall time        CPU in tasks      longest task
+=====================  ===============  ================  ===================================================
+characterise           25 min 44 s      147 min 40 s      nand3_4 A at rest high, noise, 14 min 58 s (58%)
+verify noise           1 min 18 s       2 min 30 s        nand3_4, 1 min 18 s (100%)
+liberty                2.6 s            none              none
+=====================  ===============  ================  ===================================================
+
+The characterise stage holds 7 timing tasks (8 min 46 s of CPU) and 22 noise tasks (138 min 54 s).
+The six nand3_4 noise tasks took 9.7 to 15.0 min each.  The first three started as nand3_4's
+own timing task ended, 3.9 min into the stage, and the last at 9.6 min as workers came free.  The workers were busy for 97.7% of the stage,
+computed from ``build/report/tasks.csv`` as the sum of the task spans over six times the stage.
+The stage therefore ends close to the CPU it needs over six workers, and no single task holds
+it.  The CPU per run was 41.9 ms on sky130 and 37.9 ms on IHP, against 35.5 ms and 36.2 ms at
+56fdf4e, because a two-core CI run shared the machine on the other two cores for the whole run.
+
+The passive corner deck of both kits, run at commit 72b140b with ``python -m clinc check
+passive``, is in ``doc/passive.rst``.
+
 Noise at tt under the revised rules
 -----------------------------------
 
