@@ -171,20 +171,26 @@ def _ihp_init(kit):
     return tuple(f"osdi {path}" for path in modules)
 
 
-def resolve(kit_name, corner_name, root="."):
-    this = kit(kit_name)
+def _entry(kit_name, corner_name, root):
+    """The corner's row of the locked table, with its resistor and capacitor corners checked to move together."""
     path, entries = table(kit_name, root)
     if corner_name not in entries:
         raise CornerError(f"{path}: corner {corner_name!r} is not in the table ({', '.join(entries)})")
     entry = entries[corner_name]
+    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+    if res not in WIRING or cap not in WIRING or WIRING[res] != WIRING[cap]:
+        raise CornerError(f"{path}: corner {corner_name} has res {res!r} and cap {cap!r}, which do not move together")
+    return path, entry, res, cap
+
+
+def resolve(kit_name, corner_name, root="."):
+    this = kit(kit_name)
+    path, entry, res, cap = _entry(kit_name, corner_name, root)
     try:
         process = entry["process"]
         vdd, temp = float(entry["vdd"]), float(entry["temp"])
     except (KeyError, TypeError, ValueError) as error:
         raise CornerError(f"{path}: corner {corner_name} lacks {error}") from None
-    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
-    if res not in WIRING or cap not in WIRING or WIRING[res] != WIRING[cap]:
-        raise CornerError(f"{path}: corner {corner_name} has res {res!r} and cap {cap!r}, which do not move together")
     wiring = WIRING[res]
 
     from . import rcx
@@ -219,13 +225,7 @@ class Passive:
 def passive(kit_name, corner_name, root="."):
     """Model lines of the passive corner deck at one corner of the locked table, with no transistor corner mixed in."""
     this = kit(kit_name)
-    path, entries = table(kit_name, root)
-    if corner_name not in entries:
-        raise CornerError(f"{path}: corner {corner_name!r} is not in the table ({', '.join(entries)})")
-    entry = entries[corner_name]
-    res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
-    if res not in WIRING or cap not in WIRING or WIRING[res] != WIRING[cap]:
-        raise CornerError(f"{path}: corner {corner_name} has res {res!r} and cap {cap!r}, which do not move together")
+    path, _, res, cap = _entry(kit_name, corner_name, root)
 
     # the r+c sections of ngspice/sky130.lib.spice, not the combined library of the cell runs
     if this.name == "sky130":
