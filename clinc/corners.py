@@ -115,17 +115,23 @@ def table(name, root="."):
     return path, entries
 
 
+def section_body(text, name):
+    """Text of the .lib section name of a model file, or None where the file has no such section."""
+    found = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
+    return found[1] if found else None
+
+
 def _section(path, name):
     """Lines of a .lib section, with included paths made whole."""
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise CornerError(f"missing model file {path}") from None
-    found = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
-    if not found:
+    body = section_body(text, name)
+    if body is None:
         raise CornerError(f"{path}: no section {name}")
     lines = []
-    for line in found[1].splitlines():
+    for line in body.splitlines():
         words = [word.strip("\"'") for word in line.split()]
         if not words or line.startswith("*"):
             continue

@@ -61,10 +61,10 @@ def _read(path):
 
 
 def _section(path, name):
-    found = re.search(rf"^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", _read(path), re.S | re.M | re.I)
-    if not found:
+    body = corners.section_body(_read(path), name)
+    if body is None:
         raise PassiveError(f"{path}: no section {name}")
-    return found[1]
+    return body
 
 
 def number(text, where):
