@@ -77,10 +77,12 @@ def noise_task(job, folder):
     session = Session(corner, folder)
     bench = Bench(session, corner, cell, netlist)
     loads = {key: value["cell_rise"][1] for key, value in kit_indices(shipped, cell_name).items()}
-    entry, failed = noise.characterise_rest(bench, cell, pin, output, input_high, shard["timing"], loads, thresholds)
+    account = noise.Account()
+    entry, failed = noise.characterise_rest(bench, cell, pin, output, input_high, shard["timing"], loads, thresholds,
+                                            account)
     _write(part_path(root, kit_name, corner_name, cell_name, pin, output, input_high),
            {"entry": entry, "failed": failed, "runs": session.runs, "load_seconds": session.load_seconds,
-            "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start})
+            "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start, **account.figures()})
 
 
 def merge(root, kit_name, corner_name, cell_name, rests, outcome):

@@ -1,6 +1,7 @@
 import bisect
 import itertools
 import math
+import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -32,6 +33,45 @@ BOUND = (5.0, 15e-3)
 HALF = 0.5
 NO_FAILURE = 10.0
 LADDER = 0.85
+
+
+# the parts of a table's work, in the order in which a table runs them
+PHASES = ("rejection widths", "domain", "width extension", "immunity plane", "height axis", "plane refinement",
+          "table fill")
+# run lengths in ngspice time points: the upper end of each bin, the last open
+LENGTHS = (250, 500, 1000, 2000, 4000)
+
+
+class Account:
+    """Runs, seconds and ngspice time points of a table's transients, by phase and by run length."""
+
+    def __init__(self):
+        # None until a table's work begins: a glitch outside a table (verify noise) is charged by length only
+        self.phase = None
+        self.phases = {}
+        self.lengths = {}
+
+    def charge(self, runs, seconds, points):
+        if self.phase is not None and self.phase not in PHASES:
+            raise ValueError(f"unknown phase {self.phase!r}")
+        groups = [(self.lengths, self.length(points))] + ([(self.phases, self.phase)] if self.phase else [])
+        for group, key in groups:
+            entry = group.setdefault(key, {"runs": 0, "seconds": 0.0, "points": 0})
+            entry["runs"] += runs
+            entry["seconds"] += seconds
+            entry["points"] += points
+
+    @staticmethod
+    def length(points):
+        for end in LENGTHS:
+            if points <= end:
+                return f"<={end}"
+        return f">{LENGTHS[-1]}"
+
+    def figures(self):
+        return {"phases": {name: self.phases[name] for name in PHASES if name in self.phases},
+                "lengths": {key: self.lengths[key] for key in [*(f"<={end}" for end in LENGTHS), f">{LENGTHS[-1]}"]
+                            if key in self.lengths}}
 
 
 class SearchFailed(RuntimeError):
@@ -191,8 +231,9 @@ class RejectionTiming:
 class Glitch:
     """Triangular glitches on one input of a bench, with the other inputs holding the output sensitive."""
 
-    def __init__(self, bench, pin, output, side, input_high, output_high, threshold, timing):
+    def __init__(self, bench, pin, output, side, input_high, output_high, threshold, timing, account=None):
         self.bench = bench
+        self.account = account or Account()
         self.pin, self.output, self.side = pin, output, side
         self.vdd = bench.vdd
         self.input_rest = self.vdd if input_high else 0.0
@@ -235,7 +276,9 @@ class Glitch:
             self.bench.state(self.side)
             self.bench.drive(self.pin, triangle(self.input_rest, self.input_sign * height, width, start))
             self.bench.set_load(self.output, load)
+            runs, begin = self.bench.session.runs, time.perf_counter()
             wave = self.bench.transient(stop, step)
+            self.account.charge(self.bench.session.runs - runs, time.perf_counter() - begin, len(wave["time"]))
             # shape from the settled output, height from the rail, so that a rest level a little off the
             # rail cannot hide a small glitch
             output = wave[self.output.lower()]
@@ -427,6 +470,8 @@ class Table:
         key = (propagation, axis, a, b, other)
         if key in self.misses:
             return self.misses[key]
+        if propagation:
+            self.glitch.account.phase = "height axis" if axis == "height" else "plane refinement"
         if axis == "height":
             width, load = other
             middle = (a + b) / 2
@@ -458,6 +503,8 @@ class Table:
         key = ("centre", wa, wb, la, lb, height)
         if key in self.misses:
             return self.misses[key]
+        if height is not None:
+            self.glitch.account.phase = "plane refinement"
         width, load = self.middle(wa, wb), self.middle(la, lb)
         plane = [(wa, la), (wa, lb), (wb, la), (wb, lb)]
         if height is None:
@@ -613,6 +660,7 @@ def domain(glitch, kit_loads):
     """Rejection widths at every kit load, then the width and load axes of the tables."""
     rejection = {"loads": [], "widths": []}
     notes = []
+    glitch.account.phase = "rejection widths"
     for load in kit_loads:
         width = glitch.narrowest(glitch.vdd, load)
         if width is None:
@@ -622,6 +670,7 @@ def domain(glitch, kit_loads):
         rejection["widths"].append(width)
 
     largest = kit_loads[-1]
+    glitch.account.phase = "domain"
     start = glitch.narrowest(LIMIT * glitch.vdd, largest)
     if start is not None:
         return start, WIDTH_SPAN * glitch.timing.delay(largest), list(kit_loads), rejection, notes
@@ -660,22 +709,27 @@ def flat_width(glitch, width, load, heights):
                        f"between {width / 2:.4g} s and {width:.4g} s")
 
 
-def pin_glitch(bench, cell, pin, output, side, input_high, threshold, timing=None, entries=None, swing=0.6):
+def pin_glitch(bench, cell, pin, output, side, input_high, threshold, timing=None, entries=None, swing=0.6,
+               account=None):
     output_high = Expression(cell.outputs[output])({**side, pin: input_high})
     if timing is None:
         timing = ArcTiming(entries, pin, output, not output_high, bench.vdd, swing)
-    return Glitch(bench, pin, output, side, input_high, output_high, threshold, timing), output_high
+    return Glitch(bench, pin, output, side, input_high, output_high, threshold, timing, account), output_high
 
 
-def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries, kit_loads, thresholds, failed):
+def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries, kit_loads, thresholds, failed,
+                     account=None):
     glitch, output_high = pin_glitch(bench, cell, pin, output, side, input_high, thresholds.delay_out,
-                                     entries=timing_entries, swing=thresholds.slew_high - thresholds.slew_low)
+                                     entries=timing_entries, swing=thresholds.slew_high - thresholds.slew_low,
+                                     account=account)
     start, stop, loads, rejection, notes = domain(glitch, kit_loads)
     if not start < stop:
         raise SearchFailed(f"width axis would start at {start:.4g} s, past its end at {stop:.4g} s")
+    glitch.account.phase = "width extension"
     stop = flat_width(glitch, stop, loads[0], [k * glitch.vdd for k in SWEEP])
     count = max(WIDTH_POINTS, math.ceil(math.log(stop / start) / math.log(WIDTH_RATIO)) + 1)
     table = Table(glitch, geometric(start, stop, count), loads)
+    glitch.account.phase = "immunity plane"
     table.refine_immunity()
     entry = {"pin": output, "related_pin": pin, "input_rest": "high" if input_high else "low",
              "output_rest": "high" if output_high else "low", "when": when(side) if side else None,
@@ -683,6 +737,7 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
     # the propagation plane refines on its own from here, so the immunity table keeps its grid
     try:
         table.refine_propagation()
+        glitch.account.phase = "table fill"
         entry["propagation"] = table.propagation_tables()
     except (SearchFailed, GridError, SimulationFailed) as error:
         failed.append({"what": f"{pin}-{output}/propagated_noise_{entry['output_rest']}", "reason": str(error)})
@@ -709,8 +764,10 @@ def rests(cell):
             for input_high in (False, True)]
 
 
-def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds):
-    """Noise tables of one input at one rest level; returns the entry, or None, and what was left out."""
+def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds, account=None):
+    """Noise tables of one input at one rest level; returns the entry, or None, and what was left out.
+
+    account, when given, is charged with every transient of the table by phase and run length."""
     rest = "high" if input_high else "low"
     sides = next(sides for name, _, sides in cell.arcs(output) if name == pin)
     failed = []
@@ -718,7 +775,7 @@ def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_
     try:
         loads = arc_loads(kit_loads, pin, output)
         entry = characterise_pin(bench, cell, pin, output, sides[0], input_high, timing_entries, loads, thresholds,
-                                 failed)
+                                 failed, account)
     except (SearchFailed, GridError, SimulationFailed, NoiseError) as error:
         entry = None
         failed.append({"what": f"{pin}-{output}/noise_immunity_{rest}", "reason": str(error)})

@@ -327,3 +327,38 @@ def test_height_axis_starts_from_ten_percent_and_a_ladder_under_the_top():
     # the sweep gives only the first height; the others below the ladder come from refinement
     assert table.heights[0] == pytest.approx(0.1)
     assert not any(abs(h - sweep) < 1e-12 for h in table.heights for sweep in (0.3, 0.5, 0.7))
+
+
+# accounting of a table's runs
+
+@pytest.mark.parametrize("points, key", [(250, "<=250"), (251, "<=500"), (4000, "<=4000"), (4001, ">4000")])
+def test_account_puts_a_run_in_the_bin_of_its_length(points, key):
+    account = noise.Account()
+    account.phase = "domain"
+    account.charge(1, 0.5, points)
+    assert account.figures() == {"phases": {"domain": {"runs": 1, "seconds": 0.5, "points": points}},
+                                 "lengths": {key: {"runs": 1, "seconds": 0.5, "points": points}}}
+
+
+def test_account_adds_up_by_phase_in_the_order_of_a_table():
+    account = noise.Account()
+    for phase, runs in (("plane refinement", 2), ("domain", 1), ("plane refinement", 3)):
+        account.phase = phase
+        account.charge(runs, 0.1 * runs, 100)
+    found = account.figures()["phases"]
+    assert list(found) == ["domain", "plane refinement"]
+    assert found["plane refinement"]["runs"] == 5 and found["domain"]["runs"] == 1
+    assert found["plane refinement"]["seconds"] == pytest.approx(0.5)
+
+
+def test_account_outside_a_table_charges_lengths_only():
+    account = noise.Account()
+    account.charge(2, 0.1, 300)
+    assert account.figures() == {"phases": {}, "lengths": {"<=500": {"runs": 2, "seconds": 0.1, "points": 300}}}
+
+
+def test_account_refuses_an_unknown_phase():
+    account = noise.Account()
+    account.phase = "warm-up"
+    with pytest.raises(ValueError, match="unknown phase"):
+        account.charge(1, 0.1, 10)

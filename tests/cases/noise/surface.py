@@ -1,6 +1,6 @@
 import math
 
-from clinc.noise import Pulse
+from clinc.noise import Account, Pulse
 
 
 class Surface:
@@ -12,6 +12,7 @@ class Surface:
         self.threshold = 0.5 * vdd
         self.runs = 0
         self.fixed = {}
+        self.account = Account()
 
     def run(self, width, height, load):
         self.runs += 1
