@@ -14,6 +14,7 @@ from .measure import MeasureError, triangle
 LIMIT = 2.0
 SWEEP = (0.1, 0.3, 0.5, 0.7, 0.9)
 STEP = 0.125
+STEP_SHARE = 5
 STEPS = 6
 HEIGHT_TOLERANCE = 2e-3
 WIDTH_TOLERANCE = 0.01
@@ -25,7 +26,6 @@ WIDTH_RATIO = 4
 TIME_CONSTANTS = 5
 EXTENSIONS = 3
 
-HEIGHT_BOUND = (2.5, 7.5e-3)
 FLAT = 5e-3
 DOUBLINGS = 6
 ACCURATE = 0.8
@@ -269,7 +269,7 @@ class Glitch:
         # the output edge seen at a neighbouring run is the bound; a wide glitch makes a slow output, which
         # the timing tables, clamped at their slowest slew, cannot show
         edge = self.seen_edge(width, load) or edge
-        step = max(min(width, edge) / 10, 0.05e-12)
+        step = max(min(width, edge) / STEP_SHARE, 0.05e-12)
         start = max(4 * step, 5e-12)
         stop = start + 2 * width + delay + TIME_CONSTANTS * edge / math.log(4)
         for _ in range(EXTENSIONS):
@@ -391,7 +391,7 @@ class Glitch:
 
 
 def geometric(start, stop, count):
-    return [start * (stop / start) ** (k / (count - 1)) for k in range(count)]
+    return [start * (stop / start) ** (k / (count - 1)) for k in range(count - 1)] + [stop]
 
 
 class Table:
@@ -412,9 +412,11 @@ class Table:
         self.capped = {}
 
     def immunity(self, width, load, estimate=None):
-        """Immunity at a plane point: a full search on the grid, a search around the estimate between."""
+        """Immunity at a plane point, searched around an estimate, or the mean of its searched neighbours
+        on the grid, or with the full sweep where neither is known."""
         key = (width, load)
         if key not in self.immunities:
+            estimate = estimate if estimate is not None else self.neighbours(width, load)
             if estimate is None:
                 value = self.glitch.immunity(width, load, self.sweep)
             else:
@@ -424,9 +426,17 @@ class Table:
             self.immunities[key] = value
         return self.immunities[key]
 
-    def between(self, width, load, corners):
-        """Immunity at a point off the grid, searched around the mean of its neighbours."""
-        return self.immunity(width, load, sum(self.immunity(*corner) for corner in corners) / len(corners))
+    def neighbours(self, width, load):
+        """Mean immunity of the searched grid points on both sides along width or along load, or None."""
+        for axis, value, fixed in ((self.widths, width, load), (self.loads, load, width)):
+            k = bisect.bisect_left(axis, value)
+            if 0 < k < len(axis) and axis[k] == value and k + 1 < len(axis):
+                sides = [(axis[k - 1], fixed), (axis[k + 1], fixed)] if axis is self.widths else \
+                        [(fixed, axis[k - 1]), (fixed, axis[k + 1])]
+                found = [self.immunities.get(side) for side in sides]
+                if all(item is not None and math.isfinite(item) for item in found):
+                    return sum(found) / 2
+        return None
 
     @staticmethod
     def middle(a, b):
@@ -439,7 +449,16 @@ class Table:
     # midpoint misses
 
     def immunity_miss(self, width, load, corners):
-        estimate = sum(self.immunity(*corner) for corner in corners) / len(corners)
+        """Miss of the immunity at a midpoint. Immunity falls with width and rises with load, so where
+        the neighbours lie within the bound of each other the miss is bounded without a search."""
+        values = [self.immunity(*corner) for corner in corners]
+        estimate = sum(values) / len(values)
+        low, high = min(values), max(values)
+        if math.isfinite(high):
+            bound = (max(high - estimate, estimate - low) + HEIGHT_TOLERANCE) / band_bound(low)
+            if bound <= HALF:
+                return bound, (f"the immunity at {width:.4g} s and {load:.4g} F is bounded by its neighbours, "
+                               f"{low * 1e3:.1f} mV to {high * 1e3:.1f} mV")
         value = self.immunity(width, load, estimate)
         if math.isinf(value):
             return NO_FAILURE, f"no glitch up to {LIMIT:g} times the supply fails at {width:.4g} s, {load:.4g} F"
@@ -447,21 +466,35 @@ class Table:
         return miss, (f"the immunity at {width:.4g} s and {load:.4g} F is {value * 1e3:.1f} mV where the "
                       f"grid reads {estimate * 1e3:.1f} mV")
 
-    def propagation_miss(self, width, height, load, corners, immunity):
-        """Miss of the propagated figures at a midpoint, judged by the band its height lies in."""
-        if height > immunity:
-            return 0.0, ""
+    def propagation_miss(self, width, height, load, corners, plane):
+        """Miss of the propagated figures at a midpoint, judged by the band its height lies in.
+
+        plane holds the grid points whose immunities bound the midpoint's own: one for a height midpoint,
+        two or four for a width, load or centre midpoint. Immunity falls with width and rises with load,
+        so the midpoint's own lies between theirs; where that leaves its band open, the miss is the
+        greater of the two rules, so no search is spent on a point that the grid never keeps."""
         found = [self.glitch.run(*corner) for corner in corners]
-        if self.settled(found):
+        bounded = self.bounded(found, False)
+        if bounded is not None:
+            return bounded
+        immunities = [self.immunity(*point) for point in plane]
+        least, greatest = min(immunities), max(immunities)
+        if height > greatest:
             return 0.0, ""
+        safe_side = height > ACCURATE * least
+        accuracy = height <= ACCURATE * greatest
+        if not accuracy:
+            bounded = self.bounded(found, True)
+            if bounded is not None:
+                return bounded
         run = self.glitch.run(width, height, load)
         table = [sum(getattr(pulse, name) for pulse in found) / len(found) for name in ("height", "width", "ratio")]
-        if height > ACCURATE * immunity:
-            miss = max(run.height - table[0], 0.0) / band_bound(run.height)
-            rule = "safe-side"
-        else:
-            miss = shape_badness(run, table, BOUND)
-            rule = "accuracy"
+        misses = []
+        if safe_side:
+            misses.append((max(run.height - table[0], 0.0) / band_bound(run.height), "safe-side"))
+        if accuracy:
+            misses.append((shape_badness(run, table, BOUND), "accuracy"))
+        miss, rule = max(misses)
         return miss, (f"a {height:.4g} V glitch of {width:.4g} s at {load:.4g} F gives {run.height * 1e3:.1f} mV "
                       f"where the grid reads {table[0] * 1e3:.1f} mV ({rule} band)")
 
@@ -475,14 +508,13 @@ class Table:
         if axis == "height":
             width, load = other
             middle = (a + b) / 2
-            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)],
-                                          self.immunity(width, load))
+            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], [(width, load)])
         elif axis == "width":
             middle = self.middle(a, b)
             if propagation:
                 height, load = other
                 found = self.propagation_miss(middle, height, load, [(a, height, load), (b, height, load)],
-                                              self.between(middle, load, [(a, load), (b, load)]))
+                                              [(a, load), (b, load)])
             else:
                 (load,) = other
                 found = self.immunity_miss(middle, load, [(a, load), (b, load)])
@@ -491,7 +523,7 @@ class Table:
             if propagation:
                 width, height = other
                 found = self.propagation_miss(width, height, middle, [(width, height, a), (width, height, b)],
-                                              self.between(width, middle, [(width, a), (width, b)]))
+                                              [(width, a), (width, b)])
             else:
                 (width,) = other
                 found = self.immunity_miss(width, middle, [(width, a), (width, b)])
@@ -510,20 +542,29 @@ class Table:
         if height is None:
             found = self.immunity_miss(width, load, plane)
         else:
-            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
-                                          self.between(width, load, plane))
+            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane], plane)
         self.misses[key] = found
         return found
 
     @staticmethod
-    def settled(found):
-        """True when neighbours alone bound the miss, because the output glitch grows with height and
-        width and shrinks with load, so a point between them lies between their extremes."""
+    def bounded(found, safe_side):
+        """Greatest miss that a run at the midpoint could show, or None where only a run can tell.
+
+        The output glitch grows with height and width and shrinks with load, so a run between grid
+        points lies between their extremes while the table reads their mean. The shape is judged only
+        for output glitches from the floor up, so in the accuracy band the bound holds below the floor."""
         heights = [pulse.height for pulse in found]
+        low, high = min(heights), max(heights)
         mean = sum(heights) / len(heights)
-        spread = max(max(heights) - mean, mean - min(heights))
-        percent, floor = HEIGHT_BOUND
-        return max(heights) < floor and spread <= max(min(heights) * percent / 100, floor)
+        if safe_side:
+            miss = max(high - mean, 0.0) / band_bound(low)
+        elif high < BOUND[1]:
+            miss = max(high - mean, mean - low) / band_bound(low)
+        else:
+            return None
+        if miss > HALF:
+            return None
+        return miss, f"bounded by its neighbours, {low * 1e3:.1f} mV to {high * 1e3:.1f} mV"
 
     # cells of the grid
 
@@ -692,18 +733,23 @@ def domain(glitch, kit_loads):
 
 
 def flat_width(glitch, width, load, heights):
-    """Doubles a width until the immunity at the load moves by less than FLAT between doublings.
+    """Doubles a width until the immunity at the load moves by less than FLAT between doublings; returns
+    that width and its immunity.
 
     Near its trip point a cell's output conductance is small, so the immunity of a wide glitch reaches
     the DC level only after many delays (sky130 inv_1: 0.831 V at 2.4 ns, 0.805 V at 10 ns, 0.795 V at
     40 ns against 0.7915 V at DC)."""
     previous = glitch.immunity(width, load, heights)
     for _ in range(DOUBLINGS):
-        value = glitch.immunity(2 * width, load, heights)
+        # a wider glitch fails at no greater height, so the last immunity is the estimate
+        value = glitch.immunity_near(2 * width, load, previous)
+        if value is None:
+            raise SearchFailed(f"no {glitch.pin} glitch up to {LIMIT:g} times the supply fails at {2 * width:.4g} s, "
+                               f"{load:.4g} F, though one of {width:.4g} s does")
         width *= 2
         move = abs(value - previous)
         if move <= FLAT:
-            return width
+            return width, value
         previous = value
     raise SearchFailed(f"{glitch.pin} immunity at {load:.4g} F still moves by {move * 1e3:.1f} mV "
                        f"between {width / 2:.4g} s and {width:.4g} s")
@@ -726,9 +772,10 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
     if not start < stop:
         raise SearchFailed(f"width axis would start at {start:.4g} s, past its end at {stop:.4g} s")
     glitch.account.phase = "width extension"
-    stop = flat_width(glitch, stop, loads[0], [k * glitch.vdd for k in SWEEP])
+    stop, flat = flat_width(glitch, stop, loads[0], [k * glitch.vdd for k in SWEEP])
     count = max(WIDTH_POINTS, math.ceil(math.log(stop / start) / math.log(WIDTH_RATIO)) + 1)
     table = Table(glitch, geometric(start, stop, count), loads)
+    table.immunities[(stop, loads[0])] = flat
     glitch.account.phase = "immunity plane"
     table.refine_immunity()
     entry = {"pin": output, "related_pin": pin, "input_rest": "high" if input_high else "low",

@@ -132,10 +132,38 @@ def test_shape_badness_just_past_the_bound():
     assert noise.shape_badness(tiny, (0.005, 9e-10, 0.9), bound) < 1
 
 
-def test_settled_needs_a_small_spread_and_small_glitches():
-    assert noise.Table.settled([noise.Pulse(0.001, 0, 0, False), noise.Pulse(0.005, 0, 0, False)])
-    assert not noise.Table.settled([noise.Pulse(0.001, 0, 0, False), noise.Pulse(0.0175, 0, 0, False)])
-    assert not noise.Table.settled([noise.Pulse(0.0074, 0, 0, False), noise.Pulse(0.0076, 0, 0, False)])
+def pulses(*heights):
+    return [noise.Pulse(height, 1e-10, 0.5, False) for height in heights]
+
+
+def test_bounded_in_the_accuracy_band_below_the_floor():
+    # a run lies at most 6.95 mV from the mean, under half of 15 mV
+    miss, note = noise.Table.bounded(pulses(0.001, 0.0149), False)
+    assert miss == pytest.approx(0.00695 / 0.015)
+    assert "bounded by its neighbours" in note
+
+
+def test_bounded_in_the_accuracy_band_needs_a_run_from_the_floor_up():
+    assert noise.Table.bounded(pulses(0.001, 0.015), False) is None
+
+
+def test_bounded_needs_a_run_just_past_half_the_bound():
+    assert noise.Table.bounded(pulses(0.0, 0.01499), False)[0] < noise.HALF
+    assert noise.Table.bounded(pulses(0.600, 0.6301), True) is None
+    assert noise.Table.bounded(pulses(0.600, 0.6299), True)[0] == pytest.approx(0.01495 / 0.030)
+
+
+def test_bounded_takes_the_least_neighbour_for_its_bound_in_both_orders():
+    assert noise.Table.bounded(pulses(0.600, 0.6299), True) == noise.Table.bounded(pulses(0.6299, 0.600), True)
+    assert noise.Table.bounded(pulses(0.004, 0.010, 0.012, 0.001), False)[0] == \
+        noise.Table.bounded(pulses(0.012, 0.001, 0.004, 0.010), False)[0]
+
+
+def test_bounded_safe_side_counts_only_a_run_above_the_table():
+    # four corners with one high: the run can lie above the mean by up to the highest less the mean
+    miss, _ = noise.Table.bounded(pulses(0.50, 0.50, 0.50, 0.515), True)
+    assert miss == pytest.approx((0.515 - 0.50375) / 0.025)
+    assert noise.Table.bounded(pulses(0.50, 0.50, 0.50, 0.53), True) is None
 
 
 # inputs
@@ -292,28 +320,31 @@ def test_a_stopped_height_axis_is_met_by_refining_the_others(monkeypatch):
 
 
 def fixed_midpoint(table, run_height, height=0.5):
-    # corners of 0.2 V output around a midpoint whose run is set by hand, so the 15 mV floor is the bound
+    # corners of 0.2 V and 0.26 V output, too far apart for the neighbours to bound the miss, around a
+    # midpoint whose run is set by hand; the table reads 0.23 V there and the 15 mV floor is the bound
     glitch = table.glitch
-    for corner in (1e-10, 2e-10):
-        glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(0.2, 1e-10, 0.5, False)
+    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
+        glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
     glitch.fixed[(math.sqrt(2e-20), height, 1e-15)] = noise.Pulse(run_height, 1e-10, 0.5, False)
+    for corner in (1e-10, 2e-10):
+        table.immunities[(corner, 1e-15)] = glitch.level
     return table.propagation_miss(math.sqrt(2e-20), height, 1e-15, [(1e-10, height, 1e-15), (2e-10, height, 1e-15)],
-                                  glitch.level)
+                                  [(1e-10, 1e-15), (2e-10, 1e-15)])
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_accuracy_band_midpoint_just_past_half_the_bound_both_ways(sign):
-    assert fixed_midpoint(surface(0.16), 0.2 + sign * 0.0074)[0] < noise.HALF
-    assert fixed_midpoint(surface(0.16), 0.2 + sign * 0.0076)[0] > noise.HALF
+    assert fixed_midpoint(surface(0.16), 0.23 + sign * 0.0074)[0] < noise.HALF
+    assert fixed_midpoint(surface(0.16), 0.23 + sign * 0.0076)[0] > noise.HALF
 
 
 def test_safe_band_midpoint_counts_only_a_table_below_the_run():
     # at 0.5 V of an immunity of 0.55 V the point lies between 80% and 100%
-    assert fixed_midpoint(surface(0.16, 0.55), 0.2 + 0.0076)[0] > noise.HALF
-    assert fixed_midpoint(surface(0.16, 0.55), 0.2 + 0.0074)[0] < noise.HALF
-    assert fixed_midpoint(surface(0.16, 0.55), 0.2 - 0.15)[0] == 0.0
+    assert fixed_midpoint(surface(0.16, 0.55), 0.23 + 0.0076)[0] > noise.HALF
+    assert fixed_midpoint(surface(0.16, 0.55), 0.23 + 0.0074)[0] < noise.HALF
+    assert fixed_midpoint(surface(0.16, 0.55), 0.23 - 0.15)[0] == 0.0
     # above its own immunity a point is in no band
-    assert fixed_midpoint(surface(0.16, 0.45), 0.2 + 0.15)[0] == 0.0
+    assert fixed_midpoint(surface(0.16, 0.45), 0.23 + 0.15)[0] == 0.0
 
 
 def test_height_axis_starts_from_ten_percent_and_a_ladder_under_the_top():
@@ -362,3 +393,29 @@ def test_account_refuses_an_unknown_phase():
     account.phase = "warm-up"
     with pytest.raises(ValueError, match="unknown phase"):
         account.charge(1, 0.1, 10)
+
+
+def test_midpoint_whose_band_is_open_takes_the_stricter_rule():
+    table = surface(0.16, 0.55)
+    # a run under the table misses only by the accuracy rule
+    assert fixed_midpoint(table, 0.23 - 0.0076)[0] == 0.0
+    table = surface(0.16, 0.55)
+    table.immunities[(2e-10, 1e-15)] = 0.7
+    glitch = table.glitch
+    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
+        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
+    glitch.fixed[(math.sqrt(2e-20), 0.5, 1e-15)] = noise.Pulse(0.23 - 0.0076, 1e-10, 0.5, False)
+    miss, note = table.propagation_miss(math.sqrt(2e-20), 0.5, 1e-15, [(1e-10, 0.5, 1e-15), (2e-10, 0.5, 1e-15)],
+                                        [(1e-10, 1e-15), (2e-10, 1e-15)])
+    assert miss > noise.HALF and "accuracy band" in note
+
+
+def test_midpoint_above_the_greater_neighbour_immunity_has_no_band():
+    table = surface(0.16, 0.45)
+    table.immunities[(2e-10, 1e-15)] = 0.48
+    glitch = table.glitch
+    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
+        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
+    table.immunities[(1e-10, 1e-15)] = 0.45
+    assert table.propagation_miss(math.sqrt(2e-20), 0.5, 1e-15, [(1e-10, 0.5, 1e-15), (2e-10, 0.5, 1e-15)],
+                                  [(1e-10, 1e-15), (2e-10, 1e-15)]) == (0.0, "")
