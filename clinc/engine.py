@@ -233,6 +233,7 @@ class Supervisor:
         # numbered across runs, so that a second task list keeps the logs of the first
         self.workers = itertools.count(1)
         self.records = []
+        self.held = {}
         self.origin = time.monotonic()
 
     def run(self, function, tasks, follow=None):
@@ -248,24 +249,17 @@ class Supervisor:
         outcome = {}
         self.progress.start(len(queue))
         while queue or running:
-            while queue and len(running) < self.jobs:
-                rank, _, name, work, task, attempt = heapq.heappop(queue)
-                folder = self.run_folder / f"worker{next(self.workers)}"
-                folder.mkdir(parents=True, exist_ok=True)
-                process = self.context.Process(target=_child, args=(work, task, folder), name=name)
-                process.start()
-                running[process.sentinel] = (process, rank, name, work, task, attempt, folder, self.clock())
-            ready = multiprocessing.connection.wait(list(running))
-            for sentinel in ready:
-                process, rank, name, work, task, attempt, folder, started = running.pop(sentinel)
-                process.join()
-                code = process.exitcode
-                status = {0: "done", 3: "failed"}.get(code, "crashed")
-                self.records.append(self._record(name, work, folder, attempt, status, started))
-                if status == "crashed" and attempt < self.retries:
-                    heapq.heappush(queue, (rank, next(order), name, work, task, attempt + 1))
+            while queue and len(running) < self.slots():
+                rank, _, name, work, task, runs = heapq.heappop(queue)
+                running[self.start(name, work, task, runs)] = (rank, name, work, task, runs)
+            for handle, status, attempts in self.wait(running):
+                rank, name, work, task, runs = running.pop(handle)
+                self.records += attempts
+                runs += len(attempts)
+                if status == "crashed" and runs <= self.retries:
+                    heapq.heappush(queue, (rank, next(order), name, work, task, runs))
                     continue
-                outcome[name] = (status, attempt + 1)
+                outcome[name] = (status, runs)
                 self.progress.step(name, status)
                 for entry in follow(name, status) if follow else ():
                     more, more_work, more_task, more_rank = entry
@@ -274,18 +268,41 @@ class Supervisor:
         self.progress.finish()
         return outcome
 
+    def slots(self):
+        return self.jobs
+
+    def start(self, name, work, task, runs):
+        """Starts one attempt in a new worker process; returns the handle that wait() reports it by."""
+        folder = self.run_folder / f"worker{next(self.workers)}"
+        folder.mkdir(parents=True, exist_ok=True)
+        process = self.context.Process(target=_child, args=(work, task, folder), name=name)
+        process.start()
+        self.held[process.sentinel] = (process, name, work, folder, runs, self.clock())
+        return process.sentinel
+
+    def wait(self, running):
+        """Blocks until an attempt ends; yields (handle, status, records) for each that has."""
+        for sentinel in multiprocessing.connection.wait(list(running)):
+            process, name, work, folder, runs, started = self.held.pop(sentinel)
+            process.join()
+            status = {0: "done", 3: "failed"}.get(process.exitcode, "crashed")
+            yield sentinel, status, [self.record(name, work, folder, runs + 1, status, started, self.clock())]
+
+    def close(self):
+        pass
+
     def clock(self):
         return time.monotonic() - self.origin
 
-    def _record(self, name, work, folder, attempt, status, started):
+    def record(self, name, work, folder, attempt, status, started, ended):
         try:
             usage = json.loads((folder / "usage.json").read_text())
             cpu, rss = float(usage["cpu_seconds"]), int(usage["max_rss_kb"])
         except (OSError, ValueError, KeyError, TypeError):
             # a worker that was killed writes no usage, so its CPU stays unknown
             cpu, rss = None, None
-        return Record(name=name, kind=f"{work.__module__}.{work.__name__}", worker=folder.name, attempt=attempt + 1, status=status,
-                      start=started, end=self.clock(), cpu_seconds=cpu, max_rss_kb=rss)
+        return Record(name=name, kind=f"{work.__module__}.{work.__name__}", worker=folder.name, attempt=attempt,
+                      status=status, start=started, end=ended, cpu_seconds=cpu, max_rss_kb=rss)
 
 
 def write_records(path, records):
