@@ -33,7 +33,7 @@ report: $(INSTALLED)
 # date the install by a stamp file, because .venv/bin/python is a link that carries the date of the system interpreter
 $(INSTALLED): pyproject.toml
 	test -x .venv/bin/pip || /usr/bin/python3 -m venv .venv
-	.venv/bin/pip install -q --disable-pip-version-check -e .
+	.venv/bin/pip install -q --disable-pip-version-check -e ".[cluster]"
 	touch $@
 
 signoff:

@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells, characterise, corners, netlists
+from .cluster import ClusterError
 from .engine import Supervisor
 
 BUILT = ("tt",)
@@ -211,17 +212,31 @@ def summary(root, chosen, corner_names):
 
 
 def run(args):
-    from .engine import write_records
-    from .verify import noise as noise_check
-
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
     corner_names = args.corner or list(BUILT)
     chosen = selection(root, kits, args.cell, args.sample)
+    if args.scheduler:
+        from .cluster import DaskSupervisor
+
+        supervisor = DaskSupervisor(args.scheduler, root / "build" / "run")
+        print(f"scheduler {args.scheduler}: {supervisor.jobs} worker threads")
+    else:
+        supervisor = Supervisor(args.jobs, root / "build" / "run")
+    try:
+        return run_stages(args, root, chosen, corner_names, supervisor)
+    finally:
+        supervisor.close()
+
+
+def run_stages(args, root, chosen, corner_names, supervisor):
+    from .engine import write_records
+    from .verify import noise as noise_check
+
     jobs, noise = prepare(root, chosen, corner_names)
-    supervisor = Supervisor(args.jobs, root / "build" / "run")
     stages = {"started": time.strftime("%Y-%m-%d %H:%M:%S %Z"), "command": args.given, "commit": commit(root),
-              "jobs": args.jobs, "sample": args.sample, "chosen": chosen, "corners": corner_names}
+              "jobs": supervisor.jobs, "scheduler": args.scheduler, "sample": args.sample, "chosen": chosen,
+              "corners": corner_names}
 
     print(f"characterise: {len(jobs)} timing tasks, then the noise tasks of each cell as its timing ends")
     begin = supervisor.clock()
@@ -447,6 +462,9 @@ def main(argv=None):
                        help="build only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
     build.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes, one ngspice session each (default: {cpus}, the CPU count)")
+    build.add_argument("--scheduler", metavar="ADDRESS",
+                       help="send the tasks to the Dask distributed scheduler at ADDRESS, for example "
+                            "tcp://10.0.0.5:8786, in place of local workers; --jobs is then ignored")
 
     stage = commands.add_parser("liberty", help="write the Liberty again from the shards and noise verdicts "
                                                  "under build/, and read its noise groups back")
@@ -501,7 +519,7 @@ def main(argv=None):
     try:
         return {"run": run, "liberty": write_liberty, "verify": verify, "pending": show_pending, "benchmark": benchmark,
                 "report": report, "record": record, "check": own_check}[args.command](args)
-    except (corners.CornerError, netlists.NetlistError, RunError, HeaderError) as error:
+    except (corners.CornerError, netlists.NetlistError, RunError, HeaderError, ClusterError) as error:
         print(f"clinc: {error}", file=sys.stderr)
         return 2
 
