@@ -16,10 +16,6 @@ class ClusterError(RuntimeError):
     pass
 
 
-def allowed_failures(dask_scheduler):
-    return dask_scheduler.allowed_failures
-
-
 def check_allowed_failures(value, retries):
     if value != retries:
         raise ClusterError(f"the scheduler's allowed-failures is {value} and must be {retries}, the retries of a "
@@ -85,7 +81,9 @@ class DaskSupervisor(Supervisor):
         except OSError as error:
             raise ClusterError(f"no Dask scheduler at {address}: {error}") from None
         try:
-            check_allowed_failures(self.client.run_on_scheduler(allowed_failures), retries)
+            # a lambda is sent by value, so the scheduler needs no CLINC
+            check_allowed_failures(self.client.run_on_scheduler(lambda dask_scheduler: dask_scheduler.allowed_failures),
+                                   retries)
         except ClusterError:
             self.client.close()
             raise
@@ -121,24 +119,27 @@ class DaskSupervisor(Supervisor):
             try:
                 index, code, seconds = future.result()
             except distributed.KilledWorker:
+                # the scheduler has spent every run of the submission, also one lost before it took a folder
                 lost, code, seconds = runs_of(folder), None, 0.0
+                used = max(len(lost), self.retries + 1 - runs)
             except Exception as error:
                 raise ClusterError(f"{name}: {type(error).__name__}: {error}") from None
             else:
                 lost = runs_of(folder)[:index - 1]
+                used = index if code is not None else len(lost)
             ended = self.clock()
             began = ended - seconds
 
             # lost runs are known only by their folders, so their span is the time until the last run began
-            records = [self.record(name, work, here, runs + number, "crashed", submitted, began)
-                       for number, here in enumerate(lost, 1)]
+            for number, here in enumerate(lost, 1):
+                self.records.append(self.record(name, work, here, runs + number, "crashed", submitted, began))
             if code is None:
-                yield future.key, "crashed", records
+                yield future.key, "crashed", used
                 continue
             status = {0: "done", 3: "failed"}.get(code, "crashed")
             here = folder if index == 1 else folder.with_name(f"{folder.name}-{index}")
-            records.append(self.record(name, work, here, runs + index, status, began, ended))
-            yield future.key, status, records
+            self.records.append(self.record(name, work, here, runs + index, status, began, ended))
+            yield future.key, status, used
 
     def close(self):
         self.client.close()

@@ -252,10 +252,9 @@ class Supervisor:
             while queue and len(running) < self.slots():
                 rank, _, name, work, task, runs = heapq.heappop(queue)
                 running[self.start(name, work, task, runs)] = (rank, name, work, task, runs)
-            for handle, status, attempts in self.wait(running):
+            for handle, status, used in self.wait(running):
                 rank, name, work, task, runs = running.pop(handle)
-                self.records += attempts
-                runs += len(attempts)
+                runs += used
                 if status == "crashed" and runs <= self.retries:
                     heapq.heappush(queue, (rank, next(order), name, work, task, runs))
                     continue
@@ -281,12 +280,13 @@ class Supervisor:
         return process.sentinel
 
     def wait(self, running):
-        """Blocks until an attempt ends; yields (handle, status, records) for each that has."""
+        """Blocks until an attempt ends; records it and yields (handle, status, attempts used) for each that has."""
         for sentinel in multiprocessing.connection.wait(list(running)):
             process, name, work, folder, runs, started = self.held.pop(sentinel)
             process.join()
             status = {0: "done", 3: "failed"}.get(process.exitcode, "crashed")
-            yield sentinel, status, [self.record(name, work, folder, runs + 1, status, started, self.clock())]
+            self.records.append(self.record(name, work, folder, runs + 1, status, started, self.clock()))
+            yield sentinel, status, 1
 
     def close(self):
         pass

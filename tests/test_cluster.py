@@ -173,6 +173,17 @@ def test_run_refuses_a_scheduler_with_other_allowed_failures(tmp_path, capsys):
     assert not (root / "build").exists()
 
 
+def test_a_daemon_worker_stops_the_run(tmp_path):
+    with dask.config.set({"distributed.scheduler.allowed-failures": 1, "distributed.worker.daemon": True}):
+        with LocalCluster(n_workers=1, threads_per_worker=1, processes=True, dashboard_address=":0") as local:
+            supervisor = supervised(local, tmp_path / "run")
+            try:
+                with pytest.raises(ClusterError, match="DASK_DISTRIBUTED__WORKER__DAEMON=False"):
+                    supervisor.run(print, [("inv", "healthy")])
+            finally:
+                supervisor.close()
+
+
 def test_a_local_run_loads_no_dask():
     program = ("import sys; import clinc.cli, clinc.engine, clinc.verify.noise; "
                "print(sorted(name for name in sys.modules if name.split('.')[0] in ('dask', 'distributed')))")
