@@ -114,15 +114,28 @@ its own run folder under ``build/run/``.  A worker that dies is charged with its
 which is tried once more in a new worker.  A task that raises an error is recorded as failed and
 not repeated.  The main command prints the tasks done out of the total.
 
-Every attempt of every task is written to ``build/report/tasks.csv`` with its worker, its start
-and end from the start of the run, and the CPU time and peak memory of its worker process (the
-worker's own resource usage, which includes libngspice because it runs in the same process).  A
-worker that was killed leaves no usage behind, so its CPU is left empty rather than written as
-zero.  ``build/report/run.json`` holds the command, the commit and the span of each stage
-(characterise, verify noise, liberty), and ``build/report/tasks.txt`` gives the CPU of each kind of
-task and the longest task of each stage with its share of the stage.  ``python -m clinc record``
-writes these figures, the verdict of ``signoff run`` on each kit's configuration and the findings
-of ``clinc pending --shards`` to ``runs/<commit>.rst``, and ``make lib`` ends with it.
+With ``clinc run --scheduler`` the same task list is sent to a Dask ``distributed`` scheduler.
+The client keeps the queue and its order and submits as many tasks as the cluster's workers have
+threads, so that a Dask worker holds one task at a time.  The Dask worker starts the task in a
+session process of its own, as a local worker does, and does not load libngspice itself.  The
+session is given the parent-death signal (``PR_SET_PDEATHSIG``), so that it is killed with its Dask
+worker and can't write a shard beside the rerun.  A session that crashes in a live worker is
+submitted once more by the client.  A task whose worker is lost is run again by the scheduler
+under its ``allowed-failures``, which must be 1, and the run stops before its first task
+otherwise.  A task whose second worker is lost is reported by Dask as ``KilledWorker`` and recorded
+as crashed.  A run takes the folder ``build/run/worker<n>`` of its submission, and a rerun after a
+lost worker takes ``worker<n>-2``, so the client counts the lost runs by their folders.
+
+Every attempt of every task is written to ``build/report/tasks.csv`` with its worker, its start and
+end from the start of the run, and the CPU time and peak memory of its worker process (the worker's
+own resource usage, which includes libngspice because it runs in the same process).  A worker that
+was killed leaves no usage behind, so its CPU is left empty rather than written as zero.  A run
+lost with its Dask worker is written from its submission to the start of the run that followed it.
+``build/report/run.json`` holds the command, the commit and the span of each stage (characterise,
+verify noise, liberty), and ``build/report/tasks.txt`` gives the CPU of each kind of task and the
+longest task of each stage with its share of the stage.  ``python -m clinc record`` writes these
+figures, the verdict of ``signoff run`` on each kit's configuration and the findings of
+``clinc pending --shards`` to ``runs/<commit>.rst``, and ``make lib`` ends with it.
 
 Timing
 ------
