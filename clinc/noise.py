@@ -466,37 +466,36 @@ class Table:
         return miss, (f"the immunity at {width:.4g} s and {load:.4g} F is {value * 1e3:.1f} mV where the "
                       f"grid reads {estimate * 1e3:.1f} mV")
 
-    def propagation_miss(self, width, height, load, corners, plane):
+    def propagation_miss(self, width, height, load, corners, immunity):
         """Miss of the propagated figures at a midpoint, judged by the band its height lies in.
 
-        plane holds the grid points whose immunities bound the midpoint's own: one for a height midpoint,
-        two or four for a width, load or centre midpoint. Immunity falls with width and rises with load,
-        so the midpoint's own lies between theirs; where that leaves its band open, the miss is the
-        greater of the two rules, so no search is spent on a point that the grid never keeps."""
+        immunity gives the midpoint's own immunity; it is called only where the neighbours alone cannot
+        bound the miss, because at a width, load or centre midpoint it costs a search."""
         found = [self.glitch.run(*corner) for corner in corners]
         bounded = self.bounded(found, False)
         if bounded is not None:
             return bounded
-        immunities = [self.immunity(*point) for point in plane]
-        least, greatest = min(immunities), max(immunities)
-        if height > greatest:
+        immunity = immunity()
+        if height > immunity:
             return 0.0, ""
-        safe_side = height > ACCURATE * least
-        accuracy = height <= ACCURATE * greatest
-        if not accuracy:
-            bounded = self.bounded(found, True)
-            if bounded is not None:
-                return bounded
+        safe_side = height > ACCURATE * immunity
+        bounded = self.bounded(found, safe_side)
+        if bounded is not None:
+            return bounded
         run = self.glitch.run(width, height, load)
         table = [sum(getattr(pulse, name) for pulse in found) / len(found) for name in ("height", "width", "ratio")]
-        misses = []
         if safe_side:
-            misses.append((max(run.height - table[0], 0.0) / band_bound(run.height), "safe-side"))
-        if accuracy:
-            misses.append((shape_badness(run, table, BOUND), "accuracy"))
-        miss, rule = max(misses)
+            miss = max(run.height - table[0], 0.0) / band_bound(run.height)
+            rule = "safe-side"
+        else:
+            miss = shape_badness(run, table, BOUND)
+            rule = "accuracy"
         return miss, (f"a {height:.4g} V glitch of {width:.4g} s at {load:.4g} F gives {run.height * 1e3:.1f} mV "
                       f"where the grid reads {table[0] * 1e3:.1f} mV ({rule} band)")
+
+    def between(self, width, load, corners):
+        """Immunity at a point off the grid, searched around the mean of its neighbours."""
+        return self.immunity(width, load, sum(self.immunity(*corner) for corner in corners) / len(corners))
 
     def edge(self, axis, a, b, other, propagation):
         """Miss and note of the midpoint of one interval at one grid value of the other axes, cached."""
@@ -508,13 +507,13 @@ class Table:
         if axis == "height":
             width, load = other
             middle = (a + b) / 2
-            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], [(width, load)])
+            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], lambda: self.immunity(width, load))
         elif axis == "width":
             middle = self.middle(a, b)
             if propagation:
                 height, load = other
                 found = self.propagation_miss(middle, height, load, [(a, height, load), (b, height, load)],
-                                              [(a, load), (b, load)])
+                                              lambda: self.between(middle, load, [(a, load), (b, load)]))
             else:
                 (load,) = other
                 found = self.immunity_miss(middle, load, [(a, load), (b, load)])
@@ -523,7 +522,7 @@ class Table:
             if propagation:
                 width, height = other
                 found = self.propagation_miss(width, height, middle, [(width, height, a), (width, height, b)],
-                                              [(width, a), (width, b)])
+                                              lambda: self.between(width, middle, [(width, a), (width, b)]))
             else:
                 (width,) = other
                 found = self.immunity_miss(width, middle, [(width, a), (width, b)])
@@ -542,7 +541,8 @@ class Table:
         if height is None:
             found = self.immunity_miss(width, load, plane)
         else:
-            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane], plane)
+            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
+                                          lambda: self.between(width, load, plane))
         self.misses[key] = found
         return found
 

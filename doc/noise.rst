@@ -23,12 +23,12 @@ Its shape (width at half height and peak-time ratio) is taken from the settled o
 run, and its height from the rail. The peak is placed on the parabola through the greatest sample
 and its two neighbours, because the step bound is coarse next to a rounded peak.
 
-Every run bounds the time step to a tenth of the faster of the glitch edge (its width) and the
+Every run bounds the time step to a fifth of the faster of the glitch edge (its width) and the
 output edge. The output edge is the smaller of the rise and fall transitions in the timing tables of
 the arc, read at the load and at the slew that a full-supply ramp of the glitch's own slope would
 have. The window ends a delay plus five output time constants after the glitch, and is doubled,
 at most three times, if the output glitch has not ended. The effect of a finer step is given in
-``doc/results.rst``.
+``doc/results.rst``, and that of the fifth against the earlier tenth in ``doc/cost.rst``.
 
 Tables
 ------
@@ -108,9 +108,12 @@ above own immunity                 none                               0
 
 The immunity plane starts from four geometric widths and the kit loads.  Each interval of either
 axis is judged at its geometric midpoint for every value of the other axis, and at the centre of
-every cell.  The immunity at a midpoint is searched around the mean of its neighbours.  An interval
-whose midpoint misses by more than half the bound is split.  A centre that misses splits the axis
-whose edges miss more.
+every cell.  The immunity at a midpoint is searched around the mean of its neighbours, and so is
+that of a new grid point whose neighbours on either side are known.  Immunity falls with width and
+rises with load, so a midpoint's immunity lies between its neighbours' values.  Where they lie so
+close that the mean misses by at most half the bound (with the 2 mV of the search added), the
+midpoint is not searched.  An interval whose midpoint misses by more than half the bound is split.
+A centre that misses splits the axis whose edges miss more.
 
 The propagation tables refine their own plane from the immunity plane on.  Their heights start at
 10% of the supply and a ladder, which runs from the greatest immunity of the plane that lies within
@@ -120,10 +123,13 @@ above 80% of that immunity, so the interval that spans the cliff is judged by th
 Without the ladder the interval below each cliff spans it with its midpoint in the accuracy band,
 and the height axis fills before every plane point has a height near its own cliff.  Width, height
 and load intervals are judged at every grid value of the other two axes, and the width and load
-centres at every height.  A midpoint whose neighbours are both below the floor and differ by less
-than half the bound is not simulated, because the output glitch grows with width and height and
-shrinks with load.  The immunity of a width or load midpoint, which sets its band, is searched
-around the mean of its neighbours.
+centres at every height.  The output glitch grows with width and height and shrinks with load, so a
+run at a midpoint lies between the extremes of its neighbours while the table reads their mean.  A
+midpoint is therefore not simulated where that spread already bounds its miss to half the bound:
+in the safe-side band by the greatest neighbour less the mean, and in the accuracy band by the
+greater distance from the mean, there only when every neighbour lies below the 15 mV floor, since
+the shape is judged from the floor up.  The immunity of a width, load or centre midpoint, which sets
+its band, is searched around the mean of its neighbours only where the spread leaves the miss open.
 
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound

@@ -326,10 +326,8 @@ def fixed_midpoint(table, run_height, height=0.5):
     for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
         glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
     glitch.fixed[(math.sqrt(2e-20), height, 1e-15)] = noise.Pulse(run_height, 1e-10, 0.5, False)
-    for corner in (1e-10, 2e-10):
-        table.immunities[(corner, 1e-15)] = glitch.level
     return table.propagation_miss(math.sqrt(2e-20), height, 1e-15, [(1e-10, height, 1e-15), (2e-10, height, 1e-15)],
-                                  [(1e-10, 1e-15), (2e-10, 1e-15)])
+                                  lambda: glitch.level)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -395,27 +393,16 @@ def test_account_refuses_an_unknown_phase():
         account.charge(1, 0.1, 10)
 
 
-def test_midpoint_whose_band_is_open_takes_the_stricter_rule():
+
+def test_midpoint_bounded_by_its_neighbours_searches_no_immunity():
     table = surface(0.16, 0.55)
-    # a run under the table misses only by the accuracy rule
-    assert fixed_midpoint(table, 0.23 - 0.0076)[0] == 0.0
-    table = surface(0.16, 0.55)
-    table.immunities[(2e-10, 1e-15)] = 0.7
     glitch = table.glitch
-    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
-        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
-    glitch.fixed[(math.sqrt(2e-20), 0.5, 1e-15)] = noise.Pulse(0.23 - 0.0076, 1e-10, 0.5, False)
+    for corner in (1e-10, 2e-10):
+        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(0.005, 1e-10, 0.5, False)
+
+    def immunity():
+        raise AssertionError("no search is needed")
+
     miss, note = table.propagation_miss(math.sqrt(2e-20), 0.5, 1e-15, [(1e-10, 0.5, 1e-15), (2e-10, 0.5, 1e-15)],
-                                        [(1e-10, 1e-15), (2e-10, 1e-15)])
-    assert miss > noise.HALF and "accuracy band" in note
-
-
-def test_midpoint_above_the_greater_neighbour_immunity_has_no_band():
-    table = surface(0.16, 0.45)
-    table.immunities[(2e-10, 1e-15)] = 0.48
-    glitch = table.glitch
-    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
-        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
-    table.immunities[(1e-10, 1e-15)] = 0.45
-    assert table.propagation_miss(math.sqrt(2e-20), 0.5, 1e-15, [(1e-10, 0.5, 1e-15), (2e-10, 0.5, 1e-15)],
-                                  [(1e-10, 1e-15), (2e-10, 1e-15)]) == (0.0, "")
+                                        immunity)
+    assert miss <= noise.HALF and "bounded by its neighbours" in note
