@@ -31,6 +31,7 @@ DOUBLINGS = 6
 ACCURATE = 0.8
 BOUND = (5.0, 15e-3)
 HALF = 0.5
+HEIGHT_BOUND = (2.5, 7.5e-3)
 NO_FAILURE = 10.0
 LADDER = 0.85
 
@@ -469,22 +470,17 @@ class Table:
     def propagation_miss(self, width, height, load, corners, immunity):
         """Miss of the propagated figures at a midpoint, judged by the band its height lies in.
 
-        immunity gives the midpoint's own immunity; it is called only where the neighbours alone cannot
-        bound the miss, because at a width, load or centre midpoint it costs a search."""
+        immunity gives the midpoint's own immunity; it is called only where the neighbours have not
+        settled, because at a width, load or centre midpoint it costs a search."""
         found = [self.glitch.run(*corner) for corner in corners]
-        bounded = self.bounded(found, False)
-        if bounded is not None:
-            return bounded
+        if self.settled(found):
+            return 0.0, ""
         immunity = immunity()
         if height > immunity:
             return 0.0, ""
-        safe_side = height > ACCURATE * immunity
-        bounded = self.bounded(found, safe_side)
-        if bounded is not None:
-            return bounded
         run = self.glitch.run(width, height, load)
         table = [sum(getattr(pulse, name) for pulse in found) / len(found) for name in ("height", "width", "ratio")]
-        if safe_side:
+        if height > ACCURATE * immunity:
             miss = max(run.height - table[0], 0.0) / band_bound(run.height)
             rule = "safe-side"
         else:
@@ -547,24 +543,14 @@ class Table:
         return found
 
     @staticmethod
-    def bounded(found, safe_side):
-        """Greatest miss that a run at the midpoint could show, or None where only a run can tell.
-
-        The output glitch grows with height and width and shrinks with load, so a run between grid
-        points lies between their extremes while the table reads their mean. The shape is judged only
-        for output glitches from the floor up, so in the accuracy band the bound holds below the floor."""
+    def settled(found):
+        """True when neighbours alone bound the miss, because the output glitch grows with height and
+        width and shrinks with load, so a point between them lies between their extremes."""
         heights = [pulse.height for pulse in found]
-        low, high = min(heights), max(heights)
         mean = sum(heights) / len(heights)
-        if safe_side:
-            miss = max(high - mean, 0.0) / band_bound(low)
-        elif high < BOUND[1]:
-            miss = max(high - mean, mean - low) / band_bound(low)
-        else:
-            return None
-        if miss > HALF:
-            return None
-        return miss, f"bounded by its neighbours, {low * 1e3:.1f} mV to {high * 1e3:.1f} mV"
+        spread = max(max(heights) - mean, mean - min(heights))
+        percent, floor = HEIGHT_BOUND
+        return max(heights) < floor and spread <= max(min(heights) * percent / 100, floor)
 
     # cells of the grid
 

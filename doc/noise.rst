@@ -82,7 +82,8 @@ glitch of that width and twice the supply fails, and the entry carries a note.
 The immunity table alone goes on past four delays.  Near its trip point a cell's output
 conductance is small, so the immunity of a wide glitch reaches the DC trip level only after many
 delays (sky130 inv_1 in ``doc/results.rst``).  The widest width is therefore doubled until the
-immunity at the smallest load moves by less than 5 mV between doublings, at most six times, and the
+immunity at the smallest load moves by less than 5 mV between doublings (each searched around the
+immunity of the width before it), at most six times, and the
 immunity plane is refined again over the wider axis.  A pin whose immunity has not flattened by
 then has its noise tables left out and named in ``failed``.  The propagation tables keep the
 narrower width axis.
@@ -123,13 +124,10 @@ above 80% of that immunity, so the interval that spans the cliff is judged by th
 Without the ladder the interval below each cliff spans it with its midpoint in the accuracy band,
 and the height axis fills before every plane point has a height near its own cliff.  Width, height
 and load intervals are judged at every grid value of the other two axes, and the width and load
-centres at every height.  The output glitch grows with width and height and shrinks with load, so a
-run at a midpoint lies between the extremes of its neighbours while the table reads their mean.  A
-midpoint is therefore not simulated where that spread already bounds its miss to half the bound:
-in the safe-side band by the greatest neighbour less the mean, and in the accuracy band by the
-greater distance from the mean, there only when every neighbour lies below the 15 mV floor, since
-the shape is judged from the floor up.  The immunity of a width, load or centre midpoint, which sets
-its band, is searched around the mean of its neighbours only where the spread leaves the miss open.
+centres at every height.  A midpoint whose neighbours are both below the floor and differ by less
+than half the bound is not simulated, because the output glitch grows with width and height and
+shrinks with load.  The immunity of a width or load midpoint, which sets its band, is searched
+around the mean of its neighbours, and only where the neighbours have not settled.
 
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound

@@ -132,38 +132,10 @@ def test_shape_badness_just_past_the_bound():
     assert noise.shape_badness(tiny, (0.005, 9e-10, 0.9), bound) < 1
 
 
-def pulses(*heights):
-    return [noise.Pulse(height, 1e-10, 0.5, False) for height in heights]
-
-
-def test_bounded_in_the_accuracy_band_below_the_floor():
-    # a run lies at most 6.95 mV from the mean, under half of 15 mV
-    miss, note = noise.Table.bounded(pulses(0.001, 0.0149), False)
-    assert miss == pytest.approx(0.00695 / 0.015)
-    assert "bounded by its neighbours" in note
-
-
-def test_bounded_in_the_accuracy_band_needs_a_run_from_the_floor_up():
-    assert noise.Table.bounded(pulses(0.001, 0.015), False) is None
-
-
-def test_bounded_needs_a_run_just_past_half_the_bound():
-    assert noise.Table.bounded(pulses(0.0, 0.01499), False)[0] < noise.HALF
-    assert noise.Table.bounded(pulses(0.600, 0.6301), True) is None
-    assert noise.Table.bounded(pulses(0.600, 0.6299), True)[0] == pytest.approx(0.01495 / 0.030)
-
-
-def test_bounded_takes_the_least_neighbour_for_its_bound_in_both_orders():
-    assert noise.Table.bounded(pulses(0.600, 0.6299), True) == noise.Table.bounded(pulses(0.6299, 0.600), True)
-    assert noise.Table.bounded(pulses(0.004, 0.010, 0.012, 0.001), False)[0] == \
-        noise.Table.bounded(pulses(0.012, 0.001, 0.004, 0.010), False)[0]
-
-
-def test_bounded_safe_side_counts_only_a_run_above_the_table():
-    # four corners with one high: the run can lie above the mean by up to the highest less the mean
-    miss, _ = noise.Table.bounded(pulses(0.50, 0.50, 0.50, 0.515), True)
-    assert miss == pytest.approx((0.515 - 0.50375) / 0.025)
-    assert noise.Table.bounded(pulses(0.50, 0.50, 0.50, 0.53), True) is None
+def test_settled_needs_a_small_spread_and_small_glitches():
+    assert noise.Table.settled([noise.Pulse(0.001, 0, 0, False), noise.Pulse(0.005, 0, 0, False)])
+    assert not noise.Table.settled([noise.Pulse(0.001, 0, 0, False), noise.Pulse(0.0175, 0, 0, False)])
+    assert not noise.Table.settled([noise.Pulse(0.0074, 0, 0, False), noise.Pulse(0.0076, 0, 0, False)])
 
 
 # inputs
@@ -320,11 +292,10 @@ def test_a_stopped_height_axis_is_met_by_refining_the_others(monkeypatch):
 
 
 def fixed_midpoint(table, run_height, height=0.5):
-    # corners of 0.2 V and 0.26 V output, too far apart for the neighbours to bound the miss, around a
-    # midpoint whose run is set by hand; the table reads 0.23 V there and the 15 mV floor is the bound
+    # corners of 0.2 V output around a midpoint whose run is set by hand, so the 15 mV floor is the bound
     glitch = table.glitch
-    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
-        glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
+    for corner in (1e-10, 2e-10):
+        glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(0.2, 1e-10, 0.5, False)
     glitch.fixed[(math.sqrt(2e-20), height, 1e-15)] = noise.Pulse(run_height, 1e-10, 0.5, False)
     return table.propagation_miss(math.sqrt(2e-20), height, 1e-15, [(1e-10, height, 1e-15), (2e-10, height, 1e-15)],
                                   lambda: glitch.level)
@@ -332,17 +303,17 @@ def fixed_midpoint(table, run_height, height=0.5):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_accuracy_band_midpoint_just_past_half_the_bound_both_ways(sign):
-    assert fixed_midpoint(surface(0.16), 0.23 + sign * 0.0074)[0] < noise.HALF
-    assert fixed_midpoint(surface(0.16), 0.23 + sign * 0.0076)[0] > noise.HALF
+    assert fixed_midpoint(surface(0.16), 0.2 + sign * 0.0074)[0] < noise.HALF
+    assert fixed_midpoint(surface(0.16), 0.2 + sign * 0.0076)[0] > noise.HALF
 
 
 def test_safe_band_midpoint_counts_only_a_table_below_the_run():
     # at 0.5 V of an immunity of 0.55 V the point lies between 80% and 100%
-    assert fixed_midpoint(surface(0.16, 0.55), 0.23 + 0.0076)[0] > noise.HALF
-    assert fixed_midpoint(surface(0.16, 0.55), 0.23 + 0.0074)[0] < noise.HALF
-    assert fixed_midpoint(surface(0.16, 0.55), 0.23 - 0.15)[0] == 0.0
+    assert fixed_midpoint(surface(0.16, 0.55), 0.2 + 0.0076)[0] > noise.HALF
+    assert fixed_midpoint(surface(0.16, 0.55), 0.2 + 0.0074)[0] < noise.HALF
+    assert fixed_midpoint(surface(0.16, 0.55), 0.2 - 0.15)[0] == 0.0
     # above its own immunity a point is in no band
-    assert fixed_midpoint(surface(0.16, 0.45), 0.23 + 0.15)[0] == 0.0
+    assert fixed_midpoint(surface(0.16, 0.45), 0.2 + 0.15)[0] == 0.0
 
 
 def test_height_axis_starts_from_ten_percent_and_a_ladder_under_the_top():
@@ -394,15 +365,39 @@ def test_account_refuses_an_unknown_phase():
 
 
 
-def test_midpoint_bounded_by_its_neighbours_searches_no_immunity():
-    table = surface(0.16, 0.55)
-    glitch = table.glitch
-    for corner in (1e-10, 2e-10):
-        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(0.005, 1e-10, 0.5, False)
 
-    def immunity():
-        raise AssertionError("no search is needed")
+def plane_table(left, right, middle=None):
+    table = surface(0.16)
+    table.widths, table.loads = [1e-10, 4e-10], [1e-15]
+    table.immunities = {(1e-10, 1e-15): left, (4e-10, 1e-15): right}
+    if middle is not None:
+        table.immunities[(2e-10, 1e-15)] = middle
+    return table
 
-    miss, note = table.propagation_miss(math.sqrt(2e-20), 0.5, 1e-15, [(1e-10, 0.5, 1e-15), (2e-10, 0.5, 1e-15)],
-                                        immunity)
-    assert miss <= noise.HALF and "bounded by its neighbours" in note
+
+@pytest.mark.parametrize("left, right", [(0.60, 0.62), (0.62, 0.60)])
+def test_immunity_midpoint_bounded_by_its_neighbours_is_not_searched(left, right):
+    table = plane_table(left, right)
+    table.glitch.immunity_near = lambda *args: pytest.fail("no search is needed")
+    miss, note = table.immunity_miss(2e-10, 1e-15, [(1e-10, 1e-15), (4e-10, 1e-15)])
+    assert miss == pytest.approx((0.01 + noise.HEIGHT_TOLERANCE) / 0.030)
+    assert "bounded by its neighbours" in note
+
+
+@pytest.mark.parametrize("left, right", [(0.60, 0.627), (0.627, 0.60)])
+def test_immunity_midpoint_just_past_the_bound_is_searched(left, right):
+    table = plane_table(left, right, middle=0.70)
+    miss, note = table.immunity_miss(2e-10, 1e-15, [(1e-10, 1e-15), (4e-10, 1e-15)])
+    assert miss == pytest.approx((0.70 - 0.6135) / 0.035)
+    assert "700.0 mV" in note
+
+
+def test_new_grid_point_is_searched_around_its_neighbours():
+    table = plane_table(0.60, 0.66)
+    table.widths = [1e-10, 2e-10, 4e-10]
+    estimates = []
+    table.glitch.immunity_near = lambda width, load, estimate: estimates.append(estimate) or 0.63
+    assert table.immunity(2e-10, 1e-15) == 0.63
+    assert estimates == [pytest.approx(0.63)]
+    # a point at the end of an axis has no neighbour on one side, so it takes the full sweep
+    assert table.neighbours(4e-10, 1e-15) is None
