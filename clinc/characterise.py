@@ -91,6 +91,8 @@ def merge(root, kit_name, corner_name, cell_name, rests, outcome):
     path = shard_path(root, kit_name, corner_name, cell_name)
     shard = json.loads(path.read_text())
     shard["noise"] = []
+    # a cell that a sample run gives no noise tasks has none by choice, not by a miss
+    shard["noise_built"] = bool(rests)
     shard["failed"] = [item for item in shard["failed"] if "noise" not in item["what"]]
     for pin, output, input_high in rests:
         part = part_path(root, kit_name, corner_name, cell_name, pin, output, input_high)

@@ -28,6 +28,18 @@ def commit(root):
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
+# noise tasks of the CI sample, spread over kit, corner, polarity, rest level and side inputs; the full
+# run builds every pin at both rest levels at every corner
+SAMPLE_NOISE = (
+    ("sky130", "tt", "sky130_fd_sc_hd__nand2_1", "B", "high"),
+    ("sky130", "sf", "sky130_fd_sc_hd__inv_1", "A", "low"),
+    ("sky130", "hh", "sky130_fd_sc_hd__buf_1", "A", "high"),
+    ("ihp", "tt", "sg13g2_nor2_1", "A", "low"),
+    ("ihp", "fs", "sg13g2_inv_1", "A", "high"),
+    ("ihp", "ll", "sg13g2_inv_1", "A", "low"),
+)
+
+
 def sample_cells(root, kit_name):
     """The fixed CI sample of a kit, as its sample configuration lists it."""
     path = Path(root, "signoff", f"{kit_name}-sample.toml")
@@ -53,12 +65,15 @@ def selection(root, kit_names, cell_names=None, sample=False):
     return chosen
 
 
-def prepare(root, chosen, corner_names):
-    """Timing tasks and the noise rests of each cell; every bad input stops here, before any worker starts."""
+def prepare(root, chosen, corner_names, noise_tasks=None):
+    """Timing tasks and the noise rests of each cell; every bad input stops here, before any worker starts.
+
+    noise_tasks, when given, lists the (kit, corner, cell, pin, rest) that get noise tables; every
+    other rest gets none."""
     from .header import read_header
     from .noise import rests
 
-    jobs, noise = [], {}
+    jobs, noise, every = [], {}, {}
     for kit_name, chosen_cells in chosen.items():
         kit = corners.kit(kit_name)
         resolved = [corners.resolve(kit_name, name, root) for name in corner_names]
@@ -71,8 +86,11 @@ def prepare(root, chosen, corner_names):
                 name = f"{kit_name}/{corner.name}/{cell}"
                 jobs.append((name, (str(root), kit_name, corner.name, cell)))
                 described = cells.describe(kit, cell, netlists.path(kit, corner.name, cell, root))
-                noise[name] = rests(described)
-    return jobs, noise
+                every[name] = rests(described)
+                noise[name] = [(pin, output, high) for pin, output, high in every[name]
+                               if noise_tasks is None or
+                               (kit_name, corner.name, cell, pin, "high" if high else "low") in noise_tasks]
+    return jobs, noise, every
 
 
 def characterise_all(root, jobs, noise, workers, supervisor=None):
@@ -233,7 +251,11 @@ def run_stages(args, root, chosen, corner_names, supervisor):
     from .engine import write_records
     from .verify import noise as noise_check
 
-    jobs, noise = prepare(root, chosen, corner_names)
+    jobs, noise, every = prepare(root, chosen, corner_names, SAMPLE_NOISE if args.sample else None)
+    for kit_name in chosen:
+        count = [sum(len(found[name]) for name in found if name.startswith(f"{kit_name}/")) for found in (noise, every)]
+        print(f"noise: {kit_name}: {count[0]} of {count[1]} pin and rest tasks built"
+              f"{', the CI sample; the full run builds them all' if args.sample else ''}")
     stages = {"started": time.strftime("%Y-%m-%d %H:%M:%S %Z"), "command": args.given, "commit": commit(root),
               "jobs": supervisor.jobs, "scheduler": args.scheduler, "sample": args.sample, "chosen": chosen,
               "corners": corner_names}

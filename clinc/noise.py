@@ -14,7 +14,10 @@ from .measure import MeasureError, triangle
 LIMIT = 2.0
 SWEEP = (0.1, 0.3, 0.5, 0.7, 0.9)
 STEP = 0.125
+# time step bound as a share of the faster edge: a fifth for the runs that build a table, a tenth for
+# the direct runs that judge it, so that the judgement also sees the coarser step
 STEP_SHARE = 5
+DIRECT_STEP_SHARE = 10
 STEPS = 6
 HEIGHT_TOLERANCE = 2e-3
 WIDTH_TOLERANCE = 0.01
@@ -232,8 +235,10 @@ class RejectionTiming:
 class Glitch:
     """Triangular glitches on one input of a bench, with the other inputs holding the output sensitive."""
 
-    def __init__(self, bench, pin, output, side, input_high, output_high, threshold, timing, account=None):
+    def __init__(self, bench, pin, output, side, input_high, output_high, threshold, timing, account=None,
+                 step_share=STEP_SHARE):
         self.bench = bench
+        self.step_share = step_share
         self.account = account or Account()
         self.pin, self.output, self.side = pin, output, side
         self.vdd = bench.vdd
@@ -270,7 +275,7 @@ class Glitch:
         # the output edge seen at a neighbouring run is the bound; a wide glitch makes a slow output, which
         # the timing tables, clamped at their slowest slew, cannot show
         edge = self.seen_edge(width, load) or edge
-        step = max(min(width, edge) / STEP_SHARE, 0.05e-12)
+        step = max(min(width, edge) / self.step_share, 0.05e-12)
         start = max(4 * step, 5e-12)
         stop = start + 2 * width + delay + TIME_CONSTANTS * edge / math.log(4)
         for _ in range(EXTENSIONS):

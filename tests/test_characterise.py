@@ -57,3 +57,13 @@ def test_merging_twice_gives_the_same_shard(tmp_path):
     first = path.read_text()
     characterise.merge(tmp_path, "sky130", "tt", "inv", RESTS, DONE)
     assert json.loads(path.read_text())["noise"] == json.loads(first)["noise"]
+
+
+def test_merge_marks_a_cell_without_rests_as_built_without_noise(tmp_path):
+    path = shard(tmp_path)
+    characterise.merge(tmp_path, "sky130", "tt", "inv", [], {})
+    merged = json.loads(path.read_text())
+    assert merged["noise_built"] is False and merged["noise"] == []
+    assert [item["what"] for item in merged["failed"]] == ["A-Y/cell_rise"]
+    characterise.merge(tmp_path, "sky130", "tt", "inv", RESTS, {})
+    assert json.loads(path.read_text())["noise_built"] is True

@@ -9,6 +9,7 @@ import pytest
 
 from clinc import noise
 from clinc.verify import Row, write_rows
+from clinc.verify import noise as noise_check
 from clinc.verify.noise import (NoiseCheckError, at_fraction, check_entry, dc_trip, digest, draw_plane, immunity_at,
                                 inside, judge, judge_narrow, judge_safe, judge_shape, left_out, off_grid,
                                 propagation_at, result_path, strip, summary, tables, verdicts, verify, worst)
@@ -460,3 +461,60 @@ def test_verify_all_fails_every_cell_without_a_shard(tmp_path, capsys):
     assert len(failures) == len(kit("ihp").cells)
     assert all("failed" in line for line in failures)
     assert result_path(tmp_path, "ihp", "tt").read_text().startswith("kit,corner,cell")
+
+
+def write_shard(root, text):
+    from clinc.characterise import shard_path
+
+    path = shard_path(root, "sky130", "tt", "sky130_fd_sc_hd__buf_1")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("text, built", [
+    ('{"noise": [], "noise_built": false}', False),
+    ('{"noise": [], "noise_built": true}', True),
+    ('{"noise": []}', True),
+    ('{"noise": [{"pin": "X"}], "noise_built": false}', True),
+    ('{"noise": [', True),
+])
+def test_only_a_shard_that_says_so_has_no_noise_tables_to_check(tmp_path, text, built):
+    write_shard(tmp_path, text)
+    assert noise_check.noise_built(tmp_path, "sky130", "tt", "sky130_fd_sc_hd__buf_1") is built
+
+
+def test_a_missing_shard_is_checked_and_so_fails(tmp_path):
+    assert noise_check.noise_built(tmp_path, "sky130", "tt", "sky130_fd_sc_hd__buf_1") is True
+
+
+class StepBench:
+    """The synthetic inverter that keeps the step bound of every transient."""
+
+    def __init__(self, model):
+        self.inner = model.Bench()
+        self.steps = []
+
+    def __getattr__(self, name):
+        return getattr(self.inner, name)
+
+    def transient(self, stop, step):
+        self.steps.append(step)
+        return self.inner.transient(stop, step)
+
+
+def test_table_runs_take_a_fifth_of_the_edge_and_direct_runs_a_tenth():
+    model = synthetic()
+    bench, cell = StepBench(model), model.cell()
+    glitch, _ = noise.pin_glitch(bench, cell, "A", "Y", {}, False, 0.5, entries=model.timing())
+    found = immunity_entry(glitch, model, [20e-12, 40e-12, 80e-12], [1e-15, 2e-15])
+    width, load = 40e-12, 1e-15
+    edge = min(width, glitch.timing.edges(width, 0.9, load)[1])
+    bench.steps.clear()
+    glitch.cache.clear()
+    glitch.seen.clear()
+    glitch.run(width, 0.9, load)
+    assert bench.steps[0] == pytest.approx(edge / 5)
+    checker = noise_check.Checker(bench, cell, found, model.timing(), 0.5, 1)
+    bench.steps.clear()
+    checker.glitch.run(width, 0.9, load)
+    assert bench.steps[0] == pytest.approx(edge / 10)

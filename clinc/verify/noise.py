@@ -10,7 +10,7 @@ from ..cells import Expression, when
 from ..engine import SimulationFailed
 from ..grid import GridError, bilinear, trilinear
 from ..measure import MeasureError, crossing
-from ..noise import ACCURATE, LIMIT, ArcTiming, Glitch, NoiseError, RejectionTiming, SearchFailed
+from ..noise import ACCURATE, DIRECT_STEP_SHARE, LIMIT, ArcTiming, Glitch, NoiseError, RejectionTiming, SearchFailed
 from .rows import Row, RowError, read_rows, write_rows
 
 PERCENT = 5.0
@@ -318,7 +318,8 @@ class Checker:
             raise NoiseCheckError(f"{self.where}: output_rest {entry['output_rest']} does not follow the function")
         timing = (ArcTiming(timing_entries, self.pin, self.output, not output_high, bench.vdd, 0.6)
                   if timing_entries is not None else RejectionTiming(entry["rejection"]))
-        self.glitch = Glitch(bench, self.pin, self.output, self.side, input_high, output_high, threshold, timing)
+        self.glitch = Glitch(bench, self.pin, self.output, self.side, input_high, output_high, threshold, timing,
+                             step_share=DIRECT_STEP_SHARE)
         self.digests = {name: digest(*table) for name, table in tables(entry).items()}
         self.rows = []
 
@@ -502,14 +503,22 @@ def verify_all(root, chosen, corner_names, jobs=1, supervisor=None):
 
     staging = Path(root, "build", "verify", "noise")
     staging.mkdir(parents=True, exist_ok=True)
-    tasks = []
+    tasks, unbuilt = [], set()
     for kit_name, cell_names in chosen.items():
         for corner_name in corner_names:
             for cell_name in cell_names:
                 target = staging / f"{kit_name}_{corner_name}_{cell_name}.csv"
                 target.unlink(missing_ok=True)
+                if not noise_built(root, kit_name, corner_name, cell_name):
+                    unbuilt.add(f"{kit_name}/{corner_name}/{cell_name}")
+                    continue
                 tasks.append((f"{kit_name}/{corner_name}/{cell_name}",
                               (str(Path(root).resolve()), kit_name, corner_name, cell_name, str(target))))
+    for kit_name in chosen:
+        count = sum(1 for name in unbuilt if name.startswith(f"{kit_name}/"))
+        if count:
+            print(f"noise: {kit_name}: {count} cell and corner pairs have no noise tables, because the run built "
+                  f"none for them")
     supervisor = supervisor or Supervisor(jobs, Path(root, "build", "run", "verify-noise"))
     outcome = supervisor.run(task, tasks)
     failures = []
@@ -519,6 +528,8 @@ def verify_all(root, chosen, corner_names, jobs=1, supervisor=None):
             for cell_name in cell_names:
                 target = staging / f"{kit_name}_{corner_name}_{cell_name}.csv"
                 name = f"{kit_name}/{corner_name}/{cell_name}"
+                if name in unbuilt:
+                    continue
                 status = outcome[name][0]
                 if status != "done" or not target.is_file():
                     failures.append(f"noise {name}: {status if status != 'done' else 'no rows'}, "
@@ -535,6 +546,18 @@ def verify_all(root, chosen, corner_names, jobs=1, supervisor=None):
                 print(f"noise: {kit}/{corner_name} {kind} {band}: {count} rows, {signed}, worst {row.cell} {row.item}: "
                       f"{describe(row)}")
     return failures
+
+
+def noise_built(root, kit_name, corner_name, cell_name):
+    """False only for a cell whose shard says that its run built no noise tables by choice; a missing or
+    unreadable shard counts as built, so that its check fails rather than being skipped."""
+    from ..characterise import shard_path
+
+    try:
+        shard = json.loads(shard_path(root, kit_name, corner_name, cell_name).read_text())
+    except (OSError, ValueError):
+        return True
+    return shard.get("noise_built", True) is not False or bool(shard.get("noise"))
 
 
 def left_out(root, kit_name, corner_name, shards):
