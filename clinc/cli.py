@@ -11,9 +11,6 @@ from pathlib import Path
 from . import cells, characterise, corners, netlists
 from .engine import Supervisor
 
-BUILT = ("tt",)
-
-
 class RunError(RuntimeError):
     pass
 
@@ -25,6 +22,18 @@ def commit(root):
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                            capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + ("+changes" if dirty else "")
+
+
+def locked_corners(root, kit_names, chosen=None):
+    """The corners of the kits' locked tables in table order, or the chosen ones."""
+    if chosen:
+        return list(chosen)
+    names = []
+    for kit_name in kit_names:
+        corners.kit(kit_name)
+        _, entries = corners.table(kit_name, root)
+        names += [name for name in entries if name not in names]
+    return names
 
 
 def sample_cells(root, kit_name):
@@ -216,7 +225,7 @@ def run(args):
 
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
-    corner_names = args.corner or list(BUILT)
+    corner_names = locked_corners(root, kits, args.corner)
     chosen = selection(root, kits, args.cell, args.sample)
     jobs, noise = prepare(root, chosen, corner_names)
     supervisor = Supervisor(args.jobs, root / "build" / "run")
@@ -263,8 +272,9 @@ def liberty_stage(root, chosen, corner_names, command):
 def write_liberty(args):
     """The Liberty stage alone, from the shards and verdicts that an earlier run left under build/."""
     root = Path(args.root).resolve()
-    chosen = selection(root, args.kit or list(corners.KITS), args.cell, args.sample)
-    return 1 if liberty_stage(root, chosen, BUILT, args.given) else 0
+    kits = args.kit or list(corners.KITS)
+    chosen = selection(root, kits, args.cell, args.sample)
+    return 1 if liberty_stage(root, chosen, locked_corners(root, kits, args.corner), args.given) else 0
 
 
 def show_pending(args):
@@ -296,11 +306,12 @@ def verify(args):
     root = Path(args.root).resolve()
     kits = args.kit or list(corners.KITS)
     chosen = selection(root, kits, None, args.sample)
+    built = {kit_name: locked_corners(root, [kit_name], args.corner) for kit_name in kits}
     failures = []
     if "second" in args.what:
         rows = []
         for kit_name in kits:
-            for corner_name in BUILT:
+            for corner_name in built[kit_name]:
                 try:
                     rows += second.verify_second(kit_name, corner_name, root, chosen[kit_name])
                 except (second.CheckError, RowError) as error:
@@ -316,7 +327,7 @@ def verify(args):
                   f"{top.error:.2f}% of {top.bound:g}%")
     if "paths" in args.what:
         for kit_name in kits:
-            for corner_name in BUILT:
+            for corner_name in built[kit_name]:
                 try:
                     for row in paths.verify_paths(kit_name, corner_name, root):
                         print(f"paths: {kit_name}/{corner_name} {row.item}: OpenSTA {row.model:.1f} ps, "
@@ -327,7 +338,7 @@ def verify(args):
                     failures.append(f"paths {kit_name}/{corner_name}: {error}")
     if "map" in args.what:
         for kit_name in kits:
-            for corner_name in BUILT:
+            for corner_name in built[kit_name]:
                 try:
                     row = mapping.verify_map(kit_name, corner_name, root)
                 except (mapping.MapError, RowError) as error:
@@ -338,7 +349,7 @@ def verify(args):
                     failures.append(f"map {kit_name}/{corner_name}: {row.note}")
     if "readback" in args.what:
         try:
-            mismatched = read_back(root, chosen, BUILT)
+            mismatched = read_back(root, chosen, locked_corners(root, kits, args.corner))
         except RunError as error:
             failures.append(f"readback: {error}")
             mismatched = []
@@ -347,7 +358,7 @@ def verify(args):
     if "noise" in args.what:
         from .verify import noise as noise_check
 
-        failures += noise_check.verify_all(root, chosen, BUILT, args.jobs)
+        failures += noise_check.verify_all(root, chosen, locked_corners(root, kits, args.corner), args.jobs)
     for line in failures:
         print(f"FAIL {line}")
     print(f"verify: {'FAIL' if failures else 'pass'} ({', '.join(args.what)})")
@@ -355,25 +366,30 @@ def verify(args):
 
 
 def own_check(args):
-    from . import passive
+    from . import passive, wiring, witness
     from .engine import SimulationFailed
     from .verify.rows import RowError
 
+    checks = {"passive": (passive.check, passive.worst, passive.PassiveError),
+              "witness": (witness.check, witness.worst, witness.WitnessError),
+              "wiring": (wiring.check, wiring.worst, wiring.WiringError)}
     root = Path(args.root).resolve()
     failures = []
-    for kit_name in args.kit or list(corners.KITS):
-        try:
-            rows = passive.check(kit_name, root)
-        except (passive.PassiveError, corners.CornerError, SimulationFailed, RowError) as error:
-            failures.append(f"passive {kit_name}: {error}")
-            continue
-        top = passive.worst(rows)
-        missed = [row for row in rows if not row.passed]
-        print(f"passive {kit_name}: {'FAIL' if missed else 'pass'}, {len(rows)} figures, worst {top.corner} {top.cell} "
-              f"{top.table} {top.item} at {top.error:.3g} of {top.bound:g}{top.unit and ' ' + top.unit}")
-        failures += [f"passive {kit_name}/{row.corner} {row.cell} {row.table} {row.item}: {row.model:.10g} against "
-                     f"{row.direct:.10g}, error {row.error:.3g} over {row.bound:g}{row.unit and ' ' + row.unit}"
-                     for row in missed]
+    for what in args.what:
+        run_check, worst, error_type = checks[what]
+        for kit_name in args.kit or list(corners.KITS):
+            try:
+                rows = run_check(kit_name, root)
+                top = worst(rows)
+            except (error_type, corners.CornerError, SimulationFailed, RowError) as error:
+                failures.append(f"{what} {kit_name}: {error}")
+                continue
+            missed = [row for row in rows if not row.passed]
+            print(f"{what} {kit_name}: {'FAIL' if missed else 'pass'}, {len(rows)} figures, worst {top.corner} "
+                  f"{top.cell} {top.table} {top.item} at {top.error:.3g} of {top.bound:g}{top.unit and ' ' + top.unit}")
+            failures += [f"{what} {kit_name}/{row.corner} {row.cell} {row.table} {row.item}: {row.model:.10g} "
+                         f"against {row.direct:.10g}, error {row.error:.3g} over {row.bound:g}"
+                         f"{row.unit and ' ' + row.unit}" for row in missed]
     for line in failures:
         print(f"FAIL {line}")
     return 1 if failures else 0
@@ -383,7 +399,9 @@ def report(args):
     from .report import ReportError, histograms
 
     try:
-        for line in histograms(args.root, list(corners.KITS), BUILT, "-sample" if args.sample else ""):
+        kits = list(corners.KITS)
+        for line in histograms(args.root, kits, locked_corners(args.root, kits, args.corner),
+                               "-sample" if args.sample else ""):
             print(line)
     except ReportError as error:
         print(f"clinc: {error}", file=sys.stderr)
@@ -437,9 +455,9 @@ def main(argv=None):
     build = commands.add_parser("run", help="characterise every built corner and write the Liberty")
     build.add_argument("--kit", action="append",
                        help=f"kit to build, one of {kits}; repeat for more (default: every kit)")
+    every = "every corner of signoff/<kit>.limits.toml"
     build.add_argument("--corner", action="append",
-                       help="corner of the locked table, for example tt or hh; repeat for more "
-                            f"(default: {', '.join(BUILT)})")
+                       help=f"corner of the locked table, for example tt or hh; repeat for more (default: {every})")
     build.add_argument("--cell", action="append",
                        help="full cell name, for example sky130_fd_sc_hd__inv_1; repeat for more "
                             "(default: every cell of the kit)")
@@ -452,6 +470,8 @@ def main(argv=None):
                                                  "under build/, and read its noise groups back")
     stage.add_argument("--kit", action="append",
                        help=f"kit to write, one of {kits}; repeat for more (default: every kit)")
+    stage.add_argument("--corner", action="append",
+                       help=f"corner to write, for example hh; repeat for more (default: {every})")
     stage.add_argument("--cell", action="append",
                        help="full cell name, for example sky130_fd_sc_hd__inv_1; repeat for more "
                             "(default: every cell of the kit)")
@@ -466,18 +486,25 @@ def main(argv=None):
                        help="check only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
     check.add_argument("--kit", action="append",
                        help=f"kit to check, one of {kits}; repeat for more (default: every kit)")
+    check.add_argument("--corner", action="append",
+                       help=f"corner to check, for example hh; repeat for more (default: {every})")
     check.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes of verify noise, one per cell at a time (default: {cpus}, the CPU count)")
 
-    own = commands.add_parser("check", help="CLINC's own checks of the kits, apart from any Liberty")
-    own.add_argument("what", choices=["passive"],
-                     help="passive: the R and C corner deck, written to build/passive/<kit>.csv")
+    own = commands.add_parser("check", help="CLINC's own checks of the kits, the netlists and the corner witness")
+    own.add_argument("what", nargs="+", choices=["passive", "witness", "wiring"],
+                     help="passive: the R and C corner deck, written to build/passive/<kit>.csv; witness: the "
+                          "sheet resistance in each written library's header against tt and the kit's corner file, "
+                          "to build/witness/<kit>.csv; wiring: every netlist capacitor against tt times the RCX "
+                          "ratio, to build/wiring/<kit>.csv")
     own.add_argument("--kit", action="append",
                      help=f"kit to check, one of {kits}; repeat for more (default: every kit)")
 
     drawing = commands.add_parser("report", help="histograms of the reference and noise errors under build/report")
     drawing.add_argument("--sample", action="store_true",
                          help="take the reference errors from the signoff run of signoff/<kit>-sample.toml")
+    drawing.add_argument("--corner", action="append",
+                         help=f"corner to draw, for example hh; repeat for more (default: {every})")
 
     listing = commands.add_parser("pending", help="print signoff/pending; fails if an accuracy gate stands on it")
     listing.add_argument("--shards", action="store_true",

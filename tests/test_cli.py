@@ -155,6 +155,10 @@ def test_every_option_has_help(monkeypatch):
     ("clinc", "--root", "for example"),
     ("run", "--kit", "sky130, ihp"),
     ("run", "--corner", "for example tt"),
+    ("run", "--corner", "every corner of signoff/<kit>.limits.toml"),
+    ("liberty", "--corner", "for example hh"),
+    ("verify", "--corner", "for example hh"),
+    ("report", "--corner", "for example hh"),
     ("run", "--cell", "for example sky130_fd_sc_hd__inv_1"),
     ("run", "--jobs", "worker processes"),
     ("verify", "--kit", "sky130, ihp"),
@@ -167,6 +171,24 @@ def test_option_help_gives_a_unit_or_example(monkeypatch, command, option, shown
     parser = parsers(monkeypatch)[command]
     action = next(action for action in parser._actions if option in action.option_strings)
     assert shown in action.help
+
+
+# corners
+
+def test_default_corners_are_those_of_the_locked_tables(root):
+    from clinc.cli import locked_corners
+
+    assert locked_corners(ROOT, ["sky130", "ihp"]) == ["tt", "sf", "fs", "ll", "hh"]
+    assert locked_corners(ROOT, ["ihp"], ["hh", "tt"]) == ["hh", "tt"]
+    path = root / "signoff" / "ihp.limits.toml"
+    path.write_text(path.read_text().split('[[corner]]\nname = "sf"')[0])
+    assert locked_corners(root, ["ihp"]) == ["tt"]
+    assert locked_corners(root, ["ihp", "sky130"]) == ["tt", "sf", "fs", "ll", "hh"]
+
+
+def test_default_corners_of_a_missing_table_stop_the_run(root, capsys):
+    (root / "signoff" / "ihp.limits.toml").unlink()
+    assert stopped(root, capsys, "run", "--kit", "ihp").endswith("signoff/ihp.limits.toml: no corner table")
 
 
 # the fixed CI sample
