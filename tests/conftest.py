@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -22,3 +23,36 @@ def damaged_pdk(tmp_path, monkeypatch):
         return here
 
     return damage
+
+
+@pytest.fixture
+def planted_pdk(tmp_path, monkeypatch):
+    """Sets PDK_ROOT to links into the real kits, with each named file replaced by a case, or left out for None."""
+
+    def plant(replaced):
+        real, fake = Path(os.environ["PDK_ROOT"]), tmp_path / "pdk"
+
+        def open_folder(here, there):
+            if here.is_symlink():
+                here.unlink()
+            if not here.is_dir():
+                here.mkdir(parents=True)
+                for entry in there.iterdir():
+                    (here / entry.name).symlink_to(entry)
+
+        for name, case in replaced.items():
+            here, there = fake, real
+            open_folder(here, there)
+            parts = Path(name).parts
+            for part in parts[:-1]:
+                here, there = here / part, there / part
+                open_folder(here, there)
+            target = here / parts[-1]
+            if target.is_symlink() or target.exists():
+                target.unlink()
+            if case is not None:
+                shutil.copy(case, target)
+        monkeypatch.setenv("PDK_ROOT", str(fake))
+        return fake
+
+    return plant

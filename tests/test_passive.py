@@ -1,5 +1,4 @@
 import copy
-import os
 import shutil
 from pathlib import Path
 
@@ -31,33 +30,6 @@ def row(rows, corner, cell, table):
     return found[0]
 
 
-def planted(tmp_path, monkeypatch, replaced):
-    """PDK_ROOT as links into the real kits, with each named file replaced by a case, or left out for None."""
-    real, fake = Path(os.environ["PDK_ROOT"]), tmp_path / "pdk"
-
-    def open_folder(here, there):
-        if here.is_symlink():
-            here.unlink()
-        if not here.is_dir():
-            here.mkdir(parents=True)
-            for entry in there.iterdir():
-                (here / entry.name).symlink_to(entry)
-
-    for name, case in replaced.items():
-        here, there = fake, real
-        open_folder(here, there)
-        parts = Path(name).parts
-        for part in parts[:-1]:
-            here, there = here / part, there / part
-            open_folder(here, there)
-        target = here / parts[-1]
-        if target.is_symlink() or target.exists():
-            target.unlink()
-        if case is not None:
-            shutil.copy(case, target)
-    monkeypatch.setenv("PDK_ROOT", str(fake))
-
-
 # model lines
 
 def test_sky130_passive_lines_take_the_r_and_c_sections_of_the_ngspice_library():
@@ -76,8 +48,8 @@ def test_ihp_passive_lines_take_the_resistor_and_capacitor_sections():
         assert not any("cornerMOS" in line for line in lines)
 
 
-def test_sky130_section_missing_from_the_library_raises(tmp_path, monkeypatch):
-    planted(tmp_path, monkeypatch, {"sky130A/libs.tech/ngspice/sky130.lib.spice": CASES / "sky130" / "sky130_lib_no_hh.spice"})
+def test_sky130_section_missing_from_the_library_raises(planted_pdk):
+    planted_pdk({"sky130A/libs.tech/ngspice/sky130.lib.spice": CASES / "sky130" / "sky130_lib_no_hh.spice"})
     corners.passive("sky130", "ll", ROOT)
     with pytest.raises(CornerError, match="no section hh"):
         corners.passive("sky130", "hh", ROOT)
@@ -125,36 +97,36 @@ def test_expected_ratios_come_from_the_corner_files():
     assert (ihp["ll"]["resistor scale"], ihp["tt"]["resistor scale"], ihp["hh"]["resistor scale"]) == (234, 260, 286)
 
 
-def test_ihp_section_missing_from_the_corner_file_fails(tmp_path, monkeypatch):
-    planted(tmp_path, monkeypatch, {"ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib":
+def test_ihp_section_missing_from_the_corner_file_fails(planted_pdk):
+    planted_pdk({"ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib":
                                     CASES / "ihp" / "cornerRES_no_wcs.lib"})
     passive.expected("ihp", "bcs", "bcs")
     with pytest.raises(PassiveError, match="no section res_wcs"):
         passive.expected("ihp", "wcs", "wcs")
 
 
-def test_ihp_garbled_capacitance_fails(tmp_path, monkeypatch):
-    planted(tmp_path, monkeypatch, {"ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib":
+def test_ihp_garbled_capacitance_fails(planted_pdk):
+    planted_pdk({"ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib":
                                     CASES / "ihp" / "cornerCAP_garbled.lib"})
     with pytest.raises(PassiveError, match=r"cap_carea: '0.9\*l.5E-15' is not a number"):
         passive.expected("ihp", "bcs", "bcs")
 
 
-def test_sky130_garbled_resistor_variation_fails(tmp_path, monkeypatch):
-    planted(tmp_path, monkeypatch, {"sky130A/libs.tech/ngspice/r+c/res_high__cap_high__lin.spice":
+def test_sky130_garbled_resistor_variation_fails(planted_pdk):
+    planted_pdk({"sky130A/libs.tech/ngspice/r+c/res_high__cap_high__lin.spice":
                                     CASES / "sky130" / "res_high__cap_high__lin_garbled.spice"})
     with pytest.raises(PassiveError, match="sky130_fd_pr__res_high_po__var: '0,125' is not a number"):
         passive.expected("sky130", "high", "high")
 
 
-def test_sky130_missing_corner_file_fails(tmp_path, monkeypatch):
-    planted(tmp_path, monkeypatch, {"sky130A/libs.tech/ngspice/r+c/res_low__cap_low.spice": None})
+def test_sky130_missing_corner_file_fails(planted_pdk):
+    planted_pdk({"sky130A/libs.tech/ngspice/r+c/res_low__cap_low.spice": None})
     with pytest.raises(PassiveError, match="missing kit file .*res_low__cap_low.spice"):
         passive.expected("sky130", "low", "low")
 
 
-def test_check_that_cannot_run_fails_on_the_command_line(tmp_path, monkeypatch, capsys):
-    planted(tmp_path, monkeypatch, {"ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib":
+def test_check_that_cannot_run_fails_on_the_command_line(planted_pdk, capsys):
+    planted_pdk({"ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib":
                                     CASES / "ihp" / "cornerRES_no_wcs.lib"})
     assert main(["--root", str(ROOT), "check", "passive", "--kit", "ihp"]) == 1
     assert "FAIL passive ihp:" in capsys.readouterr().out

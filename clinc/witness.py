@@ -1,0 +1,201 @@
+import math
+import re
+from pathlib import Path
+
+from . import corners
+from .passive import NUMBER, PassiveError, number, parameter
+from .verify.rows import Row, write_rows
+
+BOUND = 1e-4
+SKY130_FILES = {"typ": "nom", "low": "low", "high": "high"}
+IHP_SECTIONS = ("typ", "bcs", "wcs")
+SHEET = "sw_sky130_fd_pr__res_high_po_rs"
+
+LIBRARY = re.compile(r'^library \("([^"]+)"\) \{$', re.M)
+CELL = re.compile(r'^\s*cell \("([^"]+)"\) \{$', re.M)
+DECLARED = re.compile(r"^ \* kit (\S+), corner (\S+), header values from ", re.M)
+WITNESS = re.compile(r"^ \* witness (.*)$", re.M)
+PART = re.compile(rf"^(\w+) ({NUMBER}) (\S+)$")
+
+
+class WitnessError(RuntimeError):
+    pass
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise WitnessError(f"missing file {path}") from None
+
+
+# declared sheet resistance of the kit's corner files
+
+def _corner_factor(library):
+    """sky130 scales every corner step by corner_factor, which each section of the combined library sets."""
+    values = {number(value, f"{library}: corner_factor")
+              for value in re.findall(r"^\.param\s+corner_factor\s*=\s*(\S+)\s*$", _read(library), re.M | re.I)}
+    if len(values) != 1:
+        raise WitnessError(f"{library}: corner_factor is set to {len(values)} different values, one expected")
+    return values.pop()
+
+
+def _sky130_sheet(kit, res):
+    if res not in SKY130_FILES:
+        raise WitnessError(f"sky130 has no resistor parameter file for res {res!r}")
+    folder = kit.pdk("sky130A", "libs.tech", "combined")
+    path = folder / "continuous" / f"parameters_res_{SKY130_FILES[res]}.spice"
+    lines = re.findall(rf"^\.param\s+{SHEET}\s*=.*$", _read(path), re.M)
+    if len(lines) != 1:
+        raise WitnessError(f"{path}: {SHEET} is set {len(lines)} times, once expected")
+
+    # nominal plus corner_factor times the step; the Monte Carlo term is off outside the mc section
+    found = re.match(rf"^\.param\s+{SHEET}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}",
+                     lines[0])
+    if not found:
+        raise WitnessError(f"{path}: {lines[0]!r} is not nominal + corner_factor * step")
+    return float(found[1]) + _corner_factor(folder / "sky130.lib.spice") * float(found[2])
+
+
+def _ihp_sheet(kit, res):
+    if res not in IHP_SECTIONS:
+        raise WitnessError(f"ihp has no resistor section for res {res!r}")
+    path = kit.pdk("ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerRES.lib")
+    body = corners.section_body(_read(path), f"res_{res}")
+    if body is None:
+        raise WitnessError(f"{path}: no section res_{res}")
+    try:
+        return parameter(body, "rsh_rppd", f"{path} section res_{res}")
+    except PassiveError as error:
+        raise WitnessError(str(error)) from None
+
+
+def declared_sheet(kit_name, res):
+    """Sheet resistance of the precision poly resistor at a resistor corner, as the kit's corner file declares it."""
+    kit = corners.kit(kit_name)
+    sheet = _sky130_sheet(kit, res) if kit_name == "sky130" else _ihp_sheet(kit, res)
+    if not math.isfinite(sheet) or sheet <= 0:
+        raise WitnessError(f"{kit_name}: declared sheet {sheet} at res {res} is not positive")
+    return sheet
+
+
+# libraries
+
+def _witness(line, where):
+    cell, colon, rest = line.partition(": ")
+    if not colon or not cell or " " in cell:
+        raise WitnessError(f"{where}: witness line {line!r} names no cell")
+    values = {}
+    for part in rest.split(", "):
+        found = PART.match(part)
+        if not found:
+            raise WitnessError(f"{where}: witness of {cell} has {part!r}, not a name, a number and a unit")
+        values[found[1]] = (float(found[2]), found[3])
+    sheet, unit = values.get("sheet", (None, None))
+    if sheet is None or unit != "ohm/sq":
+        raise WitnessError(f"{where}: witness of {cell} holds no sheet in ohm/sq")
+    if not math.isfinite(sheet) or sheet <= 0:
+        raise WitnessError(f"{where}: witness of {cell} has sheet {sheet}, which is not positive")
+    return cell, sheet
+
+
+def read_library(path):
+    """Kit, declared corner and the witness sheet of every cell of one written library."""
+    text = _read(path)
+    header, end, _ = text.partition(" */\n")
+    if not header.startswith("/*\n") or not end:
+        raise WitnessError(f"{path}: no header comment")
+    declared = DECLARED.findall(header)
+    if len(declared) != 1:
+        raise WitnessError(f"{path}: the header declares {len(declared)} kits and corners, one expected")
+    kit_name, corner_name = declared[0]
+    names = LIBRARY.findall(text)
+    if len(names) != 1:
+        raise WitnessError(f"{path}: {len(names)} library groups, one expected")
+    stem = names[0].removeprefix(f"clinc_{corners.kit(kit_name).library}").lstrip("_")
+    if stem.split("_")[0] != corner_name:
+        raise WitnessError(f"{path}: library {names[0]} is not named for corner {corner_name}")
+
+    sheets = {}
+    for line in WITNESS.findall(header):
+        cell, sheet = _witness(line, path)
+        if cell in sheets:
+            raise WitnessError(f"{path}: two witness lines of {cell}")
+        sheets[cell] = sheet
+    cells = CELL.findall(text)
+    if not cells:
+        raise WitnessError(f"{path}: no cells")
+    missing = [cell for cell in cells if cell not in sheets]
+    if missing:
+        raise WitnessError(f"{path}: no witness line of {', '.join(missing)}")
+    strays = [cell for cell in sheets if cell not in cells]
+    if strays:
+        raise WitnessError(f"{path}: witness of {', '.join(strays)}, which the library does not hold")
+    return kit_name, corner_name, sheets
+
+
+def libraries(kit_name, root, names):
+    """The one written library of each named corner, under build/lib/<kit>/."""
+    folder = Path(root, "build", "lib", kit_name)
+    found = {}
+    for path in sorted(folder.glob("*.lib")):
+        declared_kit, corner_name, sheets = read_library(path)
+        if declared_kit != kit_name:
+            raise WitnessError(f"{path}: a library of kit {declared_kit} under {folder}")
+        if corner_name not in names:
+            raise WitnessError(f"{path}: corner {corner_name} is not in the locked table")
+        if corner_name in found:
+            raise WitnessError(f"{path}: a second library of corner {corner_name}, beside {found[corner_name][0]}")
+        found[corner_name] = (path, sheets)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WitnessError(f"{folder}: no library of corner {', '.join(missing)}")
+    return found
+
+
+# judgement
+
+def judge(kit_name, found, declared):
+    """One row per cell and corner: the witness sheet over that of the tt library, against the declared ratio."""
+    if "tt" not in found or "tt" not in declared:
+        raise WitnessError(f"{kit_name}: no tt library to take the ratios to")
+    _, typical = found["tt"]
+    rows = []
+    for corner_name, (path, sheets) in found.items():
+        if corner_name not in declared:
+            raise WitnessError(f"{kit_name}: no declared sheet for corner {corner_name}")
+        expected = declared[corner_name] / declared["tt"]
+        for cell, sheet in sheets.items():
+            if cell not in typical:
+                raise WitnessError(f"{path}: {cell} has no witness in the tt library")
+            ratio = sheet / typical[cell]
+            error = abs(ratio - expected)
+            rows.append(Row(kit_name, corner_name, cell, "witness", "sheet ratio", f"{corner_name}/tt", "",
+                            ratio, expected, error, BOUND, "", "ratio", bool(error <= BOUND),
+                            f"sheet {sheet:.9g} ohm/sq against {typical[cell]:.9g} at tt; declared "
+                            f"{declared[corner_name]:g} and {declared['tt']:g} ohm/sq"))
+    return rows
+
+
+def worst(rows):
+    if not rows:
+        raise WitnessError("no witness rows")
+    return max(rows, key=lambda row: row.error / row.bound)
+
+
+def check(kit_name, root="."):
+    """Judges the witness of every written library of one kit and writes build/witness/<kit>.csv; returns the rows."""
+    corners.kit(kit_name)
+    path, entries = corners.table(kit_name, root)
+    typical = entries.get("tt")
+    if typical is None:
+        raise WitnessError(f"{path}: no corner tt")
+    declared = {}
+    for name, entry in entries.items():
+        # the ratio holds only where the temperature law is the same as at tt
+        if entry.get("temp") != typical.get("temp"):
+            raise WitnessError(f"{path}: corner {name} is at {entry.get('temp')} C and tt at {typical.get('temp')} C")
+        declared[name] = declared_sheet(kit_name, entry.get("res", "typ"))
+    rows = judge(kit_name, libraries(kit_name, root, list(entries)), declared)
+    write_rows(Path(root, "build", "witness", f"{kit_name}.csv"), rows)
+    return rows
