@@ -404,3 +404,81 @@ shared design review) are built as follows.
      - ``clinc run`` judges the noise tables before the Liberty; ``clinc verify`` without a named
        check runs the read-back, paths, mapping and second simulations only.
      - Order of the CI log (``make test``).
+
+Noise cost and the CI sample at every corner
+--------------------------------------------
+
+The plan for the noise cost and for building the CI sample at every corner was given, with the
+issue and the architecture sections it changes, to one more reviewer, whose findings are the E
+rows.  The plan was changed where the fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - With noise for inv_1 at tt alone, CI would check no noise at another corner, on a
+       non-inverting cell or on a cell with a side input.
+     - serious
+     - The CI sample builds a fixed list of six noise tasks: sky130 nand2_1 B at rest high (tt),
+       inv_1 A at rest low (sf), buf_1 A at rest high (hh), and IHP nor2_1 A at rest low (tt),
+       inv_1 A at rest high (fs) and at rest low (ll).  The full run builds every task.
+     - ``clinc run --sample`` prints the tasks built of the total for each kit; ``verify noise``
+       judges each built table in CI.
+   * - E2
+     - The step change reached the direct runs of ``verify noise`` too, so the gate moved with the
+       tables and could not see the step error.
+     - serious
+     - Only the runs that build a table take a fifth of the edge; the direct runs keep a tenth.
+     - ``tests/test_verify_noise.py::test_table_runs_take_a_fifth_of_the_edge_and_direct_runs_a_tenth``;
+       the worst errors of ``clinc benchmark``.
+   * - E3
+     - The baseline came from an instrumented commit and single tables, not from ``clinc
+       benchmark`` against fc65c44 in one run.
+     - moderate
+     - ``clinc benchmark --before fc65c44`` runs both commits on the same machine in one run.
+     - The benchmark report named in the closing note of the issue.
+   * - E4
+     - The CI budget was partly estimated.
+     - moderate
+     - CI on two cores and on six is timed as a whole after the change.
+     - ``.ci/run`` with ``taskset -c 0,1`` and ``taskset -c 2-7`` on clean clones.
+   * - E5
+     - The rule for a settled propagation midpoint was not stated in the plan.
+     - moderate
+     - It is the rule already in use (both neighbours under 7.5 mV and within 7.5 mV or 2.5% of
+       each other), now also before the midpoint's immunity search; ``doc/noise.rst`` states it.
+     - ``tests/test_noise.py::test_settled_needs_a_small_spread_and_small_glitches``.
+   * - E6
+     - Skipping immunity searches assumes that immunity falls with width and rises with load, seen
+       on four simple cells only; CLK and RESET_B of dfrbp_1 may break it.
+     - moderate
+     - The bound adds the 2 mV search tolerance.  The unseen points and the DC check of ``verify
+       noise`` judge every written table.  The flip-flop pins come with dfrbp_1
+       (``clinc:cells:sg13g2_dfrbp_1``) and must be measured before the bound is used on them.
+     - ``tests/test_noise.py::test_immunity_midpoint_just_past_the_bound_is_searched``;
+       ``verify noise`` in CI.
+   * - E7
+     - A line for every cell without noise would bury the reduced coverage.
+     - moderate
+     - One line for each kit gives the tasks built of the total, in the run and in verify noise.
+     - The CI log.
+   * - E8
+     - The plan gave up on a third before trying the per-run window and the fixed cost of a run.
+     - moderate
+     - Measured on sg13g2_inv_1: a window of two or three output time constants after the glitch
+       in place of five saves 6% to 8% of the time points, and the operating point costs under
+       1 ms of a 14 ms run (``doc/cost.rst``).  The goal stays unmet and stands in
+       ``signoff/pending``.
+     - ``clinc benchmark --before fc65c44``.
+   * - E9
+     - Items of the issue's Done list had no source in the plan.
+     - moderate
+     - The Dask scheduler option and ``clinc benchmark`` were built beside the plan; the worst
+       noise errors before and after come from the benchmark's two runs.
+     - ``tests/test_cluster.py``; ``tests/test_benchmark.py``.
