@@ -21,8 +21,8 @@ The corner table is the locked `signoff/<kit>.limits.toml`; `signoff/<kit>.toml`
 
 | kit | cells | corners | library |
 |---|---|---|---|
-| sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1 | tt (1.80 V, 25 C) | `clinc_sky130_fd_sc_hd__tt_025C_1v80` |
-| ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1 | tt (1.20 V, 25 C) | `clinc_sg13g2_stdcell_tt_1p20V_25C` |
+| sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1 | tt, sf, fs, ll, hh (1.80 V, 25 C) | `clinc_sky130_fd_sc_hd__<corner>_025C_1v80` |
+| ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1 | tt, sf, fs, ll, hh (1.20 V, 25 C) | `clinc_sg13g2_stdcell_<corner>_1p20V_25C` |
 
 The passive corner deck of both kits (a precision poly resistor at two lengths, a MIM capacitor and their low-pass) runs at tt, ll and hh, and its figures are in `doc/passive.rst`.
 
@@ -38,7 +38,7 @@ The tests run the unit tests, then the same job on the fixed CI sample of `signo
 
     make test
 
-The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones.
+The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones. The sample builds timing and power of its three cells of each kit at every corner, but only six of the 80 noise tasks (one input at one rest level each), spread over kits, corners, rest levels and side inputs (`SAMPLE_NOISE` in `clinc/cli.py`), because every noise table at every corner would take about three hours of CPU on two cores. The run prints the tasks built of the total for each kit. The main job builds every noise table at every corner. The cost of the noise tables, phase by phase, is in `doc/cost.rst`, and `python -m clinc benchmark --before COMMIT` compares it with an earlier commit.
 
 Rows of `signoff/pending` are keyed by configuration. A row whose name is `sky130*` or `ihp*` stands for both the full and the sample configuration of that kit, and a row named `sky130` or `ihp` for the full one alone. Rows under `clinc:` are the project's own: `clinc pending --shards` judges the `clinc:omitted:` rows of the cells that the last run built, so CI judges the sample's rows and the main command all of them, and each such row names the full run that left its table out.
 
