@@ -22,7 +22,7 @@ verify: $(INSTALLED)
 	$(PYTHON) -m clinc verify --sample --jobs $(JOBS)
 
 passive: $(INSTALLED)
-	$(PYTHON) -m clinc check passive
+	$(PYTHON) -m clinc check passive witness wiring
 
 pending: $(INSTALLED)
 	$(PYTHON) -m clinc pending

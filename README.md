@@ -34,7 +34,7 @@ The main job characterises every built cell at every built corner of both kits, 
 
     make lib
 
-The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`) and `signoff run` on the sample configurations, draw the histograms, and print the pending list:
+The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits, the witness ratio of every library to tt and the wiring scale of every ll and hh netlist (`check passive witness wiring`) and `signoff run` on the sample configurations, draw the histograms, and print the pending list:
 
     make test
 
