@@ -412,12 +412,23 @@ def benchmark(args):
     from . import benchmark as bench
 
     root = Path(args.root).resolve()
-    kit = corners.kit(args.kit)
-    cell = args.cell or kit.cells[0]
-    if cell not in kit.cells:
-        raise RunError(f"unknown cell {cell} for {args.kit}; its cells are {', '.join(kit.cells)}")
+    corner_names = args.corner or list(BUILT)
+    kit_name = (args.kit or ["sky130"])[0]
+    if args.no_points and not args.before:
+        raise RunError("--no-points leaves nothing to do without --before")
+    chosen = selection(root, args.kit or list(corners.KITS), args.cell, not args.cell) if args.before \
+        else selection(root, [kit_name], args.cell)
+    for name in chosen:
+        for corner_name in corner_names:
+            corners.resolve(name, corner_name, root)
+    cell = (args.cell or corners.kit(kit_name).cells)[0]
     try:
-        _, text = bench.run(root, args.kit, cell, args.runs)
+        if not args.before:
+            _, text = bench.run(root, kit_name, cell, args.runs, corner_name=corner_names[0])
+        else:
+            arguments = bench.run_arguments(args.kit, args.cell, corner_names, args.jobs)
+            points = None if args.no_points else (kit_name, cell, args.runs, 20, corner_names[0])
+            _, text = bench.compare(root, args.before, arguments, points)
     except bench.BenchmarkError as error:
         print(f"clinc: {error}", file=sys.stderr)
         return 2
@@ -487,11 +498,27 @@ def main(argv=None):
     commands.add_parser("record", help="write the short report of the last run under runs/, named by its commit, "
                                        "from build/report and the signoff reports")
 
-    bench = commands.add_parser("benchmark", help="points per second of a session against ngspice -b per point")
-    bench.add_argument("--kit", default="sky130", help=f"kit of the cell, one of {kits} (default: %(default)s)")
+    bench = commands.add_parser("benchmark", help="runs and CPU of every noise table before and after a commit, and "
+                                                   "points per second of a session against ngspice -b per point")
+    bench.add_argument("--before", metavar="COMMIT",
+                       help="earlier commit, checked out under build/benchmark/<commit>/; clinc run builds the same "
+                            "cells there and then here, and build/report/benchmark.txt compares the two, with the "
+                            "points per second measured here afterwards (default: the points per second alone)")
+    bench.add_argument("--no-points", action="store_true",
+                       help="with --before, leave out the points per second")
+    bench.add_argument("--kit", action="append",
+                       help=f"kit, one of {kits}; repeat for more. With --before the kits to build (default: every "
+                            "kit); the points per second take the first (default: sky130)")
     firsts = ", ".join(f"{kit.cells[0]} on {name}" for name, kit in corners.KITS.items())
-    bench.add_argument("--cell", default=None,
-                       help=f"full cell name, for example sg13g2_inv_1 with --kit ihp (default: {firsts})")
+    bench.add_argument("--cell", action="append",
+                       help="full cell name, for example sg13g2_inv_1 with --kit ihp; repeat for more. With --before "
+                            "the cells to build (default: the CI sample of each kit); the points per second take the "
+                            f"first (default: {firsts})")
+    bench.add_argument("--corner", action="append",
+                       help=f"corner of the locked table, for example tt; repeat for more (default: {', '.join(BUILT)}); "
+                            "the points per second take the first")
+    bench.add_argument("--jobs", type=int, default=cpus,
+                       help=f"worker processes of each clinc run, the same in both trees (default: {cpus}, the CPU count)")
     bench.add_argument("--runs", type=int, default=2000,
                        help="transient runs in the shared session, one delay point each (default: %(default)s)")
     args = parser.parse_args(argv)
