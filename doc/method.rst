@@ -221,3 +221,62 @@ between each entry of the written delay and slew tables and the kit's own entry,
 accuracy and DC rows as their error over their bound, and the narrow-width rows as the table less
 the direct run in millivolts.  The PNG files and ``summary.txt`` are written to
 ``build/report/``, beside ``runs.txt`` with the runs and simulator time of each cell.
+
+Benchmark
+---------
+
+``clinc benchmark --before COMMIT`` compares the cost and the noise errors of the project root with
+those of an earlier commit, on the same cells and the same machine.  The earlier commit is checked
+out as a detached git work tree under ``build/benchmark/<short commit>/``, and later benchmarks of
+the same commit reuse it.  A folder of that name that is not an unchanged work tree of the commit
+stops the benchmark and is left as it is.  ``python -m clinc run`` then runs in that tree, and
+after it has ended the same command runs in the project root, with the same interpreter, corners
+and worker count (``--jobs``).  Both runs build the CI sample of each kit (``--sample``), or the
+cells named with ``--cell``, and ``--kit`` and ``--corner`` are passed on.  Each run has its own
+tree as working folder and first on ``PYTHONPATH``.  Before it starts, a test process and a worker
+spawned from it must both import ``clinc`` from that tree, because the workers of a run are
+spawned and take their ``sys.path`` from the main process.  The output of the runs goes to
+``build/benchmark/<short commit>.log`` and ``build/benchmark/current.log``.
+
+After both runs the points per second are measured in the project root, as ``clinc benchmark``
+does without ``--before`` (``--no-points`` leaves them out).  One session of the first cell at the
+first corner runs 2,000 transients of one delay point each (``--runs``), and 20 points run with
+``ngspice -b``, each in its own process with its own model load.  The peak memory of the session
+process is read after 100 runs and after all of them.
+
+The report ``build/report/benchmark.txt`` is read from what the two runs left under their own
+``build/``.  Every ratio is the figure after over the figure before.
+
+==========================================  =========================================================
+figure                                      read from
+==========================================  =========================================================
+runs of each noise table                    ``runs`` of its part,
+                                            ``build/shards/<kit>/<corner>/<cell>/<pin>-<output>_<rest>.json``
+CPU of each noise table                     its noise task in ``build/report/tasks.csv``, every
+                                            attempt summed
+runs per pin and rest level, median and     the parts of a kit and corner
+largest
+CPU of characterisation                     the timing and noise tasks of a kit and corner
+CPU of verify noise                         the ``verify noise`` tasks of a kit and corner
+phases and run lengths                      ``phases`` and ``lengths`` of the parts: runs, seconds and
+                                            ngspice time points, summed over a kit and corner
+worst noise error                           ``build/verify/noise_<kit>_<corner>.csv``
+points per second and memory                the measurement in the project root
+==========================================  =========================================================
+
+The median of an even count is the mean of the two middle values, whereas ``build/report/runs.txt``
+gives the upper of the two.  A noise table is compared when both trees hold it, and a table that
+one tree lacks is listed as ``only before`` or ``only after``.  The CPU of the noise tasks of the
+tables that both trees hold is judged against the goal of a third, which is met when the CPU after
+is at most a third of the CPU before.
+
+The worst noise error of a kit and corner is the largest error over its bound among the rows that
+have a bound: the absolute error of the accuracy and DC rows, and the shortfall of the table below
+the run for the safe-side rows.  A value above 1 is a miss.  The narrow rows, whose bound is zero,
+are reported by their least margin in millivolts, and the rows without a verdict are counted.
+
+A part written before commit 08de0f4 holds no phases or run lengths, and they are reported as not
+recorded.  A run that fails stops the benchmark with the tail of its output.  So does a missing or
+garbled part, ``tasks.csv``, ``run.json`` or noise verification file, a task attempt without a CPU
+figure (a killed worker) and a task that did not finish, each with its file and reason, so that no
+figure is given as zero or left blank.
