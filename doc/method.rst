@@ -258,8 +258,9 @@ runs per pin and rest level, median and     the parts of a kit and corner
 largest
 CPU of characterisation                     the timing and noise tasks of a kit and corner
 CPU of verify noise                         the ``verify noise`` tasks of a kit and corner
-phases and run lengths                      ``phases`` and ``lengths`` of the parts: runs, seconds and
-                                            ngspice time points, summed over a kit and corner
+phases and run lengths                      ``phases`` and ``lengths`` of the parts: runs, wall time of
+                                            the runs and ngspice time points, summed over a kit and
+                                            corner
 worst noise error                           ``build/verify/noise_<kit>_<corner>.csv``
 points per second and memory                the measurement in the project root
 ==========================================  =========================================================
