@@ -568,7 +568,9 @@ def compare(root, commit, arguments, points=None):
     full, tree = checkout(root, commit)
     logs = root / "build" / "benchmark"
     run_tree(tree, arguments, logs / f"{tree.name}.log")
-    run_tree(root, arguments, logs / "current.log")
+    # the CI sample builds a few noise tasks only, so the current tree is asked for all of them, as the
+    # earlier commits built
+    run_tree(root, arguments + (["--every-noise-task"] if "--sample" in arguments else []), logs / "current.log")
     before, after = read_tree(tree), read_tree(root)
     if not full.startswith(before["commit"]):
         raise BenchmarkError(f"{tree / 'build' / 'report' / 'run.json'} names commit {before['commit']}, not {full}")

@@ -260,11 +260,12 @@ def run_stages(args, root, chosen, corner_names, supervisor):
     from .engine import write_records
     from .verify import noise as noise_check
 
-    jobs, noise, every = prepare(root, chosen, corner_names, SAMPLE_NOISE if args.sample else None)
+    jobs, noise, every = prepare(root, chosen, corner_names,
+                                 SAMPLE_NOISE if args.sample and not args.every_noise_task else None)
     for kit_name in chosen:
         count = [sum(len(found[name]) for name in found if name.startswith(f"{kit_name}/")) for found in (noise, every)]
         print(f"noise: {kit_name}: {count[0]} of {count[1]} pin and rest tasks built"
-              f"{', the CI sample; the full run builds them all' if args.sample else ''}")
+              f"{', the CI sample; the full run builds them all' if count[0] < count[1] else ''}")
     stages = {"started": time.strftime("%Y-%m-%d %H:%M:%S %Z"), "command": args.given, "commit": commit(root),
               "jobs": supervisor.jobs, "scheduler": args.scheduler, "sample": args.sample, "chosen": chosen,
               "corners": corner_names}
@@ -467,7 +468,7 @@ def benchmark(args):
     from . import benchmark as bench
 
     root = Path(args.root).resolve()
-    corner_names = args.corner or list(BUILT)
+    corner_names = args.corner or ["tt"]
     kit_name = (args.kit or ["sky130"])[0]
     if args.no_points and not args.before:
         raise RunError("--no-points leaves nothing to do without --before")
@@ -511,6 +512,9 @@ def main(argv=None):
                             "(default: every cell of the kit)")
     build.add_argument("--sample", action="store_true",
                        help="build only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
+    build.add_argument("--every-noise-task", action="store_true",
+                       help="with --sample, build every noise task of the sample's cells, not only the CI's fixed "
+                            "list (clinc benchmark uses it to compare every table with an earlier commit)")
     build.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes, one ngspice session each (default: {cpus}, the CPU count)")
     build.add_argument("--scheduler", metavar="ADDRESS",
@@ -582,7 +586,7 @@ def main(argv=None):
                             "the cells to build (default: the CI sample of each kit); the points per second take the "
                             f"first (default: {firsts})")
     bench.add_argument("--corner", action="append",
-                       help=f"corner of the locked table, for example tt; repeat for more (default: {', '.join(BUILT)}); "
+                       help=f"corner of the locked table, for example tt; repeat for more (default: tt); "
                             "the points per second take the first")
     bench.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes of each clinc run, the same in both trees (default: {cpus}, the CPU count)")
