@@ -415,6 +415,7 @@ class Table:
         self.sweep = [k * self.vdd for k in SWEEP]
         self.immunities = {}
         self.misses = {}
+        self.estimated = set()
         self.capped = {}
 
     def immunity(self, width, load, estimate=None):
@@ -472,20 +473,31 @@ class Table:
         return miss, (f"the immunity at {width:.4g} s and {load:.4g} F is {value * 1e3:.1f} mV where the "
                       f"grid reads {estimate * 1e3:.1f} mV")
 
-    def propagation_miss(self, width, height, load, corners, immunity):
+    def propagation_miss(self, width, height, load, corners, plane):
         """Miss of the propagated figures at a midpoint, judged by the band its height lies in.
 
-        immunity gives the midpoint's own immunity; it is called only where the neighbours have not
-        settled, because at a width, load or centre midpoint it costs a search."""
+        plane holds the grid points whose immunities bound the midpoint's own: its own point for a
+        height midpoint, two or four neighbours for a width, load or centre midpoint, since immunity
+        falls with width and rises with load. Where they leave the band open, a run at the band's edge
+        (height / ACCURATE) tells it, which costs one run where a search of the midpoint costs several."""
         found = [self.glitch.run(*corner) for corner in corners]
         if self.settled(found):
             return 0.0, ""
-        immunity = immunity()
-        if height > immunity:
+        immunities = [self.immunity(*point) for point in plane]
+        least, greatest = min(immunities), max(immunities)
+        if height > greatest:
             return 0.0, ""
         run = self.glitch.run(width, height, load)
+        if run.failed:
+            return 0.0, ""
+        if height <= ACCURATE * least:
+            safe_side = False
+        elif height > ACCURATE * greatest:
+            safe_side = True
+        else:
+            safe_side = self.glitch.run(width, height / ACCURATE, load).failed
         table = [sum(getattr(pulse, name) for pulse in found) / len(found) for name in ("height", "width", "ratio")]
-        if height > ACCURATE * immunity:
+        if safe_side:
             miss = max(run.height - table[0], 0.0) / band_bound(run.height)
             rule = "safe-side"
         else:
@@ -494,27 +506,28 @@ class Table:
         return miss, (f"a {height:.4g} V glitch of {width:.4g} s at {load:.4g} F gives {run.height * 1e3:.1f} mV "
                       f"where the grid reads {table[0] * 1e3:.1f} mV ({rule} band)")
 
-    def between(self, width, load, corners):
-        """Immunity at a point off the grid, searched around the mean of its neighbours."""
-        return self.immunity(width, load, sum(self.immunity(*corner) for corner in corners) / len(corners))
-
     def edge(self, axis, a, b, other, propagation):
         """Miss and note of the midpoint of one interval at one grid value of the other axes, cached."""
         key = (propagation, axis, a, b, other)
         if key in self.misses:
             return self.misses[key]
+        held = self.held(axis, a, b, other, propagation)
+        if held is not None:
+            self.estimated.add(key)
+            self.misses[key] = held
+            return held
         if propagation:
             self.glitch.account.phase = "height axis" if axis == "height" else "plane refinement"
         if axis == "height":
             width, load = other
             middle = (a + b) / 2
-            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], lambda: self.immunity(width, load))
+            found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], [(width, load)])
         elif axis == "width":
             middle = self.middle(a, b)
             if propagation:
                 height, load = other
                 found = self.propagation_miss(middle, height, load, [(a, height, load), (b, height, load)],
-                                              lambda: self.between(middle, load, [(a, load), (b, load)]))
+                                              [(a, load), (b, load)])
             else:
                 (load,) = other
                 found = self.immunity_miss(middle, load, [(a, load), (b, load)])
@@ -523,12 +536,37 @@ class Table:
             if propagation:
                 width, height = other
                 found = self.propagation_miss(width, height, middle, [(width, height, a), (width, height, b)],
-                                              lambda: self.between(width, middle, [(width, a), (width, b)]))
+                                              [(width, a), (width, b)])
             else:
                 (width,) = other
                 found = self.immunity_miss(width, middle, [(width, a), (width, b)])
         self.misses[key] = found
         return found
+
+    def held(self, axis, a, b, other, propagation):
+        """Miss of an edge at every other grid value of its lattice axis, taken as the greater of its two
+        neighbours there where both were run and miss by no more than a quarter of the bound; None where
+        it must be run. The lattice axis is the load for width and height edges and the width for load
+        edges, along which the figures change smoothly."""
+        if propagation:
+            position = 0 if axis == "load" else 1
+        else:
+            position = 0
+        lattice = "width" if axis == "load" else "load"
+        values = self.widths if lattice == "width" else self.loads
+        value = other[position]
+        k = bisect.bisect_left(values, value)
+        if k % 2 == 0 or not k < len(values) - 1 or values[k] != value:
+            return None
+        found = []
+        for side in (values[k - 1], values[k + 1]):
+            near = tuple(side if j == position else item for j, item in enumerate(other))
+            miss, _ = self.edge(axis, a, b, near, propagation)
+            if (propagation, axis, a, b, near) in self.estimated or miss > HALF / 2:
+                return None
+            found.append(miss)
+        return max(found), (f"the {axis} midpoint is held by its neighbours along the {lattice} axis, "
+                            f"{found[0]:.2f} and {found[1]:.2f} times the bound")
 
     def centre(self, wa, wb, la, lb, height):
         """Miss and note at the centre of a plane cell, at one height or, without one, of the immunity."""
@@ -537,13 +575,24 @@ class Table:
             return self.misses[key]
         if height is not None:
             self.glitch.account.phase = "plane refinement"
+        # to second order a bilinear centre misses by the mean width-edge miss plus the mean load-edge miss,
+        # so small edges stand for it without a run
+        propagation = height is not None
+        widths = [(height, la), (height, lb)] if propagation else [(la,), (lb,)]
+        loads = [(wa, height), (wb, height)] if propagation else [(wa,), (wb,)]
+        across = max(self.edge("width", wa, wb, other, propagation)[0] for other in widths)
+        along = max(self.edge("load", la, lb, other, propagation)[0] for other in loads)
+        if across + along <= HALF:
+            found = (across + along, f"the centre{f' at {height:.4g} V' if propagation else ''} is held by its "
+                                     f"edges, {across:.2f} and {along:.2f} times the bound")
+            self.misses[key] = found
+            return found
         width, load = self.middle(wa, wb), self.middle(la, lb)
         plane = [(wa, la), (wa, lb), (wb, la), (wb, lb)]
         if height is None:
             found = self.immunity_miss(width, load, plane)
         else:
-            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane],
-                                          lambda: self.between(width, load, plane))
+            found = self.propagation_miss(width, height, load, [(w, height, l) for w, l in plane], plane)
         self.misses[key] = found
         return found
 

@@ -64,8 +64,13 @@ tenth before); verify noise keeps a tenth   most 0.066 and 0.122 of the bound ov
 immunity midpoints bounded by their         immunity-plane runs of sky130 buf_1 A at rest high
 neighbours, new grid points and width       from 2,808 to 1,875, and of sg13g2_inv_1 A at rest
 doublings searched around known values      low from 1,173 to 1,037
-propagation midpoint's own immunity         no run where the neighbours have settled
-searched only where it sets the band
+band of a width, load or centre midpoint   one run at the band's edge, where the neighbours'
+from its neighbours' immunities and one     immunities leave the band open, in place of a
+run, not from a search                      search of several runs at every such midpoint
+every other lattice value of an interval    sg13g2_inv_1 A at rest low from 7,717 runs to 6,094
+held by its two run neighbours, and plane   with the centres, and to 4,648 with the lattice in
+centres held by their edges, in both        both planes; sky130 buf_1 A at rest high from 8,835
+planes                                      to 5,926
 ==========================================  =====================================================
 
 The 45 points of the step comparison were 30 random grid points of the propagation table and 15

@@ -124,10 +124,20 @@ above 80% of that immunity, so the interval that spans the cliff is judged by th
 Without the ladder the interval below each cliff spans it with its midpoint in the accuracy band,
 and the height axis fills before every plane point has a height near its own cliff.  Width, height
 and load intervals are judged at every grid value of the other two axes, and the width and load
-centres at every height.  A midpoint whose neighbours are both below the floor and differ by less
+centres at every height, with two shortcuts.  At every other value of an interval's lattice axis
+(the load for width and height intervals, the width for load intervals) the interval takes the
+greater miss of its two neighbours there, where both were run and miss by at most a quarter of the
+bound, because the figures change smoothly along load and width.  A plane centre takes the sum of
+its greatest width-edge and load-edge misses where that sum is at most half the bound, since a
+bilinear centre misses by about that much to second order; elsewhere it is run.  The immunity plane
+takes the same two shortcuts.  A midpoint whose neighbours are both below the floor and differ by less
 than half the bound is not simulated, because the output glitch grows with width and height and
-shrinks with load.  The immunity of a width or load midpoint, which sets its band, is searched
-around the mean of its neighbours, and only where the neighbours have not settled.
+shrinks with load.  A width, load or centre midpoint is not searched for its own immunity.  Immunity
+falls with width and rises with load, so the midpoint's own lies between the immunities of its
+neighbours on the grid.  A midpoint above all of them has no band, and one whose own run fails lies
+at or above its immunity and has none either.  Where the neighbours leave the band open, one run at
+the band's edge (the height over 0.8) tells it: if that run fails, the immunity lies at or below it
+and the midpoint is in the safe-side band.
 
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound

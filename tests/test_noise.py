@@ -297,8 +297,10 @@ def fixed_midpoint(table, run_height, height=0.5):
     for corner in (1e-10, 2e-10):
         glitch.fixed[(corner, height, 1e-15)] = noise.Pulse(0.2, 1e-10, 0.5, False)
     glitch.fixed[(math.sqrt(2e-20), height, 1e-15)] = noise.Pulse(run_height, 1e-10, 0.5, False)
+    for corner in (1e-10, 2e-10):
+        table.immunities[(corner, 1e-15)] = glitch.level
     return table.propagation_miss(math.sqrt(2e-20), height, 1e-15, [(1e-10, height, 1e-15), (2e-10, height, 1e-15)],
-                                  lambda: glitch.level)
+                                  [(1e-10, 1e-15), (2e-10, 1e-15)])
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -401,3 +403,97 @@ def test_new_grid_point_is_searched_around_its_neighbours():
     assert estimates == [pytest.approx(0.63)]
     # a point at the end of an axis has no neighbour on one side, so it takes the full sweep
     assert table.neighbours(4e-10, 1e-15) is None
+
+
+def band_midpoint(immunities, edge_fails, run_height=0.23 - 0.0076, run_fails=False):
+    # corners of 0.2 V and 0.26 V at 0.5 V around a width midpoint; the run under the table misses only
+    # by the accuracy rule, and the midpoint's band is open where its neighbours' immunities straddle 0.625 V
+    table = surface(0.16, 10.0)
+    glitch = table.glitch
+    for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
+        glitch.fixed[(corner, 0.5, 1e-15)] = noise.Pulse(output, 1e-10, 0.5, False)
+        table.immunities[(corner, 1e-15)] = immunities[corner == 2e-10]
+    middle = math.sqrt(2e-20)
+    glitch.fixed[(middle, 0.5, 1e-15)] = noise.Pulse(run_height, 1e-10, 0.5, run_fails)
+    glitch.fixed[(middle, 0.5 / noise.ACCURATE, 1e-15)] = noise.Pulse(0.5, 1e-10, 0.5, edge_fails)
+    before = glitch.runs
+    found = table.propagation_miss(middle, 0.5, 1e-15, [(1e-10, 0.5, 1e-15), (2e-10, 0.5, 1e-15)],
+                                   [(1e-10, 1e-15), (2e-10, 1e-15)])
+    return found, glitch.runs - before
+
+
+@pytest.mark.parametrize("immunities", [(0.6, 0.7), (0.7, 0.6)])
+def test_open_band_is_told_by_one_run_at_its_edge(immunities):
+    (miss, note), runs = band_midpoint(immunities, edge_fails=False)
+    assert miss > noise.HALF and "accuracy band" in note and runs == 4
+    (miss, note), runs = band_midpoint(immunities, edge_fails=True)
+    assert miss == 0.0 and "safe-side band" in note and runs == 4
+
+
+def test_band_closed_by_the_neighbours_takes_no_edge_run():
+    (miss, note), runs = band_midpoint((0.63, 0.7), edge_fails=True)
+    assert "accuracy band" in note and runs == 3
+    (miss, note), runs = band_midpoint((0.45, 0.62), edge_fails=False)
+    assert "safe-side band" in note and runs == 3
+
+
+def test_midpoint_that_fails_or_lies_above_every_neighbour_immunity_has_no_band():
+    assert band_midpoint((0.45, 0.48), edge_fails=True) == ((0.0, ""), 2)
+    assert band_midpoint((0.6, 0.7), edge_fails=True, run_height=0.9, run_fails=True) == ((0.0, ""), 3)
+
+
+def lattice_table(left, right, estimated=False):
+    table = surface(0.16)
+    table.widths, table.loads, table.heights = [1e-10, 2e-10], [1e-15, 2e-15, 4e-15], [0.3]
+    for load, miss in ((1e-15, left), (4e-15, right)):
+        key = (True, "width", 1e-10, 2e-10, (0.3, load))
+        table.misses[key] = (miss, "")
+        if estimated and load == 1e-15:
+            table.estimated.add(key)
+    return table
+
+
+@pytest.mark.parametrize("left, right", [(0.2, 0.25), (0.25, 0.2)])
+def test_edge_between_two_small_run_neighbours_is_held_by_the_greater(left, right):
+    table = lattice_table(left, right)
+    miss, note = table.held("width", 1e-10, 2e-10, (0.3, 2e-15), True)
+    assert miss == 0.25 and "held by its neighbours along the load axis" in note
+
+
+def test_edge_next_to_a_neighbour_just_past_a_quarter_is_run():
+    assert lattice_table(0.2, 0.2501).held("width", 1e-10, 2e-10, (0.3, 2e-15), True) is None
+
+
+def test_edge_next_to_an_estimated_neighbour_is_run():
+    assert lattice_table(0.1, 0.1, estimated=True).held("width", 1e-10, 2e-10, (0.3, 2e-15), True) is None
+
+
+def test_edges_at_even_and_last_lattice_points_are_run():
+    table = lattice_table(0.1, 0.1)
+    assert table.held("width", 1e-10, 2e-10, (0.3, 1e-15), True) is None
+    table.loads = [1e-15, 2e-15]
+    assert table.held("width", 1e-10, 2e-10, (0.3, 2e-15), True) is None
+
+
+def centre_table(across, along):
+    table = surface(0.16)
+    table.widths, table.loads = [1e-10, 2e-10], [1e-15, 2e-15]
+    for load, miss in ((1e-15, across), (2e-15, 0.0)):
+        table.misses[(True, "width", 1e-10, 2e-10, (0.3, load))] = (miss, "")
+    for width, miss in ((1e-10, 0.0), (2e-10, along)):
+        table.misses[(True, "load", 1e-15, 2e-15, (width, 0.3))] = (miss, "")
+    return table
+
+
+def test_centre_within_its_edges_is_not_run():
+    table = centre_table(0.3, 0.2)
+    before = table.glitch.runs
+    miss, note = table.centre(1e-10, 2e-10, 1e-15, 2e-15, 0.3)
+    assert miss == pytest.approx(0.5) and "held by its edges" in note and table.glitch.runs == before
+
+
+def test_centre_just_past_its_edges_is_run():
+    table = centre_table(0.3, 0.2001)
+    before = table.glitch.runs
+    table.centre(1e-10, 2e-10, 1e-15, 2e-15, 0.3)
+    assert table.glitch.runs > before

@@ -19,7 +19,7 @@ class Surface:
         if (width, height, load) in self.fixed:
             return self.fixed[(width, height, load)]
         value = 0.02 * math.exp(height / self.scale) * (1 + 1e9 * width) / (1 + 1e13 * load)
-        return Pulse(value, 1e-10, 0.5, value >= self.threshold)
+        return Pulse(value, 1e-10, 0.5, height >= self.level)
 
     def immunity(self, width, load, heights):
         return self.level
