@@ -58,9 +58,10 @@ Changes
 ==========================================  =====================================================
 change                                      effect measured on single tables
 ==========================================  =====================================================
-time step bound of a fifth of the faster    time points a run 30% fewer on sg13g2_inv_1 and 44%
-edge for the runs that build a table (a     fewer on sky130_fd_sc_hd__buf_1; figures moved by at
-tenth before); verify noise keeps a tenth   most 0.066 and 0.122 of the bound over 45 points each
+time step bound of a fifth of the faster    time points a run 38% fewer on sg13g2_inv_1 and 44%
+edge for the runs that build a table (a     fewer on sky130_fd_sc_hd__buf_1, CPU a run 38% and
+tenth before); verify noise keeps a tenth   34% less; figures moved by at most 0.159 and 0.176 of
+                                            the bound over 58 and 60 points
 immunity midpoints bounded by their         immunity-plane runs of sky130 buf_1 A at rest high
 neighbours, new grid points and width       from 2,808 to 1,875, and of sg13g2_inv_1 A at rest
 doublings searched around known values      low from 1,173 to 1,037
@@ -73,10 +74,11 @@ centres held by their edges, in both        both planes; sky130 buf_1 A at rest 
 planes                                      to 5,926
 ==========================================  =====================================================
 
-The 45 points of the step comparison were 30 random grid points of the propagation table and 15
+The points of the step comparison were 40 random grid points of the propagation table and up to 20
 points at 97% of the immunity, each run at both steps, with the difference judged by the rule of
-the accuracy band.  A quarter of the edge moved figures by up to 0.234 of the bound and was not
-taken.
+the accuracy band (sg13g2_inv_1 A at rest low, sky130 buf_1 A at rest high).  A quarter of the edge
+moved figures by up to 0.234 of the bound on sky130 buf_1, and a transient tolerance ``trtol`` of 7
+in place of 1 by up to 1.755, and neither was taken.
 
 Two further cuts were tried on single tables and dropped.  Bounding a propagation midpoint by the
 spread of its neighbours, with that bound kept as its miss, saved 8% of the runs but left
