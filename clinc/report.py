@@ -36,6 +36,17 @@ def reference_errors(path):
     return found
 
 
+def not_compared(report, corner_name):
+    """signoff's note that its reference check left a corner out, or None; a missing or garbled report
+    stops the histograms."""
+    try:
+        notes = json.loads(Path(report).read_text())["checks"]["reference"].get("notes", [])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"{report}: no reference check to read ({error!r})") from None
+    return next((note for note in notes if isinstance(note, str) and note.startswith(f"corner {corner_name} was not compared")),
+                None)
+
+
 def noise_shares(path):
     """Each judged noise row's signed error over its bound, by (table kind, band); narrow rows in mV.
 
@@ -93,6 +104,18 @@ def worst_of(band, values):
 UNITS = {"immunity": "mV", "height": "mV", "width": "ps", "peak_time_ratio": ""}
 
 
+def reference_histogram(plt, np, folder, errors, kit_name, corner_name):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.hist(errors, bins=40)
+    axes.set_xlabel("own table against the kit's table (%)")
+    axes.set_ylabel("entries")
+    axes.set_title(f"{kit_name} {corner_name}: delay and slew against the kit")
+    figure.savefig(folder / f"reference_{kit_name}_{corner_name}.png", dpi=100)
+    plt.close(figure)
+    low, high = np.percentile(errors, [5, 95])
+    return [f"{kit_name}/{corner_name} reference: {len(errors)} entries, 90% of them from {low:+.1f}% to {high:+.1f}%"]
+
+
 def histograms(root, kit_names, corner_names, suffix=""):
     """PNG histograms of the reference errors and of the noise errors, and a short summary; suffix names
     the signoff configuration of each kit (kit plus suffix)."""
@@ -107,18 +130,13 @@ def histograms(root, kit_names, corner_names, suffix=""):
     lines = []
     for kit_name in kit_names:
         for corner_name in corner_names:
-            errors = reference_errors(Path(root, "build", "signoff", kit_name + suffix, "models",
-                                           f"reference.{corner_name}.csv"))
-            figure, axes = plt.subplots(figsize=(6, 4))
-            axes.hist(errors, bins=40)
-            axes.set_xlabel("own table against the kit's table (%)")
-            axes.set_ylabel("entries")
-            axes.set_title(f"{kit_name} {corner_name}: delay and slew against the kit")
-            figure.savefig(folder / f"reference_{kit_name}_{corner_name}.png", dpi=100)
-            plt.close(figure)
-            low, high = np.percentile(errors, [5, 95])
-            lines.append(f"{kit_name}/{corner_name} reference: {len(errors)} entries, 90% of them from {low:+.1f}% "
-                         f"to {high:+.1f}%")
+            signoff = Path(root, "build", "signoff", kit_name + suffix)
+            reference = signoff / "models" / f"reference.{corner_name}.csv"
+            note = None if reference.is_file() else not_compared(signoff / "report.json", corner_name)
+            if note:
+                lines.append(f"{kit_name}/{corner_name} reference: no histogram, because signoff says: {note}")
+            else:
+                lines += reference_histogram(plt, np, folder, reference_errors(reference), kit_name, corner_name)
 
             path = Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv")
             shares, means = noise_shares(path), noise_means(path)

@@ -1,8 +1,10 @@
+import json
 import math
 from pathlib import Path
 
 import pytest
 
+from clinc import report
 from clinc.report import ReportError, noise_means, noise_shares, reference_errors, worst_of
 
 
@@ -187,3 +189,28 @@ def test_minutes_carry_over(seconds, text):
     from clinc.report import minutes
 
     assert minutes(seconds) == text
+
+
+def signoff_report(tmp_path, notes):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"reference": {"status": "pass", "notes": notes}}}))
+    return path
+
+
+def test_a_corner_that_signoff_left_out_of_its_reference_check_is_named(tmp_path):
+    note = "corner sf was not compared: the kit ships none of its cells at sf, 1.8 V, 25 C"
+    assert report.not_compared(signoff_report(tmp_path, [note]), "sf") == note
+
+
+def test_a_compared_corner_has_no_note(tmp_path):
+    path = signoff_report(tmp_path, ["corner fs was not compared: the kit ships none of its cells at fs"])
+    assert report.not_compared(path, "sf") is None
+
+
+@pytest.mark.parametrize("text", ["{", '{"checks": {}}', ""])
+def test_a_garbled_or_missing_signoff_report_stops_the_histograms(tmp_path, text):
+    path = tmp_path / "report.json"
+    if text:
+        path.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.not_compared(path, "sf")
