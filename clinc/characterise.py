@@ -82,7 +82,8 @@ def noise_task(job, folder):
                                             account)
     _write(part_path(root, kit_name, corner_name, cell_name, pin, output, input_high),
            {"entry": entry, "failed": failed, "runs": session.runs, "load_seconds": session.load_seconds,
-            "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start, **account.figures()})
+            "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start,
+            "tables": noise.table_names(cell, pin, output, input_high), **account.figures()})
 
 
 def merge(root, kit_name, corner_name, cell_name, rests, outcome):
@@ -93,6 +94,7 @@ def merge(root, kit_name, corner_name, cell_name, rests, outcome):
     shard["noise"] = []
     # a cell that a sample run gives no noise tasks has none by choice, not by a miss
     shard["noise_built"] = bool(rests)
+    shard["noise_tables"] = []
     shard["failed"] = [item for item in shard["failed"] if "noise" not in item["what"]]
     for pin, output, input_high in rests:
         part = part_path(root, kit_name, corner_name, cell_name, pin, output, input_high)
@@ -101,8 +103,10 @@ def merge(root, kit_name, corner_name, cell_name, rests, outcome):
         if status != "done" or not part.is_file():
             shard["failed"].append({"what": f"{pin}-{output}/noise_immunity_{rest}",
                                     "reason": f"the noise task {status} twice or wrote nothing; see build/run"})
+            shard["noise_tables"].append(f"{pin}-{output}/noise_immunity_{rest}")
             continue
         found = json.loads(part.read_text())
+        shard["noise_tables"] += found["tables"]
         shard["noise"] += [found["entry"]] if found["entry"] else []
         shard["failed"] += found["failed"]
         for key in ("runs", "load_seconds", "run_seconds", "seconds"):

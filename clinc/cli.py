@@ -194,7 +194,9 @@ def write_libraries(root, chosen, corner_names, command):
                       for shard in shards for item in shard["failed"]}
             path = left_out_path(root, kit_name, corner_name)
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({"cells": cell_names, "tables": tables}, indent=1, sort_keys=True))
+            attempted = [f"{shard['cell']}/{name}" for shard in shards for name in shard.get("noise_tables", [])]
+            path.write_text(json.dumps({"cells": cell_names, "tables": tables, "attempted": attempted}, indent=1,
+                                       sort_keys=True))
             written.append(target)
     return written, left_out
 

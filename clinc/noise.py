@@ -851,6 +851,16 @@ def rests(cell):
             for input_high in (False, True)]
 
 
+def table_names(cell, pin, output, input_high):
+    """Names of every table that one input at one rest level can give, as its arc and group name, the
+    way left-out tables are listed."""
+    sides = next(sides for name, _, sides in cell.arcs(output) if name == pin)
+    output_high = Expression(cell.outputs[output])({**sides[0], pin: input_high})
+    arc, into, out = f"{pin}-{output}", "high" if input_high else "low", "high" if output_high else "low"
+    return [f"{arc}/noise_immunity_{into}", f"{arc}/propagated_noise_{out}",
+            *(f"{arc}/propagated_noise_{figure}_{out}" for figure in ("height", "width", "peak_time_ratio"))]
+
+
 def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds, account=None):
     """Noise tables of one input at one rest level; returns the entry, or None, and what was left out.
 

@@ -46,34 +46,34 @@ def report(path):
 
 
 def left_out(folder):
-    """Every table that the last run's Liberty stage left out, as {pending key: reason}, and the cells it
-    built, as kit/corner/cell."""
+    """Every table that the last run's Liberty stage left out, as {pending key: reason}, and the noise
+    tables it tried to build, as kit/corner/cell/arc/table."""
     paths = sorted(Path(folder).glob("left_out_*.json"))
     if not paths:
         raise PendingError(f"{folder}: no list of left-out tables; the Liberty stage has not run")
-    found, built = {}, set()
+    found, attempted = {}, set()
     for path in paths:
         try:
             listed = json.loads(path.read_text())
-            tables, cells = listed["tables"], listed["cells"]
+            tables, tried = listed["tables"], listed["attempted"]
             if not isinstance(tables, dict) or not all(isinstance(reason, str) for reason in tables.values()):
                 raise ValueError("tables is not a mapping of keys to reasons")
-            if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-                raise ValueError("cells is not a list of names")
+            if not isinstance(tried, list) or not all(isinstance(name, str) for name in tried):
+                raise ValueError("attempted is not a list of tables")
         except (ValueError, KeyError, TypeError) as error:
             raise PendingError(f"{path}: not a list of left-out tables ({error})") from None
         kit_corner = path.stem.removeprefix("left_out_").replace("_", "/", 1)
         found.update(tables)
-        built.update(f"{kit_corner}/{cell}" for cell in cells)
-    return found, built
+        attempted.update(f"{kit_corner}/{name}" for name in tried)
+    return found, attempted
 
 
 def compare_left_out(found, folder):
-    """Rows missing for tables that the run leaves out, and omitted rows of cells that the run built whose
-    table is now written; rows of cells that the run did not build are not judged."""
-    wanted, built = left_out(folder)
+    """Rows missing for tables that the run leaves out, and omitted rows of tables that the run tried to
+    build and wrote; rows of tables that the run did not try (the CI sample builds a few) are not judged."""
+    wanted, attempted = left_out(folder)
     listed = {key for _, key, _ in found if key.startswith("clinc:omitted:")}
-    listed = {key for key in listed if "/".join(key.removeprefix("clinc:omitted:").split("/")[:3]) in built}
+    listed = {key for key in listed if key.removeprefix("clinc:omitted:") in attempted}
     missing = [(key, wanted[key]) for key in sorted(set(wanted) - listed)]
     stale = sorted(listed - set(wanted))
     return missing, stale

@@ -14,8 +14,10 @@ def shard(tmp_path):
 def part(tmp_path, pin, input_high, entry, failed=(), runs=5):
     path = characterise.part_path(tmp_path, "sky130", "tt", "inv", pin, "Y", input_high)
     path.parent.mkdir(parents=True, exist_ok=True)
+    rest = "high" if input_high else "low"
     path.write_text(json.dumps({"entry": entry, "failed": list(failed), "runs": runs, "load_seconds": 0.25,
-                                "run_seconds": 1.5, "seconds": 3.0}))
+                                "run_seconds": 1.5, "seconds": 3.0,
+                                "tables": [f"{pin}-Y/noise_immunity_{rest}", f"{pin}-Y/propagated_noise_x"]}))
 
 
 RESTS = [("A", "Y", False), ("A", "Y", True), ("B", "Y", False)]
@@ -67,3 +69,14 @@ def test_merge_marks_a_cell_without_rests_as_built_without_noise(tmp_path):
     assert [item["what"] for item in merged["failed"]] == ["A-Y/cell_rise"]
     characterise.merge(tmp_path, "sky130", "tt", "inv", RESTS, {})
     assert json.loads(path.read_text())["noise_built"] is True
+
+
+def test_merge_lists_the_tables_that_the_rests_tried_also_of_a_crashed_task(tmp_path):
+    path = shard(tmp_path)
+    part(tmp_path, "A", False, {"related_pin": "A", "input_rest": "low"})
+    part(tmp_path, "B", False, None)
+    outcome = {**DONE, "sky130/tt/inv/A-Y_high": ("crashed", 2)}
+    characterise.merge(tmp_path, "sky130", "tt", "inv", RESTS, outcome)
+    assert json.loads(path.read_text())["noise_tables"] == [
+        "A-Y/noise_immunity_low", "A-Y/propagated_noise_x", "A-Y/noise_immunity_high",
+        "B-Y/noise_immunity_low", "B-Y/propagated_noise_x"]

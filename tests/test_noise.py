@@ -497,3 +497,10 @@ def test_centre_just_past_its_edges_is_run():
     before = table.glitch.runs
     table.centre(1e-10, 2e-10, 1e-15, 2e-15, 0.3)
     assert table.glitch.runs > before
+
+
+@pytest.mark.parametrize("input_high, into, out", [(False, "low", "high"), (True, "high", "low")])
+def test_table_names_take_the_input_rest_for_immunity_and_the_output_rest_for_propagation(input_high, into, out):
+    names = noise.table_names(synthetic().cell(), "A", "Y", input_high)
+    assert names == [f"A-Y/noise_immunity_{into}", f"A-Y/propagated_noise_{out}",
+                     *(f"A-Y/propagated_noise_{figure}_{out}" for figure in ("height", "width", "peak_time_ratio"))]

@@ -79,9 +79,16 @@ def test_missing_list_raises(tmp_path):
         report(tmp_path / "pending")
 
 
-def listed(folder, tables, kit="sky130", corner="tt", cells=("inv",)):
+EVERY = ("noise_immunity_low", "noise_immunity_high", "propagated_noise_low", "propagated_noise_high",
+         "propagated_noise_height_high", "propagated_noise_height_low")
+
+
+def listed(folder, tables, kit="sky130", corner="tt", cells=("inv",), attempted=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"left_out_{kit}_{corner}.json").write_text(json.dumps({"cells": list(cells), "tables": tables}))
+    if attempted is None:
+        attempted = [f"{cell}/A-Y/{name}" for cell in cells for name in EVERY]
+    (folder / f"left_out_{kit}_{corner}.json").write_text(json.dumps({"cells": list(cells), "tables": tables,
+                                                                      "attempted": attempted}))
 
 
 def test_left_out_table_needs_its_row(tmp_path):
@@ -125,9 +132,20 @@ def test_rows_of_cells_that_the_run_did_not_build_are_not_judged(tmp_path):
     assert compare_left_out(rows(written(tmp_path, text)), tmp_path / "verify") == ([], [built, other])
 
 
+def test_rows_of_tables_that_the_run_did_not_try_are_not_judged(tmp_path):
+    tried = "clinc:omitted:sky130/tt/inv/A-Y/propagated_noise_high"
+    other = "clinc:omitted:sky130/tt/inv/A-Y/propagated_noise_low"
+    listed(tmp_path / "verify", {}, attempted=["inv/A-Y/noise_immunity_low", "inv/A-Y/propagated_noise_high"])
+    text = f"{tried} {REASON}\n{other} {REASON}"
+    assert compare_left_out(rows(written(tmp_path, text)), tmp_path / "verify") == ([], [tried])
+    listed(tmp_path / "verify", {}, attempted=["inv/A-Y/noise_immunity_high", "inv/A-Y/propagated_noise_low"])
+    assert compare_left_out(rows(written(tmp_path, text)), tmp_path / "verify") == ([], [other])
+
+
 @pytest.mark.parametrize("text", ['{"cells": [], "tables": ', '["clinc:omitted:a"]',
-                                  '{"cells": [], "tables": {"clinc:omitted:a": 3}}',
-                                  '{"tables": {}}', '{"cells": "inv", "tables": {}}'])
+                                  '{"cells": [], "tables": {"clinc:omitted:a": 3}, "attempted": []}',
+                                  '{"tables": {}}', '{"tables": {}, "attempted": "inv/A-Y/noise_immunity_low"}',
+                                  '{"tables": {}, "attempted": [3]}'])
 def test_garbled_left_out_list_fails(tmp_path, text):
     path = tmp_path / "verify" / "left_out_sky130_tt.json"
     path.parent.mkdir(parents=True)
