@@ -245,7 +245,9 @@ the same commit reuse it.  A folder of that name that is not an unchanged work t
 stops the benchmark and is left as it is.  ``python -m clinc run`` then runs in that tree, and
 after it has ended the same command runs in the project root, with the same interpreter, corners
 and worker count (``--jobs``).  Both runs build the CI sample of each kit (``--sample``), or the
-cells named with ``--cell``, and ``--kit`` and ``--corner`` are passed on.  Each run has its own
+cells named with ``--cell``, and ``--kit`` and ``--corner`` are passed on.  In the project root the
+sample run builds every noise task of the sample's cells (``--every-noise-task``), as earlier
+commits did, and not only the few tasks of the CI.  Each run has its own
 tree as working folder and first on ``PYTHONPATH``.  Before it starts, a test process and a worker
 spawned from it must both import ``clinc`` from that tree, because the workers of a run are
 spawned and take their ``sys.path`` from the main process.  The output of the runs goes to

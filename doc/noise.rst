@@ -23,8 +23,9 @@ Its shape (width at half height and peak-time ratio) is taken from the settled o
 run, and its height from the rail. The peak is placed on the parabola through the greatest sample
 and its two neighbours, because the step bound is coarse next to a rounded peak.
 
-Every run bounds the time step to a fifth of the faster of the glitch edge (its width) and the
-output edge. The output edge is the smaller of the rise and fall transitions in the timing tables of
+Every run that builds a table bounds the time step to a fifth of the faster of the glitch edge (its
+width) and the output edge, and every direct run of ``verify noise`` to a tenth, so that the
+verification also judges the coarser step. The output edge is the smaller of the rise and fall transitions in the timing tables of
 the arc, read at the load and at the slew that a full-supply ramp of the glitch's own slope would
 have. The window ends a delay plus five output time constants after the glitch, and is doubled,
 at most three times, if the output glitch has not ended. The effect of a finer step is given in
