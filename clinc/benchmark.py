@@ -405,18 +405,23 @@ def noise_lines(before, after):
     return lines
 
 
+def count_text(value):
+    # the median of an even count can end in a half
+    return f"{value:.1f}" if value % 1 else f"{value:.0f}"
+
+
 def group_lines(before, after, kit_name, corner_name):
     key = (kit_name, corner_name)
     old, new = group_figures(before, *key), group_figures(after, *key)
     rows = [("noise tables", old["tables"], new["tables"], "")]
-    for label, figure, form in (("noise runs per pin and rest level, median", "median", "{:.0f}"),
-                                ("noise runs per pin and rest level, largest", "largest", "{}"),
-                                ("noise runs", "runs", "{}"),
-                                ("CPU of noise tasks (s)", "noise", "{:.1f}"),
-                                ("CPU of characterisation, timing and noise (s)", "characterise", "{:.1f}"),
-                                ("CPU of verify noise (s)", "verify", "{:.1f}")):
-        rows.append((label, form.format(old[figure]), form.format(new[figure]),
-                     f"{ratio(new[figure], old[figure]):.3f}"))
+    seconds = "{:.1f}".format
+    for label, figure, form in (("noise runs per pin and rest level, median", "median", count_text),
+                                ("noise runs per pin and rest level, largest", "largest", count_text),
+                                ("noise runs", "runs", count_text),
+                                ("CPU of noise tasks (s)", "noise", seconds),
+                                ("CPU of characterisation, timing and noise (s)", "characterise", seconds),
+                                ("CPU of verify noise (s)", "verify", seconds)):
+        rows.append((label, form(old[figure]), form(new[figure]), f"{ratio(new[figure], old[figure]):.3f}"))
     lines = [f"{kit_name}/{corner_name}", *table(("figure", "before", "after", "ratio"), rows)]
 
     prefix = f"{kit_name}/{corner_name}/"

@@ -243,6 +243,7 @@ def test_report_of_the_planted_trees(trees):
     assert not any(line.startswith("ihp/tt/sg13g2_nor2_1/B-Y") for line in lines)
     start = lines.index("ihp/tt")
     assert lines[start + 3].split()[-3:] == ["8500", "3450", "0.406"]
+    assert lines[start + 4].split()[-3:] == ["12000", "4100", "0.342"]
     assert lines[start + 7].split()[-3:] == ["1270.0", "459.0", "0.361"]
     assert ("  CPU of the noise tasks of the 3 tables in both trees: 940.0 s before, 319.0 s after, ratio 0.339, "
             "above a third") in lines
@@ -417,3 +418,11 @@ def test_tree_without_its_own_clinc_fails(tmp_path):
     with pytest.raises(benchmark.BenchmarkError, match="imports clinc from .* in the main process|cannot import clinc"):
         benchmark.check_import(tree)
     assert not (tree / "build").exists()
+
+
+def test_median_of_two_tables_ends_in_a_half(trees):
+    part = trees[1] / "build" / "shards" / "ihp" / "tt" / "sg13g2_inv_1" / "A-Y_low.json"
+    part.write_text(part.read_text().replace('"runs": 3000', '"runs": 3001'))
+    lines = benchmark.render(*(benchmark.read_tree(tree) for tree in trees)).splitlines()
+    start = lines.index("ihp/tt")
+    assert lines[start + 3].split()[-3:] == ["8500", "3450.5", "0.406"]
