@@ -10,6 +10,55 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
 The sections below run from the newest run to the oldest.
 
+Benchmark against fc65c44
+-------------------------
+
+Measured by ``taskset -c 0,1 python -m clinc benchmark --before fc65c44 --kit ihp --cell
+sg13g2_inv_1 --jobs 2`` at commit 1452ee5c2eb2.  It ran ``python -m clinc run --kit ihp --cell
+sg13g2_inv_1 --corner tt --jobs 2`` first in a work tree of fc65c44 and then in the project root,
+and wrote ``build/report/benchmark.txt``.  Other runs pinned to cores 0 and 1 were active during
+the benchmark, so the times are those of two shared cores.  The noise method is the same at both
+commits (08de0f4 adds only the account of phases and run lengths), and every run count and every
+``verify noise`` row is equal.
+
+=================================================  ========  ============  =====
+figure, ihp at tt                                  fc65c44   1452ee5c2eb2  ratio
+=================================================  ========  ============  =====
+noise runs, A at rest low                          8,564     8,564         1.000
+noise runs, A at rest high                         8,071     8,071         1.000
+noise runs per pin and rest level, median          8,317.5   8,317.5       1.000
+noise runs per pin and rest level, largest         8,564     8,564         1.000
+CPU of the two noise tasks                         443.1 s   431.8 s       0.975
+CPU of characterisation, timing and noise          498.5 s   480.0 s       0.963
+CPU of ``verify noise``                            8.7 s     7.9 s         0.909
+worst noise error over its bound                   0.240     0.240
+=================================================  ========  ============  =====
+
+The worst noise error of both commits is the DC row of A at rest high, and the least margin of a
+narrow row is the table 17.3 mV below the run, also at A at rest high.  The same command at
+commits da3e229 and 087c556, with the same run counts, gave a noise CPU ratio of 1.130 and 0.964,
+so the CPU of a task on the shared cores moves by more than 10% between runs of the same work.
+
+The runs of both noise tables at 1452ee5c2eb2 by phase (the seconds are the wall time of the runs,
+which is about twice the CPU of the tasks on the shared cores):
+
+==================  ======  =====  ==========  =====  ============
+phase               runs    share  seconds     share  points a run
+==================  ======  =====  ==========  =====  ============
+rejection widths    72      0.4%   4.2         0.4%   177
+domain              12      0.1%   1.0         0.1%   227
+width extension     60      0.4%   6.0         0.6%   368
+immunity plane      2,329   14.0%  145.1       15.3%  207
+height axis         3,095   18.6%  147.7       15.5%  146
+plane refinement    10,117  60.8%  589.0       62.0%  181
+table fill          950     5.7%   56.9        6.0%   201
+==================  ======  =====  ==========  =====  ============
+
+Of the 16,635 runs, 15,468 (93.0%) have 250 time points or fewer, and two have more than 4,000.
+One session of sg13g2_inv_1 ran 12.7 points a second over 2,000 runs, against 2.29 a second for
+``ngspice -b`` over 20 points, and its process reached 115 MB after 100 runs and 120 MB after
+2,000.
+
 Tasks of the full run
 ---------------------
 
