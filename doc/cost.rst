@@ -86,3 +86,52 @@ sky130 buf_1 A at rest high without propagation tables: all three axes stopped a
 sum of 1.15 times the bound, where the table had been written before.  Taking a midpoint's band
 from its neighbours' immunities, with the stricter rule where it was open, made the grid of
 sg13g2_inv_1 A at rest low grow from 12 x 14 x 13 to 14 x 15 x 16.
+
+Measured after the changes
+--------------------------
+
+``python -m clinc benchmark --before fc65c44 --no-points --jobs 6`` on cores 2 to 7 ran the CI
+sample's cells at tt with every noise task in a work tree of fc65c44 and then at bf3a17e674ec, one
+after the other; its report is ``runs/benchmark-bf3a17e674ec.txt``.
+
+=====================================================  ==========  ==========  =====
+figure (CI sample cells at tt, 16 noise tasks)          fc65c44     bf3a17e     ratio
+=====================================================  ==========  ==========  =====
+sky130 noise runs per pin and rest level, median        9,911       6,190       0.625
+sky130 noise runs per pin and rest level, largest       12,701      7,540       0.594
+IHP noise runs per pin and rest level, median           8,677       4,756       0.548
+IHP noise runs per pin and rest level, largest          9,916       5,801       0.585
+sky130 CPU of the noise tasks                           1578.5 s    753.5 s     0.477
+IHP CPU of the noise tasks                              2479.1 s    1252.2 s    0.505
+sky130 CPU of characterisation, timing and noise        1677.7 s    838.6 s     0.500
+IHP CPU of characterisation, timing and noise           2693.7 s    1436.8 s    0.533
+sky130 worst noise error over its bound                 0.538       0.565
+IHP worst noise error over its bound                    0.845       0.847
+=====================================================  ==========  ==========  =====
+
+Every table of the 16 tasks took between 0.418 and 0.645 of its CPU before, so the noise cost fell
+to about half, not to the third that was the goal.  The same two sky130 propagation tables as
+before were left out (buf_1 A at rest low, nand2_1 B at rest high), with the same misses.
+
+After the changes the runs divide as follows (seconds are the wall time of the transients):
+
+=======================  =======  ========  ===========  ==========  =====================
+phase (both kits)        runs     of runs   seconds      of seconds  time points a run
+=======================  =======  ========  ===========  ==========  =====================
+rejection widths         585      0.7%      13.5         0.7%        172
+domain                   84       0.1%      2.4          0.1%        211
+width extension          411      0.5%      16.6         0.9%        420
+immunity plane           16,774   18.9%     458.6        24.5%       222
+height axis              21,496   24.2%     361.4        19.3%       127
+plane refinement         47,094   53.0%     966.5        51.6%       159
+table fill               2,388    2.7%      53.2         2.8%        156
+=======================  =======  ========  ===========  ==========  =====================
+
+Of the 88,832 runs, 96% have 250 time points or fewer and take 89% of the seconds.  What remains
+lies in the grid points and the midpoints judged around them, which the same bounds, the same
+16-point axes and the split at half the bound fix.
+
+One session of sky130 inv_1 ran 42.9 points a second over 2,000 transients of one delay point each,
+against 2.13 a second for ``ngspice -b`` per point over 20 points, and its process held 120.8 MB
+after 100 runs and 128.3 MB after 2,000 (``python -m clinc benchmark --kit sky130 --cell
+sky130_fd_sc_hd__inv_1`` at bf3a17e674ec, while a two-core run shared the machine).
