@@ -2,11 +2,13 @@ PYTHON := .venv/bin/python
 JOBS ?= $(shell nproc)
 INSTALLED := .venv/installed
 
-.PHONY: lib sample test unit verify passive signoff signoff-full report pending pending-shards
+.PHONY: lib sample test unit verify passive witness wiring signoff signoff-full report pending pending-shards
 
 lib: $(INSTALLED)
 	@status=0; \
 	$(PYTHON) -m clinc run --jobs $(JOBS) || status=1; \
+	$(MAKE) --no-print-directory witness || status=1; \
+	$(MAKE) --no-print-directory wiring || status=1; \
 	$(MAKE) --no-print-directory signoff-full || status=1; \
 	$(PYTHON) -m clinc pending --shards || status=1; \
 	$(PYTHON) -m clinc record || status=1; \
@@ -23,6 +25,12 @@ verify: $(INSTALLED)
 
 passive: $(INSTALLED)
 	$(PYTHON) -m clinc check passive
+
+witness: $(INSTALLED)
+	$(PYTHON) -m clinc check witness
+
+wiring: $(INSTALLED)
+	$(PYTHON) -m clinc check wiring
 
 pending: $(INSTALLED)
 	$(PYTHON) -m clinc pending
@@ -55,6 +63,8 @@ test: $(INSTALLED)
 	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory verify || status=1; \
 	$(MAKE) --no-print-directory passive || status=1; \
+	$(MAKE) --no-print-directory witness || status=1; \
+	$(MAKE) --no-print-directory wiring || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory report || status=1; \
 	$(MAKE) --no-print-directory pending-shards || status=1; \
