@@ -36,6 +36,21 @@ def reference_errors(path):
     return found
 
 
+def compared_corners(path):
+    """Corners that signoff's reference check compared with the kit's tables, from the items of its report."""
+    path = Path(path)
+    try:
+        items = json.loads(path.read_text())["checks"]["reference"]["items"]
+        names = [item["name"] for item in items]
+    except FileNotFoundError:
+        raise ReportError(f"{path}: missing, so the corners that signoff compared are not known") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no items of the reference check ({error!r})") from None
+    if not all(isinstance(name, str) and "/" in name for name in names):
+        raise ReportError(f"{path}: reference items {names} are not named CORNER/NETLIST")
+    return {name.split("/")[0] for name in names}
+
+
 def noise_shares(path):
     """Each judged noise row's signed error over its bound, by (table kind, band); narrow rows in mV.
 
@@ -106,19 +121,25 @@ def histograms(root, kit_names, corner_names, suffix=""):
     folder.mkdir(parents=True, exist_ok=True)
     lines = []
     for kit_name in kit_names:
+        signoff = Path(root, "build", "signoff", kit_name + suffix)
+        compared = compared_corners(signoff / "report.json")
         for corner_name in corner_names:
-            errors = reference_errors(Path(root, "build", "signoff", kit_name + suffix, "models",
-                                           f"reference.{corner_name}.csv"))
-            figure, axes = plt.subplots(figsize=(6, 4))
-            axes.hist(errors, bins=40)
-            axes.set_xlabel("own table against the kit's table (%)")
-            axes.set_ylabel("entries")
-            axes.set_title(f"{kit_name} {corner_name}: delay and slew against the kit")
-            figure.savefig(folder / f"reference_{kit_name}_{corner_name}.png", dpi=100)
-            plt.close(figure)
-            low, high = np.percentile(errors, [5, 95])
-            lines.append(f"{kit_name}/{corner_name} reference: {len(errors)} entries, 90% of them from {low:+.1f}% "
-                         f"to {high:+.1f}%")
+            # the kits ship no tables of the skewed corners, so signoff compares none there
+            if corner_name in compared:
+                errors = reference_errors(signoff / "models" / f"reference.{corner_name}.csv")
+                figure, axes = plt.subplots(figsize=(6, 4))
+                axes.hist(errors, bins=40)
+                axes.set_xlabel("own table against the kit's table (%)")
+                axes.set_ylabel("entries")
+                axes.set_title(f"{kit_name} {corner_name}: delay and slew against the kit")
+                figure.savefig(folder / f"reference_{kit_name}_{corner_name}.png", dpi=100)
+                plt.close(figure)
+                low, high = np.percentile(errors, [5, 95])
+                lines.append(f"{kit_name}/{corner_name} reference: {len(errors)} entries, 90% of them from "
+                             f"{low:+.1f}% to {high:+.1f}%")
+            else:
+                lines.append(f"{kit_name}/{corner_name} reference: not compared, signoff's reference check has no "
+                             f"item at {corner_name}")
 
             path = Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv")
             shares, means = noise_shares(path), noise_means(path)

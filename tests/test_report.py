@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from clinc.report import ReportError, noise_means, noise_shares, reference_errors, worst_of
+from clinc.report import ReportError, compared_corners, noise_means, noise_shares, reference_errors, worst_of
 
 
 def written(tmp_path, text):
@@ -31,6 +31,25 @@ def test_garbled_reference_table_fails(tmp_path, text, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(ReportError, match="missing"):
         reference_errors(tmp_path / "reference.tt.csv")
+
+
+def test_compared_corners_are_the_reference_items():
+    assert compared_corners(Path(__file__).parent / "cases" / "report" / "reference.report.json") == {"tt", "ll", "hh"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ('{"verdict": "OPEN"}', "no items of the reference check"),
+    ('{"checks": {"reference": {"items": [{"name": "tt"}]}}}', "not named CORNER/NETLIST"),
+    ('{"checks": {"reference": {"items": [{"text": "tt/extracted"}]}}}', "no items of the reference check"),
+    ("{", "no items of the reference check"),
+])
+def test_missing_or_garbled_signoff_report_fails(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        compared_corners(path)
 
 
 def noise_rows(tmp_path):
