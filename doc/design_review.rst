@@ -26,7 +26,8 @@ Serious
      - Domain per table from a bracketing pass; rejection width per pin and load; DC check at
        the smallest load only.
      - ``tests/test_noise.py`` (domain and rejection tests); ``clinc verify noise`` on nor2_1
-       at tt.  The fs corner comes later (``sky130:liberty:fs/present``, ``ihp:liberty:fs/present``).
+       at tt.  Every run builds fs (``doc/corners.rst``), and no run of nor2_1 at fs is recorded
+       yet.
    * - R2
      - The witness at 25 C reads 324.5 ohm per square against 325 declared, and a check that
        takes its expectation from the resolver passes the tt-for-hh fault.
@@ -36,8 +37,10 @@ Serious
      - ``.temp`` is in ``decks/cell.sp``, ``decks/second.sp`` and ``decks/path.sp``; the witness
        values are recorded in every shard and library header.  The passive decks of both kits
        take their expected ratios from the corner files when they run (``clinc check passive``,
-       ``tests/test_passive.py``, ``doc/passive.rst``).  ``check witness`` and the ``tt_for_hh``
-       fault come with ll and hh (``clinc:witness:ll-hh``, ``clinc:faults:tt_for_hh``).
+       ``tests/test_passive.py``, ``doc/passive.rst``).  ``clinc check witness`` judges each
+       library's witness as a ratio to tt (``tests/test_witness.py``), and the ``tt_for_hh``
+       fault has one ``[[fault]]`` entry for the passive deck and one for the witness in each
+       sample configuration (``tests/test_faults.py``, ``doc/corners.rst``).
    * - R3
      - Noise at 0.17 s a run needs 63 minutes on two cores before any check.
      - serious
@@ -48,8 +51,8 @@ Serious
      - ``signoff`` judges every listed cell at every corner, so a partial corner fails
        ``liberty``.
      - serious
-     - Every cell at every built corner; a corner not built has its ``lib`` dropped and a
-       ``<kit>:liberty:<corner>/present`` row.
+     - Every cell at every corner of the locked table, in the full and the sample
+       configurations.
      - ``signoff run`` on both configurations in CI.
    * - R5
      - A fresh worker for each direct run reloads the sky130 models 960 times.
@@ -162,7 +165,8 @@ Second review of the plan
      - serious
      - A check that compares every capacitor of the ll and hh netlists with its tt value
        against the ratio read afresh from the RCX files, with a planted min-max swap.
-     - Not built yet: ``clinc:wiring:ll-hh``.  The ratios themselves are tested in
+     - ``clinc check wiring`` and ``tests/test_wiring.py``, with the planted swap
+       ``tests/faults/wiring_min_max.patch``.  The ratios themselves are tested in
        ``tests/test_rcx.py``.
    * - C2
      - A removal time defined by a growing clock-to-output delay finds the recovery limit with

@@ -34,7 +34,9 @@ file or section stops the run with its path.
 
 Inside a cell every extracted capacitor is multiplied by the capacitance ratio of the kit's local
 interconnect layer (sky130 li1, IHP Metal1) between the corner's RCX rules and the ``nom`` rules.
-At ``tt`` the ratio is 1.  The RCX reader is described in ``doc/paths.rst``.
+At ``tt`` the ratio is 1.  The RCX reader is described in ``doc/paths.rst``.  Every corner of the table is
+built by default.  The libraries, the wiring check and the witness check of the corners are
+described in ``doc/corners.rst``.
 
 Netlists
 --------
@@ -78,8 +80,8 @@ The corner witness is the kit's precision poly resistor (sky130 ``sky130_fd_pr__
 each fed from its own source.  Its operating point and a 1 MHz AC point are read once per session.
 The body sheet resistance is the difference of the two resistances over the difference in
 squares, which drops the contact and head terms.  The values are stored in the shard and in the
-library's header comment.  The check that compares them between corners comes with the ``ll``
-and ``hh`` corners.
+library's header comment.  ``clinc check witness`` compares them between corners, as described
+in ``doc/corners.rst``.
 
 Simulation engine
 -----------------

@@ -19,22 +19,22 @@ The corner table is the locked `signoff/<kit>.limits.toml`; `signoff/<kit>.toml`
 
 ## Built so far
 
-| kit | cells | corners | library |
+| kit | cells | corners (1.80 V or 1.20 V, 25 C) | libraries |
 |---|---|---|---|
-| sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1 | tt (1.80 V, 25 C) | `clinc_sky130_fd_sc_hd__tt_025C_1v80` |
-| ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1 | tt (1.20 V, 25 C) | `clinc_sg13g2_stdcell_tt_1p20V_25C` |
+| sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1 | tt, sf, fs, ll, hh | `clinc_sky130_fd_sc_hd__<corner>_025C_1v80` |
+| ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1 | tt, sf, fs, ll, hh | `clinc_sg13g2_stdcell_<corner>_1p20V_25C` |
 
-The passive corner deck of both kits (a precision poly resistor at two lengths, a MIM capacitor and their low-pass) runs at tt, ll and hh, and its figures are in `doc/passive.rst`.
+`clinc run` builds every corner of the locked table unless `--corner` names some. sf and fs are the skewed transistor corners at typical R, C and wiring, and ll and hh are the tt transistors with the low and high R and C corners and the min and max wiring rules. The corners, their checks and their measured figures are described in `doc/corners.rst`. The passive corner deck of both kits (a precision poly resistor at two lengths, a MIM capacitor and their low-pass) runs at tt, ll and hh, and its figures are in `doc/passive.rst`.
 
 Everything of the specification that is not built or not met yet stands in `signoff/pending`, one row each with its reason.
 
 ## Commands
 
-The main job characterises every built cell at every built corner of both kits, judges the noise tables, writes the Liberty and reports under `build/`, runs `signoff run` on the full configurations (`signoff/sky130.toml`, `signoff/ihp.toml`) compares the tables it left out with `signoff/pending`, and writes a short report of the run to `runs/<commit>.rst` (`python -m clinc record`):
+The main job characterises every built cell at every corner of the locked tables of both kits, judges the noise tables, writes the Liberty and reports under `build/`, checks the corner witness and the wiring scale of the netlists (`check witness`, `check wiring`), runs `signoff run` on the full configurations (`signoff/sky130.toml`, `signoff/ihp.toml`) compares the tables it left out with `signoff/pending`, and writes a short report of the run to `runs/<commit>.rst` (`python -m clinc record`):
 
     make lib
 
-The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`) and `signoff run` on the sample configurations, draw the histograms, and print the pending list:
+The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`), the corner witness and the wiring scale (`check witness`, `check wiring`) and `signoff run` on the sample configurations, whose planted faults repeat the passive deck and inv_1 of each kit at hh, draw the histograms, and print the pending list:
 
     make test
 
