@@ -197,6 +197,7 @@ IHP     34 min 51 s  4 min 31 s       44 s          52 min 12 s
 ======  ===========  ===============  ============  ==========================
 
 The two cores were shared with other runs, so the wall times are longer than the CPU over two
-workers.  At commit ecedf54, ``signoff``'s ``faults`` check with the two sky130 entries of
-``tt_for_hh`` passed (2 of 2 items) in 1174 s on the same shared cores, and the planted copies
-printed the lines of the table in section "Planted faults".
+workers.  ``signoff``'s ``faults`` check with the two entries of ``tt_for_hh`` passed (2 of 2
+items) for each kit on the same shared cores, in 1174 s on sky130 at commit ecedf54 and in 402 s
+on IHP at commit 1c41628, and the planted copies printed the lines of the table in section
+"Planted faults".
