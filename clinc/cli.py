@@ -262,8 +262,13 @@ def run_stages(args, root, chosen, corner_names, supervisor):
     from .engine import write_records
     from .verify import noise as noise_check
 
-    jobs, noise, every = prepare(root, chosen, corner_names,
-                                 SAMPLE_NOISE if args.sample and not args.every_noise_task else None)
+    if args.timing_only:
+        noise_tasks = ()
+    elif args.sample and not args.every_noise_task:
+        noise_tasks = SAMPLE_NOISE
+    else:
+        noise_tasks = None
+    jobs, noise, every = prepare(root, chosen, corner_names, noise_tasks)
     for kit_name in chosen:
         count = [sum(len(found[name]) for name in found if name.startswith(f"{kit_name}/")) for found in (noise, every)]
         print(f"noise: {kit_name}: {count[0]} of {count[1]} pin and rest tasks built"
@@ -514,6 +519,9 @@ def main(argv=None):
                             "(default: every cell of the kit)")
     build.add_argument("--sample", action="store_true",
                        help="build only the cells of the fixed CI sample of signoff/<kit>-sample.toml")
+    build.add_argument("--timing-only", action="store_true",
+                       help="build timing and power without noise tables, for example for the corner witness of "
+                            "a planted fault")
     build.add_argument("--every-noise-task", action="store_true",
                        help="with --sample, build every noise task of the sample's cells, not only the CI's fixed "
                             "list (clinc benchmark uses it to compare every table with an earlier commit)")

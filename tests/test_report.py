@@ -1,11 +1,9 @@
-import json
 import math
 from pathlib import Path
 
 import pytest
 
-from clinc import report
-from clinc.report import ReportError, noise_means, noise_shares, reference_errors, worst_of
+from clinc.report import ReportError, compared_corners, noise_means, noise_shares, reference_errors, worst_of
 
 
 def written(tmp_path, text):
@@ -33,6 +31,25 @@ def test_garbled_reference_table_fails(tmp_path, text, message):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(ReportError, match="missing"):
         reference_errors(tmp_path / "reference.tt.csv")
+
+
+def test_compared_corners_are_the_reference_items():
+    assert compared_corners(Path(__file__).parent / "cases" / "report" / "reference.report.json") == {"tt", "ll", "hh"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ('{"verdict": "OPEN"}', "no items of the reference check"),
+    ('{"checks": {"reference": {"items": [{"name": "tt"}]}}}', "not named CORNER/NETLIST"),
+    ('{"checks": {"reference": {"items": [{"text": "tt/extracted"}]}}}', "no items of the reference check"),
+    ("{", "no items of the reference check"),
+])
+def test_missing_or_garbled_signoff_report_fails(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        compared_corners(path)
 
 
 def noise_rows(tmp_path):
@@ -189,28 +206,3 @@ def test_minutes_carry_over(seconds, text):
     from clinc.report import minutes
 
     assert minutes(seconds) == text
-
-
-def signoff_report(tmp_path, notes):
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps({"checks": {"reference": {"status": "pass", "notes": notes}}}))
-    return path
-
-
-def test_a_corner_that_signoff_left_out_of_its_reference_check_is_named(tmp_path):
-    note = "corner sf was not compared: the kit ships none of its cells at sf, 1.8 V, 25 C"
-    assert report.not_compared(signoff_report(tmp_path, [note]), "sf") == note
-
-
-def test_a_compared_corner_has_no_note(tmp_path):
-    path = signoff_report(tmp_path, ["corner fs was not compared: the kit ships none of its cells at fs"])
-    assert report.not_compared(path, "sf") is None
-
-
-@pytest.mark.parametrize("text", ["{", '{"checks": {}}', ""])
-def test_a_garbled_or_missing_signoff_report_stops_the_histograms(tmp_path, text):
-    path = tmp_path / "report.json"
-    if text:
-        path.write_text(text)
-    with pytest.raises(report.ReportError):
-        report.not_compared(path, "sf")
