@@ -477,9 +477,14 @@ rows.  The plan was changed where the fix column says so.
      - moderate
      - Measured on sg13g2_inv_1: a window of two or three output time constants after the glitch
        in place of five saves 6% to 8% of the time points, and the operating point costs under
-       1 ms of a 14 ms run (``doc/cost.rst``).  The goal stays unmet and stands in
-       ``signoff/pending``.
-     - ``clinc benchmark --before fc65c44``.
+       1 ms of a 14 ms run (``doc/cost.rst``).  The plane refinement was then cut where the
+       measurement pointed: a midpoint's band is told by one run at the band's edge instead of a
+       search, plane centres are held by their edges, and every other lattice value of an interval
+       by its run neighbours.  The noise CPU of the sample at tt fell to 0.477 (sky130) and 0.505
+       (IHP) of fc65c44.  The goal of a third stays unmet and stands in ``signoff/pending``
+       (``clinc:cost:noise``).
+     - ``clinc benchmark --before fc65c44`` (``runs/benchmark-bf3a17e674ec.txt``);
+       ``tests/test_noise.py`` (held edges and centres, the band's edge run).
    * - E9
      - Items of the issue's Done list had no source in the plan.
      - moderate

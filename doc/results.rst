@@ -19,7 +19,8 @@ sg13g2_inv_1 --corner tt --jobs 2`` first in a work tree of fc65c44 and then in 
 and wrote ``build/report/benchmark.txt``.  Other runs pinned to cores 0 and 1 were active during
 the benchmark, so the times are those of two shared cores.  The noise method is the same at both
 commits (08de0f4 adds only the account of phases and run lengths), and every run count and every
-``verify noise`` row is equal.
+``verify noise`` row is equal, so the run shows the spread of the CPU figures alone.  The benchmark
+of the changed method is in ``doc/cost.rst``.
 
 =================================================  ========  ============  =====
 figure, ihp at tt                                  fc65c44   1452ee5c2eb2  ratio
