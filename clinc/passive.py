@@ -6,6 +6,7 @@ from string import Template
 from . import corners
 from .engine import DECKS, SimulationFailed, batch, options
 from .verify.rows import Row, write_rows
+from .verify.rows import worst as rows_worst
 
 CORNERS = ("tt", "ll", "hh")
 FIGURES = ("r_a", "r_b", "c_mim", "f3db")
@@ -305,9 +306,7 @@ def judge(kit_name, measured, hands):
 
 
 def worst(rows):
-    if not rows:
-        raise PassiveError("no passive rows")
-    return max(rows, key=lambda row: row.error / row.bound)
+    return rows_worst(rows, PassiveError, "passive")
 
 
 def check(kit_name, root="."):

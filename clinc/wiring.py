@@ -4,6 +4,7 @@ from pathlib import Path
 from . import corners, rcx
 from .passive import PassiveError, number
 from .verify.rows import Row, write_rows
+from .verify.rows import worst as rows_worst
 
 # wiring corner of each resistor and capacitor corner, as the design gives it
 WIRING = {"typ": "nom", "low": "min", "bcs": "min", "high": "max", "wcs": "max"}
@@ -125,9 +126,7 @@ def ratios(kit_name, path, entries):
 
 
 def worst(rows):
-    if not rows:
-        raise WiringError("no wiring rows")
-    return max(rows, key=lambda row: row.error / row.bound if row.bound else (math.inf if row.error else 0.0))
+    return rows_worst(rows, WiringError, "wiring")
 
 
 def check(kit_name, root="."):

@@ -5,6 +5,7 @@ from pathlib import Path
 from . import corners
 from .passive import NUMBER, PassiveError, number, parameter
 from .verify.rows import Row, write_rows
+from .verify.rows import worst as rows_worst
 
 BOUND = 1e-4
 SKY130_FILES = {"typ": "nom", "low": "low", "high": "high"}
@@ -178,9 +179,7 @@ def judge(kit_name, found, declared):
 
 
 def worst(rows):
-    if not rows:
-        raise WitnessError("no witness rows")
-    return max(rows, key=lambda row: row.error / row.bound)
+    return rows_worst(rows, WitnessError, "witness")
 
 
 def check(kit_name, root="."):

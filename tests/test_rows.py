@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from clinc.verify.rows import COLUMNS, Row, RowError, read_rows, replace_rows, write_rows
+from clinc.verify.rows import COLUMNS, Row, RowError, read_rows, replace_rows, worst, write_rows
 
 CASE = Path(__file__).parent / "cases" / "verify" / "rows.csv"
 
@@ -123,3 +123,22 @@ def test_garbled_file_is_not_overwritten(tmp_path):
 def test_columns_follow_the_row():
     assert COLUMNS[:3] == ("kit", "corner", "cell") and COLUMNS[-3:] == ("passed", "note", "digest")
     assert len(COLUMNS) == 16
+
+
+def judged(error, bound):
+    return Row("sky130", "tt", "inv", "check", "table", "item", "", 1.0, 1.0, error, bound, "", "band", True, "", "")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_greatest_share_of_its_bound_in_both_orders(order):
+    found = [judged(0.3, 1.0), judged(0.1, 0.2)][::order]
+    assert worst(found, RowError, "test").error == 0.1
+
+
+def test_worst_counts_an_error_against_a_zero_bound_as_infinite():
+    assert worst([judged(0.9, 1.0), judged(1e-12, 0.0), judged(0.0, 0.0)], RowError, "test").bound == 0.0
+
+
+def test_worst_of_no_rows_fails():
+    with pytest.raises(RowError, match="no test rows"):
+        worst([], RowError, "test")

@@ -93,3 +93,10 @@ def read_rows(path):
 
 def as_dict(row):
     return asdict(row)
+
+
+def worst(rows, error_type, what):
+    """The row whose error is the greatest share of its bound; a zero bound counts any error as infinite."""
+    if not rows:
+        raise error_type(f"no {what} rows")
+    return max(rows, key=lambda row: row.error / row.bound if row.bound else (math.inf if row.error else 0.0))
