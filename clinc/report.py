@@ -51,6 +51,18 @@ def compared_corners(path):
     return {name.split("/")[0] for name in names}
 
 
+def attempted_noise(path):
+    """The noise tables that the Liberty stage says the run tried to build at one kit and corner; a
+    missing or garbled list stops the histograms."""
+    try:
+        attempted = json.loads(Path(path).read_text())["attempted"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: no list of the noise tables the run tried ({error!r})") from None
+    if not isinstance(attempted, list) or not all(isinstance(name, str) for name in attempted):
+        raise ReportError(f"{path}: attempted is not a list of tables")
+    return attempted
+
+
 def noise_shares(path):
     """Each judged noise row's signed error over its bound, by (table kind, band); narrow rows in mV.
 
@@ -141,6 +153,9 @@ def histograms(root, kit_names, corner_names, suffix=""):
                 lines.append(f"{kit_name}/{corner_name} reference: not compared, signoff's reference check has no "
                              f"item at {corner_name}")
 
+            if not attempted_noise(Path(root, "build", "verify", f"left_out_{kit_name}_{corner_name}.json")):
+                lines.append(f"{kit_name}/{corner_name} noise: no table, because the run built none at {corner_name}")
+                continue
             path = Path(root, "build", "verify", f"noise_{kit_name}_{corner_name}.csv")
             shares, means = noise_shares(path), noise_means(path)
             figure, (shared, margins) = plt.subplots(1, 2, figsize=(11, 4))

@@ -1,8 +1,10 @@
+import json
 import math
 from pathlib import Path
 
 import pytest
 
+from clinc import report
 from clinc.report import ReportError, compared_corners, noise_means, noise_shares, reference_errors, worst_of
 
 
@@ -206,3 +208,20 @@ def test_minutes_carry_over(seconds, text):
     from clinc.report import minutes
 
     assert minutes(seconds) == text
+
+
+def test_attempted_noise_lists_what_the_run_tried(tmp_path):
+    path = tmp_path / "left_out_sky130_fs.json"
+    path.write_text(json.dumps({"cells": ["inv"], "tables": {}, "attempted": []}))
+    assert report.attempted_noise(path) == []
+    path.write_text(json.dumps({"cells": ["inv"], "tables": {}, "attempted": ["inv/A-Y/noise_immunity_low"]}))
+    assert report.attempted_noise(path) == ["inv/A-Y/noise_immunity_low"]
+
+
+@pytest.mark.parametrize("text", ["{", '{"tables": {}}', '{"attempted": "inv"}', '{"attempted": [1]}', ""])
+def test_a_missing_or_garbled_list_of_tried_tables_stops_the_histograms(tmp_path, text):
+    path = tmp_path / "left_out_sky130_fs.json"
+    if text:
+        path.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.attempted_noise(path)
