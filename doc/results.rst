@@ -60,6 +60,21 @@ One session of sg13g2_inv_1 ran 12.7 points a second over 2,000 runs, against 2.
 ``ngspice -b`` over 20 points, and its process reached 115 MB after 100 runs and 120 MB after
 2,000.
 
+Full run at every corner
+------------------------
+
+``make lib`` at 6133fd651211 (six workers on cores 2 to 7, report ``runs/6133fd651211.rst``) built
+the seven cells at the five corners in 62 min 21 s, of which the three stages took 60 min 57 s and
+360 min 13 s of CPU in tasks: 303 min 56 s for 104 noise tasks, 43 min 4 s for 35 timing tasks and
+13 min 12 s for 35 verify noise tasks.  Every IHP table was written, and ``signoff run
+signoff/ihp.toml`` passed.  On sky130, 23 noise tables were left out, 21 of them because a
+propagation grid's height axis stopped at 16 points with a sum of misses over the bound, and two by
+``verify noise``: nand2_1 A at rest high at sf (peak-time ratio 0.2684 in the table against 0.01278
+run) and nand3_4 A at rest low at sf (safe band, table 40.2 mV under the run).  The timing task of
+nand3_4 at fs failed on the operating point of a leakage state (gmin stepping failed), so that cell
+is not in the fs library and ``signoff run signoff/sky130.toml`` failed on it until its row was
+added.  Each of these stands in ``signoff/pending``, named by this run.
+
 Tasks of the full run
 ---------------------
 
