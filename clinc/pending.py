@@ -45,6 +45,21 @@ def report(path):
     return 1 if gates else 0
 
 
+def read_left_out(path):
+    """One list of the Liberty stage: the tables it left out, as {pending key: reason}, and the noise tables
+    the run tried to build, as cell/arc/table."""
+    try:
+        listed = json.loads(Path(path).read_text())
+        tables, tried = listed["tables"], listed["attempted"]
+        if not isinstance(tables, dict) or not all(isinstance(reason, str) for reason in tables.values()):
+            raise ValueError("tables is not a mapping of keys to reasons")
+        if not isinstance(tried, list) or not all(isinstance(name, str) for name in tried):
+            raise ValueError("attempted is not a list of tables")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise PendingError(f"{path}: not a list of left-out tables ({error})") from None
+    return tables, tried
+
+
 def left_out(folder):
     """Every table that the last run's Liberty stage left out, as {pending key: reason}, and the noise
     tables it tried to build, as kit/corner/cell/arc/table."""
@@ -53,15 +68,7 @@ def left_out(folder):
         raise PendingError(f"{folder}: no list of left-out tables; the Liberty stage has not run")
     found, attempted = {}, set()
     for path in paths:
-        try:
-            listed = json.loads(path.read_text())
-            tables, tried = listed["tables"], listed["attempted"]
-            if not isinstance(tables, dict) or not all(isinstance(reason, str) for reason in tables.values()):
-                raise ValueError("tables is not a mapping of keys to reasons")
-            if not isinstance(tried, list) or not all(isinstance(name, str) for name in tried):
-                raise ValueError("attempted is not a list of tables")
-        except (ValueError, KeyError, TypeError) as error:
-            raise PendingError(f"{path}: not a list of left-out tables ({error})") from None
+        tables, tried = read_left_out(path)
         kit_corner = path.stem.removeprefix("left_out_").replace("_", "/", 1)
         found.update(tables)
         attempted.update(f"{kit_corner}/{name}" for name in tried)

@@ -54,13 +54,12 @@ def compared_corners(path):
 def attempted_noise(path):
     """The noise tables that the Liberty stage says the run tried to build at one kit and corner; a
     missing or garbled list stops the histograms."""
+    from .pending import PendingError, read_left_out
+
     try:
-        attempted = json.loads(Path(path).read_text())["attempted"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ReportError(f"{path}: no list of the noise tables the run tried ({error!r})") from None
-    if not isinstance(attempted, list) or not all(isinstance(name, str) for name in attempted):
-        raise ReportError(f"{path}: attempted is not a list of tables")
-    return attempted
+        return read_left_out(path)[1]
+    except PendingError as error:
+        raise ReportError(str(error)) from None
 
 
 def noise_shares(path):
