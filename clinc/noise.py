@@ -36,8 +36,11 @@ BOUND = (5.0, 15e-3)
 HALF = 0.5
 HEIGHT_BOUND = (2.5, 7.5e-3)
 NO_FAILURE = 10.0
+FACE = 0.75
 LADDER = 0.85
 
+
+FIGURES = {"height": "height", "width": "width", "ratio": "peak-time ratio"}
 
 # the parts of a table's work, in the order in which a table runs them
 PHASES = ("rejection widths", "domain", "width extension", "immunity plane", "height axis", "plane refinement",
@@ -172,19 +175,43 @@ def pulse(time, excursion):
     return height, width, float((peak - start) / width)
 
 
-def shape_badness(pulse, interpolated, bound):
-    """Worst error of interpolated (height, width, ratio) against a run, as a multiple of the bound.
+def figure_misses(pulse, interpolated, bound):
+    """Error of each interpolated figure (height, width, ratio) against a run, as a multiple of the bound.
 
     Width and peak-time ratio are held to the bound's percentage, or to the share of the glitch that
-    the bound's floor represents, so that a shape error moves the glitch by no more than the floor."""
+    the bound's floor represents, so that a shape error moves the glitch by no more than the floor.
+    Below the floor a glitch has no shape to judge, so only its height is."""
     percent, floor = bound
     height, width, ratio = interpolated
-    worst = abs(height - pulse.height) / max(abs(pulse.height) * percent / 100, floor)
+    found = {"height": abs(height - pulse.height) / max(abs(pulse.height) * percent / 100, floor)}
     if pulse.height >= floor:
         share = max(percent / 100, floor / pulse.height)
-        worst = max(worst, abs(width - pulse.width) / (share * pulse.width),
-                    abs(ratio - pulse.ratio) / (share * pulse.ratio))
-    return worst
+        found["width"] = abs(width - pulse.width) / (share * pulse.width)
+        found["ratio"] = abs(ratio - pulse.ratio) / (share * pulse.ratio)
+    return found
+
+
+def shape_badness(pulse, interpolated, bound):
+    """Worst error of interpolated (height, width, ratio) against a run, as a multiple of the bound."""
+    return max(figure_misses(pulse, interpolated, bound).values())
+
+
+def weights(point, corners):
+    """Liberty's multilinear interpolation at a point as weights of the corners of its cell: linear in
+    every index value, also on axes whose points are placed geometrically."""
+    found = []
+    for corner in corners:
+        weight = 1.0
+        for k, value in enumerate(point):
+            low, high = min(c[k] for c in corners), max(c[k] for c in corners)
+            if high > low:
+                share = (value - low) / (high - low)
+                weight *= share if corner[k] == high else 1 - share
+        found.append(weight)
+    total = sum(found)
+    if not math.isclose(total, 1.0, rel_tol=1e-9):
+        raise NoiseError(f"corners {corners} do not span a cell around {point}")
+    return found
 
 
 class ArcTiming:
@@ -459,7 +486,7 @@ class Table:
         """Miss of the immunity at a midpoint. Immunity falls with width and rises with load, so where
         the neighbours lie within the bound of each other the miss is bounded without a search."""
         values = [self.immunity(*corner) for corner in corners]
-        estimate = sum(values) / len(values)
+        estimate = sum(w * v for w, v in zip(weights((width, load), corners), values))
         low, high = min(values), max(values)
         if math.isfinite(high):
             bound = (max(high - estimate, estimate - low) + HEIGHT_TOLERANCE) / band_bound(low)
@@ -496,15 +523,19 @@ class Table:
             safe_side = True
         else:
             safe_side = self.glitch.run(width, height / ACCURATE, load).failed
-        table = [sum(getattr(pulse, name) for pulse in found) / len(found) for name in ("height", "width", "ratio")]
+        share = weights((width, height, load), corners)
+        table = [sum(w * getattr(pulse, name) for w, pulse in zip(share, found)) for name in ("height", "width", "ratio")]
         if safe_side:
-            miss = max(run.height - table[0], 0.0) / band_bound(run.height)
+            figures = {"height": max(run.height - table[0], 0.0) / band_bound(run.height)}
             rule = "safe-side"
         else:
-            miss = shape_badness(run, table, BOUND)
+            figures = figure_misses(run, table, BOUND)
             rule = "accuracy"
-        return miss, (f"a {height:.4g} V glitch of {width:.4g} s at {load:.4g} F gives {run.height * 1e3:.1f} mV "
-                      f"where the grid reads {table[0] * 1e3:.1f} mV ({rule} band)")
+        figure = max(figures, key=figures.get)
+        return figures[figure], (f"a {height:.4g} V glitch of {width:.4g} s at {load:.4g} F gives "
+                                 f"{run.height * 1e3:.1f} mV, {run.width:.4g} s wide, peak at {run.ratio:.3f}, where "
+                                 f"the grid reads {table[0] * 1e3:.1f} mV, {table[1]:.4g} s, {table[2]:.3f} "
+                                 f"({rule} band, {FIGURES[figure]} misses most)")
 
     def edge(self, axis, a, b, other, propagation):
         """Miss and note of the midpoint of one interval at one grid value of the other axes, cached."""
@@ -523,25 +554,37 @@ class Table:
             middle = (a + b) / 2
             found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], [(width, load)])
         elif axis == "width":
-            middle = self.middle(a, b)
             if propagation:
                 height, load = other
-                found = self.propagation_miss(middle, height, load, [(a, height, load), (b, height, load)],
-                                              [(a, load), (b, load)])
+                found = self.plane_edge(lambda x: (x, height, load), a, b, [(a, load), (b, load)])
             else:
                 (load,) = other
-                found = self.immunity_miss(middle, load, [(a, load), (b, load)])
+                found = self.immunity_miss(self.middle(a, b), load, [(a, load), (b, load)])
         else:
-            middle = self.middle(a, b)
             if propagation:
                 width, height = other
-                found = self.propagation_miss(width, height, middle, [(width, height, a), (width, height, b)],
-                                              [(width, a), (width, b)])
+                found = self.plane_edge(lambda x: (width, height, x), a, b, [(width, a), (width, b)])
             else:
                 (width,) = other
-                found = self.immunity_miss(width, middle, [(width, a), (width, b)])
+                found = self.immunity_miss(width, self.middle(a, b), [(width, a), (width, b)])
         self.misses[key] = found
         return found
+
+    def switching(self, point, a, b):
+        """True where the glitch fails at one end of a width or load interval and not at the other."""
+        return self.glitch.run(*point(a)).failed != self.glitch.run(*point(b)).failed
+
+    def plane_edge(self, point, a, b, plane):
+        """Miss of a width or load interval at one height and one value of the other plane axis.
+
+        Where the output switches inside the interval, the figures bend hardest next to its ends, which
+        a midpoint alone does not see, so the midpoints of both halves are judged as well."""
+        corners = [point(a), point(b)]
+        middle = self.middle(a, b)
+        places = [middle]
+        if self.switching(point, a, b):
+            places += [self.middle(a, middle), self.middle(middle, b)]
+        return max((self.propagation_miss(*point(x), corners, plane) for x in places), key=lambda item: item[0])
 
     def held(self, axis, a, b, other, propagation):
         """Miss of an edge at every other grid value of its lattice axis, taken as the greater of its two
@@ -558,6 +601,10 @@ class Table:
         k = bisect.bisect_left(values, value)
         if k % 2 == 0 or not k < len(values) - 1 or values[k] != value:
             return None
+        if propagation and axis != "height":
+            fixed = dict(zip(("height", "load") if axis == "width" else ("width", "height"), other))
+            if self.switching(lambda x: (fixed.get("width", x), fixed["height"], fixed.get("load", x)), a, b):
+                return None
         found = []
         for side in (values[k - 1], values[k + 1]):
             near = tuple(side if j == position else item for j, item in enumerate(other))
@@ -596,6 +643,44 @@ class Table:
         self.misses[key] = found
         return found
 
+    def faces(self, span, propagation):
+        """Direct misses at the centre of a cell and at the centre of each of its faces, worst first.
+
+        Edge misses of opposite sign cancel at a centre, so the faces are run as well: on a face the
+        axis that it lies across drops out of the interpolation."""
+        names = list(span)
+        middles = {name: (sum(span[name]) / 2 if name == "height" else self.middle(*span[name])) for name in names}
+        points = [dict(middles)]
+        for name in names:
+            for end in span[name]:
+                points.append({**middles, name: end})
+        found = []
+        for point in points:
+            key = ("face", propagation, tuple(point[name] for name in names))
+            if key not in self.misses:
+                if propagation:
+                    self.glitch.account.phase = "plane refinement"
+                ranges = [span[name] if point[name] == middles[name] else (point[name],) for name in names]
+                corners = list(itertools.product(*ranges))
+                if propagation:
+                    plane = sorted({(w, load) for w, _, load in corners})
+                    self.misses[key] = self.propagation_miss(point["width"], point["height"], point["load"],
+                                                             corners, plane)
+                else:
+                    self.misses[key] = self.immunity_miss(point["width"], point["load"], corners)
+            found.append(self.misses[key])
+        return sorted(found, key=lambda item: -item[0])
+
+    def stands(self, found, span, propagation):
+        """A cell whose axis misses add up to more than the bound stands when no edge midpoint misses by
+        more than the bound and its centre and face centres, run, each miss by at most FACE of it.
+        Returns the worst miss that stops it, or None."""
+        edges = max(found.values(), key=lambda item: item[0])
+        if edges[0] > 1:
+            return edges
+        worst = self.faces(span, propagation)[0]
+        return worst if worst[0] > FACE else None
+
     @staticmethod
     def settled(found):
         """True when neighbours alone bound the miss, because the output glitch grows with height and
@@ -631,7 +716,7 @@ class Table:
     def worst(self, propagation=None):
         """The worst miss judged so far, of the propagation or the immunity grid when one is named."""
         found = [value for key, value in self.misses.items()
-                 if propagation is None or (key[-1] is not None if key[0] == "centre" else key[0] == propagation)]
+                 if propagation is None or {"centre": key[-1] is not None, "face": key[1]}.get(key[0], key[0]) == propagation]
         if not found:
             return "no midpoint was judged"
         miss, note = max(found, key=lambda item: item[0])
@@ -668,10 +753,15 @@ class Table:
                         continue
                     stopped = sum(miss for name, miss in misses.items() if name in self.capped)
                     if stopped > 1 or not open_axes or max(open_axes.values()) <= 0:
-                        miss, note = max([*found.values(), (centre, centre_note)], key=lambda item: item[0])
-                        raise GridError(f"the {' and '.join(self.capped)} axis stops at {MAX_POINTS} points and "
-                                        f"the misses of a cell add up to {sum(misses.values()):.2f} times the "
-                                        f"bound; worst there: {note}, {miss:.2f} times the bound")
+                        # no open axis can bring the sum down, so the cell is judged by direct runs
+                        stopping = self.stands(found, span, propagation)
+                        if stopping is None:
+                            continue
+                        miss, note = stopping
+                        raise GridError(f"the {' and '.join(self.capped)} axis stops at {MAX_POINTS} points, the "
+                                        f"misses of a cell add up to {sum(misses.values()):.2f} times the bound, "
+                                        f"and its edges, centre and faces do not stand; worst there: {note}, "
+                                        f"{miss:.2f} times the bound")
                     wanted = [max(open_axes, key=open_axes.get)]
                 for name in wanted:
                     worst = max(open_axes[name], centre)
@@ -828,8 +918,13 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
         entry["propagation"] = table.propagation_tables()
     except (SearchFailed, GridError, SimulationFailed) as error:
         failed.append({"what": f"{pin}-{output}/propagated_noise_{entry['output_rest']}", "reason": str(error)})
-    notes += [f"the {name} axis stopped at {MAX_POINTS} points, and every cell holds the sum of its axis misses "
-              f"to the bound; the worst miss left along it: {worst}" for name, worst in table.capped.items()]
+    if "propagation" in entry:
+        held = (f"in every cell the axis misses add up to at most the bound, or no edge misses by more than the "
+                f"bound and the centre and face centres, run, by at most {FACE:g} of it")
+    else:
+        held = "the propagation tables were left out, with the miss that stopped them in the left-out list"
+    notes += [f"the {name} axis stopped at {MAX_POINTS} points, and {held}; the worst miss left along it: {worst}"
+              for name, worst in table.capped.items()]
     if notes:
         entry["notes"] = notes
     return entry

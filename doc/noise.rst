@@ -95,7 +95,12 @@ Grids
 -----
 
 Every midpoint is judged by the rule of the band its height lies in, against half of that rule's
-bound, and its miss is kept as a multiple of the full bound.
+bound, and its miss is kept as a multiple of the full bound.  The grid reads a midpoint the way a
+Liberty reader does, linearly in every index value between the corners of its cell, also where the
+points of an axis are placed geometrically.  At the geometric midpoint of 0.1 ns and 0.4 ns the
+reader takes two thirds of the value at 0.1 ns, not the mean of the two.  The figure that misses
+most (height, width or peak-time ratio) is named in the midpoint's note, so a table that is left
+out says which figure held it.
 
 =================================  =================================  ==============================
 band                               rule                               miss at a midpoint
@@ -143,9 +148,14 @@ and the midpoint is in the safe-side band.
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound
 must then hold the sum of its axis misses (and its centre) to the full bound, and the open axes
-refine until it does.  A cell whose stopped axes alone miss by more than the bound, or whose axes
-have all stopped, leaves the table out with its worst miss, named in ``failed``.  A table that was
-written with a stopped axis carries a note in the library comment.  When the plane gains a point
+refine until it does.  The sum is a bound and not a measurement.  Where the stopped axes alone miss
+by more than the bound, or no open axis is left that misses at all, the cell is judged by direct
+runs instead.  Its centre and the centres of its six faces (four edges in the immunity plane) are
+run, and the cell stands when each of them misses by at most three quarters of the bound and no
+edge midpoint of the cell misses by more than the full bound.  The faces are needed because edge
+misses of opposite sign cancel at the centre.  A cell that does not stand either leaves the table
+out with its worst miss, named in ``failed``.  A table that was written with a stopped axis carries
+a note in the library comment, and so does one whose propagation tables were left out.  When the plane gains a point
 whose immunity is a new greatest one within the rail, the height axis gains it as its last point,
 and a full height axis moves its last point up to it.
 

@@ -1,4 +1,5 @@
 import importlib.util
+import itertools
 import math
 from pathlib import Path
 
@@ -252,11 +253,11 @@ def test_characterise_records_a_pin_without_timing():
 
 # grids of the propagation tables
 
-def surface(scale, immunity=10.0):
+def surface(scale, immunity=10.0, bend=0.0):
     spec = importlib.util.spec_from_file_location("surface", CASES / "surface.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    table = noise.Table(module.Surface(scale, immunity), [1e-10, 2e-10, 4e-10], [1e-15, 1e-14])
+    table = noise.Table(module.Surface(scale, immunity, bend=bend), [1e-10, 2e-10, 4e-10], [1e-15, 1e-14])
     table.refine_immunity()
     table.top = lambda: 1.0
     return table
@@ -269,18 +270,19 @@ def test_a_height_axis_that_needs_31_points_leaves_the_table_out_with_its_miss(m
     assert len(unbounded.heights) == 31 and not unbounded.capped
     monkeypatch.setattr(noise, "MAX_POINTS", 16)
     table = surface(0.11)
-    with pytest.raises(GridError, match=r"height axis stops at 16 points .* times the bound; worst there: a [0-9.]+ V glitch"):
+    with pytest.raises(GridError, match=r"height axis stops at 16 points, .* do not stand; worst there: a [0-9.]+ V glitch"):
         table.refine_propagation()
     assert len(table.heights) == 16
 
 
 def test_a_stopped_height_axis_is_met_by_refining_the_others(monkeypatch):
+    # the output bends in width, so Liberty's linear reading between widths misses and the width axis can refine
     monkeypatch.setattr(noise, "MAX_POINTS", 40)
-    unbounded = surface(0.12)
+    unbounded = surface(0.12, bend=2.0)
     unbounded.refine_propagation()
     assert len(unbounded.heights) == 30
     monkeypatch.setattr(noise, "MAX_POINTS", 16)
-    table = surface(0.12)
+    table = surface(0.12, bend=2.0)
     table.refine_propagation()
     assert list(table.capped) == ["height"] and len(table.heights) == 16
     assert len(table.widths) * len(table.loads) > len(unbounded.widths) * len(unbounded.loads)
@@ -377,21 +379,40 @@ def plane_table(left, right, middle=None):
     return table
 
 
-@pytest.mark.parametrize("left, right", [(0.60, 0.62), (0.62, 0.60)])
+# at 0.2 ns, a third of the way from 0.1 ns to 0.4 ns, a reader takes two thirds of the left immunity, so the
+# farther neighbour lies two thirds of their difference away and the bound is just past half at 19.5 mV apart
+
+@pytest.mark.parametrize("left, right", [(0.60, 0.6194), (0.6194, 0.60)])
 def test_immunity_midpoint_bounded_by_its_neighbours_is_not_searched(left, right):
     table = plane_table(left, right)
     table.glitch.immunity_near = lambda *args: pytest.fail("no search is needed")
     miss, note = table.immunity_miss(2e-10, 1e-15, [(1e-10, 1e-15), (4e-10, 1e-15)])
-    assert miss == pytest.approx((0.01 + noise.HEIGHT_TOLERANCE) / 0.030)
-    assert "bounded by its neighbours" in note
+    assert miss == pytest.approx((2 * 0.0194 / 3 + noise.HEIGHT_TOLERANCE) / 0.030)
+    assert miss < noise.HALF and "bounded by its neighbours" in note
 
 
-@pytest.mark.parametrize("left, right", [(0.60, 0.627), (0.627, 0.60)])
+@pytest.mark.parametrize("left, right", [(0.60, 0.6196), (0.6196, 0.60)])
 def test_immunity_midpoint_just_past_the_bound_is_searched(left, right):
     table = plane_table(left, right, middle=0.70)
     miss, note = table.immunity_miss(2e-10, 1e-15, [(1e-10, 1e-15), (4e-10, 1e-15)])
-    assert miss == pytest.approx((0.70 - 0.6135) / 0.035)
+    assert miss == pytest.approx((0.70 - (2 * left + right) / 3) / 0.035)
     assert "700.0 mV" in note
+
+
+def test_immunity_midpoint_is_read_linearly_in_width():
+    # a geometric midpoint read as the mean of its neighbours would see no miss on a line in log width
+    table = plane_table(0.60, 0.80, middle=0.70)
+    miss, note = table.immunity_miss(2e-10, 1e-15, [(1e-10, 1e-15), (4e-10, 1e-15)])
+    assert miss == pytest.approx((0.70 - 0.60 - 0.20 / 3) / 0.035)
+    assert "grid reads 666.7 mV" in note
+
+
+def test_reader_weights_of_an_edge_and_a_cell():
+    assert noise.weights((2.0,), [(1.0,), (4.0,)]) == pytest.approx([2 / 3, 1 / 3])
+    found = noise.weights((2.0, 0.5, 3.0), list(itertools.product((1.0, 4.0), (0.0, 1.0), (3.0,))))
+    assert found == pytest.approx([1 / 3, 1 / 3, 1 / 6, 1 / 6])
+    with pytest.raises(noise.NoiseError, match="do not span a cell"):
+        noise.weights((2.0, 0.5), [(1.0, 0.0), (4.0, 0.0), (1.0, 1.0)])
 
 
 def test_new_grid_point_is_searched_around_its_neighbours():
@@ -405,9 +426,10 @@ def test_new_grid_point_is_searched_around_its_neighbours():
     assert table.neighbours(4e-10, 1e-15) is None
 
 
-def band_midpoint(immunities, edge_fails, run_height=0.23 - 0.0076, run_fails=False):
-    # corners of 0.2 V and 0.26 V at 0.5 V around a width midpoint; the run under the table misses only
-    # by the accuracy rule, and the midpoint's band is open where its neighbours' immunities straddle 0.625 V
+def band_midpoint(immunities, edge_fails, run_height=0.2 + (math.sqrt(2) - 1) * 0.06 - 0.0076, run_fails=False):
+    # corners of 0.2 V and 0.26 V at 0.5 V around a width midpoint, which a reader takes at 0.2249 V; the run
+    # under the table misses only by the accuracy rule, and the midpoint's band is open where its neighbours'
+    # immunities straddle 0.625 V
     table = surface(0.16, 10.0)
     glitch = table.glitch
     for corner, output in ((1e-10, 0.2), (2e-10, 0.26)):
@@ -504,3 +526,105 @@ def test_table_names_take_the_input_rest_for_immunity_and_the_output_rest_for_pr
     names = noise.table_names(synthetic().cell(), "A", "Y", input_high)
     assert names == [f"A-Y/noise_immunity_{into}", f"A-Y/propagated_noise_{out}",
                      *(f"A-Y/propagated_noise_{figure}_{out}" for figure in ("height", "width", "peak_time_ratio"))]
+
+
+# cells whose axis misses add up to more than the bound
+
+SPAN = {"width": (1e-10, 4e-10), "height": (0.3, 0.5), "load": (1e-15, 4e-15)}
+MIDDLE = {"width": 2e-10, "height": 0.4, "load": 2e-15}
+CENTRE = tuple(MIDDLE.values())
+FACES = [tuple({**MIDDLE, name: end}.values()) for name in SPAN for end in SPAN[name]]
+
+
+def face_table(runs):
+    # every corner of the cell gives 0.2 V, so a reader gives 0.2 V anywhere in it and the 15 mV floor is the
+    # bound; runs moves the output at the centre or a face centre, keyed by its (width, height, load)
+    table = surface(0.16)
+    table.widths, table.heights, table.loads = list(SPAN["width"]), list(SPAN["height"]), list(SPAN["load"])
+    assert table.middle(*SPAN["width"]) == MIDDLE["width"] and table.middle(*SPAN["load"]) == MIDDLE["load"]
+    for corner in itertools.product(*SPAN.values()):
+        table.glitch.fixed[corner] = noise.Pulse(0.2, 1e-10, 0.5, False)
+    for point in [CENTRE, *FACES]:
+        table.glitch.fixed[point] = noise.Pulse(0.2 + runs.get(point, 0.0), 1e-10, 0.5, False)
+    return table
+
+
+def test_edges_that_cancel_at_the_centre_leave_a_face_that_stops_the_cell():
+    # width edges 0.5 of the bound above the run and load edges 0.5 below cancel at the centre, not on a face
+    table = face_table({CENTRE: 0.0, FACES[4]: 0.0165})
+    edges = {"width": (0.5, ""), "height": (0.7, ""), "load": (0.5, "")}
+    assert min(miss for miss, _ in table.faces(SPAN, True)) == 0.0
+    miss, note = table.stands(edges, SPAN, True)
+    assert miss == pytest.approx(1.1) and "at 1e-15 F gives 216.5 mV" in note
+
+
+@pytest.mark.parametrize("rise, stands", [(0.0112, True), (0.0113, False), (-0.0113, False)])
+def test_faces_within_three_quarters_of_the_bound_let_the_cell_stand(rise, stands):
+    table = face_table({point: rise for point in [CENTRE, *FACES]})
+    edges = {"width": (0.4, ""), "height": (0.4, ""), "load": (0.4, "")}
+    assert (table.stands(edges, SPAN, True) is None) == stands
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_an_edge_just_past_the_bound_stops_the_cell_whatever_its_faces(order):
+    table = face_table({})
+    edges = [(1.0, "at the bound"), (0.2, "small")]
+    assert table.stands({"width": edges[order], "height": (0.3, ""), "load": edges[1 - order]}, SPAN, True) is None
+    past = [(1.001, "past the bound"), (0.2, "small")]
+    miss, note = table.stands({"width": past[order], "height": (0.3, ""), "load": past[1 - order]}, SPAN, True)
+    assert miss == 1.001 and note == "past the bound"
+
+
+def test_a_stopped_cell_that_does_not_stand_leaves_the_table_out(monkeypatch):
+    monkeypatch.setattr(noise, "MAX_POINTS", 16)
+    table = surface(0.11)
+    with pytest.raises(GridError, match="its edges, centre and faces do not stand"):
+        table.refine_propagation()
+
+
+# intervals over which the output switches
+
+def switching_table(fails_at, misses):
+    # one wide width interval at 0.5 V and 1 fF, 0.2 V at its quiet end and 0.9 V where the glitch fails;
+    # misses sets the run at the midpoint and at the midpoints of both halves, as multiples of the bound
+    table = surface(0.16)
+    a, b, load = 1e-9, 1.6e-8, 1e-15
+    table.widths, table.loads = [a, b], [load]
+    ends = {a: 0.9 if fails_at == a else 0.2, b: 0.9 if fails_at == b else 0.2}
+    for width, output in ends.items():
+        table.glitch.fixed[(width, 0.5, load)] = noise.Pulse(output, 1e-10, 0.5, width == fails_at)
+        table.immunities[(width, load)] = 0.45 if width == fails_at else 0.55
+    middle = table.middle(a, b)
+    places = [middle, table.middle(a, middle), table.middle(middle, b)]
+    for width, miss in zip(places, misses):
+        share = (width - a) / (b - a)
+        reader = (1 - share) * ends[a] + share * ends[b]
+        run = reader / (1 - 0.05 * miss) if reader >= 0.3 else reader + 0.015 * miss
+        table.glitch.fixed[(width, 0.5, load)] = noise.Pulse(run, 1e-10, 0.5, False)
+    found = table.plane_edge(lambda x: (x, 0.5, load), a, b, [(a, load), (b, load)])
+    return found, places
+
+
+@pytest.mark.parametrize("fails_at", [1.6e-8, 1e-9])
+def test_interval_over_which_the_output_switches_is_judged_at_the_middles_of_its_halves(fails_at):
+    # the bend lies next to the quiet end, where the midpoint alone reads within half the bound
+    quiet = [0.4, 0.8, 0.0] if fails_at == 1.6e-8 else [0.4, 0.0, 0.8]
+    (miss, note), places = switching_table(fails_at, quiet)
+    near = places[1] if fails_at == 1.6e-8 else places[2]
+    assert miss == pytest.approx(0.8, rel=1e-3) and f"glitch of {near:.4g} s" in note
+    (miss, note), _ = switching_table(fails_at, [0.4, 0.0, 0.0])
+    assert miss == pytest.approx(0.4, rel=1e-3)
+
+
+def test_interval_without_a_switch_is_judged_at_its_midpoint_alone():
+    table = surface(0.16)
+    a, b, load = 1e-9, 1.6e-8, 1e-15
+    table.widths, table.loads = [a, b], [load]
+    for width in (a, b):
+        table.glitch.fixed[(width, 0.5, load)] = noise.Pulse(0.2, 1e-10, 0.5, False)
+        table.immunities[(width, load)] = 0.55
+    widths = []
+    run = table.glitch.run
+    table.glitch.run = lambda width, height, load: widths.append(width) or run(width, height, load)
+    table.plane_edge(lambda x: (x, 0.5, load), a, b, [(a, load), (b, load)])
+    assert set(widths) == {a, b, table.middle(a, b)}
