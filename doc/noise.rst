@@ -145,6 +145,16 @@ at or above its immunity and has none either.  Where the neighbours leave the ba
 the band's edge (the height over 0.8) tells it: if that run fails, the immunity lies at or below it
 and the midpoint is in the safe-side band.
 
+A width or load interval over which the output switches, because the glitch fails at one end and
+not at the other, is judged at the midpoints of its two halves as well as at its own midpoint, and
+it is never held by its neighbours.  Next to the quiet end of such an interval the output height
+rises steeply with width and then bends, so a straight reading between the ends falls below the
+run there while the midpoint still reads within half the bound.  The full run of 6133fd651211
+wrote sky130 nand3_4 C at rest high at hh with its last width interval from 29.5 ns to 117.3 ns
+and the glitch failing at 117 ns.  A 1.066 V glitch of 42.9 ns at 354 fF then read 533.4 mV
+against 563.6 mV run, 1.07 times the safe-side bound.  With the reader's weights at the midpoints
+the width axis gains 14.8 ns and 58.8 ns there, and the same point reads 561.4 mV.
+
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound
 must then hold the sum of its axis misses (and its centre) to the full bound, and the open axes

@@ -628,3 +628,28 @@ def test_interval_without_a_switch_is_judged_at_its_midpoint_alone():
     table.glitch.run = lambda width, height, load: widths.append(width) or run(width, height, load)
     table.plane_edge(lambda x: (x, 0.5, load), a, b, [(a, load), (b, load)])
     assert set(widths) == {a, b, table.middle(a, b)}
+
+
+@pytest.mark.parametrize("left_out", [False, True])
+def test_note_of_a_stopped_axis_says_whether_the_propagation_tables_were_written(monkeypatch, left_out):
+    refine = noise.Table.refine_propagation
+
+    def stopped(table):
+        refine(table)
+        table.capped["height"] = "a 0.5 V glitch misses, 1.20 times the bound"
+        if left_out:
+            raise GridError("the height axis stops at 16 points")
+
+    monkeypatch.setattr(noise.Table, "refine_propagation", stopped)
+    model = synthetic()
+    failed = []
+    entry = noise.characterise_pin(model.Bench(), model.cell(), "A", "Y", {}, False, model.timing(),
+                                   [1e-15, 2e-15], Thresholds(), failed)
+    (note,) = [note for note in entry["notes"] if "stopped at" in note]
+    assert ("propagation" not in entry) == left_out
+    if left_out:
+        assert "the propagation tables were left out" in note and "every cell" not in note
+        assert failed[-1]["reason"] == "the height axis stops at 16 points"
+    else:
+        assert "face centres, run, by at most 0.75 of it" in note
+    assert note.endswith("1.20 times the bound")
