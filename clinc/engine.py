@@ -75,6 +75,30 @@ def batch(corner, folder, name, deck):
     return text
 
 
+def stepped_op(corner, folder, name, deck, commands, names):
+    """Operating point of a deck by source stepping alone, in a batch run of its own after the given commands;
+    returns the named vectors."""
+    control = [*commands, "option gminsteps=0", "op", "set numdgt=12", f"print {' '.join(names)}", "quit"]
+    body, end = deck.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise SimulationFailed(f"{name}: the deck does not close with .end")
+    text = batch(corner, folder, name, "\n".join([body, ".control", *control, ".endc", ".end", ""]))
+    found = {}
+    for vector in names:
+        match = re.search(rf"^{re.escape(vector.lower())}\s*=\s*(\S+)\s*$", text, re.M)
+        if match is None:
+            raise SimulationFailed(f"{name}: the op by source stepping printed no {vector}")
+        found[vector] = float(match.group(1))
+    return found
+
+
+def alter_command(name, value):
+    if isinstance(value, (list, tuple, np.ndarray)):
+        points = " ".join(f"{v:.7g}" for v in value)
+        return f"alter @{name}[pwl] = [ {points} ]"
+    return f"alter {name} = {value:.9g}"
+
+
 class Session:
     """One libngspice instance, holding one deck at a time."""
 
@@ -117,11 +141,7 @@ class Session:
         self.load_seconds += time.perf_counter() - start
 
     def alter(self, name, value):
-        if isinstance(value, (list, tuple, np.ndarray)):
-            points = " ".join(f"{v:.7g}" for v in value)
-            self.command(f"alter @{name}[pwl] = [ {points} ]")
-        else:
-            self.command(f"alter {name} = {value:.9g}")
+        self.command(alter_command(name, value))
 
     def _vectors(self, names):
         plot = self.ngspice.plot(None, self.ngspice.last_plot)

@@ -4,7 +4,8 @@ from string import Template
 
 import numpy as np
 
-from .engine import DECKS, OPTIONS, options
+from .cells import when
+from .engine import DECKS, OPTIONS, SimulationFailed, alter_command, options, stepped_op
 from .measure import integral
 
 WITNESS = {
@@ -105,17 +106,34 @@ class Bench:
         """Power from every source at one input state, with gmin lowered so that it does not dominate."""
         self.state(values)
         names = [f"i({source(name)})" for name in [*self.cell.supplies, *self.cell.inputs]]
-        self.session.command(f"option gmin={LEAKAGE_GMIN:g}")
+        # source stepping is left out here because it would leave every node shunted for the rest of the session
+        self.session.command(f"option gmin={LEAKAGE_GMIN:g} srcsteps=0")
         try:
             currents = self.session.op(names)
+        except SimulationFailed as error:
+            currents = self._stepped_leakage(values, names, error)
         finally:
-            self.session.command(f"option gmin={OPTIONS['gmin']}")
+            self.session.command(f"option gmin={OPTIONS['gmin']} srcsteps=1")
         power = 0.0
         for port in self.cell.supplies:
             power -= self.level(port) * currents[f"i({source(port)})"]
         for pin, value in values.items():
             power -= (self.vdd if value else 0.0) * currents[f"i({source(pin)})"]
         return power
+
+    def _stepped_leakage(self, values, names, failure):
+        # ngspice leaves its diagonal gmin at the device gmin after source stepping, so this attempt is a batch run
+        commands = [f"option gmin={LEAKAGE_GMIN:g}"]
+        for pin, high in values.items():
+            level = self.vdd if high else 0.0
+            commands.append(alter_command(source(pin), [0.0, level, 1.0, level]))
+        name = "leakage_" + "".join("1" if high else "0" for high in values.values())
+        try:
+            currents = stepped_op(self.corner, self.session.folder / "stepped", name, self.deck, commands, names)
+        except SimulationFailed as error:
+            raise SimulationFailed(f"{failure}; by source stepping, {error}") from None
+        print(f"leakage {when(values)}: operating point by source stepping, after {failure}", flush=True)
+        return currents
 
     def witness(self):
         numbers = WITNESS[self.corner.kit.name]
