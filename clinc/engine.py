@@ -76,8 +76,8 @@ def batch(corner, folder, name, deck):
 
 
 def stepped_op(corner, folder, name, deck, commands, names):
-    """Operating point of a deck by source stepping alone, in a batch run of its own after the given commands;
-    returns the named vectors."""
+    """Operating point of a deck in a batch run of its own, where a failed Newton run goes straight to source
+    stepping; the commands go ahead of the op."""
     control = [*commands, "option gminsteps=0", "op", "set numdgt=12", f"print {' '.join(names)}", "quit"]
     body, end = deck.rstrip().rsplit("\n", 1)
     if end.strip().lower() != ".end":

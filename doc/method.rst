@@ -170,7 +170,27 @@ output).  The energy is written as ``rise_power`` or ``fall_power`` by the edge 
 
 Leakage is the power from every source at an operating point for each input state, with gmin
 lowered to 1e-15 S, and is written with ``when`` for every state.  ``cell_leakage_power`` is
-their mean.  Pin capacitance is the charge drawn from the input source over the swing, for a
+their mean.
+
+The operating point is first sought in the cell's session by ngspice's Newton run and its gmin
+stepping.  Source stepping is turned off there (``srcsteps=0``), because ngspice leaves a shunt of
+the device gmin on every node after it, which would change every later run of the session.  A
+state that fails in the session is solved once more in a batch run of the same deck
+(``engine.stepped_op``), with the same gmin and ``gminsteps=0``, so that ngspice goes from the
+Newton run straight to source stepping.  If that run fails too, the cell fails and no value is
+written.  The states that converge in the session are not affected.
+
+Only sky130_fd_sc_hd__nand3_4 at fs in state ``!A&B&!C`` takes the batch run among the built
+cells and corners.  The B devices connect two stack nodes, which are held only by the off A and C
+devices and settle at 55 mV.  The Newton run from the starting guess needs 148 iterations at 1e-15 S,
+more than the limit of 100.  Dynamic gmin stepping then reaches a node shunt of 1e-15 S but fails
+when the shunt is removed, and the run is failed on that warning although the true gmin stepping
+that follows completes.  Source stepping gives 30.0229 fW, the same value to 12 digits as the
+true gmin stepping.  The run that shows it is ``python -m clinc run --kit sky130 --cell
+sky130_fd_sc_hd__nand3_4 --corner fs --timing-only --jobs 2`` at commit 3908df8, with its
+figures in ``doc/results.rst`` (Leakage operating point of nand3_4 at fs).
+
+Pin capacitance is the charge drawn from the input source over the swing, for a
 rising and a falling edge at the first slew and load index with the output switching.
 
 Second simulations

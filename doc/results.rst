@@ -10,6 +10,36 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
 The sections below run from the newest run to the oldest.
 
+Leakage operating point of nand3_4 at fs
+----------------------------------------
+
+Measured by ``python -m clinc run --kit sky130 --cell sky130_fd_sc_hd__nand3_4 --cell
+sky130_fd_sc_hd__nand2_1 --cell sky130_fd_sc_hd__inv_1 --corner fs --timing-only --jobs 2`` at
+commit 3908df8, then the same for buf_1, ``python -m clinc liberty --kit sky130 --corner fs`` and
+``python -m clinc verify second --kit sky130 --corner fs``.  Every leakage state of nand3_4 was
+written, and the fs library holds the cell.  State ``!A&B&!C`` took the batch run by source
+stepping, and the other states converged in the session.
+
+=========  =============  =======================  =====
+state      library (fW)   second simulation (fW)   error
+=========  =============  =======================  =====
+!A&!B&!C   24.0105        24.0042                  0.03%
+!A&!B&C    26.2056        26.2040                  0.01%
+!A&B&!C    30.0229        30.0572                  0.11%
+!A&B&C     112.527        112.543                  0.01%
+A&!B&!C    52.1473        52.1848                  0.07%
+A&!B&C     112.819        112.819                  0.00%
+A&B&!C     135.342        135.2465                 0.07%
+A&B&C      35,483         35,483                   0.00%
+=========  =============  =======================  =====
+
+The second simulation of the whole fs library passed with 40 figures.  The shards of nand2_1 and
+inv_1 from this run are equal in every leakage value and every table to those of ``python -m clinc
+run --kit sky130 --cell sky130_fd_sc_hd__nand2_1 --cell sky130_fd_sc_hd__inv_1 --corner fs
+--timing-only --jobs 2`` at the parent commit 031ef81.  A script that ran ``Bench.leakage`` for
+every state of the seven cells at the five corners, once with the code of 031ef81 and once with
+3908df8, gave the same 119 values to the last digit, and the state above only with 3908df8.
+
 Benchmark against fc65c44
 -------------------------
 
