@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from clinc.engine import DECKS, Progress, Session, SimulationFailed, Supervisor, batch, options, settings
+from clinc.engine import (DECKS, Progress, Session, SimulationFailed, Supervisor, batch, options, settings,
+                          stepped_op)
 from clinc.measure import crossing
 
 CASES = Path(__file__).parent / "cases" / "core"
@@ -21,6 +22,24 @@ BROKEN_DECK = """rc low-pass with an unknown subcircuit
 v1 in 0 pwl(0 0 1n 1)
 x1 in out nosuch
 c1 out 0 1n
+.end
+"""
+
+
+DIODE_DECK = """diode behind a resistor
+v1 in 0 1
+r1 in out 10k
+d1 out 0 dfwd
+.model dfwd d is=1e-14
+.option reltol=1e-7
+.end
+"""
+
+# two sources that hold one node at different voltages have no operating point by any method
+CLASHING_DECK = """two sources on one node
+v1 a 0 1
+v2 a 0 2
+r1 a 0 1k
 .end
 """
 
@@ -206,3 +225,40 @@ def test_records_hold_every_attempt_with_its_cpu(tmp_path, work):
     lines = path.read_text().splitlines()
     assert lines[0] == "name,kind,worker,attempt,status,start,end,cpu_seconds,max_rss_kb"
     assert len(lines) == 4 and any(line.startswith("nand3,") and line.endswith(",,") for line in lines)
+
+
+# source stepping in a batch run
+
+def test_stepped_op_agrees_with_newton(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    session = Session(TestCorner(), tmp_path / "session")
+    session.load(DIODE_DECK)
+    newton = session.op(["v(out)", "i(v1)"])
+
+    # noopiter skips the Newton run, so that the solution comes from source stepping
+    stepped = stepped_op(TestCorner(), tmp_path / "stepped", "diode", DIODE_DECK, ["option noopiter"],
+                         ["v(out)", "i(v1)"])
+    assert "Source stepping completed" in (tmp_path / "stepped" / "diode.out").read_text()
+    assert 0.5 < stepped["v(out)"] < 0.8
+    for name in newton:
+        assert stepped[name] == pytest.approx(newton[name], rel=1e-5)
+
+
+def test_stepped_op_takes_the_commands_first(tmp_path):
+    stepped = stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK, ["alter v1 = 0"], ["v(out)"])
+    assert abs(stepped["v(out)"]) < 1e-9
+
+
+def test_stepped_op_without_a_solution_fails(tmp_path):
+    with pytest.raises(SimulationFailed, match="singular matrix|source stepping failed"):
+        stepped_op(TestCorner(), tmp_path, "clash", CLASHING_DECK, [], ["v(a)"])
+
+
+def test_stepped_op_of_a_missing_vector_fails(tmp_path):
+    with pytest.raises(SimulationFailed, match="printed no"):
+        stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK, [], ["v(out)", "v(nowhere)"])
+
+
+def test_stepped_op_of_a_deck_without_an_end_fails(tmp_path):
+    with pytest.raises(SimulationFailed, match="does not close with .end"):
+        stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK.replace(".end\n", ""), [], ["v(out)"])

@@ -1,81 +1,16 @@
 import os
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 from clinc import cells, corners
-from clinc.engine import Session, SimulationFailed, batch, stepped_op
+from clinc.engine import Session, SimulationFailed, batch
 from clinc.testbench import LEAKAGE_GMIN, Bench, source
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "leakage"
 NAND3 = "sky130_fd_sc_hd__nand3_4"
 
-DIODE_DECK = """diode behind a resistor
-v1 in 0 1
-r1 in out 10k
-d1 out 0 dfwd
-.model dfwd d is=1e-14
-.option reltol=1e-7
-.end
-"""
-
-# two sources that hold one node at different voltages have no operating point by any method
-CLASHING_DECK = """two sources on one node
-v1 a 0 1
-v2 a 0 2
-r1 a 0 1k
-.end
-"""
-
-
-@dataclass(frozen=True)
-class TestCorner:
-    __test__ = False
-
-    init: tuple = ()
-    vdd: float = 1.8
-
-
-# source stepping in a batch run
-
-def test_stepped_op_agrees_with_newton(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    session = Session(TestCorner(), tmp_path / "session")
-    session.load(DIODE_DECK)
-    newton = session.op(["v(out)", "i(v1)"])
-
-    # noopiter skips the Newton run, so that the solution comes from source stepping
-    stepped = stepped_op(TestCorner(), tmp_path / "stepped", "diode", DIODE_DECK, ["option noopiter"],
-                         ["v(out)", "i(v1)"])
-    assert "Source stepping completed" in (tmp_path / "stepped" / "diode.out").read_text()
-    assert 0.5 < stepped["v(out)"] < 0.8
-    for name in newton:
-        assert stepped[name] == pytest.approx(newton[name], rel=1e-5)
-
-
-def test_stepped_op_takes_the_commands_first(tmp_path):
-    stepped = stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK, ["alter v1 = 0"], ["v(out)"])
-    assert abs(stepped["v(out)"]) < 1e-9
-
-
-def test_stepped_op_without_a_solution_fails(tmp_path):
-    with pytest.raises(SimulationFailed, match="singular matrix|source stepping failed"):
-        stepped_op(TestCorner(), tmp_path, "clash", CLASHING_DECK, [], ["v(a)"])
-
-
-def test_stepped_op_of_a_missing_vector_fails(tmp_path):
-    with pytest.raises(SimulationFailed, match="printed no"):
-        stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK, [], ["v(out)", "v(nowhere)"])
-
-
-def test_stepped_op_of_a_deck_without_an_end_fails(tmp_path):
-    with pytest.raises(SimulationFailed, match="does not close with .end"):
-        stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK.replace(".end\n", ""), [], ["v(out)"])
-
-
-# the state of sky130_fd_sc_hd__nand3_4 at fs whose Newton run fails at the leakage gmin
 
 @pytest.fixture(scope="module")
 def nand3(tmp_path_factory):
@@ -88,6 +23,7 @@ def nand3(tmp_path_factory):
     os.chdir(here)
 
 
+# the state whose Newton run fails at the leakage gmin at fs
 STUCK = {"A": False, "B": True, "C": False}
 EASY = {"A": False, "B": True, "C": True}
 
@@ -113,7 +49,8 @@ def test_nand3_leakage_by_source_stepping_matches_a_longer_newton_run(nand3):
     body = bench.deck.rstrip().rsplit("\n", 1)[0]
     control = [f"option gmin={LEAKAGE_GMIN:g} itl1=200", f"alter @{source('B')}[pwl] = [ 0 1.8 1 1.8 ]", "op",
                "set numdgt=12", f"print {' '.join(names)}"]
-    text = batch(bench.corner, folder / "reference", "reference", "\n".join([body, ".control", *control, ".endc", ".end"]))
+    deck = "\n".join([body, ".control", *control, ".endc", ".end"])
+    text = batch(bench.corner, folder / "reference", "reference", deck)
     assert "stepping" not in text
     currents = {name: float(text.split(f"{name} = ")[1].split()[0]) for name in names}
     reference = -1.8 * (currents["i(vvpwr)"] + currents["i(vvpb)"] + currents["i(vb)"])
