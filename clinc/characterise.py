@@ -41,9 +41,12 @@ def _setting(root, kit_name, corner_name, cell_name):
     return corner, shipped, netlist, cell, thresholds
 
 
+def part_name(pin, output, input_high):
+    return f"{pin}-{output}_{'high' if input_high else 'low'}"
+
+
 def part_path(root, kit_name, corner_name, cell, pin, output, input_high):
-    rest = "high" if input_high else "low"
-    return shard_path(root, kit_name, corner_name, cell).with_suffix("") / f"{pin}-{output}_{rest}.json"
+    return shard_path(root, kit_name, corner_name, cell).with_suffix("") / f"{part_name(pin, output, input_high)}.json"
 
 
 def task(job, folder):
@@ -76,12 +79,13 @@ def noise_task(job, folder):
     shard = json.loads(shard_path(root, kit_name, corner_name, cell_name).read_text())
     session = Session(corner, folder)
     bench = Bench(session, corner, cell, netlist)
+    witness = bench.witness()
     loads = {key: value["cell_rise"][1] for key, value in kit_indices(shipped, cell_name).items()}
     account = noise.Account()
     entry, failed = noise.characterise_rest(bench, cell, pin, output, input_high, shard["timing"], loads, thresholds,
                                             account)
     _write(part_path(root, kit_name, corner_name, cell_name, pin, output, input_high),
-           {"entry": entry, "failed": failed, "runs": session.runs, "load_seconds": session.load_seconds,
+           {"entry": entry, "failed": failed, "witness": witness, "runs": session.runs, "load_seconds": session.load_seconds,
             "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start,
             "tables": noise.table_names(cell, pin, output, input_high), **account.figures()})
 
@@ -95,6 +99,7 @@ def merge(root, kit_name, corner_name, cell_name, rests, outcome):
     # a cell that a sample run gives no noise tasks has none by choice, not by a miss
     shard["noise_built"] = bool(rests)
     shard["noise_tables"] = []
+    shard["noise_witness"] = {}
     shard["failed"] = [item for item in shard["failed"] if "noise" not in item["what"]]
     for pin, output, input_high in rests:
         part = part_path(root, kit_name, corner_name, cell_name, pin, output, input_high)
@@ -106,6 +111,8 @@ def merge(root, kit_name, corner_name, cell_name, rests, outcome):
             shard["noise_tables"].append(f"{pin}-{output}/noise_immunity_{rest}")
             continue
         found = json.loads(part.read_text())
+        if found.get("witness"):
+            shard["noise_witness"][part.stem] = found["witness"]
         shard["noise_tables"] += found["tables"]
         shard["noise"] += [found["entry"]] if found["entry"] else []
         shard["failed"] += found["failed"]

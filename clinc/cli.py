@@ -102,6 +102,17 @@ def prepare(root, chosen, corner_names, noise_tasks=None):
     return jobs, noise, every
 
 
+def named_noise_tasks(noise, names):
+    """The noise rests of each cell narrowed to the named parts (A-Y_low); a name that no cell has stops the run."""
+    narrowed = {cell: [rest for rest in rests if characterise.part_name(*rest) in names] for cell, rests in noise.items()}
+    found = {characterise.part_name(*rest) for rests in narrowed.values() for rest in rests}
+    unknown = [name for name in names if name not in found]
+    if unknown:
+        raise RunError(f"no chosen cell has the noise task {', '.join(unknown)}; a task is named as its input, "
+                       f"output and rest level, for example A-Y_low")
+    return narrowed
+
+
 def characterise_all(root, jobs, noise, workers, supervisor=None):
     """Timing of every cell, and the noise of every input and rest level as tasks of their own, each queued
     as soon as its cell's timing shard exists and merged into it at the end; returns the tasks that did
@@ -116,7 +127,7 @@ def characterise_all(root, jobs, noise, workers, supervisor=None):
         job = named[name]
         shard = json.loads(characterise.shard_path(*job).read_text())
         cost = -shard["run_seconds"] / max(shard["runs"], 1)
-        return [(f"{name}/{pin}-{output}_{'high' if input_high else 'low'}", characterise.noise_task,
+        return [(f"{name}/{characterise.part_name(pin, output, input_high)}", characterise.noise_task,
                  (*job, pin, output, input_high), (cost,)) for pin, output, input_high in noise[name]]
 
     outcome = supervisor.run(characterise.task, jobs, follow)
@@ -262,6 +273,8 @@ def run_stages(args, root, chosen, corner_names, supervisor):
     from .engine import write_records
     from .verify import noise as noise_check
 
+    if args.timing_only and args.noise_task:
+        raise RunError("--timing-only builds no noise task, so --noise-task has nothing to name")
     if args.timing_only:
         noise_tasks = ()
     elif args.sample and not args.every_noise_task:
@@ -269,10 +282,13 @@ def run_stages(args, root, chosen, corner_names, supervisor):
     else:
         noise_tasks = None
     jobs, noise, every = prepare(root, chosen, corner_names, noise_tasks)
+    if args.noise_task:
+        noise = named_noise_tasks(noise, args.noise_task)
     for kit_name in chosen:
         count = [sum(len(found[name]) for name in found if name.startswith(f"{kit_name}/")) for found in (noise, every)]
+        reason = "the named ones" if args.noise_task else "the CI sample"
         print(f"noise: {kit_name}: {count[0]} of {count[1]} pin and rest tasks built"
-              f"{', the CI sample; the full run builds them all' if count[0] < count[1] else ''}")
+              f"{f', {reason}; the full run builds them all' if count[0] < count[1] else ''}")
     stages = {"started": time.strftime("%Y-%m-%d %H:%M:%S %Z"), "command": args.given, "commit": commit(root),
               "jobs": supervisor.jobs, "scheduler": args.scheduler, "sample": args.sample, "chosen": chosen,
               "corners": corner_names}
@@ -525,6 +541,9 @@ def main(argv=None):
     build.add_argument("--every-noise-task", action="store_true",
                        help="with --sample, build every noise task of the sample's cells, not only the CI's fixed "
                             "list (clinc benchmark uses it to compare every table with an earlier commit)")
+    build.add_argument("--noise-task", action="append", metavar="PART",
+                       help="build only this noise task of the chosen cells, named as its input, output and rest "
+                            "level, for example A-Y_low for a planted fault; repeat for more (default: every task)")
     build.add_argument("--jobs", type=int, default=cpus,
                        help=f"worker processes, one ngspice session each (default: {cpus}, the CPU count)")
     build.add_argument("--scheduler", metavar="ADDRESS",

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -23,6 +24,7 @@ NOISE_ORDER = ("noise_immunity_low", "noise_immunity_high") + tuple(
 NOT_TIMING = ("noise", "immunity", "propagat", "rejection", "power", "leakage", "capacitance", "witness")
 WITNESS = (("r_short", "ohm"), ("r_long", "ohm"), ("length_short", "um"), ("length_long", "um"),
            ("width", "um"), ("sheet", "ohm/sq"), ("c_mim", "F"))
+NOISE_PART = re.compile(r"\w+-\w+_(?:low|high)")
 TEMPLATES = {
     "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
     "power": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
@@ -394,6 +396,18 @@ class _Cell:
                              header.energy_scale)
                 grid.write(text, name, self._template("power", grid))
 
+    def _witness(self, label, witness):
+        if not isinstance(witness, dict):
+            raise ShardError(f"{self.where}: witness of {label} is not a mapping")
+        fields = []
+        for key, unit in WITNESS:
+            if key in witness:
+                value = witness[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ShardError(f"{self.where}: witness {key} {value!r} is not a number")
+                fields.append(f"{key} {format(float(value), '.9g')} {unit}")
+        return f"witness {label}: " + ", ".join(fields)
+
     def comments(self):
         lines = []
         shard = self.shard
@@ -401,14 +415,17 @@ class _Cell:
         if witness is not None and not isinstance(witness, dict):
             raise ShardError(f"{self.where}: witness is not a mapping")
         if witness:
-            parts = []
-            for key, unit in WITNESS:
-                if key in witness:
-                    value = witness[key]
-                    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                        raise ShardError(f"{self.where}: witness {key} {value!r} is not a number")
-                    parts.append(f"{key} {format(float(value), '.9g')} {unit}")
-            lines.append(f"witness {self.name}: " + ", ".join(parts))
+            lines.append(self._witness(self.name, witness))
+
+        # one line for each noise part that its own session built, also when all its tables were left out
+        parts = shard.get("noise_witness", {})
+        if not isinstance(parts, dict):
+            raise ShardError(f"{self.where}: noise_witness is not a mapping of parts")
+        for part in sorted(parts):
+            if not NOISE_PART.fullmatch(part):
+                raise ShardError(f"{self.where}: noise part {part!r} is not named as <input>-<output>_<low|high>")
+            lines.append(self._witness(f"{self.name} {part}", parts[part]))
+
         for entry in shard["noise"]:
             rejection = entry.get("rejection")
             if rejection:

@@ -31,6 +31,31 @@ def powered(cell):
     return [port for port, kind in cell.supplies.items() if kind == "vdd"]
 
 
+def witness_island(corner):
+    return template(f"witness_{corner.kit.name}.sp").substitute(WITNESS[corner.kit.name])
+
+
+def witness_deck(corner):
+    """The witness island of the cell deck alone, with the corner's models, options and temperature."""
+    return template("witness.sp").substitute(
+        corner=corner.name, vdd=f"{corner.vdd:g}", temp=f"{corner.temp:g}", models="\n".join(corner.model_lines),
+        options=options(corner), witness=witness_island(corner))
+
+
+def read_witness(session, kit_name):
+    """Operating point of the witness island in a loaded deck: both resistors, the body sheet and the MIM capacitor."""
+    numbers = WITNESS[kit_name]
+    currents = session.op(["i(vwit_short)", "i(vwit_long)"])
+    short, long = 1 / abs(currents["i(vwit_short)"]), 1 / abs(currents["i(vwit_long)"])
+    frequency = 1e6
+    current = session.ac(frequency, ["i(vwit_mim)"])["i(vwit_mim)"]
+    squares = (numbers["length_long"] - numbers["length_short"]) / numbers["width"]
+    return {"r_short": short, "r_long": long, "length_short": numbers["length_short"],
+            "length_long": numbers["length_long"], "width": numbers["width"],
+            "sheet": (long - short) / squares, "c_mim": abs(current.imag) / (2 * math.pi * frequency),
+            "mim_side": numbers["mim_side"]}
+
+
 def deck(corner, cell, netlist):
     """The cell deck of one (kit, corner, cell), filled from decks/cell.sp."""
     supplies = [f"{source(port)} {port.lower()} 0 {corner.vdd if port in powered(cell) else 0.0}"
@@ -41,12 +66,11 @@ def deck(corner, cell, netlist):
     saves = [f"v({pin.lower()})" for pin in [*cell.inputs, *cell.outputs]] + ["v(qsupply)"]
     saves += [f"i({source(name)})" for name in [*cell.supplies, *cell.inputs]]
     saves += ["i(vwit_short)", "i(vwit_long)", "i(vwit_mim)"]
-    witness = template(f"witness_{corner.kit.name}.sp").substitute(WITNESS[corner.kit.name])
     return template("cell.sp").substitute(
         cell=cell.name, corner=corner.name, vdd=f"{corner.vdd:g}", temp=f"{corner.temp:g}",
         models="\n".join(corner.model_lines), netlist=Path(netlist).resolve(),
         ports=" ".join(port.lower() for port in cell.ports), supplies="\n".join(supplies),
-        sources="\n".join(sources), loads="\n".join(loads), witness=witness, meter="\n".join(meter),
+        sources="\n".join(sources), loads="\n".join(loads), witness=witness_island(corner), meter="\n".join(meter),
         options=options(corner), saves=" ".join(saves))
 
 
@@ -118,13 +142,4 @@ class Bench:
         return power
 
     def witness(self):
-        numbers = WITNESS[self.corner.kit.name]
-        currents = self.session.op(["i(vwit_short)", "i(vwit_long)"])
-        short, long = 1 / abs(currents["i(vwit_short)"]), 1 / abs(currents["i(vwit_long)"])
-        frequency = 1e6
-        current = self.session.ac(frequency, ["i(vwit_mim)"])["i(vwit_mim)"]
-        squares = (numbers["length_long"] - numbers["length_short"]) / numbers["width"]
-        return {"r_short": short, "r_long": long, "length_short": numbers["length_short"],
-                "length_long": numbers["length_long"], "width": numbers["width"],
-                "sheet": (long - short) / squares, "c_mim": abs(current.imag) / (2 * math.pi * frequency),
-                "mim_side": numbers["mim_side"]}
+        return read_witness(self.session, self.corner.kit.name)

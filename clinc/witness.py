@@ -1,9 +1,12 @@
+import json
 import math
 import re
 from pathlib import Path
 
 from . import corners
+from .engine import Session, Supervisor
 from .passive import NUMBER, PassiveError, number, parameter
+from .testbench import read_witness, witness_deck
 from .verify.rows import Row, write_rows
 from .verify.rows import worst as rows_worst
 
@@ -16,7 +19,14 @@ LIBRARY = re.compile(r'^library \("([^"]+)"\) \{$', re.M)
 CELL = re.compile(r'^\s*cell \("([^"]+)"\) \{$', re.M)
 DECLARED = re.compile(r"^ \* kit (\S+), corner (\S+), header values from ", re.M)
 WITNESS = re.compile(r"^ \* witness (.*)$", re.M)
-PART = re.compile(rf"^(\w+) ({NUMBER}) (\S+)$")
+FIELD = re.compile(rf"^(\w+) ({NUMBER}) (\S+)$")
+NOISE_PART = re.compile(r"\w+-\w+_(?:low|high)")
+GROUP = re.compile(r'(cell|pin|timing) \((?:"([^"]*)")?\) \{')
+RELATED = re.compile(r'related_pin : "([^"]+)";')
+SENSE = re.compile(r"timing_sense : (\w+);")
+NOISE_GROUP = re.compile(r"(noise_immunity|propagated_noise_(?:height|width|peak_time_ratio))_(low|high) \(")
+UNATE = ("positive_unate", "negative_unate")
+OTHER = {"low": "high", "high": "low"}
 
 
 class WitnessError(RuntimeError):
@@ -83,25 +93,68 @@ def declared_sheet(kit_name, res):
 # libraries
 
 def _witness(line, where):
-    cell, colon, rest = line.partition(": ")
-    if not colon or not cell or " " in cell:
+    label, colon, rest = line.partition(": ")
+    cell, _, part = label.partition(" ")
+    if not colon or not cell:
         raise WitnessError(f"{where}: witness line {line!r} names no cell")
+    if part and not NOISE_PART.fullmatch(part):
+        raise WitnessError(f"{where}: witness line {line!r} names part {part!r}, not <input>-<output>_<low|high>")
     values = {}
-    for part in rest.split(", "):
-        found = PART.match(part)
+    for field in rest.split(", "):
+        found = FIELD.match(field)
         if not found:
-            raise WitnessError(f"{where}: witness of {cell} has {part!r}, not a name, a number and a unit")
+            raise WitnessError(f"{where}: witness of {label} has {field!r}, not a name, a number and a unit")
         values[found[1]] = (float(found[2]), found[3])
     sheet, unit = values.get("sheet", (None, None))
     if sheet is None or unit != "ohm/sq":
-        raise WitnessError(f"{where}: witness of {cell} holds no sheet in ohm/sq")
+        raise WitnessError(f"{where}: witness of {label} holds no sheet in ohm/sq")
     if not math.isfinite(sheet) or sheet <= 0:
-        raise WitnessError(f"{where}: witness of {cell} has sheet {sheet}, which is not positive")
-    return cell, sheet
+        raise WitnessError(f"{where}: witness of {label} has sheet {sheet}, which is not positive")
+    return (cell, part or None), sheet
+
+
+def label(key):
+    cell, part = key
+    return f"{cell} {part}" if part else cell
+
+
+def noise_parts(text, where):
+    """The noise part of every noise group that the library holds, as (cell, <input>-<output>_<rest>)."""
+    parts = set()
+    cell = pin = related = sense = None
+    for line in text.splitlines():
+        line = line.strip()
+        if found := GROUP.fullmatch(line):
+            kind, name = found[1], found[2]
+            if kind == "cell":
+                cell, pin = name, None
+            elif kind == "pin":
+                pin = name
+            else:
+                related = sense = None
+        elif found := RELATED.fullmatch(line):
+            related = found[1]
+        elif found := SENSE.fullmatch(line):
+            sense = found[1]
+        elif found := NOISE_GROUP.match(line):
+            group, level = found[1], found[2]
+            if None in (cell, pin, related):
+                raise WitnessError(f"{where}: {line!r} is not in a timing group of a cell pin")
+            if group == "noise_immunity":
+                rest = level
+            elif sense in UNATE:
+                # a propagated table is named by the output's rest level, which is the input's own or the other one
+                rest = level if sense == "positive_unate" else OTHER[level]
+            else:
+                raise WitnessError(f"{where}: {cell} {related} to {pin} is {sense or 'without a sense'}, so the rest "
+                                   f"level of its {group}_{level} is not known")
+            parts.add((cell, f"{related}-{pin}_{rest}"))
+    return parts
 
 
 def read_library(path):
-    """Kit, declared corner and the witness sheet of every cell of one written library."""
+    """Kit, declared corner and the witness sheet of every part of one written library, keyed by (cell, part),
+    with part None for the timing session of the cell."""
     text = _read(path)
     header, end, _ = text.partition(" */\n")
     if not header.startswith("/*\n") or not end:
@@ -119,17 +172,18 @@ def read_library(path):
 
     sheets = {}
     for line in WITNESS.findall(header):
-        cell, sheet = _witness(line, path)
-        if cell in sheets:
-            raise WitnessError(f"{path}: two witness lines of {cell}")
-        sheets[cell] = sheet
+        key, sheet = _witness(line, path)
+        if key in sheets:
+            raise WitnessError(f"{path}: two witness lines of {label(key)}")
+        sheets[key] = sheet
     cells = CELL.findall(text)
     if not cells:
         raise WitnessError(f"{path}: no cells")
-    missing = [cell for cell in cells if cell not in sheets]
+    needed = [(cell, None) for cell in cells] + sorted(noise_parts(text, path))
+    missing = [label(key) for key in needed if key not in sheets]
     if missing:
         raise WitnessError(f"{path}: no witness line of {', '.join(missing)}")
-    strays = [cell for cell in sheets if cell not in cells]
+    strays = [label(key) for key in sheets if key[0] not in cells]
     if strays:
         raise WitnessError(f"{path}: witness of {', '.join(strays)}, which the library does not hold")
     return kit_name, corner_name, sheets
@@ -154,26 +208,57 @@ def libraries(kit_name, root, names):
     return found
 
 
+# tt reference
+
+def reference_task(job, folder):
+    """The witness island alone at tt, in a session of its own, written to build/witness/<kit>_tt.json."""
+    root, kit_name = job
+    corner = corners.resolve(kit_name, "tt", root)
+    session = Session(corner, folder)
+    session.load(witness_deck(corner))
+    reference_path(root, kit_name).write_text(json.dumps(read_witness(session, kit_name), indent=1, sort_keys=True))
+
+
+def reference_path(root, kit_name):
+    return Path(root, "build", "witness", f"{kit_name}_tt.json")
+
+
+def reference(kit_name, root="."):
+    """Witness sheet of the kit at tt, read by a session that holds the witness island and no cell."""
+    # the session changes its working folder, so every path it is given must be absolute
+    root = Path(root).resolve()
+    path = reference_path(root, kit_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.unlink(missing_ok=True)
+    folder = Path(root, "build", "run", "witness", kit_name)
+    status, _ = Supervisor(1, folder).run(reference_task, [(f"witness/{kit_name}/tt", (str(root), kit_name))])[
+        f"witness/{kit_name}/tt"]
+    if status != "done" or not path.is_file():
+        raise WitnessError(f"{kit_name}: the tt witness session {status} and wrote nothing; see {folder}")
+    sheet = json.loads(path.read_text()).get("sheet")
+    if isinstance(sheet, bool) or not isinstance(sheet, (int, float)) or not math.isfinite(sheet) or sheet <= 0:
+        raise WitnessError(f"{path}: sheet {sheet!r} is not a positive number")
+    return float(sheet)
+
+
 # judgement
 
-def judge(kit_name, found, declared):
-    """One row per cell and corner: the witness sheet over that of the tt library, against the declared ratio."""
-    if "tt" not in found or "tt" not in declared:
-        raise WitnessError(f"{kit_name}: no tt library to take the ratios to")
-    _, typical = found["tt"]
+def judge(kit_name, found, declared, typical):
+    """One row per part and corner: the witness sheet over that of the tt session, against the declared ratio."""
+    if "tt" not in declared:
+        raise WitnessError(f"{kit_name}: no declared sheet at tt to take the ratios to")
     rows = []
-    for corner_name, (path, sheets) in found.items():
+    for corner_name, (_, sheets) in found.items():
         if corner_name not in declared:
             raise WitnessError(f"{kit_name}: no declared sheet for corner {corner_name}")
         expected = declared[corner_name] / declared["tt"]
-        for cell, sheet in sheets.items():
-            if cell not in typical:
-                raise WitnessError(f"{path}: {cell} has no witness in the tt library")
-            ratio = sheet / typical[cell]
+        for (cell, part), sheet in sheets.items():
+            ratio = sheet / typical
             error = abs(ratio - expected)
-            rows.append(Row(kit_name, corner_name, cell, "witness", "sheet ratio", f"{corner_name}/tt", "",
+            table = f"{part} sheet ratio" if part else "sheet ratio"
+            rows.append(Row(kit_name, corner_name, cell, "witness", table, f"{corner_name}/tt", "",
                             ratio, expected, error, BOUND, "", "ratio", bool(error <= BOUND),
-                            f"sheet {sheet:.9g} ohm/sq against {typical[cell]:.9g} at tt; declared "
+                            f"sheet {sheet:.9g} ohm/sq against {typical:.9g} of the tt witness session; declared "
                             f"{declared[corner_name]:g} and {declared['tt']:g} ohm/sq"))
     return rows
 
@@ -183,7 +268,8 @@ def worst(rows):
 
 
 def check(kit_name, root="."):
-    """Judges the witness of every written library of one kit and writes build/witness/<kit>.csv; returns the rows."""
+    """Judges the witness of every part of every written library of one kit and writes build/witness/<kit>.csv;
+    returns the rows."""
     corners.kit(kit_name)
     path, entries = corners.table(kit_name, root)
     typical = entries.get("tt")
@@ -195,6 +281,7 @@ def check(kit_name, root="."):
         if entry.get("temp") != typical.get("temp"):
             raise WitnessError(f"{path}: corner {name} is at {entry.get('temp')} C and tt at {typical.get('temp')} C")
         declared[name] = declared_sheet(kit_name, entry.get("res", "typ"))
-    rows = judge(kit_name, libraries(kit_name, root, list(entries)), declared)
+    found = libraries(kit_name, root, list(entries))
+    rows = judge(kit_name, found, declared, reference(kit_name, root))
     write_rows(Path(root, "build", "witness", f"{kit_name}.csv"), rows)
     return rows
