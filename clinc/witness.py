@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import corners
 from .engine import Session, Supervisor
+from .liberty import NOISE_PART
 from .passive import NUMBER, PassiveError, number, parameter
 from .testbench import read_witness, witness_deck
 from .verify.rows import Row, write_rows
@@ -20,7 +21,6 @@ CELL = re.compile(r'^\s*cell \("([^"]+)"\) \{$', re.M)
 DECLARED = re.compile(r"^ \* kit (\S+), corner (\S+), header values from ", re.M)
 WITNESS = re.compile(r"^ \* witness (.*)$", re.M)
 FIELD = re.compile(rf"^(\w+) ({NUMBER}) (\S+)$")
-NOISE_PART = re.compile(r"\w+-\w+_(?:low|high)")
 GROUP = re.compile(r'(cell|pin|timing) \((?:"([^"]*)")?\) \{')
 RELATED = re.compile(r'related_pin : "([^"]+)";')
 SENSE = re.compile(r"timing_sense : (\w+);")
@@ -93,8 +93,8 @@ def declared_sheet(kit_name, res):
 # libraries
 
 def _witness(line, where):
-    label, colon, rest = line.partition(": ")
-    cell, _, part = label.partition(" ")
+    name, colon, rest = line.partition(": ")
+    cell, _, part = name.partition(" ")
     if not colon or not cell:
         raise WitnessError(f"{where}: witness line {line!r} names no cell")
     if part and not NOISE_PART.fullmatch(part):
@@ -103,13 +103,15 @@ def _witness(line, where):
     for field in rest.split(", "):
         found = FIELD.match(field)
         if not found:
-            raise WitnessError(f"{where}: witness of {label} has {field!r}, not a name, a number and a unit")
+            raise WitnessError(f"{where}: witness of {name} has {field!r}, not a name, a number and a unit")
+        if found[1] in values:
+            raise WitnessError(f"{where}: witness of {name} has {found[1]} twice")
         values[found[1]] = (float(found[2]), found[3])
     sheet, unit = values.get("sheet", (None, None))
     if sheet is None or unit != "ohm/sq":
-        raise WitnessError(f"{where}: witness of {label} holds no sheet in ohm/sq")
+        raise WitnessError(f"{where}: witness of {name} holds no sheet in ohm/sq")
     if not math.isfinite(sheet) or sheet <= 0:
-        raise WitnessError(f"{where}: witness of {label} has sheet {sheet}, which is not positive")
+        raise WitnessError(f"{where}: witness of {name} has sheet {sheet}, which is not positive")
     return (cell, part or None), sheet
 
 

@@ -53,12 +53,26 @@ hh.
 Corner witness
 --------------
 
+Every session that builds part of a library reads the witness island of ``decks/cell.sp``, the
+timing task of a cell and each of its noise tasks, and stores the reading with the part that it
+built.  The library's header comment holds one witness line for each part.  The timing part is
+named by its cell alone, and a noise part by its cell, input, output and rest level:
+
+.. code-block:: text
+
+   witness sky130_fd_sc_hd__inv_1: r_short 5932.75298 ohm, ..., sheet 396.045815 ohm/sq, c_mim ...
+   witness sky130_fd_sc_hd__inv_1 A-Y_high: r_short 5932.75298 ohm, ..., sheet 396.045815 ohm/sq, ...
+
 ``clinc check witness`` reads every library under ``build/lib/<kit>/`` and writes
 ``build/witness/<kit>.csv``.  A library declares its kit and corner in its header comment
-(``kit sky130, corner hh``), which its name must repeat, and holds one witness line for each of
-its cells.  Every corner of the locked table must have exactly one library.  For each cell, the
-body sheet resistance of the witness is divided by that of the same cell in the tt library, and
-the quotient must lie within 1e-4 of the ratio of the declared sheet values.
+(``kit sky130, corner hh``), which its name must repeat.  Every corner of the locked table must
+have exactly one library.  The reference is a session of its own at tt, which the check runs
+every time.  It holds the witness island of ``decks/witness_<kit>.sp`` with the model lines,
+options and temperature of tt and no cell (``decks/witness.sp``), and its reading is written to
+``build/witness/<kit>_tt.json``.  The body sheet resistance of every part is divided by the sheet
+of this session, and the quotient must lie within 1e-4 of the ratio of the declared sheet values.
+No part depends on its cell being built at tt, and the tt library is judged like every other
+corner, with an expected ratio of 1.
 
 The declared sheet of a corner is read from the kit's own corner files, for the ``res`` entry of
 the corner's row in the locked table:
@@ -86,18 +100,29 @@ corner whose temperature differs from tt's fails the check.  sf and fs keep the 
 the tt width offset (``sw_polycd`` is 0 at tt, sf and fs on sky130), so their expected ratio
 is 1.
 
+A noise table of the library needs the witness line of its part.  The part of a
+``noise_immunity`` table is named by its timing group's ``related_pin``, its pin and its own
+level.  A ``propagated_noise`` table is named by the output's rest level, which is the input's
+level in a ``positive_unate`` arc and the other level in a ``negative_unate`` arc.  A noise part
+whose tables were all left out keeps its witness line and is judged.  A noise task that failed
+writes no part, so it has no witness line.
+
 A missing library, a library of the other kit or of a corner outside the table, a second library
-of one corner, a name that does not repeat the declared corner, a cell without a witness line or
-without a tt witness, and a witness line without a positive ``sheet`` in ohm/sq or with a field
-that is not a name, a number and a unit each fail the check.
+of one corner, a name that does not repeat the declared corner, a cell or a noise table without
+the witness line of its part, a witness line of a cell that the library does not hold, a noise
+table in an arc of another sense, a part name other than ``<input>-<output>_<low|high>``, and a
+witness line without a positive ``sheet`` in ohm/sq, with a field twice or with a field that is
+not a name, a number and a unit each fail the check.  A tt session that fails also fails the
+check.  A cell that the tt library lacks is still judged at the other corners, because the
+reference no longer comes from the tt library.
 
 Planted faults
 --------------
 
 ``tests/faults/tt_for_hh.patch`` makes the resolver load the row of tt wherever hh is asked, so
 an hh run gets the tt models and the nom wiring while its files keep the name hh.  Each sample
-configuration holds two ``[[fault]]`` entries with this patch, one for the passive deck and one
-for the witness:
+configuration holds three ``[[fault]]`` entries with this patch, one for the passive deck, one for
+the timing witness and one for the witness of a noise part:
 
 .. list-table::
    :header-rows: 1
@@ -115,11 +140,21 @@ for the witness:
      - ``clinc run --kit <kit> --cell <inv_1> --corner hh --timing-only --jobs 2``
      - ``clinc check witness --kit <kit>``
      - ``FAIL witness <kit>/hh <inv_1> sheet ratio hh/tt``
+   * - ``tt_for_hh_noise``
+     - ``clinc run --kit <kit> --cell <inv_1> --corner hh --noise-task <part> --jobs 2``
+     - ``clinc check witness --kit <kit>``
+     - ``FAIL witness <kit>/hh <inv_1> <part> sheet ratio hh/tt``
+
+The noise entry builds the timing of inv_1 and one noise task at hh, then runs ``verify noise``
+and the Liberty stage, so the hh library holds inv_1 with one noise part.  The part is the one of
+inv_1 that cost least at hh (sky130 ``A-Y_high``, IHP ``A-Y_low``).  Its line names the pin and the
+rest level, so the line of the timing witness cannot stand in for it.
 
 ``signoff``'s ``faults`` check copies the project with its build, runs the command in a clean copy,
 where it must pass, and runs the build and then the command in a copy with the patch applied, where
 it must fail and print the given line.  The build runs in the planted copy only, so the clean
-copy's witness check reads the libraries that ``make test`` has just written.
+copy's witness check reads the libraries that ``make test`` has just written.  The planted build
+replaces the hh library and keeps the libraries of the other corners.
 ``tests/test_faults.py`` applies the same patch to a copy of the package, checks that hh resolves
 to the model lines and wiring of tt, and runs the IHP passive deck, which fails on the hh sheet
 ratio alone.

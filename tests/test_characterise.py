@@ -11,11 +11,11 @@ def shard(tmp_path):
     return path
 
 
-def part(tmp_path, pin, input_high, entry, failed=(), runs=5):
+def part(tmp_path, pin, input_high, entry, failed=(), runs=5, witness=None):
     path = characterise.part_path(tmp_path, "sky130", "tt", "inv", pin, "Y", input_high)
     path.parent.mkdir(parents=True, exist_ok=True)
     rest = "high" if input_high else "low"
-    path.write_text(json.dumps({"entry": entry, "failed": list(failed), "runs": runs, "load_seconds": 0.25,
+    path.write_text(json.dumps({"entry": entry, "failed": list(failed), "witness": witness, "runs": runs, "load_seconds": 0.25,
                                 "run_seconds": 1.5, "seconds": 3.0,
                                 "tables": [f"{pin}-Y/noise_immunity_{rest}", f"{pin}-Y/propagated_noise_x"]}))
 
@@ -80,3 +80,22 @@ def test_merge_lists_the_tables_that_the_rests_tried_also_of_a_crashed_task(tmp_
     assert json.loads(path.read_text())["noise_tables"] == [
         "A-Y/noise_immunity_low", "A-Y/propagated_noise_x", "A-Y/noise_immunity_high",
         "B-Y/noise_immunity_low", "B-Y/propagated_noise_x"]
+
+
+def test_merge_keeps_the_witness_of_every_part_that_finished(tmp_path):
+    path = shard(tmp_path)
+    part(tmp_path, "A", False, {"related_pin": "A", "input_rest": "low"}, witness={"sheet": 396.0})
+    part(tmp_path, "A", True, None, [{"what": "A-Y/noise_immunity_high", "reason": "no failure up to 2 V"}],
+         witness={"sheet": 396.5})
+    part(tmp_path, "B", False, {"related_pin": "B", "input_rest": "low"}, witness={"sheet": 397.0})
+    outcome = {**DONE, "sky130/tt/inv/B-Y_low": ("crashed", 2)}
+    characterise.merge(tmp_path, "sky130", "tt", "inv", RESTS, outcome)
+    merged = json.loads(path.read_text())
+    assert merged["noise_witness"] == {"A-Y_low": {"sheet": 396.0}, "A-Y_high": {"sheet": 396.5}}
+    characterise.merge(tmp_path, "sky130", "tt", "inv", [], {})
+    assert json.loads(path.read_text())["noise_witness"] == {}
+
+
+def test_part_is_named_by_its_input_output_and_rest():
+    assert characterise.part_name("B", "Y", True) == "B-Y_high"
+    assert characterise.part_path("root", "ihp", "hh", "inv", "A", "Y", False).parts[-3:] == ("hh", "inv", "A-Y_low.json")

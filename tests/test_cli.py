@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clinc.cli import main
+from clinc.cli import RunError, main, named_noise_tasks
 
 ROOT = Path(__file__).parent.parent
 SHIPPED = {
@@ -217,3 +217,17 @@ def test_missing_or_garbled_sample_stops_the_run(root, capsys, text, words):
     else:
         path.write_text(text)
     assert re.search(words, stopped(root, capsys, "run", "--kit", "ihp", "--sample"))
+
+
+def test_named_noise_task_narrows_every_chosen_cell():
+    noise = {"sky130/hh/inv_1": [("A", "Y", False), ("A", "Y", True)],
+             "sky130/hh/nand2_1": [("A", "Y", False), ("B", "Y", False)], "sky130/hh/buf_1": [("A", "X", False)]}
+    assert named_noise_tasks(noise, ["A-Y_low"]) == {"sky130/hh/inv_1": [("A", "Y", False)],
+                                                     "sky130/hh/nand2_1": [("A", "Y", False)], "sky130/hh/buf_1": []}
+    with pytest.raises(RunError, match="no chosen cell has the noise task A-Y_middle, B-X_low"):
+        named_noise_tasks(noise, ["A-Y_low", "A-Y_middle", "B-X_low"])
+
+
+def test_noise_task_with_timing_only_stops_the_run(root, capsys):
+    line = stopped(root, capsys, "run", "--kit", "sky130", "--timing-only", "--noise-task", "A-Y_low")
+    assert line == "clinc: --timing-only builds no noise task, so --noise-task has nothing to name"

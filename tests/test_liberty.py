@@ -437,6 +437,21 @@ def test_noise_goes_to_the_arc_of_its_state(headers):
     assert state.get_groups("noise_immunity_low")
 
 
+def test_every_noise_part_has_its_own_witness_line(headers):
+    shards = sky130_shards()
+    inv = shards[0]
+    inv["noise_witness"] = {part: {**inv["witness"], "sheet": sheet} for part, sheet in (("A-Y_low", 336.8),
+                                                                                         ("A-Y_high", 336.9))}
+    # a part whose tables were all left out keeps its line
+    inv["noise"] = [entry for entry in inv["noise"] if entry["input_rest"] == "low"]
+    text, _ = render_library(headers["sky130"], shards, "clinc liberty", COMMIT)
+    lines = [line for line in text[:text.index("*/")].splitlines() if line.startswith(" * witness sky130_fd_sc_hd__inv_1")]
+    assert [line.split(":")[0] for line in lines] == [" * witness sky130_fd_sc_hd__inv_1",
+                                                      " * witness sky130_fd_sc_hd__inv_1 A-Y_high",
+                                                      " * witness sky130_fd_sc_hd__inv_1 A-Y_low"]
+    assert lines[1].endswith("width 0.35 um, sheet 336.9 ohm/sq, c_mim 2.05e-13 F")
+
+
 def test_same_noise_table_twice_fails(headers):
     shards = ihp_shards()
     inv = shards[0]
@@ -458,6 +473,10 @@ def test_same_noise_table_twice_fails(headers):
     (lambda s: s["timing"][0].update(related_pin="Q"), "related_pin is not a pin"),
     (lambda s: s.update(library="clinc_sg13g2_stdcell_ff_1p32V_m40C"), "differs from"),
     (lambda s: s["witness"].update(sheet="x"), "witness sheet 'x' is not a number"),
+    (lambda s: s.update(noise_witness=[]), "noise_witness is not a mapping of parts"),
+    (lambda s: s.update(noise_witness={"A_low": {"sheet": 1.0}}), "noise part 'A_low' is not named"),
+    (lambda s: s.update(noise_witness={"A-Y_low": 1.0}), "witness of sg13g2_inv_1 A-Y_low is not a mapping"),
+    (lambda s: s.update(noise_witness={"A-Y_low": {"sheet": None}}), "witness sheet None is not a number"),
     (lambda s: s["noise"][0]["rejection"].update(widths=[1e-11]), "rejection loads and widths differ"),
 ])
 def test_garbled_shard_fails(headers, change, words):

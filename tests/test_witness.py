@@ -20,18 +20,43 @@ NAMES = {"sky130": "clinc_sky130_fd_sc_hd__{corner}_025C_1v80.lib", "ihp": "clin
 CELLS = {"sky130": "sky130_fd_sc_hd__inv_1", "ihp": "sg13g2_inv_1"}
 
 
-@pytest.fixture
-def root(tmp_path):
-    folder = tmp_path / "root"
+def limits(folder):
     (folder / "signoff").mkdir(parents=True)
     for name in ("sky130", "ihp"):
         shutil.copy(ROOT / "signoff" / f"{name}.limits.toml", folder / "signoff")
     return folder
 
 
+@pytest.fixture(scope="module")
+def sessions(tmp_path_factory):
+    """The sheet of the tt witness session of each kit, run once for the module."""
+    folder = limits(tmp_path_factory.mktemp("reference"))
+    return {kit_name: witness.reference(kit_name, folder) for kit_name in ("sky130", "ihp")}
+
+
+@pytest.fixture
+def root(tmp_path, monkeypatch, sessions):
+    monkeypatch.setattr(witness, "reference", lambda kit_name, root=".": sessions[kit_name])
+    return limits(tmp_path / "root")
+
+
 def library(kit_name, corner, inv, buf=None):
     return Template((CASES / f"{kit_name}.lib").read_text()).substitute(
         corner=corner, inv=format(inv, ".9g"), buf=format(inv if buf is None else buf, ".9g"))
+
+
+def noise_library(corner, sheet, part=None):
+    """The sky130 case whose inv_1 holds the noise tables of A at rest low, with that part's own witness."""
+    return Template((CASES / "sky130_noise.lib").read_text()).substitute(
+        corner=corner, inv=format(sheet, ".9g"), buf=format(sheet, ".9g"),
+        part=format(sheet if part is None else part, ".9g"))
+
+
+def write_noise(root, found, parts=None, edit=None):
+    texts = {corner: noise_library(corner, sheet, (parts or {}).get(corner)) for corner, sheet in found.items()}
+    if edit:
+        texts["hh"] = edit(texts["hh"])
+    return write(root, "sky130", found, texts)
 
 
 def sheets(kit_name, ratios=None):
@@ -139,10 +164,10 @@ def test_typical_sheet_at_hh_fails(root, kit_name):
     assert failed[0].error == pytest.approx(DECLARED[kit_name]["hh"] / DECLARED[kit_name]["tt"] - 1)
 
 
-def test_wrong_tt_library_fails_every_other_corner(root):
+def test_wrong_tt_library_fails_at_tt_alone(root):
     write(root, "ihp", sheets("ihp", {"tt": 286.0 / 260.0}))
     failed = {row.corner for row in witness.check("ihp", root) if not row.passed}
-    assert failed == {"sf", "fs", "ll", "hh"}
+    assert failed == {"tt"}
 
 
 @pytest.mark.parametrize("corner", ["hh", "tt"])
@@ -208,12 +233,13 @@ def test_corner_outside_the_table_fails(root):
         witness.check("ihp", root)
 
 
-def test_cell_without_a_tt_witness_fails(root):
+def test_cell_missing_at_tt_leaves_the_other_corners_judged(root):
     text = library("ihp", "tt", TYPICAL["ihp"])
     text = text.replace(" * witness sg13g2_buf_1", " * note sg13g2_buf_1").replace('cell ("sg13g2_buf_1")', 'pin ("x")')
     write(root, "ihp", sheets("ihp"), {"tt": text})
-    with pytest.raises(WitnessError, match="sg13g2_buf_1 has no witness in the tt library"):
-        witness.check("ihp", root)
+    rows = witness.check("ihp", root)
+    assert all(row.passed for row in rows) and len(rows) == 9
+    assert {row.corner for row in rows if row.cell == "sg13g2_buf_1"} == {"sf", "fs", "ll", "hh"}
 
 
 def test_corner_at_another_temperature_fails(root):
@@ -255,3 +281,97 @@ def test_command_line_fails_on_a_miss_and_on_a_check_that_cannot_run(root, capsy
     (root / "build" / "lib" / "ihp" / NAMES["ihp"].format(corner="tt")).unlink()
     assert main(["--root", str(root), "check", "witness", "--kit", "ihp"]) == 1
     assert "FAIL witness ihp: " in capsys.readouterr().out
+
+
+# tt session
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
+def test_tt_session_reads_the_sheet_of_the_cell_sessions(sessions, kit_name):
+    assert sessions[kit_name] == pytest.approx(TYPICAL[kit_name], rel=1e-8)
+
+
+def test_tt_session_that_cannot_run_fails(tmp_path, damaged_pdk):
+    damaged_pdk("ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib")
+    with pytest.raises(WitnessError, match="ihp: the tt witness session failed and wrote nothing"):
+        witness.reference("ihp", limits(tmp_path / "root"))
+
+
+# noise parts
+
+def test_noise_parts_are_judged_with_the_timing(root):
+    write_noise(root, sheets("sky130"))
+    rows = witness.check("sky130", root)
+    assert len(rows) == 15 and all(row.passed for row in rows)
+    assert [row.table for row in rows_of(rows, "hh")] == ["sheet ratio", "sheet ratio", "A-Y_low sheet ratio"]
+
+
+@pytest.mark.parametrize("offset, passed", [(0.99e-4, True), (-0.99e-4, True), (1.01e-4, False), (-1.01e-4, False)])
+def test_noise_part_just_past_1e4_fails(root, offset, passed):
+    found = sheets("sky130")
+    write_noise(root, found, {"hh": TYPICAL["sky130"] * (DECLARED["sky130"]["hh"] / DECLARED["sky130"]["tt"] + offset)})
+    rows = witness.check("sky130", root)
+    assert [row.table for row in rows if row.passed is not True] == ([] if passed else ["A-Y_low sheet ratio"])
+    assert len(rows) == 15
+
+
+def test_typical_noise_part_at_hh_prints_its_pin_and_rest(root, capsys):
+    write_noise(root, sheets("sky130"), {"hh": TYPICAL["sky130"]})
+    assert main(["--root", str(root), "check", "witness", "--kit", "sky130"]) == 1
+    failed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("FAIL")]
+    assert len(failed) == 1
+    assert failed[0].startswith("FAIL witness sky130/hh sky130_fd_sc_hd__inv_1 A-Y_low sheet ratio hh/tt: 1 against ")
+
+
+def without_part(text):
+    return text.replace(" * witness sky130_fd_sc_hd__inv_1 A-Y_low:", " * note sky130_fd_sc_hd__inv_1 A-Y_low:")
+
+
+def without_immunity(text):
+    start = text.index("        noise_immunity_low (")
+    return text[:start] + text[text.index("        propagated_noise_height_high ("):]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (without_part, "no witness line of sky130_fd_sc_hd__inv_1 A-Y_low"),
+    (lambda text: without_immunity(without_part(text)), "no witness line of sky130_fd_sc_hd__inv_1 A-Y_low"),
+    (lambda text: without_part(text).replace("noise_immunity_low (", "noise_immunity_high ("),
+     "no witness line of sky130_fd_sc_hd__inv_1 A-Y_high"),
+    (lambda text: without_immunity(text).replace("negative_unate;\n        timing_type", "positive_unate;\n        timing_type"),
+     "no witness line of sky130_fd_sc_hd__inv_1 A-Y_high"),
+    (lambda text: without_immunity(text).replace("negative_unate;\n        timing_type", "non_unate;\n        timing_type"),
+     "inv_1 A to Y is non_unate, so the rest level of its propagated_noise_height_high is not known"),
+    (lambda text: text.replace('        related_pin : "A";\n        timing_sense', "        timing_sense"),
+     "'noise_immunity_low .*' is not in a timing group of a cell pin"),
+    (lambda text: text.replace("inv_1 A-Y_low:", "inv_1 A_low:"), "names part 'A_low', not <input>-<output>_<low|high>"),
+    (lambda text: text.replace("inv_1 A-Y_low:", "inv_1 A-Y_low sheet:"), "names part 'A-Y_low sheet'"),
+    (lambda text: text.replace(" * rejection", " * witness sky130_fd_sc_hd__nand2_1 A-Y_low: sheet 396 ohm/sq\n * rejection"),
+     "witness of sky130_fd_sc_hd__nand2_1 A-Y_low, which the library does not hold"),
+    (lambda text: text.replace(" * rejection", " * witness sky130_fd_sc_hd__inv_1 A-Y_low: sheet 396 ohm/sq\n * rejection"),
+     "two witness lines of sky130_fd_sc_hd__inv_1 A-Y_low"),
+    (lambda text: text.replace("A-Y_low: r_short", "A-Y_low: sheet -396.04581 ohm/sq, r_short"),
+     "witness of sky130_fd_sc_hd__inv_1 A-Y_low has sheet twice"),
+    (lambda text: text.replace("A-Y_low: r_short", "A-Y_low: sheet_ 1 ohm/sq, r_short").replace(
+        "A-Y_low: sheet_ 1 ohm/sq, r_short 5932.75298 ohm, r_long 20841.8136 ohm, length_short 5 um, "
+        "length_long 20 um, width 0.35 um, sheet", "A-Y_low: r_short 5932.75298 ohm, sheet_"),
+     "witness of sky130_fd_sc_hd__inv_1 A-Y_low holds no sheet in ohm/sq"),
+], ids=["missing line", "propagated table alone", "immunity high", "positive unate", "non unate", "no related pin",
+        "part without output", "part with a space", "part of a cell not held", "two lines of a part", "two sheets",
+        "no sheet"])
+def test_missing_or_garbled_noise_part_fails(root, edit, words):
+    write_noise(root, sheets("sky130"), edit=edit)
+    with pytest.raises(WitnessError, match=words):
+        witness.check("sky130", root)
+
+
+def test_negative_sheet_of_a_noise_part_fails(root):
+    write_noise(root, sheets("sky130"), {"hh": -TYPICAL["sky130"]})
+    with pytest.raises(WitnessError, match="witness of sky130_fd_sc_hd__inv_1 A-Y_low has sheet -347.*, which is not positive"):
+        witness.check("sky130", root)
+
+
+def test_part_whose_tables_were_all_left_out_keeps_its_witness(root):
+    start = '        noise_immunity_low ('
+    write_noise(root, sheets("sky130"), {"hh": TYPICAL["sky130"]},
+                edit=lambda text: text[:text.index(start)] + text[text.index("      }\n      internal_power"):])
+    failed = [row for row in witness.check("sky130", root) if not row.passed]
+    assert [(row.corner, row.table) for row in failed] == [("hh", "A-Y_low sheet ratio")]
