@@ -37,10 +37,11 @@ Serious
      - ``.temp`` is in ``decks/cell.sp``, ``decks/second.sp`` and ``decks/path.sp``; the witness
        values are recorded in every shard and library header.  The passive decks of both kits
        take their expected ratios from the corner files when they run (``clinc check passive``,
-       ``tests/test_passive.py``, ``doc/passive.rst``).  ``clinc check witness`` judges each
-       library's witness as a ratio to tt (``tests/test_witness.py``), and the ``tt_for_hh``
-       fault has one ``[[fault]]`` entry for the passive deck and one for the witness in each
-       sample configuration (``tests/test_faults.py``, ``doc/corners.rst``).
+       ``tests/test_passive.py``, ``doc/passive.rst``).  ``clinc check witness`` judges the
+       witness of every timing and noise part as a ratio to a witness-only session at tt
+       (``tests/test_witness.py``), and the ``tt_for_hh`` fault has one ``[[fault]]`` entry for
+       the passive deck, one for the timing witness and one for a noise part in each sample
+       configuration (``tests/test_faults.py``, ``doc/corners.rst``).
    * - R3
      - Noise at 0.17 s a run needs 63 minutes on two cores before any check.
      - serious

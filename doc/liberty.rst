@@ -167,8 +167,11 @@ it, and the kit file whose header values it carries.  The lines that follow are:
 ===============================================================  =========================================
 line                                                             content
 ===============================================================  =========================================
-``witness <cell>: r_short <x> ohm, r_long <x> ohm, ...``         corner witness of the cell's session,
-                                                                 nine significant digits
+``witness <cell>: r_short <x> ohm, r_long <x> ohm, ...``         corner witness of the cell's timing
+                                                                 session, nine significant digits
+``witness <cell> <part>: r_short <x> ohm, ...``                  corner witness of the session of one
+                                                                 noise part, named
+                                                                 ``<pin>-<output>_<low|high>``
 ``rejection <cell> <pin> rest <low|high>: <F> F <s> s, ...``     narrowest failing full-supply glitch at
                                                                  each kit load
 ``noise state <cell> <pin> rest <low|high>: <when>``             state of the other inputs during the

@@ -77,11 +77,13 @@ compare the two on sky130_fd_sc_hd__nand2_1 are in ``doc/results.rst`` (Supply e
 
 The corner witness is the kit's precision poly resistor (sky130 ``sky130_fd_pr__res_high_po``
 0.35 um wide, IHP ``rppd`` 0.5 um wide) at 5 um and 20 um, and a 10 um by 10 um MIM capacitor,
-each fed from its own source.  Its operating point and a 1 MHz AC point are read once per session.
+each fed from its own source.  Its operating point and a 1 MHz AC point are read once per session,
+in the timing task of a cell and in each of its noise tasks.
 The body sheet resistance is the difference of the two resistances over the difference in
-squares, which drops the contact and head terms.  The values are stored in the shard and in the
-library's header comment.  ``clinc check witness`` compares them between corners, as described
-in ``doc/corners.rst``.
+squares, which drops the contact and head terms.  The values are stored with the part that the
+session built and written to the library's header comment, one line for each part.  ``clinc
+check witness`` compares them with a session at tt that holds the witness alone, as described in
+``doc/corners.rst``.
 
 Simulation engine
 -----------------
@@ -107,7 +109,8 @@ cores).
 A timing task is one (kit, corner, cell) and writes the cell's shard with its timing, power and
 witness.  As soon as a cell's timing task has ended, each of its inputs at each rest level becomes
 a noise task of its own, which reads the timing tables of its arc from the shard, runs in a
-session of its own and writes its part under ``build/shards/<kit>/<corner>/<cell>/``.  Every
+session of its own and writes its part, with the witness of that session, under
+``build/shards/<kit>/<corner>/<cell>/``.  Every
 timing task ranks ahead of every noise task, because each one unlocks further work, and the noise
 tasks of the cells whose runs cost most start first.  The parts are merged into the shard in the
 order of the cell's inputs at the end of the stage, and a part whose task did not finish is listed

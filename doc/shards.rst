@@ -23,7 +23,8 @@ leakage            list of ``{"when": expression, "power": W}``, one per input s
 timing             list of arcs, see below
 internal_power     list of power groups, see below
 noise              list of noise groups, see below
-witness            corner witness operating point, see below
+witness            corner witness operating point of the timing task, see below
+noise_witness      ``{part: witness}``, the witness of each noise part, see below
 failed             list of ``{"what": ..., "reason": ...}``; a table named here is absent
 runs               number of ngspice analyses in the task
 load_seconds       time spent loading decks
@@ -83,3 +84,7 @@ Witness
 ``witness`` holds the precision poly resistor at two lengths (``r_short``, ``r_long`` in ohms,
 ``length_short``, ``length_long``, ``width`` in micrometres), the body sheet resistance
 ``sheet`` in ohms per square from their difference, and the MIM capacitor ``c_mim`` in farads.
+Each noise task reads the witness in its own session and stores it in its part file.  When the
+parts are merged, ``noise_witness`` receives the witness of every part whose task finished, keyed
+by the part's name (``A-Y_low`` for input A, output Y, input at rest low).  A part whose tables
+were all left out keeps its witness.

@@ -65,3 +65,10 @@ def test_planted_resolver_fails_the_ihp_passive_deck(planted):
     assert "passive ihp: FAIL" in done.stdout
     assert "FAIL passive ihp/hh r_b - r_a sheet ratio hh/tt: 1" in done.stdout
     assert "FAIL passive ihp/ll" not in done.stdout
+
+
+def test_planted_copy_keeps_the_tt_witness_session(planted):
+    done = run(planted, "-c", "import sys; from clinc import witness; print(witness.reference('ihp', sys.argv[1]))",
+               str(planted))
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(253.818149, rel=1e-8)

@@ -34,7 +34,7 @@ The main job characterises every built cell at every corner of the locked tables
 
     make lib
 
-The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`), the corner witness and the wiring scale (`check witness`, `check wiring`) and `signoff run` on the sample configurations, whose planted faults repeat the passive deck and inv_1 of each kit at hh, draw the histograms, and print the pending list:
+The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`), the corner witness and the wiring scale (`check witness`, `check wiring`) and `signoff run` on the sample configurations, whose planted faults repeat the passive deck, the timing of inv_1 and one of its noise tasks of each kit at hh, draw the histograms, and print the pending list:
 
     make test
 
