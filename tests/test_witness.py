@@ -18,6 +18,8 @@ DECLARED = {"sky130": {"tt": 325.0, "sf": 325.0, "fs": 325.0, "ll": 277.0, "hh":
 TYPICAL = {"sky130": 347.878081, "ihp": 253.818149}
 NAMES = {"sky130": "clinc_sky130_fd_sc_hd__{corner}_025C_1v80.lib", "ihp": "clinc_sg13g2_stdcell_{corner}_1p20V_25C.lib"}
 CELLS = {"sky130": "sky130_fd_sc_hd__inv_1", "ihp": "sg13g2_inv_1"}
+# the one noise part that the CI sample builds at tt
+NOISE_PART = {"sky130": "B-Y_high", "ihp": "A-Y_low"}
 
 
 def limits(folder):
@@ -122,7 +124,8 @@ def test_committed_tt_library_is_read(kit_name):
     path = ROOT / "lib" / kit_name / NAMES[kit_name].format(corner="tt")
     kit, corner, found = witness.read_library(path)
     assert (kit, corner) == (kit_name, "tt")
-    assert len(found) == 3 and set(found.values()) == {TYPICAL[kit_name]}
+    assert [part for _, part in found] == [None, None, None, NOISE_PART[kit_name]]
+    assert set(found.values()) == {TYPICAL[kit_name]}
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "ihp"])
