@@ -236,3 +236,21 @@ workers.  ``signoff``'s ``faults`` check with the two entries of ``tt_for_hh`` p
 items) for each kit on the same shared cores, in 1174 s on sky130 at commit ecedf54 and in 402 s
 on IHP at commit 1c41628, and the planted copies printed the lines of the table in section
 "Planted faults".
+
+The noise part of the third entry was chosen by the CPU of the two noise tasks of inv_1 at hh,
+from ``python -m clinc run --kit sky130 --cell sky130_fd_sc_hd__inv_1 --corner tt --corner hh
+--jobs 2`` at commit 1de1fdf and ``python -m clinc run --kit ihp --cell sg13g2_inv_1 --corner hh
+--jobs 2`` at commit 0e15127 (``build/report/tasks.csv``):
+
+======  ===============  ========  ========
+kit     timing, power    A-Y_low   A-Y_high
+======  ===============  ========  ========
+sky130  27.6 s           70.9 s    65.1 s
+IHP     53.2 s           110.4 s   122.5 s
+======  ===============  ========  ========
+
+``signoff run signoff/<kit>-sample.toml --only faults`` with the three entries passed (3 of 3
+items) at commit b3e0a20, on top of the sample build of the same characterisation code, in 260 s
+on sky130 and 214 s on IHP.  ``signoff`` ran the entries at the same time, so the builds of the
+timing and the noise entry ran side by side with two workers each.  The build of the noise entry
+took 134 s of wall time on sky130 and 190 s on IHP.
