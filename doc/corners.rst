@@ -114,7 +114,7 @@ table in an arc of another sense, a part name other than ``<input>-<output>_<low
 witness line without a positive ``sheet`` in ohm/sq, with a field twice or with a field that is
 not a name, a number and a unit each fail the check.  A tt session that fails also fails the
 check.  A cell that the tt library lacks is still judged at the other corners, because the
-reference no longer comes from the tt library.
+reference is the tt session and not the tt library.
 
 Planted faults
 --------------

@@ -81,9 +81,9 @@ each fed from its own source.  Its operating point and a 1 MHz AC point are read
 in the timing task of a cell and in each of its noise tasks.
 The body sheet resistance is the difference of the two resistances over the difference in
 squares, which drops the contact and head terms.  The values are stored with the part that the
-session built and written to the library's header comment, one line for each part.  ``clinc
-check witness`` compares them with a session at tt that holds the witness alone, as described in
-``doc/corners.rst``.
+session built and written to the library's header comment, one line for each part.
+``clinc check witness`` compares them with a session at tt that holds the witness alone, as
+described in ``doc/corners.rst``.
 
 Simulation engine
 -----------------

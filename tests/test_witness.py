@@ -313,7 +313,7 @@ def test_noise_part_just_past_1e4_fails(root, offset, passed):
     found = sheets("sky130")
     write_noise(root, found, {"hh": TYPICAL["sky130"] * (DECLARED["sky130"]["hh"] / DECLARED["sky130"]["tt"] + offset)})
     rows = witness.check("sky130", root)
-    assert [row.table for row in rows if row.passed is not True] == ([] if passed else ["A-Y_low sheet ratio"])
+    assert [row.table for row in rows if not row.passed] == ([] if passed else ["A-Y_low sheet ratio"])
     assert len(rows) == 15
 
 
