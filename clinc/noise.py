@@ -132,18 +132,10 @@ def band_bound(value):
     return max(abs(value) * percent / 100, floor)
 
 
-def pulse(time, excursion):
-    """Height, width at half height and peak-time ratio of the largest excursion of a non-negative wave.
-
-    The peak is placed on the parabola through the greatest sample and its neighbours, because the
-    step bound is coarse next to a rounded peak and the sampled maximum alone jitters by a step."""
-    time, excursion = np.asarray(time, float), np.asarray(excursion, float)
-    if time.shape != excursion.shape or time.size < 3:
-        raise MeasureError("glitch wave holds fewer than three points")
-    k = int(np.argmax(excursion))
+def peak_of(time, excursion, k):
+    """Time and height of a sampled maximum, placed on the parabola through it and its neighbours, because
+    the step bound is coarse next to a rounded peak and the sampled maximum alone jitters by a step."""
     height, peak = float(excursion[k]), float(time[k])
-    if height <= 0:
-        return 0.0, 0.0, 0.0
     if 0 < k < time.size - 1:
         t0, t1, t2 = time[k - 1:k + 2]
         e0, e1, e2 = excursion[k - 1:k + 2]
@@ -155,7 +147,11 @@ def pulse(time, excursion):
             if t0 - t1 <= shift <= t2 - t1:
                 peak = float(t1 + shift)
                 height = float(e1 + slope * shift + curvature * shift ** 2)
-    half = height / 2
+    return peak, height
+
+
+def half_crossings(time, excursion, k, half):
+    """Times at which the wave crosses a level on either side of sample k."""
     above = excursion >= half
     first = k
     while first > 0 and above[first - 1]:
@@ -171,8 +167,48 @@ def pulse(time, excursion):
     start = time[a] + (half - excursion[a]) * (time[b] - time[a]) / (excursion[b] - excursion[a])
     a, b = last, last + 1
     stop = time[a] + (excursion[a] - half) * (time[b] - time[a]) / (excursion[a] - excursion[b])
-    width = float(stop - start)
-    return height, width, float((peak - start) / width)
+    return float(start), float(stop)
+
+
+def pulse(time, excursion):
+    """Height, width at half height and peak-time ratio of the largest excursion of a non-negative wave.
+
+    A second lobe above half height shares the width and ratio, weighted by how far each of the two
+    rises above both half height and the lowest level between them, so the figures stay continuous
+    while one lobe grows past the other. A single lobe keeps its own figures."""
+    time, excursion = np.asarray(time, float), np.asarray(excursion, float)
+    if time.shape != excursion.shape or time.size < 3:
+        raise MeasureError("glitch wave holds fewer than three points")
+    k = int(np.argmax(excursion))
+    if excursion[k] <= 0:
+        return 0.0, 0.0, 0.0
+    peak, height = peak_of(time, excursion, k)
+    half = height / 2
+    start, stop = half_crossings(time, excursion, k, half)
+    width, ratio = stop - start, (peak - start) / (stop - start)
+
+    # largest other local maximum above half height
+    inner = excursion[1:-1]
+    maxima = np.flatnonzero((inner > excursion[:-2]) & (inner >= excursion[2:]) & (inner > half)) + 1
+    maxima = maxima[maxima != k]
+    if maxima.size == 0:
+        return height, width, ratio
+    j = int(maxima[np.argmax(excursion[maxima])])
+    dip = float(np.min(excursion[min(j, k):max(j, k) + 1]))
+    floor = max(half, dip)
+    shares = (float(excursion[k]) - floor, float(excursion[j]) - floor)
+    if shares[1] <= 0:
+        return height, width, ratio
+    # a level that holds to the edge of the window is a step of the rest level, not a lobe
+    try:
+        begin, end = half_crossings(time, excursion, j, half)
+    except MeasureError:
+        return height, width, ratio
+    other, _ = peak_of(time, excursion, j)
+    total = sum(shares)
+    width_blend = (shares[0] * width + shares[1] * (end - begin)) / total
+    ratio_blend = (shares[0] * ratio + shares[1] * (other - begin) / (end - begin)) / total
+    return height, float(width_blend), float(ratio_blend)
 
 
 def figure_misses(pulse, interpolated, bound):

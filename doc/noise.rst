@@ -169,6 +169,49 @@ a note in the library comment, and so does one whose propagation tables were lef
 whose immunity is a new greatest one within the rail, the height axis gains it as its last point,
 and a full height axis moves its last point up to it.
 
+Bipolar output glitches
+-----------------------
+
+The input glitch reaches the output through the gate capacitance as well as through the logic.
+While the input ramps toward its peak, the output is pushed away from the direction in which it
+would switch, and while the input ramps back the output is pulled the other way by about as much,
+until the input is at rest again.  A small output glitch is therefore bipolar.  In the switching
+direction it is a shelf that starts at the input peak and ends with the input glitch, with a small
+feed-through bump at its start and the logic response on top.  Only the switching direction is
+measured, and the part on the other side of the settled level is clipped.
+
+While the logic response stays below about twice the shelf, half height lies below the shelf, so
+the width is that of the shelf (close to the input glitch's own width) and the peak lies near its
+start.  As the response grows, the half-height level climbs the shelf, which decays during the
+ramp, and the width falls to that of the logic lobe within a few percent of input height.  The
+figures are continuous there but steep, as these sky130 runs show.
+
+==========================================  =======  =======  =======  =====
+run                                         input    output   width    ratio
+==========================================  =======  =======  =======  =====
+nand2_1 B at rest low, hh, 730 ps, 1.3 fF   0.709 V  6.5 mV   674 ps   0.159
+                                            0.746 V  18.6 mV  209 ps   0.304
+                                            0.784 V  48.5 mV  158 ps   0.348
+nand2_1 A at rest high, sf, 3.5 ns, 1.1 fF  0.703 V  0.88 mV  3.48 ns  0.013
+                                            0.850 V  3.4 mV   315 ps   0.144
+==========================================  =======  =======  =======  =====
+
+A height interval that spans such a transition misses at its midpoint by the width, and one whose
+midpoint glitch is smaller than 15 mV is not judged on its shape at all.  A flat shelf would make a
+half-height width jump as the level passes it, but the shelves of these runs decay.
+
+A second lobe above half height shares the width and the peak-time ratio with the largest one.
+On nand3_4 B and C at sf these are the feed-through bump and a later logic lobe.  Each of the two is
+weighted by how far it rises above both half height and the lowest level between them, and its own
+width and ratio are taken between the half-height crossings around it.  The smaller lobe weighs
+nothing when it just reaches half height or is only a shoulder, and the two weigh the same when
+they are equal, so the width and ratio stay continuous while one lobe grows past the other.  The
+height is always that of the largest lobe, and a glitch with one lobe keeps its own figures.  With
+the largest lobe alone, the ratio of nand3_4 C at sf (1.722 ns, 0.5 fF) jumped from 0.054 to 0.345
+between input heights of 0.622 V and 0.625 V, and it now passes 0.176 and 0.253 there.  A level
+that holds above half height to the end of the window is a step of the rest level and takes no
+part.  If the largest lobe itself does not end within the window, the window is doubled as above.
+
 Verification
 ------------
 

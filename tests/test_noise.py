@@ -111,6 +111,107 @@ def test_pulse_refuses_garbled_waves():
         noise.pulse(np.arange(4.0), np.arange(5.0))
 
 
+# bipolar output glitch
+
+def lobe(time, height, peak, rise, fall):
+    scale = np.where(time < peak, rise, fall)
+    return height * np.exp(-((time - peak) / scale) ** 2)
+
+
+def shelf(time, begin, end, first, last, edge=20e-12):
+    level = first + (last - first) * np.clip((time - begin) / (end - begin), 0.0, 1.0)
+    return level * (1 / (1 + np.exp(-4 * (time - begin) / edge)) - 1 / (1 + np.exp(-4 * (time - end) / edge)))
+
+
+def two_lobes(time, first, second):
+    return lobe(time, first, 1e-9, 50e-12, 150e-12) + lobe(time, second, 2e-9, 100e-12, 200e-12)
+
+
+FIRST_WIDTH = 200e-12 * math.sqrt(math.log(2))
+SECOND_WIDTH = 300e-12 * math.sqrt(math.log(2))
+
+
+@pytest.mark.parametrize("first, second", [(0.100, 0.098), (0.098, 0.100)])
+def test_pulse_of_two_nearly_equal_lobes_lies_between_them(first, second):
+    time = np.linspace(0.0, 3e-9, 3001)
+    height, width, ratio = noise.pulse(time, two_lobes(time, first, second))
+    assert height == pytest.approx(0.100, rel=1e-4)
+    assert width == pytest.approx(2.07e-10, rel=0.01)
+    assert ratio == pytest.approx(0.293, abs=0.002)
+
+
+def test_pulse_takes_a_second_lobe_only_past_half_height():
+    time = np.linspace(0.0, 3e-9, 3001)
+    alone = noise.pulse(time, two_lobes(time, 0.100, 0.0))
+    assert noise.pulse(time, two_lobes(time, 0.100, 0.0499)) == alone
+    height, width, ratio = noise.pulse(time, two_lobes(time, 0.100, 0.0502))
+    assert height == alone[0]
+    assert 0 < abs(width - alone[1]) < 2e-12
+    assert 0 < abs(ratio - alone[2]) < 2e-3
+
+
+def test_pulse_follows_a_lobe_that_grows_past_the_other():
+    time = np.linspace(0.0, 3e-9, 3001)
+    found = [noise.pulse(time, two_lobes(time, 0.100, second)) for second in np.linspace(0.04, 0.21, 400)]
+    heights, widths, ratios = np.array(found).T
+    assert heights == pytest.approx(np.maximum(0.100, np.linspace(0.04, 0.21, 400)), rel=1e-4)
+
+    # below half height the second lobe takes no part, and past twice the first it is the glitch alone
+    assert widths[0] == pytest.approx(FIRST_WIDTH, rel=1e-3)
+    assert ratios[0] == pytest.approx(0.25, abs=0.005)
+    assert widths[-1] == pytest.approx(SECOND_WIDTH, rel=1e-3)
+    assert ratios[-1] == pytest.approx(1 / 3, abs=0.005)
+    assert np.max(np.abs(np.diff(widths))) < 2e-12
+    assert np.max(np.abs(np.diff(ratios))) < 2e-3
+
+
+def test_pulse_of_a_lobe_growing_past_a_feedthrough_bump_on_a_shelf():
+    time = np.linspace(0.0, 4e-9, 4001)
+    base = shelf(time, 1e-9, 3e-9, 3e-3, 1.5e-3) + lobe(time, 0.8e-3, 1.02e-9, 10e-12, 60e-12)
+    found = [noise.pulse(time, base + lobe(time, height, 1.5e-9, 150e-12, 300e-12))
+             for height in np.linspace(0.5e-3, 2e-3, 300)]
+    heights, widths, ratios = np.array(found).T
+    assert np.all(np.diff(heights) >= 0)
+    assert np.max(np.abs(np.diff(ratios))) < 0.01
+    assert np.max(np.abs(np.diff(widths))) < 0.02e-9
+
+
+def test_pulse_of_a_growing_lobe_on_a_decaying_shelf_narrows_smoothly():
+    time = np.linspace(0.0, 3e-9, 3001)
+    base = shelf(time, 1e-9, 2e-9, 5e-3, 3e-3)
+    widths = [noise.pulse(time, base + lobe(time, height, 1.06e-9, 40e-12, 80e-12))[1]
+              for height in np.geomspace(2e-3, 40e-3, 300)]
+    # the half-height level slides down the shelf as the lobe grows past twice the shelf
+    assert widths[0] > 0.75e-9
+    assert widths[-1] < 0.12e-9
+    steps = np.diff(widths)
+    assert np.all(steps <= 0)
+    assert np.max(-steps) < 0.02e-9
+
+
+def test_pulse_ignores_a_step_of_the_rest_level_below_the_glitch():
+    time = np.linspace(0.0, 3e-9, 3001)
+    alone = lobe(time, 0.1, 1e-9, 50e-12, 150e-12)
+    step = 0.099 / (1 + np.exp(-(time - 1.6e-9) / 5e-12))
+    assert noise.pulse(time, alone + step) == pytest.approx(noise.pulse(time, alone), rel=1e-9)
+
+
+def test_pulse_refuses_a_rest_step_past_the_glitch():
+    time = np.linspace(0.0, 3e-9, 3001)
+    step = 0.101 / (1 + np.exp(-(time - 1.6e-9) / 5e-12))
+    with pytest.raises(MeasureError, match="does not end"):
+        noise.pulse(time, lobe(time, 0.1, 1e-9, 50e-12, 150e-12) + step)
+
+
+def test_pulse_refuses_a_shelf_cut_by_the_window():
+    time = np.linspace(0.0, 1.5e-9, 1501)
+    excursion = shelf(time, 1e-9, 2e-9, 5e-3, 3e-3) + lobe(time, 2e-3, 1.06e-9, 40e-12, 80e-12)
+    with pytest.raises(MeasureError, match="does not end"):
+        noise.pulse(time, excursion)
+    with pytest.raises(MeasureError, match="fewer than three"):
+        noise.pulse(time[:2], excursion[:2])
+
+
 # refinement bounds
 
 def test_band_bound_takes_percent_or_floor():
