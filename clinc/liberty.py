@@ -520,7 +520,8 @@ def render_library(header, shards, command, commit):
     text.line(f" * command: {_comment(command, 'command')}")
     text.line(f" * commit: {_comment(commit, 'commit')}")
     text.line(f" * kit {first['kit']}, corner {first['corner']}, header values from {_kit_path(header.path)}")
-    for cell in sorted(cells, key=lambda c: c.name):
+    # a cell left out has no witness or notes here, since check witness judges the cells the library holds
+    for cell in kept:
         for line in cell.comments():
             text.line(f" * {line}")
     for name, reason in left_out:

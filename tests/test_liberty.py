@@ -345,6 +345,7 @@ def test_failed_timing_leaves_cell_out(headers, tmp_path):
     text = path.read_text()
     assert 'cell ("sky130_fd_sc_hd__nand3_4")' not in text
     assert "left out sky130_fd_sc_hd__nand3_4" in text
+    assert "witness sky130_fd_sc_hd__nand3_4" not in text and "witness sky130_fd_sc_hd__inv_1" in text
     assert 'cell ("sky130_fd_sc_hd__inv_1")' in text
     assert "sky130_fd_sc_hd__nand3_4" not in opensta_cells(path, tmp_path)
 
