@@ -492,3 +492,87 @@ rows.  The plan was changed where the fix column says so.
      - The Dask scheduler option and ``clinc benchmark`` were built beside the plan; the worst
        noise errors before and after come from the benchmark's two runs.
      - ``tests/test_cluster.py``; ``tests/test_benchmark.py``.
+
+Witness in every session, flip-flop constraints and power, grid cells, CI sample
+--------------------------------------------------------------------------------
+
+The full run of 6133fd651211 left 23 sky130 noise tables and the fs library's nand3_4 out, and
+its noise tasks read no corner witness.  The architecture was revised for these, and the
+findings of its review (R17 to R21 and m13 to m15 of the shared design review) are built as
+follows, in the project's own words.  The rows on the
+flip-flop and on the cells that join the CI sample are built by the issues that bring those
+cells, and their parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - With its own quiet-edge ``internal_power`` on CLK, OpenSTA adds that energy at every
+       clock edge on top of CLK-to-Q and CLK-to-Q_N arcs that already hold the whole event,
+       about 12% high with the kit's sg13g2_dfrbp_1 energies.
+     - serious
+     - Each output arc holds its event energy less the related pin's quiet-edge energy at the
+       same slew, half to Q and half to Q_N; the clear event likewise.
+     - ``verify power`` with toggling and with constant data, built with dfrbp_1 (issue 16,
+       ``clinc:sequential:power``).
+   * - R18
+     - Edge misses of opposite sign cancel at a cell's centre, so a centre run lets a cell stand
+       while the centre of one face misses, and a cell whose own edge misses by more than the
+       bound can be cancelled at its centre.
+     - serious
+     - A cell whose axis misses add up to more than the bound, with no open axis left to
+       refine, stands only when no edge midpoint misses by more than the bound and its centre
+       and six face centres, run, each miss by at most three quarters of it.
+     - ``tests/test_noise.py``: ``test_edges_that_cancel_at_the_centre_leave_a_face_that_stops_the_cell``,
+       ``test_faces_within_three_quarters_of_the_bound_let_the_cell_stand``,
+       ``test_an_edge_just_past_the_bound_stops_the_cell_whatever_its_faces``,
+       ``test_a_stopped_cell_that_does_not_stand_leaves_the_table_out``; the full run of
+       455b56a (``doc/results.rst``).
+   * - R19
+     - A configuration of the named cells at tt alone cannot be signed off, because ``signoff``
+       judges every cell at every corner and such a library has no inverter or buffer.
+     - serious
+     - The named cells that bring a new arc kind (mux2_1, ebufn_2, xor2_1, dfrbp_1) join their
+       kit's sample at every corner, each with one fixed noise task.
+     - ``signoff run`` on the sample configurations, as each cell comes (issues 14 to 17).
+   * - R20
+     - A removal check at the removal value and 30% short of it repeats ``signoff``'s own test
+       and accepts a table 21% off a removal of -0.252 ns.
+     - serious
+     - The second simulation repeats the removal search at one grid point within 2% or 1 ps.
+     - Second simulation of removal, with dfrbp_1 (issue 16, ``clinc:sequential:removal``).
+   * - R21
+     - Four more cells at five corners add about 18 minutes to a CI of 32 minutes on two cores.
+     - serious
+     - Each new cell is admitted with its measured timing CPU and longest session, and the
+       sample's timing tasks are cut by a measured change where the plan would be exceeded.
+     - ``.ci/run`` on two cores in every issue; this one's figure is in ``doc/results.rst``.
+   * - m13
+     - A cell left out at tt leaves its parts at the other corners without a tt witness, so
+       ``check witness`` fails good libraries.
+     - minor
+     - The tt reference of a kit is a witness-only session at tt that ``check witness`` runs
+       itself, and every part of every library, tt too, is judged against it.
+     - ``tests/test_witness.py``: ``test_cell_missing_at_tt_leaves_the_other_corners_judged``,
+       ``test_tt_session_reads_the_sheet_of_the_cell_sessions``,
+       ``test_tt_session_that_cannot_run_fails``, ``test_noise_part_just_past_1e4_fails``.
+   * - m14
+     - "D equal to Q" keeps no output quiet for a RESET_B edge with Q high, nor for a D edge.
+     - minor
+     - Quiet conditions per pin: CLK with D equal to Q, D with CLK low, RESET_B with Q low.
+     - Energy tests per pin, with dfrbp_1 (issue 16).
+   * - m15
+     - A noise fault whose build skips ``verify noise`` and the Liberty stage stops on the
+       digest, and a message that names no pin can be met by the timing witness.
+     - minor
+     - The ``tt_for_hh_noise`` entry builds one noise task of inv_1 at hh through ``verify
+       noise`` and the Liberty stage, and its expected line names the pin and rest level
+       (sky130 ``A-Y_high``, IHP ``A-Y_low``).
+     - ``signoff``'s ``faults`` check on both sample configurations in CI;
+       ``tests/test_witness.py::test_typical_noise_part_at_hh_prints_its_pin_and_rest``.
