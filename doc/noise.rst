@@ -184,7 +184,10 @@ While the logic response stays below about twice the shelf, half height lies bel
 the width is that of the shelf (close to the input glitch's own width) and the peak lies near its
 start.  As the response grows, the half-height level climbs the shelf, which decays during the
 ramp, and the width falls to that of the logic lobe within a few percent of input height.  The
-figures are continuous there but steep, as these sky130 runs show.
+figures are continuous there but steep, as these sky130 runs show.  They were made one point at
+a time through ``noise.Glitch`` at commit e17f5f8, in a session of the cell at its corner and
+outside a table's build, so the time step had no earlier run to follow and the heights can differ
+by up to 2% from the same point inside a build.
 
 ==========================================  =======  =======  =======  =====
 run                                         input    output   width    ratio

@@ -10,6 +10,64 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
 The sections below run from the newest run to the oldest.
 
+Tables left out by the full run of 6133fd651211
+-----------------------------------------------
+
+The 23 sky130 noise tables that the full run of 6133fd651211 left out are listed below with the
+figure and band that held each one.  The worst midpoint of each grid row and a bracket of input
+heights around it were run again one point at a time through ``noise.Glitch`` at commit e17f5f8,
+in a session of the cell at its corner, and the interval's ends were taken as the pair of heights
+around the midpoint whose mean output matches the grid reading of the row.  The misses are
+multiples of the bound, as the run wrote them.  Table names give the output rest level.
+
+====  ==================================  =======  =========  ========================  =====
+row   table                               figure   band       output low, mid, high      miss
+====  ==================================  =======  =========  ========================  =====
+0     fs buf_1 A-X propagated high        height   accuracy   6.8, 26.5, 70.4 mV        0.81
+1     fs buf_1 A-X propagated low         height   accuracy   1.5, 9.1, 46.4 mV         0.99
+2     fs inv_1 A-Y propagated high        height   accuracy   1.5, 8.6, 45.0 mV         0.98
+3     hh buf_1 A-X propagated low         height   safe       431, 617, 730 mV          1.19
+4     hh nand2_1 B-Y propagated high      width    accuracy   6.5, 18.6, 48.5 mV        1.23
+5     hh nand3_4 B-Y propagated high      width    accuracy   6.1, 18.1, 50.0 mV        1.28
+6     hh nand3_4 C-Y propagated high      width    accuracy   4.2, 21.4, 60.6 mV        1.19
+7     ll buf_1 A-X propagated low         height   safe       469, 637, 737 mV          1.09
+8     ll nand2_1 B-Y propagated high      width    accuracy   6.4, 18.7, 49.4 mV        1.29
+9     ll nand3_4 B-Y propagated high      width    accuracy   6.0, 19.0, 51.6 mV        1.48
+10    sf buf_1 A-X propagated low         height   accuracy   18.4, 70.0, 160.4 mV      1.29
+11    sf inv_1 A-Y propagated high        height   accuracy   8.6, 22.0, 69.4 mV        1.13
+12    sf nand2_1 A-Y propagated high      height   accuracy   11.6, 25.6, 70.6 mV       1.03
+13    sf nand2_1 B-Y propagated high      height   accuracy   3.8, 7.1, 48.1 mV         1.26
+14    sf nand3_4 A-Y propagated high      height   accuracy   8.2, 22.5, 67.3 mV        1.01
+15    sf nand3_4 B-Y propagated high      height   accuracy   2.3, 4.2, 38.0 mV         1.06
+16    sf nand3_4 C-Y propagated high      height   accuracy   2.3, 3.2, 45.6 mV         1.38
+17    tt buf_1 A-X propagated low         height   safe       451, 629, 734 mV          1.16
+18    tt nand2_1 B-Y propagated high      width    accuracy   6.5, 18.6, 48.8 mV        1.26
+19    tt nand3_4 B-Y propagated high      width    accuracy   6.1, 18.5, 50.8 mV        1.38
+20    tt nand3_4 C-Y propagated high      height   safe       634, 886, 1065 mV         0.83
+21    sf nand2_1 A-Y peak_time_ratio low  ratio    accuracy   verify noise: 0.2684      0.2556
+                                                              read, 0.01278 run         over
+                                                                                        0.2182
+22    sf nand3_4 A-Y height low           height   safe       verify noise: 620.2 mV    40.2
+                                                              read, 660.4 mV run        over
+                                                                                        33.0 mV
+====  ==================================  =======  =========  ========================  =====
+
+Rows 0 and 20 reach a cell sum of 1.01 with a second stopped axis.  The width rows are output
+glitches of about 18 mV on the shelf of a bipolar output (``doc/noise.rst``), whose half-height
+width falls over 75 mV of input from 674 ps to 209 ps and 158 ps (row 4), so the width read between the ends
+of a height interval misses by more than its bound (80% of the width, because 15 mV is 80% of an
+18.6 mV glitch).  The accuracy-band height rows are outputs that grow convexly with input height
+and the safe-band rows outputs that bend under the cliff, which the 16 heights shared by every
+width and load cannot follow.  Only rows 15 and 16 held a point at which the measurement picked
+another lobe, and those glitches lie below the 15 mV floor, where no shape is judged.
+
+Row 21 is a 0.88 mV shelf.  Its height interval ran from 0.18 V to 0.931 V and was never split,
+because its midpoint glitch lay below 15 mV, where the grid does not judge shape and ``verify
+noise`` does.  Row 22 came from the grid reading the geometric width midpoint as the mean of its
+ends, where a Liberty reader interpolates linearly in width (at 11.12 ns and 0.5 fF the reader
+gave 586 mV against a run of 630.5 mV, 1.4 times the bound).  Both points pass in tables built at
+e17f5f8 (row 21 reads 0.0570 against 0.0116, row 22 664.2 mV against 674.7 mV).
+
 Leakage operating point of nand3_4 at fs
 ----------------------------------------
 
