@@ -115,11 +115,11 @@ above own immunity                 none                               0
 
 The immunity plane starts from four geometric widths and the kit loads.  Each interval of either
 axis is judged at its geometric midpoint for every value of the other axis, and at the centre of
-every cell.  The immunity at a midpoint is searched around the mean of its neighbours, and so is
-that of a new grid point whose neighbours on either side are known.  Immunity falls with width and
-rises with load, so a midpoint's immunity lies between its neighbours' values.  Where they lie so
-close that the mean misses by at most half the bound (with the 2 mV of the search added), the
-midpoint is not searched.  An interval whose midpoint misses by more than half the bound is split.
+every cell.  The immunity at a midpoint is searched around the reader's value there, and that of a
+new grid point around the mean of its neighbours on either side, where both are known.  Immunity
+falls with width and rises with load, so a midpoint's immunity lies between its neighbours' values.
+Where they lie so close that the reader's value misses by at most half the bound (with the 2 mV of
+the search added), the midpoint is not searched.  An interval whose midpoint misses by more than half the bound is split.
 A centre that misses splits the axis whose edges miss more.
 
 The propagation tables refine their own plane from the immunity plane on.  Their heights start at
