@@ -153,7 +153,8 @@ run there while the midpoint still reads within half the bound.  The full run of
 wrote sky130 nand3_4 C at rest high at hh with its last width interval from 29.5 ns to 117.3 ns
 and the glitch failing at 117 ns.  A 1.066 V glitch of 42.9 ns at 354 fF then read 533.4 mV
 against 563.6 mV run, 1.07 times the safe-side bound.  With the reader's weights at the midpoints
-the width axis gains 14.8 ns and 58.8 ns there, and the same point reads 561.4 mV.
+the width axis gains 14.8 ns and 58.8 ns there, and in the full run of 455b56aa0eb0 the same point
+reads 561.4 mV (``doc/results.rst``).
 
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound

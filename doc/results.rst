@@ -10,6 +10,91 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
 The sections below run from the newest run to the oldest.
 
+Full run at every corner, 455b56aa0eb0
+--------------------------------------
+
+Measured by ``taskset -c 2-7 make lib JOBS=6`` at commit 455b56aa0eb0 in a clone of the project,
+with CI running on cores 0 and 1 beside it.  Its report is ``runs/455b56aa0eb0.rst``.  The grid of
+this commit reads midpoints as a Liberty reader does, judges stopped cells at their centre and
+faces and switching intervals at the middles of their halves (``doc/noise.rst``), every noise task
+reads the corner witness, and the leakage operating point falls back to source stepping.
+
+================================  ==================================  ==================================
+figure                            6133fd651211                        455b56aa0eb0
+================================  ==================================  ==================================
+``make lib``, wall time           61 min (three stages)               91 min 1 s (three stages 89 min 34 s)
+CPU of noise tasks                303 min 56 s in 104 tasks           456 min 19 s in 110 tasks
+CPU of timing and power tasks     43 min 4 s in 35 tasks              52 min 10 s in 35 tasks
+CPU of ``verify noise``           13 min 12 s                         14 min 37 s
+sky130 cells in the fs library    3 (nand3_4 left out)                4
+noise tables written, sky130      191                                 199
+noise tables written, IHP         160                                 154
+tables left out, sky130           23 (21 grid, 2 ``verify noise``)    27 (all grid)
+tables left out, IHP              0                                   2 (grid)
+``check witness``                 timing parts only                   pass, 90 parts (sky130) and 55
+                                                                      (IHP), worst 1.3e-7 of 1e-4
+================================  ==================================  ==================================
+
+``signoff run`` inside ``make lib`` failed on ``signoff/sky130.toml`` for one item alone: nothing
+failed any more under the row of nand3_4 at fs, which the row's rule then removes.  With the rows of
+the left-out tables written from this run, ``signoff run`` gave SIGNOFF PASS on both full
+configurations and ``clinc pending --shards`` found every left-out table listed and no row that
+names a written table.  The report under ``runs/`` was written after that second ``signoff run``.
+
+The noise CPU grew by half.  Most of it comes from the reader's weights: a width interval whose
+output grows like the logarithm of the width reads low between its ends, and the grid now splits
+it where it used to see no miss.  sky130 nand3_4 C at rest high at hh, rebuilt alone with the
+reader's weights and without the switching rule, took 6,560 runs against 5,079 with the old grid,
+and 6,929 with both.  The full run of seven cells at five corners now takes 523 min of CPU.
+
+The tables left out, by the figure that misses most and the band of that midpoint:
+
+========  =========  ==============  ============  ======================
+kit       figure     band            6133fd651211  455b56aa0eb0
+========  =========  ==============  ============  ======================
+sky130    height     accuracy        10            10
+sky130    height     safe-side       4             12
+sky130    width      accuracy        7             5
+sky130    ratio      accuracy        1             0
+sky130    height     safe (verify)   1             0
+IHP       height     safe-side       0             2
+========  =========  ==============  ============  ======================
+
+The earlier run's figures come from the section below.  All 21 tables that the earlier grid left
+out are left out again, and the two that ``verify noise`` left out (sf nand2_1 A peak-time ratio,
+sf nand3_4 A height) are written and pass.  nand3_4 is written at fs with every table.  Eight
+tables are left out now and were written before: sky130 buf_1 A at rest high at tt and ll, sky130
+nand3_4 A at rest high at tt, ll and hh (a 1.62 V glitch at 230 fF whose height misses by 1.03 to
+1.04 of the bound), sky130 nand3_4 C at rest low at ll, and IHP buf_1 A at rest high at tt and hh,
+whose worst face misses by 0.79 and 0.80 of the bound against three quarters.  Their earlier grids
+judged the midpoints against a reading that no Liberty reader makes, and ``verify noise`` passed
+them then at its unseen points.  Each row of ``signoff/pending`` names its worst midpoint, its figure and its band.
+
+The worst noise error over its bound among the points that ``verify noise`` judged:
+
+=======  ======================  =====  =====  ==============================================
+kit      table, band             rows   worst  where
+=======  ======================  =====  =====  ==============================================
+sky130   immunity, accuracy      420    0.461  ll nand2_1 B at rest low
+sky130   immunity, DC            70     0.646  sf buf_1 A at rest high
+sky130   height, accuracy        516    0.626  sf nand3_4 C at rest high
+sky130   height, safe-side       516    0.312  sf nand3_4 A at rest high
+sky130   width, accuracy         516    0.876  fs nand2_1 B at rest low
+sky130   peak-time ratio         516    0.233  sf nand2_1 A at rest high
+IHP      immunity, accuracy      240    0.266  sf inv_1 A at rest high
+IHP      immunity, DC            40     0.735  ll nor2_1 A at rest high
+IHP      height, accuracy        456    0.375  hh nor2_1 A at rest high
+IHP      height, safe-side       456    0.264  hh buf_1 A at rest low
+IHP      width, accuracy         456    0.188  sf nor2_1 A at rest low
+IHP      peak-time ratio         456    0.126  ll inv_1 A at rest low
+=======  ======================  =====  =====  ==============================================
+
+Every narrow row of both kits reads at or below its run.  No row failed.  The point that an
+independent check found under the old table of sky130 nand3_4 C at rest high at hh (42.9 ns,
+1.066 V, 354 fF, 532.5 mV read against 562.7 mV run) reads 561.4 mV in this run's table, against
+563.6 mV from a direct run through ``noise.Glitch`` with a tenth of the edge as its step, 0.08 of
+the safe-side bound of 28.2 mV.
+
 Tables left out by the full run of 6133fd651211
 -----------------------------------------------
 
