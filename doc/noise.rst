@@ -151,10 +151,11 @@ it is never held by its neighbours.  Next to the quiet end of such an interval t
 rises steeply with width and then bends, so a straight reading between the ends falls below the
 run there while the midpoint still reads within half the bound.  The full run of 6133fd651211
 wrote sky130 nand3_4 C at rest high at hh with its last width interval from 29.5 ns to 117.3 ns
-and the glitch failing at 117 ns.  A 1.066 V glitch of 42.9 ns at 354 fF then read 533.4 mV
-against 563.6 mV run, 1.07 times the safe-side bound.  With the reader's weights at the midpoints
-the width axis gains 14.8 ns and 58.8 ns there, and in the full run of 455b56aa0eb0 the same point
-reads 561.4 mV (``doc/results.rst``).
+and the glitch failing at 117 ns.  An independent check with its own decks read 532.5 mV from that
+table for a 1.066 V glitch of 42.9 ns at 354 fF, where a direct run gave 562.7 mV, 1.07 times the
+safe-side bound.  With the reader's weights at the midpoints the width axis gains 14.8 ns and
+58.8 ns there, and in the full run of 455b56aa0eb0 the same point reads 561.4 mV against 563.6 mV
+run (``doc/results.rst``).
 
 Each axis holds at most 16 points.  Splits are taken worst first, and an axis that would pass 16
 stops with its worst miss.  Every cell in which a stopped axis misses by more than half the bound
