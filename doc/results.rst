@@ -43,9 +43,9 @@ names a written table.  The report under ``runs/`` was written after that second
 
 The noise CPU grew by half.  Most of it comes from the reader's weights: a width interval whose
 output grows like the logarithm of the width reads low between its ends, and the grid now splits
-it where it used to see no miss.  sky130 nand3_4 C at rest high at hh, rebuilt alone with the
-reader's weights and without the switching rule, took 6,560 runs against 5,079 with the old grid,
-and 6,929 with both.  The full run of seven cells at five corners now takes 523 min of CPU.
+it where it used to see no miss.  sky130 nand3_4 C at rest high at hh, built alone by a script
+through ``clinc.noise`` in one session, took 5,079 runs with the grid of 031ef81, 6,560 with the
+reader's weights of 499b388 but not its switching rule, and 6,929 with the whole of 499b388.  The full run of seven cells at five corners now takes 523 min of CPU.
 
 The tables left out, by the figure that misses most and the band of that midpoint:
 
