@@ -286,7 +286,7 @@ runs ``verify noise`` and writes the Liberty) at commit 56fdf4e, on six worker p
 took 27 min 43 s, with 131 min of CPU.
 
 =======  ========  ===========================  ====================  ===============================
-kit      pin and   noise tables written         left out             noise runs per pin and rest
+kit      pin and   noise tables written         left out              noise runs per pin and rest
          rest                                                         level
 =======  ========  ===========================  ====================  ===============================
 sky130   14        44 (14 immunity, 10 sets of  4 propagation sets    median 9,893, largest 12,701
