@@ -65,7 +65,7 @@ tenth before); verify noise keeps a tenth   34% less; figures moved by at most 0
 immunity midpoints bounded by their         immunity-plane runs of sky130 buf_1 A at rest high
 neighbours, new grid points and width       from 2,808 to 1,875, and of sg13g2_inv_1 A at rest
 doublings searched around known values      low from 1,173 to 1,037
-band of a width, load or centre midpoint   one run at the band's edge, where the neighbours'
+band of a width, load or centre midpoint    one run at the band's edge, where the neighbours'
 from its neighbours' immunities and one     immunities leave the band open, in place of a
 run, not from a search                      search of several runs at every such midpoint
 every other lattice value of an interval    sg13g2_inv_1 A at rest low from 7,717 runs to 6,094
