@@ -47,6 +47,12 @@ it where it used to see no miss.  sky130 nand3_4 C at rest high at hh, built alo
 through ``clinc.noise`` in one session, took 5,079 runs with the grid of 031ef81, 6,560 with the
 reader's weights of 499b388 but not its switching rule, and 6,929 with the whole of 499b388.  The full run of seven cells at five corners now takes 523 min of CPU.
 
+CI with these methods, ``CI=true bash .ci/run`` on a clean clone: 42 min 38 s on cores 0 and 1
+at 6407501 while this run held cores 2 to 7, and 34 min 15 s on cores 0 and 1 at 3839591 beside a
+second CI on cores 2 to 7 (21 min 43 s at eda042e).  The sample's characterisation at five corners
+took 22 min 28 s on two cores (``taskset -c 0,1 python -m clinc run --sample --jobs 2`` at
+455b56a), with 14 min 14 s of noise CPU in its six tasks against 10 min 50 s at 564129e.
+
 The tables left out, by the figure that misses most and the band of that midpoint:
 
 ========  =========  ==============  ============  ======================
