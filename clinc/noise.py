@@ -589,33 +589,37 @@ class Table:
             width, load = other
             middle = (a + b) / 2
             found = self.propagation_miss(width, middle, load, [(width, a, load), (width, b, load)], [(width, load)])
+        elif propagation:
+            found = self.plane_edge(self.along(axis, other), a, b)
         elif axis == "width":
-            if propagation:
-                height, load = other
-                found = self.plane_edge(lambda x: (x, height, load), a, b, [(a, load), (b, load)])
-            else:
-                (load,) = other
-                found = self.immunity_miss(self.middle(a, b), load, [(a, load), (b, load)])
+            (load,) = other
+            found = self.immunity_miss(self.middle(a, b), load, [(a, load), (b, load)])
         else:
-            if propagation:
-                width, height = other
-                found = self.plane_edge(lambda x: (width, height, x), a, b, [(width, a), (width, b)])
-            else:
-                (width,) = other
-                found = self.immunity_miss(width, self.middle(a, b), [(width, a), (width, b)])
+            (width,) = other
+            found = self.immunity_miss(width, self.middle(a, b), [(width, a), (width, b)])
         self.misses[key] = found
         return found
+
+    @staticmethod
+    def along(axis, other):
+        """Propagation point at x along a width or load interval, the other two axes held at other."""
+        if axis == "width":
+            height, load = other
+            return lambda x: (x, height, load)
+        width, height = other
+        return lambda x: (width, height, x)
 
     def switching(self, point, a, b):
         """True where the glitch fails at one end of a width or load interval and not at the other."""
         return self.glitch.run(*point(a)).failed != self.glitch.run(*point(b)).failed
 
-    def plane_edge(self, point, a, b, plane):
+    def plane_edge(self, point, a, b):
         """Miss of a width or load interval at one height and one value of the other plane axis.
 
         Where the output switches inside the interval, the figures bend hardest next to its ends, which
         a midpoint alone does not see, so the midpoints of both halves are judged as well."""
         corners = [point(a), point(b)]
+        plane = [(width, load) for width, _, load in corners]
         middle = self.middle(a, b)
         places = [middle]
         if self.switching(point, a, b):
@@ -637,10 +641,8 @@ class Table:
         k = bisect.bisect_left(values, value)
         if k % 2 == 0 or not k < len(values) - 1 or values[k] != value:
             return None
-        if propagation and axis != "height":
-            fixed = dict(zip(("height", "load") if axis == "width" else ("width", "height"), other))
-            if self.switching(lambda x: (fixed.get("width", x), fixed["height"], fixed.get("load", x)), a, b):
-                return None
+        if propagation and axis != "height" and self.switching(self.along(axis, other), a, b):
+            return None
         found = []
         for side in (values[k - 1], values[k + 1]):
             near = tuple(side if j == position else item for j, item in enumerate(other))

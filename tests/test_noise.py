@@ -702,7 +702,7 @@ def switching_table(fails_at, misses):
         reader = (1 - share) * ends[a] + share * ends[b]
         run = reader / (1 - 0.05 * miss) if reader >= 0.3 else reader + 0.015 * miss
         table.glitch.fixed[(width, 0.5, load)] = noise.Pulse(run, 1e-10, 0.5, False)
-    found = table.plane_edge(lambda x: (x, 0.5, load), a, b, [(a, load), (b, load)])
+    found = table.plane_edge(lambda x: (x, 0.5, load), a, b)
     return found, places
 
 
@@ -727,7 +727,7 @@ def test_interval_without_a_switch_is_judged_at_its_midpoint_alone():
     widths = []
     run = table.glitch.run
     table.glitch.run = lambda width, height, load: widths.append(width) or run(width, height, load)
-    table.plane_edge(lambda x: (x, 0.5, load), a, b, [(a, load), (b, load)])
+    table.plane_edge(lambda x: (x, 0.5, load), a, b)
     assert set(widths) == {a, b, table.middle(a, b)}
 
 
