@@ -16,6 +16,8 @@ FUNCTIONS = {
     "sg13g2_nor2_1": {"Y": "!(A|B)"},
     "sg13g2_inv_1": {"Y": "!A"},
     "sg13g2_buf_1": {"X": "A"},
+    "sky130_fd_sc_hd__mux2_1": {"X": "(A0&!S) | (A1&S)"},
+    "sg13g2_xor2_1": {"X": "(A^B)"},
 }
 
 
@@ -106,6 +108,17 @@ def when(state):
     return "&".join(name if value else f"!{name}" for name, value in state.items())
 
 
+def label(state):
+    """A side state as it names a noise part or table: A1=0,S=0."""
+    return ",".join(f"{name}={1 if value else 0}" for name, value in state.items())
+
+
+def common(states):
+    """The inputs that hold one value in every one of the states, as a state of their own."""
+    first = states[0]
+    return {name: value for name, value in first.items() if all(state[name] == value for state in states)}
+
+
 @dataclass
 class Cell:
     name: str
@@ -119,8 +132,13 @@ class Cell:
         for values in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, values))
 
+    def sense(self, output, pin, side):
+        """positive_unate or negative_unate: how the output follows the input in one side state."""
+        return "positive_unate" if Expression(self.outputs[output])({**side, pin: 1}) else "negative_unate"
+
     def arcs(self, output):
-        """(input, sense, side states) for each input that the output follows."""
+        """(input, sense, side states) for each input that the output follows; the sense is non_unate where
+        the side states differ in sense."""
         function = Expression(self.outputs[output])
         found = []
         for pin in self.inputs:

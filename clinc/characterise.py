@@ -41,12 +41,15 @@ def _setting(root, kit_name, corner_name, cell_name):
     return corner, shipped, netlist, cell, thresholds
 
 
-def part_name(pin, output, input_high):
-    return f"{pin}-{output}_{'high' if input_high else 'low'}"
+def part_name(pin, output, input_high, state=None):
+    """A noise task as A-Y_low, or A0-X_low@A1=0,S=0 for an input that the output follows in several side
+    states."""
+    return f"{pin}-{output}_{'high' if input_high else 'low'}" + (f"@{state}" if state else "")
 
 
-def part_path(root, kit_name, corner_name, cell, pin, output, input_high):
-    return shard_path(root, kit_name, corner_name, cell).with_suffix("") / f"{part_name(pin, output, input_high)}.json"
+def part_path(root, kit_name, corner_name, cell, pin, output, input_high, state=None):
+    name = part_name(pin, output, input_high, state)
+    return shard_path(root, kit_name, corner_name, cell).with_suffix("") / f"{name}.json"
 
 
 def task(job, folder):
@@ -63,6 +66,7 @@ def task(job, folder):
         "area": cell.area, "pg_pins": {port: {"pg_type": corner.kit.pg_types[port], "voltage_name": port} for port in cell.supplies},
         "pins": result["pins"], "leakage": result["leakage"], "timing": result["timing"],
         "internal_power": result["internal_power"], "noise": [], "witness": witness, "failed": result["failed"],
+        "comments": result["comments"],
         "runs": session.runs, "load_seconds": session.load_seconds, "run_seconds": session.run_seconds,
         "seconds": time.perf_counter() - start,
     }
@@ -73,7 +77,7 @@ def noise_task(job, folder):
     """Noise tables of one input of a cell at one rest level, from the timing tables of its shard."""
     from . import noise
 
-    root, kit_name, corner_name, cell_name, pin, output, input_high = job
+    root, kit_name, corner_name, cell_name, pin, output, input_high, state = job
     start = time.perf_counter()
     corner, shipped, netlist, cell, thresholds = _setting(root, kit_name, corner_name, cell_name)
     shard = json.loads(shard_path(root, kit_name, corner_name, cell_name).read_text())
@@ -83,16 +87,18 @@ def noise_task(job, folder):
     loads = {key: value["cell_rise"][1] for key, value in kit_indices(shipped, cell_name).items()}
     account = noise.Account()
     entry, failed = noise.characterise_rest(bench, cell, pin, output, input_high, shard["timing"], loads, thresholds,
-                                            account)
-    _write(part_path(root, kit_name, corner_name, cell_name, pin, output, input_high),
+                                            account, state)
+    _write(part_path(root, kit_name, corner_name, cell_name, pin, output, input_high, state),
            {"entry": entry, "failed": failed, "witness": witness, "runs": session.runs, "load_seconds": session.load_seconds,
             "run_seconds": session.run_seconds, "seconds": time.perf_counter() - start,
-            "tables": noise.table_names(cell, pin, output, input_high), **account.figures()})
+            "tables": noise.table_names(cell, pin, output, input_high, state), **account.figures()})
 
 
 def merge(root, kit_name, corner_name, cell_name, rests, outcome):
     """The cell's shard with the noise parts of its rests in order; a rest whose task did not finish is
     listed under failed, never filled in."""
+    from . import noise
+
     path = shard_path(root, kit_name, corner_name, cell_name)
     shard = json.loads(path.read_text())
     shard["noise"] = []
@@ -101,14 +107,15 @@ def merge(root, kit_name, corner_name, cell_name, rests, outcome):
     shard["noise_tables"] = []
     shard["noise_witness"] = {}
     shard["failed"] = [item for item in shard["failed"] if "noise" not in item["what"]]
-    for pin, output, input_high in rests:
-        part = part_path(root, kit_name, corner_name, cell_name, pin, output, input_high)
+    for pin, output, input_high, state in rests:
+        part = part_path(root, kit_name, corner_name, cell_name, pin, output, input_high, state)
         rest = "high" if input_high else "low"
         status = outcome.get(f"{kit_name}/{corner_name}/{cell_name}/{part.stem}", ("missing", 0))[0]
         if status != "done" or not part.is_file():
-            shard["failed"].append({"what": f"{pin}-{output}/noise_immunity_{rest}",
+            arc = noise.arc_label(pin, output, state)
+            shard["failed"].append({"what": f"{arc}/noise_immunity_{rest}",
                                     "reason": f"the noise task {status} twice or wrote nothing; see build/run"})
-            shard["noise_tables"].append(f"{pin}-{output}/noise_immunity_{rest}")
+            shard["noise_tables"].append(f"{arc}/noise_immunity_{rest}")
             continue
         found = json.loads(part.read_text())
         if found.get("witness"):

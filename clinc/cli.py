@@ -28,12 +28,12 @@ def commit(root):
 # noise tasks of the CI sample, spread over kit, corner, polarity, rest level and side inputs; the full
 # run builds every pin at both rest levels at every corner
 SAMPLE_NOISE = (
-    ("sky130", "tt", "sky130_fd_sc_hd__nand2_1", "B", "high"),
-    ("sky130", "sf", "sky130_fd_sc_hd__inv_1", "A", "low"),
-    ("sky130", "hh", "sky130_fd_sc_hd__buf_1", "A", "high"),
-    ("ihp", "tt", "sg13g2_nor2_1", "A", "low"),
-    ("ihp", "fs", "sg13g2_inv_1", "A", "high"),
-    ("ihp", "ll", "sg13g2_inv_1", "A", "low"),
+    ("sky130", "tt", "sky130_fd_sc_hd__nand2_1", "B-Y_high"),
+    ("sky130", "sf", "sky130_fd_sc_hd__inv_1", "A-Y_low"),
+    ("sky130", "hh", "sky130_fd_sc_hd__buf_1", "A-X_high"),
+    ("ihp", "tt", "sg13g2_nor2_1", "A-Y_low"),
+    ("ihp", "fs", "sg13g2_inv_1", "A-Y_high"),
+    ("ihp", "ll", "sg13g2_inv_1", "A-Y_low"),
 )
 
 
@@ -77,7 +77,7 @@ def selection(root, kit_names, cell_names=None, sample=False):
 def prepare(root, chosen, corner_names, noise_tasks=None):
     """Timing tasks and the noise rests of each cell; every bad input stops here, before any worker starts.
 
-    noise_tasks, when given, lists the (kit, corner, cell, pin, rest) that get noise tables; every
+    noise_tasks, when given, lists the (kit, corner, cell, part name) that get noise tables; every
     other rest gets none."""
     from .header import read_header
     from .noise import rests
@@ -96,9 +96,8 @@ def prepare(root, chosen, corner_names, noise_tasks=None):
                 jobs.append((name, (str(root), kit_name, corner.name, cell)))
                 described = cells.describe(kit, cell, netlists.path(kit, corner.name, cell, root))
                 every[name] = rests(described)
-                noise[name] = [(pin, output, high) for pin, output, high in every[name]
-                               if noise_tasks is None or
-                               (kit_name, corner.name, cell, pin, "high" if high else "low") in noise_tasks]
+                noise[name] = [rest for rest in every[name] if noise_tasks is None or
+                               (kit_name, corner.name, cell, characterise.part_name(*rest)) in noise_tasks]
     return jobs, noise, every
 
 
@@ -127,8 +126,8 @@ def characterise_all(root, jobs, noise, workers, supervisor=None):
         job = named[name]
         shard = json.loads(characterise.shard_path(*job).read_text())
         cost = -shard["run_seconds"] / max(shard["runs"], 1)
-        return [(f"{name}/{characterise.part_name(pin, output, input_high)}", characterise.noise_task,
-                 (*job, pin, output, input_high), (cost,)) for pin, output, input_high in noise[name]]
+        return [(f"{name}/{characterise.part_name(*rest)}", characterise.noise_task, (*job, *rest), (cost,))
+                for rest in noise[name]]
 
     outcome = supervisor.run(characterise.task, jobs, follow)
     for name, job in jobs:

@@ -43,14 +43,15 @@ class Kit:
 KITS = {
     "sky130": Kit(
         name="sky130", kit="sky130", library="sky130_fd_sc_hd",
-        cells=("sky130_fd_sc_hd__nand3_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"),
+        cells=("sky130_fd_sc_hd__nand3_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
+               "sky130_fd_sc_hd__mux2_1"),
         supplies={"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"},
         liberty="sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_{condition}.lib",
         wiring_layer="li1",
         pg_types={"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}),
     "ihp": Kit(
         name="ihp", kit="ihp-sg13g2", library="sg13g2_stdcell",
-        cells=("sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1"),
+        cells=("sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1"),
         supplies={"VDD": "vdd", "VSS": "0"},
         liberty="ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_{condition}.lib",
         wiring_layer="Metal1",

@@ -24,7 +24,7 @@ NOISE_ORDER = ("noise_immunity_low", "noise_immunity_high") + tuple(
 NOT_TIMING = ("noise", "immunity", "propagat", "rejection", "power", "leakage", "capacitance", "witness")
 WITNESS = (("r_short", "ohm"), ("r_long", "ohm"), ("length_short", "um"), ("length_long", "um"),
            ("width", "um"), ("sheet", "ohm/sq"), ("c_mim", "F"))
-NOISE_PART = re.compile(r"\w+-\w+_(?:low|high)")
+NOISE_PART = re.compile(r"\w+-\w+_(?:low|high)(?:@\w+=[01](?:,\w+=[01])*)?")
 TEMPLATES = {
     "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
     "power": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
@@ -327,7 +327,9 @@ class _Cell:
             if entry.get("input_rest") not in ("low", "high") or entry.get("output_rest") not in ("low", "high"):
                 raise ShardError(f"{where}: rest levels must be low or high")
             matches = [a for a in arcs if a.get("related_pin") == related and a.get("when") == when]
-            if not matches:
+            # an input with one side state has one group, without when; one with several keeps each state's
+            # tables in that state's group, never in the slower group
+            if not matches and not entry.get("state"):
                 matches = [a for a in arcs if a.get("related_pin") == related and not a.get("when")]
             if not matches:
                 raise ShardError(f"{where}: no timing arc from {related} to {pin} to hold the noise tables")
@@ -423,7 +425,8 @@ class _Cell:
             raise ShardError(f"{self.where}: noise_witness is not a mapping of parts")
         for part in sorted(parts):
             if not NOISE_PART.fullmatch(part):
-                raise ShardError(f"{self.where}: noise part {part!r} is not named as <input>-<output>_<low|high>")
+                raise ShardError(f"{self.where}: noise part {part!r} is not named as <input>-<output>_<low|high>, "
+                                 f"with @<side state> where the input has several")
             lines.append(self._witness(f"{self.name} {part}", parts[part]))
 
         for entry in shard["noise"]:

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .cells import Expression, when
+from .cells import Expression, label, when
 from .engine import SimulationFailed
 from .grid import MAX_POINTS, GridError, bilinear
 from .measure import MeasureError, triangle
@@ -253,10 +253,12 @@ def weights(point, corners):
 class ArcTiming:
     """Delay and output edge of an arc from its timing tables, at the slew of the glitch's own slope."""
 
-    def __init__(self, entries, pin, output, output_rising, vdd, swing):
-        entry = next((e for e in entries if e.get("related_pin") == pin and e.get("pin") == output), None)
+    def __init__(self, entries, pin, output, output_rising, vdd, swing, condition=None):
+        entry = next((e for e in entries if e.get("related_pin") == pin and e.get("pin") == output
+                      and e.get("when") == condition), None)
         if entry is None:
-            raise NoiseError(f"no timing arc {pin} to {output}, so the glitch window cannot be set")
+            state = f" when {condition}" if condition else ""
+            raise NoiseError(f"no timing arc {pin} to {output}{state}, so the glitch window cannot be set")
         name = "rise" if output_rising else "fall"
         try:
             self.delays = entry[f"cell_{name}"]
@@ -924,17 +926,17 @@ def flat_width(glitch, width, load, heights):
 
 
 def pin_glitch(bench, cell, pin, output, side, input_high, threshold, timing=None, entries=None, swing=0.6,
-               account=None):
+               account=None, state=None):
     output_high = Expression(cell.outputs[output])({**side, pin: input_high})
     if timing is None:
-        timing = ArcTiming(entries, pin, output, not output_high, bench.vdd, swing)
+        timing = ArcTiming(entries, pin, output, not output_high, bench.vdd, swing, when(side) if state else None)
     return Glitch(bench, pin, output, side, input_high, output_high, threshold, timing, account), output_high
 
 
 def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries, kit_loads, thresholds, failed,
-                     account=None):
+                     account=None, state=None):
     glitch, output_high = pin_glitch(bench, cell, pin, output, side, input_high, thresholds.delay_out,
-                                     entries=timing_entries, swing=thresholds.slew_high - thresholds.slew_low,
+                                     entries=timing_entries, state=state, swing=thresholds.slew_high - thresholds.slew_low,
                                      account=account)
     start, stop, loads, rejection, notes = domain(glitch, kit_loads)
     if not start < stop:
@@ -948,14 +950,15 @@ def characterise_pin(bench, cell, pin, output, side, input_high, timing_entries,
     table.refine_immunity()
     entry = {"pin": output, "related_pin": pin, "input_rest": "high" if input_high else "low",
              "output_rest": "high" if output_high else "low", "when": when(side) if side else None,
-             "immunity": table.immunity_table(), "rejection": rejection}
+             "immunity": table.immunity_table(), "rejection": rejection, **({"state": state} if state else {})}
     # the propagation plane refines on its own from here, so the immunity table keeps its grid
     try:
         table.refine_propagation()
         glitch.account.phase = "table fill"
         entry["propagation"] = table.propagation_tables()
     except (SearchFailed, GridError, SimulationFailed) as error:
-        failed.append({"what": f"{pin}-{output}/propagated_noise_{entry['output_rest']}", "reason": str(error)})
+        failed.append({"what": f"{arc_label(pin, output, state)}/propagated_noise_{entry['output_rest']}",
+                       "reason": str(error)})
     if "propagation" in entry:
         held = (f"in every cell the axis misses add up to at most the bound, or no edge misses by more than the "
                 f"bound and the centre and face centres, run, by at most {FACE:g} of it")
@@ -979,37 +982,64 @@ def arc_loads(kit_loads, pin, output):
 
 
 def rests(cell):
-    """Every (input, output, input at rest high) that gets noise tables, in the order of the shard."""
-    return [(pin, output, input_high) for output in cell.outputs for pin, _, _ in cell.arcs(output)
-            for input_high in (False, True)]
+    """Every (input, output, input at rest high, side state) that gets noise tables, in the order of the shard.
+
+    The side state is None for an input that the output follows in one state only, and otherwise the
+    label of one state (A1=0,S=0): such an input gets its tables in each state."""
+    return [(pin, output, input_high, label(side) if len(sides) > 1 else None)
+            for output in cell.outputs for pin, _, sides in cell.arcs(output)
+            for side in sides for input_high in (False, True)]
 
 
-def table_names(cell, pin, output, input_high):
+def side_of(cell, pin, output, state=None):
+    """The side state of an input by its label, or its only one; a label that the arc lacks fails."""
+    sides = next((sides for name, _, sides in cell.arcs(output) if name == pin), None)
+    if sides is None:
+        raise NoiseError(f"{cell.name} has no arc from {pin} to {output}")
+    if state is None:
+        if len(sides) > 1:
+            raise NoiseError(f"{cell.name} {pin} to {output} follows in {len(sides)} side states; name one")
+        return sides[0]
+    found = [side for side in sides if label(side) == state]
+    if not found:
+        raise NoiseError(f"{cell.name} {pin} to {output} has no side state {state}; it has "
+                         f"{', '.join(label(side) for side in sides)}")
+    return found[0]
+
+
+def arc_label(pin, output, state=None):
+    return f"{pin}-{output}" + (f"@{state}" if state else "")
+
+
+def table_names(cell, pin, output, input_high, state=None):
     """Names of every table that one input at one rest level can give, as its arc and group name, the
     way left-out tables are listed."""
-    sides = next(sides for name, _, sides in cell.arcs(output) if name == pin)
-    output_high = Expression(cell.outputs[output])({**sides[0], pin: input_high})
-    arc, into, out = f"{pin}-{output}", "high" if input_high else "low", "high" if output_high else "low"
+    side = side_of(cell, pin, output, state)
+    output_high = Expression(cell.outputs[output])({**side, pin: input_high})
+    arc, into, out = arc_label(pin, output, state), "high" if input_high else "low", "high" if output_high else "low"
     return [f"{arc}/noise_immunity_{into}", f"{arc}/propagated_noise_{out}",
             *(f"{arc}/propagated_noise_{figure}_{out}" for figure in ("height", "width", "peak_time_ratio"))]
 
 
-def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds, account=None):
-    """Noise tables of one input at one rest level; returns the entry, or None, and what was left out.
+def characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds, account=None,
+                      state=None):
+    """Noise tables of one input at one rest level in one side state; returns the entry, or None, and what
+    was left out.
 
     account, when given, is charged with every transient of the table by phase and run length."""
     rest = "high" if input_high else "low"
-    sides = next(sides for name, _, sides in cell.arcs(output) if name == pin)
+    side = side_of(cell, pin, output, state)
+    arc = arc_label(pin, output, state)
     failed = []
     before = bench.session.runs
     try:
         loads = arc_loads(kit_loads, pin, output)
-        entry = characterise_pin(bench, cell, pin, output, sides[0], input_high, timing_entries, loads, thresholds,
-                                 failed, account)
+        entry = characterise_pin(bench, cell, pin, output, side, input_high, timing_entries, loads, thresholds,
+                                 failed, account, state)
     except (SearchFailed, GridError, SimulationFailed, NoiseError) as error:
         entry = None
-        failed.append({"what": f"{pin}-{output}/noise_immunity_{rest}", "reason": str(error)})
-    print(f"{pin} at rest {rest}: {bench.session.runs - before} noise runs", flush=True)
+        failed.append({"what": f"{arc}/noise_immunity_{rest}", "reason": str(error)})
+    print(f"{arc} at rest {rest}: {bench.session.runs - before} noise runs", flush=True)
     return entry, failed
 
 
@@ -1019,8 +1049,9 @@ def characterise(bench, cell, timing_entries, kit_loads, thresholds):
     kit_loads is the kit's load index, one list for the cell or a dict keyed by (input, output)."""
     noise, failed = [], []
     first = bench.session.runs
-    for pin, output, input_high in rests(cell):
-        entry, missed = characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds)
+    for pin, output, input_high, state in rests(cell):
+        entry, missed = characterise_rest(bench, cell, pin, output, input_high, timing_entries, kit_loads, thresholds,
+                                          state=state)
         noise += [entry] if entry else []
         failed += missed
     return noise, bench.session.runs - first, failed

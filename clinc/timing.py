@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .cells import when
+from .cells import common, when
 from .engine import SimulationFailed
 from .grid import Grid, GridError
 from .measure import MeasureError, crossing, ramp
@@ -110,30 +110,59 @@ def _table(grid, name):
     return {"index_1": list(grid.index_1), "index_2": list(grid.index_2), "values": grid.table(name)}
 
 
-def characterise_arc(bench, cell, pin, output, sense, side, indices, thresholds, failed):
-    """Timing and internal power of one arc; returns (timing entry, power entry, runs) or None where it failed."""
-    positive = sense == "positive_unate"
-    entry = {"pin": output, "related_pin": pin, "timing_sense": sense, "timing_type": "combinational", "when": None}
-    power = {"pin": output, "related_pin": pin, "when": None}
+def characterise_arc(bench, cell, pin, output, sense, sides, indices, thresholds, failed):
+    """Timing and internal power of one input; returns (timing entries, power entries, runs).
+
+    An input that the output follows in one side state gets one group without `when`. One that it
+    follows in several gets a group with `when` for each side state, and a group that is the slower of
+    them at every point, with the `when` that they share or none; every entry of it is a run. The
+    states of one output edge share one grid, so that each entry of every table is measured."""
+    several = len(sides) > 1
+    states = [when(side) if several else None for side in sides]
+    entries = [{"pin": output, "related_pin": pin, "timing_sense": cell.sense(output, pin, side) if several else sense,
+                "timing_type": "combinational", "when": state} for side, state in zip(sides, states)]
+    powers = [{"pin": output, "related_pin": pin, "when": state} for state in states]
+    slower = {"pin": output, "related_pin": pin, "timing_sense": sense, "timing_type": "combinational",
+              "when": when(common(sides)) or None} if several else None
     runs = 0
-    for rising in (True, False):
-        edge = Edge(bench, pin, output, side, rising, positive, thresholds)
-        output_rising = rising == positive
+    for output_rising in (True, False):
         name = "rise" if output_rising else "fall"
+        # the input edge that gives this output edge in each side state
+        edges = [Edge(bench, pin, output, side, output_rising == (cell.sense(output, pin, side) == "positive_unate"),
+                      cell.sense(output, pin, side) == "positive_unate", thresholds) for side in sides]
+
+        def measure(slew, load, edges=edges):
+            found = {}
+            for k, edge in enumerate(edges):
+                figures = edge.measure(slew, load)
+                for figure in ("delay", "transition", "energy"):
+                    found[f"{figure}{k}"] = figures[figure]
+            found["delay"] = max(found[f"delay{k}"] for k in range(len(edges)))
+            found["transition"] = max(found[f"transition{k}"] for k in range(len(edges)))
+            return found
+
+        judged = {f"{figure}{k}": DELAY_BOUND for k in range(len(edges)) for figure in ("delay", "transition")}
+        if several:
+            judged.update({"delay": DELAY_BOUND, "transition": DELAY_BOUND})
         index_1, index_2 = indices[f"cell_{name}"]
-        grid = Grid(index_1, index_2, edge.measure, {"delay": DELAY_BOUND, "transition": DELAY_BOUND})
+        grid = Grid(index_1, index_2, measure, judged)
         try:
             grid.refine()
         except (GridError, PointFailed, SimulationFailed, MeasureError) as error:
             failed.append({"what": f"{pin}-{output}/{name}", "reason": str(error)})
             print(f"{pin}-{output}/{name}: failed, {error}", flush=True)
-            return None, None, runs + grid.runs
-        runs += grid.runs
-        print(f"{pin}-{output}/{name}: {len(grid.index_1)} x {len(grid.index_2)} points, {grid.runs} runs", flush=True)
-        entry[f"cell_{name}"] = _table(grid, "delay")
-        entry[f"{name}_transition"] = _table(grid, "transition")
-        power[f"{name}_power"] = _table(grid, "energy")
-    return entry, power, runs
+            return [], [], runs + grid.runs * len(edges)
+        runs += grid.runs * len(edges)
+        print(f"{pin}-{output}/{name}: {len(grid.index_1)} x {len(grid.index_2)} points in {len(edges)} side "
+              f"states, {grid.runs * len(edges)} runs", flush=True)
+        for k, (entry, power) in enumerate(zip(entries, powers)):
+            entry[f"cell_{name}"] = _table(grid, f"delay{k}")
+            entry[f"{name}_transition"] = _table(grid, f"transition{k}")
+            power[f"{name}_power"] = _table(grid, f"energy{k}")
+        if slower:
+            slower[f"cell_{name}"] = _table(grid, "delay")
+            slower[f"{name}_transition"] = _table(grid, "transition")
+    return entries + ([slower] if slower else []), powers, runs
 
 
 def capacitance(bench, cell, pin, side, slew, load, thresholds):
@@ -169,11 +198,15 @@ def characterise(bench, cell, indices, thresholds):
             arc_indices = indices[(pin, output)]
             slew, load = arc_indices["cell_rise"][0][0], arc_indices["cell_rise"][1][0]
             pins[pin] = {"direction": "input", **capacitance(bench, cell, pin, sides[0], slew, load, thresholds)}
-            entry, energy, count = characterise_arc(bench, cell, pin, output, sense, sides[0], arc_indices,
-                                                    thresholds, failed)
+            entries, energies, count = characterise_arc(bench, cell, pin, output, sense, sides, arc_indices,
+                                                        thresholds, failed)
             runs += count
-            if entry:
-                timing.append(entry)
-                power.append(energy)
+            timing += entries
+            power += energies
+    comments = []
+    if any(entry["when"] for entry in timing):
+        comments.append("an input that the output follows in several side states has a timing group with when for "
+                        "each, holding its noise tables, and a group that is the slower of them at every point; "
+                        "that group carries no noise table, and internal power is given per side state")
     return {"pins": pins, "leakage": [{"when": key, "power": value} for key, value in leakage.items()],
-            "timing": timing, "internal_power": power, "failed": failed, "timing_runs": runs}
+            "timing": timing, "internal_power": power, "failed": failed, "timing_runs": runs, "comments": comments}

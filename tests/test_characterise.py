@@ -20,7 +20,7 @@ def part(tmp_path, pin, input_high, entry, failed=(), runs=5, witness=None):
                                 "tables": [f"{pin}-Y/noise_immunity_{rest}", f"{pin}-Y/propagated_noise_x"]}))
 
 
-RESTS = [("A", "Y", False), ("A", "Y", True), ("B", "Y", False)]
+RESTS = [("A", "Y", False, None), ("A", "Y", True, None), ("B", "Y", False, None)]
 DONE = {f"sky130/tt/inv/{pin}-Y_{rest}": ("done", 1) for pin, rest in (("A", "low"), ("A", "high"), ("B", "low"))}
 
 
@@ -53,7 +53,7 @@ def test_a_rest_whose_task_crashed_is_listed_not_filled_in(tmp_path):
 
 def test_merging_twice_gives_the_same_shard(tmp_path):
     path = shard(tmp_path)
-    for pin, output, input_high in RESTS:
+    for pin, output, input_high, _ in RESTS:
         part(tmp_path, pin, input_high, {"related_pin": pin, "input_rest": "high" if input_high else "low"})
     characterise.merge(tmp_path, "sky130", "tt", "inv", RESTS, DONE)
     first = path.read_text()

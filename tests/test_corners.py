@@ -241,4 +241,4 @@ def test_unset_pdk_root_raises(monkeypatch):
 def test_every_kit_lists_its_cells():
     assert corners.KITS["sky130"].cells[:3] == ("sky130_fd_sc_hd__nand3_4", "sky130_fd_sc_hd__inv_1",
                                                 "sky130_fd_sc_hd__buf_1")
-    assert corners.KITS["ihp"].cells == ("sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1")
+    assert corners.KITS["ihp"].cells == ("sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1")

@@ -19,7 +19,7 @@ SHARDS = sorted((ROOT / "tests" / "cases" / "readback").glob("*.json"))
 FAULT = ROOT / "tests" / "faults" / "noise_width_ps.patch"
 LIBRARY = "clinc_case_tt_025C_1v80.lib"
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
-WIDTH = ("case_inv", "Y", "A", "propagated_noise_width_high")
+WIDTH = ("case_inv", "Y", "A", None, "propagated_noise_width_high")
 WRITE = """
 import json
 import sys
@@ -80,7 +80,7 @@ def test_round_trip(header, tmp_path):
     rows = check(path, header, expected)
     assert len(expected) == 16
     assert sorted((row.cell, row.table, row.item) for row in rows) == sorted(
-        (cell, name, f"{related}-{pin}") for cell, pin, related, name in expected)
+        (cell, name, f"{related}-{pin}") for cell, pin, related, _, name in expected)
     assert failures(rows) == []
     assert {row.check for row in rows} == {"readback"}
     units = {row.table: row.unit for row in rows}

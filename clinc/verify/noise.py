@@ -10,7 +10,8 @@ from ..cells import Expression, when
 from ..engine import SimulationFailed
 from ..grid import GridError, bilinear, trilinear
 from ..measure import MeasureError, crossing
-from ..noise import ACCURATE, DIRECT_STEP_SHARE, LIMIT, ArcTiming, Glitch, NoiseError, RejectionTiming, SearchFailed
+from ..noise import (ACCURATE, DIRECT_STEP_SHARE, LIMIT, ArcTiming, Glitch, NoiseError, RejectionTiming, SearchFailed,
+                     side_of)
 from .rows import Row, RowError, read_rows, write_rows
 
 PERCENT = 5.0
@@ -118,7 +119,7 @@ def digest(indices, values):
 
 
 def arc_name(entry):
-    return f"{entry['related_pin']}-{entry['pin']}"
+    return f"{entry['related_pin']}-{entry['pin']}" + (f"@{entry['state']}" if entry.get("state") else "")
 
 
 def arc_item(entry):
@@ -306,17 +307,20 @@ class Checker:
         self.rest = entry["input_rest"]
         self.item = arc_item(entry)
         self.where = f"{cell.name} {self.item}"
-        arcs = {pin: sides for pin, sense, sides in cell.arcs(self.output)} if self.output in cell.outputs else {}
-        if self.pin not in arcs:
+        if self.output not in cell.outputs:
             raise NoiseCheckError(f"{self.where}: the cell has no arc from {self.pin} to {self.output}")
-        self.side = arcs[self.pin][0]
+        try:
+            self.side = side_of(cell, self.pin, self.output, entry.get("state"))
+        except NoiseError as error:
+            raise NoiseCheckError(f"{self.where}: {error}") from None
         if entry.get("when") != (when(self.side) if self.side else None):
             raise NoiseCheckError(f"{self.where}: when is {entry.get('when')!r}, the arc holds {when(self.side)!r}")
+        condition = self.entry["when"] if entry.get("state") else None
         input_high = self.rest == "high"
         output_high = Expression(cell.outputs[self.output])({**self.side, self.pin: input_high})
         if entry["output_rest"] != ("high" if output_high else "low"):
             raise NoiseCheckError(f"{self.where}: output_rest {entry['output_rest']} does not follow the function")
-        timing = (ArcTiming(timing_entries, self.pin, self.output, not output_high, bench.vdd, 0.6)
+        timing = (ArcTiming(timing_entries, self.pin, self.output, not output_high, bench.vdd, 0.6, condition)
                   if timing_entries is not None else RejectionTiming(entry["rejection"]))
         self.glitch = Glitch(bench, self.pin, self.output, self.side, input_high, output_high, threshold, timing,
                              step_share=DIRECT_STEP_SHARE)

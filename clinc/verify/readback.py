@@ -45,7 +45,10 @@ def _table(where, indices, values):
 
 
 def expected_tables(shards, left_out=()):
-    """Noise tables in SI units that the writer must place, keyed by (cell, pin, related_pin, group).
+    """Noise tables in SI units that the writer must place, keyed by (cell, pin, related_pin, when, group).
+
+    The when is that of the timing group that must hold them: the entry's own where it is one of several
+    side states of its input, else none (the input's one group).
 
     left_out takes the (cell, reason) pairs that write_library returned; those cells are not expected.
     """
@@ -72,8 +75,9 @@ def expected_tables(shards, left_out=()):
                     if key in propagation:
                         table = _table(f"{where} propagation {key}", indices, propagation[key])
                         found.append((f"{prefix}_{entry.get('output_rest')}", table))
+            condition = entry.get("when") if entry.get("state") else None
             for name, table in found:
-                key = (cell, entry.get("pin"), entry.get("related_pin"), name)
+                key = (cell, entry.get("pin"), entry.get("related_pin"), condition, name)
                 if key in tables:
                     raise ReadbackError(f"{where}: {name} of {cell} {key[2]} to {key[1]} is given twice")
                 tables[key] = table
@@ -228,12 +232,14 @@ def readback(library_path, header, expected, kit, corner):
                             note=f"{path}: placed in {'/'.join(kinds) or 'library'}, not in cell/pin/timing"))
             continue
         related = _once(trail[2], "related_pin")
-        key = (names[0], names[1], _text(related) if related is not None else None, group.group_name)
+        condition = _once(trail[2], "when")
+        key = (names[0], names[1], _text(related) if related is not None else None,
+               _text(condition) if condition is not None else None, group.group_name)
         written.setdefault(key, []).append(group)
 
     for key in sorted(set(written) | set(expected), key=lambda k: tuple(str(part) for part in k)):
-        cell, pin, related, name = key
-        item = f"{related}-{pin}"
+        cell, pin, related, condition, name = key
+        item = f"{related}-{pin}" + (f" when {condition}" if condition else "")
         if key not in written:
             rows.append(row(cell, name, item, False, note=f"{path}: judged but not written"))
         elif key not in expected:
