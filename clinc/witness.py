@@ -24,6 +24,8 @@ FIELD = re.compile(rf"^(\w+) ({NUMBER}) (\S+)$")
 GROUP = re.compile(r'(cell|pin|timing) \((?:"([^"]*)")?\) \{')
 RELATED = re.compile(r'related_pin : "([^"]+)";')
 SENSE = re.compile(r"timing_sense : (\w+);")
+WHEN = re.compile(r'when : "([^"]+)";')
+LITERAL = re.compile(r"(!?)([A-Za-z_]\w*)")
 NOISE_GROUP = re.compile(r"(noise_immunity|propagated_noise_(?:height|width|peak_time_ratio))_(low|high) \(")
 UNATE = ("positive_unate", "negative_unate")
 OTHER = {"low": "high", "high": "low"}
@@ -123,7 +125,7 @@ def label(key):
 def noise_parts(text, where):
     """The noise part of every noise group that the library holds, as (cell, <input>-<output>_<rest>)."""
     parts = set()
-    cell = pin = related = sense = None
+    cell = pin = related = sense = condition = None
     for line in text.splitlines():
         line = line.strip()
         if found := GROUP.fullmatch(line):
@@ -133,9 +135,11 @@ def noise_parts(text, where):
             elif kind == "pin":
                 pin = name
             else:
-                related = sense = None
+                related = sense = condition = None
         elif found := RELATED.fullmatch(line):
             related = found[1]
+        elif found := WHEN.fullmatch(line):
+            condition = found[1]
         elif found := SENSE.fullmatch(line):
             sense = found[1]
         elif found := NOISE_GROUP.match(line):
@@ -150,8 +154,17 @@ def noise_parts(text, where):
             else:
                 raise WitnessError(f"{where}: {cell} {related} to {pin} is {sense or 'without a sense'}, so the rest "
                                    f"level of its {group}_{level} is not known")
-            parts.add((cell, f"{related}-{pin}_{rest}"))
+            parts.add((cell, f"{related}-{pin}_{rest}" + (f"@{state(condition, where)}" if condition else "")))
     return parts
+
+
+def state(condition, where):
+    """The side state of a timing group's when, as a noise part names it: !A1&!S gives A1=0,S=0."""
+    literals = condition.split("&")
+    found = [LITERAL.fullmatch(literal.strip()) for literal in literals]
+    if not all(found):
+        raise WitnessError(f"{where}: when {condition!r} is not a conjunction of inputs, so it names no side state")
+    return ",".join(f"{match[2]}={0 if match[1] else 1}" for match in found)
 
 
 def read_library(path):
