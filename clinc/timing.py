@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,7 +12,7 @@ DELAY_BOUND = (2.5, 1e-12)
 SETTLE = 0.002
 WINDOW = 6
 ENERGY_WINDOW = 5
-STEPS = 20
+STEPS = 10
 EXTENSIONS = 4
 
 
@@ -43,12 +44,25 @@ class Edge:
         self.thresholds = thresholds
         self.vdd = bench.vdd
         self.estimates = {}
+        self.lags = {}
+
+    @staticmethod
+    def _nearest(known, load):
+        nearest = min(known, key=lambda value: abs(value - load) / max(value, load))
+        return known[nearest] * max(1.0, (load + 2e-15) / (nearest + 2e-15))
 
     def _estimate(self, load):
         if not self.estimates:
             return 20e-12 + 4e3 * load
-        nearest = min(self.estimates, key=lambda known: abs(known - load) / max(known, load))
-        return self.estimates[nearest] * max(1.0, (load + 2e-15) / (nearest + 2e-15))
+        return self._nearest(self.estimates, load)
+
+    def _lag(self, slew, load):
+        """Expected input-to-output delay, with a quarter in hand, from the nearest point run so far."""
+        if not self.lags:
+            return 0.0
+        near = min(self.lags, key=lambda point: abs(math.log(point[0] / slew)) + abs(math.log((point[1] + 2e-15) /
+                                                                                                (load + 2e-15))))
+        return 1.25 * self.lags[near] * max(1.0, (load + 2e-15) / (near[1] + 2e-15))
 
     def waveform(self, slew, load, stop=None):
         """One transient; returns the waves and the time at which the input edge starts."""
@@ -56,7 +70,9 @@ class Edge:
         output_edge = self._estimate(load)
         step = max(output_edge / STEPS, 0.05e-12)
         start = max(4 * step, 5e-12)
-        stop = stop or start + full + WINDOW * output_edge + 10e-12
+        # a multi-stage cell switches its output well after the ramp's middle, and a window that ends
+        # before the energy settles costs a second run
+        stop = stop or start + max(full, full / 2 + self._lag(slew, load)) + WINDOW * output_edge + 10e-12
         self.bench.state(self.side)
         rest, target = (0.0, self.vdd) if self.rising else (self.vdd, 0.0)
         self.bench.drive(self.pin, ramp(rest, target, slew, start, self.thresholds.slew_low, self.thresholds.slew_high,
@@ -79,6 +95,7 @@ class Edge:
         else:
             raise PointFailed(f"{self.pin} to {self.output} does not settle by {stop:.3g} s at slew {slew:.3g} s, load {load:.3g} F")
         self.estimates[load] = max(self.estimates.get(load, 0.0), found["transition"])
+        self.lags[(slew, load)] = found["delay"]
         return found
 
     def _figures(self, wave, start, slew, load):
@@ -110,6 +127,20 @@ def _table(grid, name):
     return {"index_1": list(grid.index_1), "index_2": list(grid.index_2), "values": grid.table(name)}
 
 
+def combine(states):
+    """Figures of each side state at one point, numbered, and those of the slower group: the greatest
+    delay and the greatest transition of the states."""
+    if not states:
+        raise ValueError("no side state to combine")
+    found = {}
+    for k, figures in enumerate(states):
+        for figure in ("delay", "transition", "energy"):
+            found[f"{figure}{k}"] = figures[figure]
+    found["delay"] = max(figures["delay"] for figures in states)
+    found["transition"] = max(figures["transition"] for figures in states)
+    return found
+
+
 def characterise_arc(bench, cell, pin, output, sense, sides, indices, thresholds, failed):
     """Timing and internal power of one input; returns (timing entries, power entries, runs).
 
@@ -132,14 +163,7 @@ def characterise_arc(bench, cell, pin, output, sense, sides, indices, thresholds
                       cell.sense(output, pin, side) == "positive_unate", thresholds) for side in sides]
 
         def measure(slew, load, edges=edges):
-            found = {}
-            for k, edge in enumerate(edges):
-                figures = edge.measure(slew, load)
-                for figure in ("delay", "transition", "energy"):
-                    found[f"{figure}{k}"] = figures[figure]
-            found["delay"] = max(found[f"delay{k}"] for k in range(len(edges)))
-            found["transition"] = max(found[f"transition{k}"] for k in range(len(edges)))
-            return found
+            return combine([edge.measure(slew, load) for edge in edges])
 
         judged = {f"{figure}{k}": DELAY_BOUND for k in range(len(edges)) for figure in ("delay", "transition")}
         if several:

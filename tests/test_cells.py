@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from clinc.cells import Cell, CellError, Expression, describe, lef_area, subckt_ports, when
+from clinc.cells import FUNCTIONS, Cell, CellError, Expression, common, describe, label, lef_area, subckt_ports, when
 from clinc.corners import KITS
 
 CASES = Path(__file__).parent / "cases" / "core"
@@ -124,6 +124,38 @@ def test_buf_arc_is_positive():
 def test_xor2_arcs_are_non_unate_with_two_side_states():
     xor2 = cell("sg13g2_xor2_1", "AB", "A^B", output="X", supplies={"VDD": "vdd", "VSS": "0"})
     assert xor2.arcs("X") == [("A", "non_unate", [{"B": 0}, {"B": 1}]), ("B", "non_unate", [{"A": 0}, {"A": 1}])]
+
+
+def mux2():
+    return cell("sky130_fd_sc_hd__mux2_1", ["A0", "A1", "S"], FUNCTIONS["sky130_fd_sc_hd__mux2_1"]["X"], output="X")
+
+
+def test_mux2_side_states_come_from_its_function():
+    assert mux2().arcs("X") == [
+        ("A0", "positive_unate", [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]),
+        ("A1", "positive_unate", [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}]),
+        ("S", "non_unate", [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]),
+    ]
+
+
+def test_sense_in_each_side_state():
+    assert mux2().sense("X", "S", {"A0": 0, "A1": 1}) == "positive_unate"
+    assert mux2().sense("X", "S", {"A0": 1, "A1": 0}) == "negative_unate"
+    xor2 = cell("sg13g2_xor2_1", "AB", FUNCTIONS["sg13g2_xor2_1"]["X"], output="X")
+    assert [xor2.sense("X", "A", side) for side in ({"B": 0}, {"B": 1})] == ["positive_unate", "negative_unate"]
+
+
+def test_slower_group_keeps_the_inputs_that_every_state_shares():
+    assert when(common([{"A1": 0, "S": 0}, {"A1": 1, "S": 0}])) == "!S"
+    assert when(common([{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}])) == ""
+    assert common([{"B": 1}]) == {"B": 1}
+    assert label({"A1": 0, "S": 1}) == "A1=0,S=1" and label({}) == ""
+
+
+@pytest.mark.parametrize("function", ["(A0&!S) | (A1&S", "(A0&!S) | | (A1&S)", "A0 & !"])
+def test_garbled_function_of_a_mux_fails_its_side_states(function):
+    with pytest.raises(CellError):
+        cell("sky130_fd_sc_hd__mux2_1", ["A0", "A1", "S"], function, output="X").arcs("X")
 
 
 def test_input_that_the_output_ignores_has_no_arc():

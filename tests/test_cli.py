@@ -197,9 +197,10 @@ def test_sample_comes_from_the_sample_configurations():
     from clinc.cli import selection
 
     chosen = selection(ROOT, ["sky130", "ihp"], sample=True)
-    assert chosen == {"sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"],
-                      "ihp": ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nor2_1"]}
-    assert selection(ROOT, ["ihp"])["ihp"] == ["sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1"]
+    assert chosen == {"sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
+                                 "sky130_fd_sc_hd__mux2_1"],
+                      "ihp": ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nor2_1", "sg13g2_xor2_1"]}
+    assert selection(ROOT, ["ihp"])["ihp"] == ["sg13g2_nor2_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1"]
 
 
 @pytest.mark.parametrize("text, words", [
@@ -220,10 +221,14 @@ def test_missing_or_garbled_sample_stops_the_run(root, capsys, text, words):
 
 
 def test_named_noise_task_narrows_every_chosen_cell():
-    noise = {"sky130/hh/inv_1": [("A", "Y", False), ("A", "Y", True)],
-             "sky130/hh/nand2_1": [("A", "Y", False), ("B", "Y", False)], "sky130/hh/buf_1": [("A", "X", False)]}
-    assert named_noise_tasks(noise, ["A-Y_low"]) == {"sky130/hh/inv_1": [("A", "Y", False)],
-                                                     "sky130/hh/nand2_1": [("A", "Y", False)], "sky130/hh/buf_1": []}
+    noise = {"sky130/hh/inv_1": [("A", "Y", False, None), ("A", "Y", True, None)],
+             "sky130/hh/nand2_1": [("A", "Y", False, None), ("B", "Y", False, None)],
+             "sky130/hh/buf_1": [("A", "X", False, None)],
+             "sky130/hh/mux2_1": [("S", "X", False, "A0=0,A1=1"), ("S", "X", False, "A0=1,A1=0")]}
+    assert named_noise_tasks(noise, ["A-Y_low"]) == {"sky130/hh/inv_1": [("A", "Y", False, None)],
+                                                     "sky130/hh/nand2_1": [("A", "Y", False, None)],
+                                                     "sky130/hh/buf_1": [], "sky130/hh/mux2_1": []}
+    assert named_noise_tasks(noise, ["S-X_low@A0=1,A1=0"])["sky130/hh/mux2_1"] == [("S", "X", False, "A0=1,A1=0")]
     with pytest.raises(RunError, match="no chosen cell has the noise task A-Y_middle, B-X_low"):
         named_noise_tasks(noise, ["A-Y_low", "A-Y_middle", "B-X_low"])
 

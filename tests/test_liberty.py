@@ -505,3 +505,49 @@ def test_same_cell_twice_fails(headers):
     shards.append(copy.deepcopy(shards[0]))
     with pytest.raises(ShardError, match="cells appear twice"):
         render_library(headers["ihp"], shards, "clinc liberty", COMMIT)
+
+
+def xor2_shard(values):
+    groups = [timing(values, "X", pin, sense, when=condition)
+              for pin, other in (("A", "B"), ("B", "A"))
+              for sense, condition in (("positive_unate", f"!{other}"), ("negative_unate", other), ("non_unate", None))]
+    powers = [power(values, "X", pin, condition) for pin, other in (("A", "B"), ("B", "A"))
+              for condition in (f"!{other}", other)]
+    noises = []
+    for pin, other in (("A", "B"), ("B", "A")):
+        for value in (0, 1):
+            for rest in ("low", "high"):
+                output = rest if value == 0 else ("high" if rest == "low" else "low")
+                entry = noise(values, "X", pin, rest, output, other if value else f"!{other}")
+                entry["state"] = f"{other}={value}"
+                noises.append(entry)
+    found = shard(values, "ihp", "sg13g2_xor2_1", ["A", "B"], {"X": {"direction": "output", "function": "(A^B)"}},
+                  groups, powers, noises)
+    found["comments"] = ["the group without when carries no noise table"]
+    return found
+
+
+def test_side_state_noise_stays_in_its_own_group(headers, tmp_path):
+    shards = ihp_shards() + [xor2_shard(Values())]
+    text, _ = render_library(headers["ihp"], shards, "clinc liberty", COMMIT)
+    pin = parse_liberty(text).get_group("cell", "sg13g2_xor2_1").get_group("pin", "X")
+    for related, other in (("A", "B"), ("B", "A")):
+        (slower,) = arcs_of(pin, related, "combinational", None)
+        assert not [group for group in slower.groups if "noise" in group.group_name]
+        for condition in (f"!{other}", other):
+            (state,) = arcs_of(pin, related, "combinational", condition)
+            names = sorted(group.group_name for group in state.groups if "noise" in group.group_name)
+            assert names == sorted(["noise_immunity_low", "noise_immunity_high"]
+                                   + [f"propagated_noise_{figure}_{rest}" for figure in
+                                      ("height", "width", "peak_time_ratio") for rest in ("low", "high")])
+    assert "note sg13g2_xor2_1: the group without when carries no noise table" in text
+    path = tmp_path / "xor2.lib"
+    path.write_text(text)
+    assert "sg13g2_xor2_1" in opensta_cells(path, tmp_path)
+
+
+def test_side_state_noise_without_its_group_fails(headers):
+    found = xor2_shard(Values())
+    found["timing"] = [arc for arc in found["timing"] if arc["when"] != "B"]
+    with pytest.raises(ShardError, match="no timing arc from A to X to hold the noise tables"):
+        render_library(headers["ihp"], ihp_shards() + [found], "clinc liberty", COMMIT)

@@ -754,3 +754,49 @@ def test_note_of_a_stopped_axis_says_whether_the_propagation_tables_were_written
     else:
         assert "face centres, run, by at most 0.75 of it" in note
     assert note.endswith("1.20 times the bound")
+
+
+def xor2():
+    from clinc.cells import FUNCTIONS, Cell
+
+    return Cell("sg13g2_xor2_1", ["A", "B", "VDD", "VSS", "X"], ["A", "B"], {"X": FUNCTIONS["sg13g2_xor2_1"]["X"]},
+                {"VDD": "vdd", "VSS": "0"}, 1.0)
+
+
+def test_an_input_with_several_side_states_gets_a_task_in_each():
+    assert noise.rests(xor2())[:4] == [("A", "X", False, "B=0"), ("A", "X", True, "B=0"),
+                                       ("A", "X", False, "B=1"), ("A", "X", True, "B=1")]
+    assert len(noise.rests(xor2())) == 8
+    assert noise.rests(synthetic().cell()) == [("A", "Y", False, None), ("A", "Y", True, None)]
+
+
+def test_side_state_names_its_tables_and_output_rest():
+    assert noise.table_names(xor2(), "A", "X", False, "B=1")[:2] == ["A-X@B=1/noise_immunity_low",
+                                                                     "A-X@B=1/propagated_noise_high"]
+    assert noise.table_names(xor2(), "A", "X", False, "B=0")[1] == "A-X@B=0/propagated_noise_low"
+    assert noise.side_of(xor2(), "B", "X", "A=1") == {"A": 1}
+
+
+@pytest.mark.parametrize("pin, state, words", [
+    ("A", None, "follows in 2 side states; name one"),
+    ("A", "B=2", "has no side state B=2; it has B=0, B=1"),
+    ("A", "A=0", "has no side state A=0"),
+    ("C", None, "has no arc from C to X"),
+])
+def test_unknown_or_missing_side_state_fails(pin, state, words):
+    with pytest.raises(noise.NoiseError, match=words):
+        noise.side_of(xor2(), pin, "X", state)
+
+
+def test_glitch_window_comes_from_the_timing_group_of_its_state():
+    model = synthetic()
+    entries = model.timing()
+    plain = entries[0]
+    state = {**plain, "when": "!B", "cell_fall": {**plain["cell_fall"],
+                                                 "values": [[2 * v for v in row] for row in plain["cell_fall"]["values"]]}}
+    both = [plain, state]
+    single = noise.ArcTiming(both, "A", "Y", False, 1.8, 0.6)
+    conditional = noise.ArcTiming(both, "A", "Y", False, 1.8, 0.6, "!B")
+    assert conditional.delay(1e-15) == pytest.approx(2 * single.delay(1e-15))
+    with pytest.raises(noise.NoiseError, match="no timing arc A to Y when B,"):
+        noise.ArcTiming(both, "A", "Y", False, 1.8, 0.6, "B")

@@ -378,3 +378,22 @@ def test_part_whose_tables_were_all_left_out_keeps_its_witness(root):
                 edit=lambda text: text[:text.index(start)] + text[text.index("      }\n      internal_power"):])
     failed = [row for row in witness.check("sky130", root) if not row.passed]
     assert [(row.corner, row.table) for row in failed] == [("hh", "A-Y_low sheet ratio")]
+
+
+def xor2_text(condition):
+    return "\n".join([
+        'cell ("sg13g2_xor2_1") {', 'pin ("X") {', "timing () {", 'related_pin : "A";',
+        "timing_sense : negative_unate;", f'when : "{condition}";', "noise_immunity_low (noise_3x2) {",
+        "propagated_noise_height_high (propagation_3x3x2) {", "}", "timing () {", 'related_pin : "B";',
+        "timing_sense : positive_unate;", 'when : "!A";', "propagated_noise_width_low (propagation_3x3x2) {", "}"])
+
+
+def test_noise_part_of_a_group_with_when_is_named_by_its_side_state():
+    assert witness.noise_parts(xor2_text("B"), "x.lib") == {("sg13g2_xor2_1", "A-X_low@B=1"),
+                                                            ("sg13g2_xor2_1", "B-X_low@A=0")}
+
+
+@pytest.mark.parametrize("condition", ["B|A", "B&", "!(B)"])
+def test_garbled_when_of_a_noise_group_fails(condition):
+    with pytest.raises(witness.WitnessError, match="names no side state"):
+        witness.noise_parts(xor2_text(condition), "x.lib")
