@@ -11,6 +11,7 @@ from clinc.verify.rows import RowError, read_rows, replace_rows
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
 LIBRARY = CASES / "cells.lib"
+MUX2 = CASES / "mux2.lib"
 
 # the design of report.txt, built from the synthetic cells of cells.lib
 TEST = paths.Design(
@@ -89,8 +90,12 @@ def test_garbled_report_fails(text, message):
 def test_verilog_ties_side_inputs():
     text = paths.verilog(paths.DESIGNS["sky130"])
     assert "sky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));" in text
-    assert "sg13g2_nor2_1 u2 (.A(n1), .B(1'b0), .Y(n2));" in paths.verilog(paths.DESIGNS["ihp"])
+    assert "sky130_fd_sc_hd__mux2_1 u6 (.S(n5), .A0(1'b0), .A1(1'b1), .X(out));" in text
+    text = paths.verilog(paths.DESIGNS["ihp"])
+    assert "sg13g2_nor2_1 u2 (.A(n1), .B(1'b0), .Y(n2));" in text
+    assert "sg13g2_xor2_1 u5 (.A(n4), .B(1'b1), .X(out));" in text
     assert all(len(design.stages) >= 4 for design in paths.DESIGNS.values())
+    assert paths.DESIGNS["sky130"].inverting() and not paths.DESIGNS["ihp"].inverting()
 
 
 def written(folder, design=TEST, layer=ROUND):
@@ -133,6 +138,30 @@ def test_opensta_warning_fails(tmp_path):
     spef.write_text(spef.read_text().replace("*I u3:A I", "*I u9:A I"))
     with pytest.raises(paths.PathError, match=r"spef.log: OpenSTA reports .*(Warning|Error)"):
         paths.run_sta(tmp_path, "spef", common | {"spef": spef, "sdf_out": "", "sdf_in": ""})
+
+
+def select(ties):
+    return paths.Design(kit="test", stages=(paths.Stage("u1", "clinc_mux2", "S", "X", ties["A0"] == 1, ties),),
+                        lengths_um=(5.0, 5.0), layer="met1", sections=1, slew_ns=0.05, load_pf=0.005)
+
+
+# the S groups of clinc_mux2 are flat tables in ps: "!A0&A1" 30 rise and 34 fall, "A0&!A1" 25 and 28,
+# and the group without when 30 and 34, the slower of the two
+@pytest.mark.parametrize("ties, expected", [({"A0": 0, "A1": 1}, {"rise": 30.0, "fall": 34.0}),
+                                            ({"A0": 1, "A1": 0}, {"rise": 28.0, "fall": 25.0})])
+def test_opensta_takes_the_when_group_of_the_tied_state(tmp_path, ties, expected):
+    design = select(ties)
+    (tmp_path / "path.v").write_text(paths.verilog(design))
+    common = {"liberty": MUX2, "verilog": tmp_path / "path.v", "top": design.top, "input": design.input,
+              "output": design.output, "slew": design.slew_ns, "load": design.load_pf}
+    report = paths.run_sta(tmp_path, "liberty", common | {"spef": "", "sdf_out": tmp_path / "path.sdf", "sdf_in": ""})
+    assert paths.sta_delays(report, design) == pytest.approx(expected, abs=1e-3)
+
+    # the Liberty has no sdf_cond, so the SDF holds every S group without COND and reads back as the slower one
+    assert (tmp_path / "path.sdf").read_text().count("(IOPATH S X ") == 3
+    annotated = paths.run_sta(tmp_path, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": tmp_path / "path.sdf"})
+    slower = {"rise": 30.0, "fall": 34.0} if ties["A0"] == 0 else {"rise": 34.0, "fall": 30.0}
+    assert paths.sta_delays(annotated, design) == pytest.approx(slower, abs=1e-3)
 
 
 def test_spef_pi_sections_hold_the_whole_wire():
@@ -221,6 +250,23 @@ def test_csv_keeps_other_corners(tmp_path):
     target.write_text("kit,corner\n")
     with pytest.raises(RowError, match=rf"{target}:1: header"):
         replace_rows(target, [])
+
+
+def test_deck_without_a_tie_fails():
+    from clinc.corners import resolve
+
+    corner = resolve("sky130", "tt", ROOT)
+    design = paths.DESIGNS["sky130"]
+    kit_netlist = rcx.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    netlists = {stage.cell: kit_netlist for stage in design.stages}
+    nets = paths.parasitics(design, rcx.layers("sky130", "nom")["met1"])
+    text = paths.deck(design, corner, nets, netlists, "path.spef")
+    assert "xu6 0 vdd u6_s 0 0 vdd vdd u6_x sky130_fd_sc_hd__mux2_1" in text
+
+    loose = paths.Stage("u6", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0})
+    broken = paths.Design(**{**design.__dict__, "stages": (*design.stages[:-1], loose)})
+    with pytest.raises(paths.PathError, match="port A1 of sky130_fd_sc_hd__mux2_1 has no connection"):
+        paths.deck(broken, corner, nets, netlists, "path.spef")
 
 
 # simulation

@@ -2,6 +2,7 @@ import json
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..engine import TOOL_SECONDS
@@ -10,14 +11,32 @@ from .rows import Row, replace_rows
 REPOSITORY = Path(__file__).resolve().parents[2]
 YOSYS_SCRIPT = REPOSITORY / "tcl" / "map.tcl"
 STA_SCRIPT = REPOSITORY / "tcl" / "link.tcl"
-DESIGN = REPOSITORY / "tcl" / "parity4.v"
-TOP = "parity4"
 PROBLEM = re.compile(r"\b(warning|error)\b", re.I)
 GENERIC_ASSIGN = re.compile(r"^\s*assign\s+[^=]+=\s*[^;]*[~&|^?!][^;]*;", re.M)
 
 
 class MapError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class MapDesign:
+    top: str
+    source: Path
+    cell: str
+
+
+# Yosys can build a mux or an xor from other gates, so the mapped netlist must show the design's cell
+DESIGNS = {
+    "sky130": MapDesign("select4", REPOSITORY / "tcl" / "select4.v", "sky130_fd_sc_hd__mux2_1"),
+    "ihp": MapDesign("parity4", REPOSITORY / "tcl" / "parity4.v", "sg13g2_xor2_1"),
+}
+
+
+def design(kit):
+    if kit not in DESIGNS:
+        raise MapError(f"unknown kit {kit!r}; mapping designs exist for {', '.join(DESIGNS)}")
+    return DESIGNS[kit]
 
 
 def library_cells(liberty):
@@ -48,8 +67,8 @@ def run(command, folder, environment, log):
     return done.returncode, text
 
 
-def judge_yosys(code, log, stat_path, mapped_path, cells):
-    """Cell counts by type from a Yosys run; a reason string when the run fails."""
+def judge_yosys(code, log, stat_path, mapped_path, cells, required):
+    """Cell counts by type from a Yosys run; a reason string when the run fails or leaves out the required cell."""
     errors = [line.strip() for line in log.splitlines() if re.match(r"\s*ERROR", line)]
     if code != 0 or errors:
         detail = [line.strip() for line in log.splitlines()
@@ -73,6 +92,8 @@ def judge_yosys(code, log, stat_path, mapped_path, cells):
     logic = GENERIC_ASSIGN.search(netlist)
     if logic:
         return counts, f"{mapped_path}: logic left as an expression: {logic.group(0).strip()}"
+    if not re.search(rf"^\s*{re.escape(required)}\s+\S+\s*\(", netlist, re.M):
+        return counts, f"{mapped_path}: no instance of {required}"
     return counts, ""
 
 
@@ -89,7 +110,7 @@ def judge_sta(code, log):
     return int(found.group(1)), ""
 
 
-def map_row(kit, corner, yosys_cells, sta_cells, reason, by_type=None):
+def map_row(kit, corner, top, yosys_cells, sta_cells, reason, by_type=None):
     """OpenSTA's linked instances (model) against the cells Yosys wrote (direct); the reason of a failure is the note."""
     error = sta_cells - yosys_cells if yosys_cells is not None and sta_cells is not None else None
     if error is None and not reason:
@@ -97,46 +118,49 @@ def map_row(kit, corner, yosys_cells, sta_cells, reason, by_type=None):
     elif error and not reason:
         reason = f"OpenSTA links {sta_cells} instances, Yosys wrote {yosys_cells}"
     note = reason or ", ".join(f"{name} {count}" for name, count in sorted((by_type or {}).items()))
-    return Row(kit, corner, TOP, "map", "mapping", "instances", "",
+    return Row(kit, corner, top, "map", "mapping", "instances", "",
                None if sta_cells is None else float(sta_cells), None if yosys_cells is None else float(yosys_cells),
                None if error is None else float(error), 0.0, "instances", "accuracy", not reason, note)
 
 
-def map_library(liberty, folder, kit="", corner=""):
+def map_library(liberty, folder, design, kit="", corner=""):
     """Maps the design onto one library with Yosys and links the result in OpenSTA."""
     liberty = Path(liberty).resolve()
     cells = library_cells(liberty)
+    if design.cell not in cells:
+        return map_row(kit, corner, design.top, None, None, f"{liberty}: no cell {design.cell}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("stat.json", "mapped.v"):
         (folder / stale).unlink(missing_ok=True)
 
-    code, log = run(["yosys", "-q", "-l", "yosys.log", "-c", str(YOSYS_SCRIPT)], folder,
-                    {"CLINC_LIBERTY": str(liberty), "CLINC_DESIGN": str(DESIGN), "CLINC_TOP": TOP}, "yosys.out")
+    environment = {"CLINC_LIBERTY": str(liberty), "CLINC_DESIGN": str(design.source), "CLINC_TOP": design.top}
+    code, log = run(["yosys", "-q", "-l", "yosys.log", "-c", str(YOSYS_SCRIPT)], folder, environment, "yosys.out")
     log += (folder / "yosys.log").read_text() if (folder / "yosys.log").exists() else ""
-    by_type, reason = judge_yosys(code, log, folder / "stat.json", folder / "mapped.v", cells)
+    by_type, reason = judge_yosys(code, log, folder / "stat.json", folder / "mapped.v", cells, design.cell)
     if reason:
-        return map_row(kit, corner, None, None, reason)
+        return map_row(kit, corner, design.top, None, None, reason)
     mapped = sum(by_type.values())
 
     script = folder / "link.tcl"
     script.write_text(f"set liberty {{{liberty}}}\nset verilog {{{folder.resolve() / 'mapped.v'}}}\n"
-                      f"set top {TOP}\nsource {{{STA_SCRIPT}}}\n")
+                      f"set top {design.top}\nsource {{{STA_SCRIPT}}}\n")
     code, log = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, {}, "sta.log")
     linked, reason = judge_sta(code, log)
     if reason:
-        return map_row(kit, corner, mapped, None, reason)
-    return map_row(kit, corner, mapped, linked, "", by_type)
+        return map_row(kit, corner, design.top, mapped, None, reason)
+    return map_row(kit, corner, design.top, mapped, linked, "", by_type)
 
 
 def verify_map(kit, corner_name, root="."):
     from ..corners import resolve
 
     root = Path(root).resolve()
+    chosen = design(kit)
     corner = resolve(kit, corner_name, root)
     liberty = root / "build" / "lib" / kit / f"{corner.library_name}.lib"
     if not liberty.is_file():
         raise MapError(f"{liberty}: no written Liberty for {kit} {corner_name}")
-    row = map_library(liberty, root / "build" / "verify" / "map" / kit / corner_name, kit, corner_name)
+    row = map_library(liberty, root / "build" / "verify" / "map" / kit / corner_name, chosen, kit, corner_name)
     replace_rows(root / "build" / "verify" / "map.csv", [row])
     return row

@@ -54,7 +54,8 @@ class Design:
         return sum(stage.inverting for stage in self.stages) % 2 == 1
 
 
-# side inputs sit at their non-controlling level: high on a NAND, low on a NOR
+# side inputs hold the state in which the output follows the stage input (B high on a NAND, low on a NOR,
+# A0 low and A1 high on the mux, B high on the xor, which then inverts)
 DESIGNS = {
     "sky130": Design(
         kit="sky130",
@@ -64,8 +65,9 @@ DESIGNS = {
             Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
             Stage("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
             Stage("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+            Stage("u6", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0, "A1": 1}),
         ),
-        lengths_um=(5.0, 40.0, 200.0, 25.0, 60.0, 30.0),
+        lengths_um=(5.0, 40.0, 200.0, 25.0, 60.0, 30.0, 30.0),
         layer="met1", sections=3, slew_ns=0.05, load_pf=0.005),
     "ihp": Design(
         kit="ihp",
@@ -74,8 +76,9 @@ DESIGNS = {
             Stage("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
             Stage("u3", "sg13g2_buf_1", "A", "X", False),
             Stage("u4", "sg13g2_inv_1", "A", "Y", True),
+            Stage("u5", "sg13g2_xor2_1", "A", "X", True, {"B": 1}),
         ),
-        lengths_um=(5.0, 20.0, 40.0, 60.0, 20.0),
+        lengths_um=(5.0, 20.0, 40.0, 60.0, 20.0, 20.0),
         layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005),
 }
 
