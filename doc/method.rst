@@ -230,7 +230,7 @@ column   content
 =======  ======================================================================================
 kit      ``sky130`` or ``ihp``
 corner   corner name
-cell     the cell, or the design of a path or mapping check (``path``, ``parity4``)
+cell     the cell, or the design of a path or mapping check (``path``, ``select4``, ``parity4``)
 check    ``second``, ``paths`` or ``map``
 table    ``capacitance``, ``leakage``, ``energy``, ``delay`` or ``mapping``
 item     the pin and attribute, the leakage state, the energy arc, the launch edge

@@ -60,21 +60,23 @@ Timed paths
 -----------
 
 Each kit has one path of the written cells, from input port ``in`` to output port ``out``. A
-side input is tied to its non-controlling level with a constant in the Verilog and to the rail
-in the deck.
+side input is tied to the level at which the output follows the stage input, with a constant in
+the Verilog and to the rail in the deck.
 
 ======  =====  ==========================  ====================  ==================
-kit     stage  cell                        side inputs           wire after (um)
+kit     stage  cell and input              side inputs           wire after (um)
 ======  =====  ==========================  ====================  ==================
-sky130  u1     sky130_fd_sc_hd__inv_1                            40
-sky130  u2     sky130_fd_sc_hd__nand3_4    B and C high          200
-sky130  u3     sky130_fd_sc_hd__buf_1                            25
-sky130  u4     sky130_fd_sc_hd__inv_1                            60
-sky130  u5     sky130_fd_sc_hd__buf_1                            30
-IHP     u1     sg13g2_inv_1                                      20
-IHP     u2     sg13g2_nor2_1               B low                 40
-IHP     u3     sg13g2_buf_1                                      60
-IHP     u4     sg13g2_inv_1                                      20
+sky130  u1     sky130_fd_sc_hd__inv_1 A                          40
+sky130  u2     sky130_fd_sc_hd__nand2_1 A  B high                200
+sky130  u3     sky130_fd_sc_hd__buf_1 A                          25
+sky130  u4     sky130_fd_sc_hd__inv_1 A                          60
+sky130  u5     sky130_fd_sc_hd__buf_1 A                          30
+sky130  u6     sky130_fd_sc_hd__mux2_1 S   A0 low, A1 high       30
+IHP     u1     sg13g2_inv_1 A                                    20
+IHP     u2     sg13g2_nor2_1 A             B low                 40
+IHP     u3     sg13g2_buf_1 A                                    60
+IHP     u4     sg13g2_inv_1 A                                    20
+IHP     u5     sg13g2_xor2_1 A             B high                20
 ======  =====  ==========================  ====================  ==================
 
 The input net is 5 um long on both kits. Every net is routed on the first routing metal
@@ -107,23 +109,81 @@ A missing Liberty, netlist or report, a report without a data arrival time or wi
 output edge, an SDF that disagrees with the SPEF run, and a failed simulation raise
 ``PathError`` with the file concerned.
 
+Conditional arcs
+~~~~~~~~~~~~~~~~
+
+The S input of ``sky130_fd_sc_hd__mux2_1`` and the inputs of ``sg13g2_xor2_1`` have one timing
+group for each side state, with its ``when``, and one group without ``when`` that is the slower
+of them at every point. OpenSTA propagates the tied constants through the netlist and evaluates
+every ``when`` of the stage. A group whose ``when`` evaluates to 0 is disabled. The group
+without ``when`` is disabled when another group between the same pins evaluates to 1 and has
+arcs to both output edges. The stage is therefore timed with the group of the tied state and
+with that group's sense, not with the worst of all groups.
+``tests/test_paths.py::test_opensta_takes_the_when_group_of_the_tied_state`` holds this on a
+synthetic mux whose groups differ by several picoseconds.
+
+The figures below were measured at tt with libraries built at 604ac94. The stage delays are
+those of ``report_dcalc`` in the SPEF run. The column "without when" repeats the SPEF run on a
+copy of the Liberty from which the groups of that input with ``when`` were removed.
+
+======  ======  ====================  ==============  ============  ===============  ==========
+kit     launch  stage arc             state group     without when  ngspice path     error
+                                      (path)          (path)                         (state)
+======  ======  ====================  ==============  ============  ===============  ==========
+sky130  rise    u6 S fall, X fall     386.2 (1319.7)  386.2         1342.3           -1.68%
+                                                      (1319.7)
+sky130  fall    u6 S rise, X rise     238.0 (1292.8)  333.5         1319.4           -2.01%
+                                                      (1388.4)
+IHP     rise    u5 A fall, X rise     211.7 (1031.7)  235.4         1049.9           -1.73%
+                                                      (1055.4)
+IHP     fall    u5 A rise, X fall     166.9 (773.8)   173.6         812.4            -4.75%
+                                                      (780.6)
+======  ======  ====================  ==============  ============  ===============  ==========
+
+Delays are in ps. The state group of u6 is ``when : "!A0&A1"`` and that of u5 is
+``when : "B"``. The group without ``when`` of u6 gives the same falling delay because a
+non-unate group reads the same table for both input edges.
+
+The SDF run does not reproduce the state group. ``write_sdf`` writes one ``IOPATH`` for each
+group, without ``COND`` because the Liberty holds no ``sdf_cond``, and the group without
+``when`` comes last. Reading the file back leaves the values of that last ``IOPATH`` on every
+arc between the two pins, so the SDF run times the group without ``when``. Its ``IOPATH``
+holds one value for each output edge, which for a non-unate group is the larger of the two
+input edges. The SDF run gives 1350.7 and 1347.5 ps on sky130 and 1055.4 and 780.6 ps on IHP,
+and both paths fail the 0.05 ps agreement between the two runs. A copy of the sky130 Liberty
+with an ``sdf_cond`` equal to each ``when`` gave ``COND`` entries for the state groups and the
+same read-back delays, because the ``IOPATH`` without ``COND`` still follows them.
+
 Mapping
 -------
 
-``verify_map(kit, corner, root)`` maps ``tcl/parity4.v``, a 4-bit parity, with Yosys
-(``tcl/map.tcl``: ``read_liberty -lib``, ``synth``, ``abc -liberty``, ``opt_clean``,
-``write_verilog -noattr``) onto the written library, then reads the library and the mapped
-netlist into OpenSTA (``tcl/link.tcl``) and links it. The run folder is
-``build/verify/map/<kit>/<corner>/``. ABC hangs when TERM is unset or ``dumb`` and TMPDIR is
-long, so Yosys runs with TMPDIR set to the relative folder ``tmp`` inside the run folder.
+``verify_map(kit, corner, root)`` maps a small design of the kit with Yosys (``tcl/map.tcl``:
+``read_liberty -lib``, ``synth``, ``abc -liberty``, ``opt_clean``, ``write_verilog -noattr``)
+onto the written library, then reads the library and the mapped netlist into OpenSTA
+(``tcl/link.tcl``) and links it. The run folder is ``build/verify/map/<kit>/<corner>/``. ABC
+hangs when TERM is unset or ``dumb`` and TMPDIR is long, so Yosys runs with TMPDIR set to the
+relative folder ``tmp`` inside the run folder.
 
-The result fails on a Yosys error, a mapped design of zero cells, a cell type that is generic
-or not in the library, logic that ``write_verilog`` left as an expression, any OpenSTA warning
-or error, or an OpenSTA instance count that differs from Yosys's. ``build/verify/map.csv``
-holds one row for each kit and corner, with OpenSTA's instance count as ``model``, Yosys's as
-``direct`` and the cells by type, or the reason for a failure, as ``note``.
+======  ==================  ================  ============================
+kit     design              function          cell that must be instanced
+======  ==================  ================  ============================
+sky130  ``tcl/select4.v``   4-bit 2:1 select  ``sky130_fd_sc_hd__mux2_1``
+IHP     ``tcl/parity4.v``   4-bit parity      ``sg13g2_xor2_1``
+======  ==================  ================  ============================
+
+ABC may build a select or a parity from other gates, so the mapped netlist must hold at least one
+instance of the kit's cell in the table. A library that lacks the cell fails before Yosys runs.
+
+The result also fails on a Yosys error, a mapped design of zero cells, a cell type that is
+generic or not in the library, logic that ``write_verilog`` left as an expression, any OpenSTA
+warning or error, or an OpenSTA instance count that differs from Yosys's.
+``build/verify/map.csv`` holds one row for each kit and corner, named by the design, with
+OpenSTA's instance count as ``model``, Yosys's as ``direct`` and the cells by type, or the
+reason for a failure, as ``note``.
 
 ABC's mappers need a cell that gives a two-input AND or NAND. The IHP cells provide it with
 ``sg13g2_nor2_1`` and an inverter, and the sky130 cells with ``sky130_fd_sc_hd__nand2_1``, which
 is built for that purpose. Without a two-input gate ABC stops on an assertion
-(``doc/results.rst``, Mapping).
+(``doc/results.rst``, Mapping). ABC also needs a buffer. The synthetic library of the unit
+tests (``tests/cases/paths/mux2.lib``) failed with "ABC failed with status B" while it held only
+an inverter, a NAND and a mux, and mapped once a buffer was added.

@@ -145,8 +145,8 @@ def select(ties):
                         lengths_um=(5.0, 5.0), layer="met1", sections=1, slew_ns=0.05, load_pf=0.005)
 
 
-# the S groups of clinc_mux2 are flat tables in ps: "!A0&A1" 30 rise and 34 fall, "A0&!A1" 25 and 28,
-# and the group without when 30 and 34, the slower of the two
+# the S groups of clinc_mux2 are flat tables of 30 and 34 ps for "!A0&A1", 25 and 28 ps for "A0&!A1"
+# and 30 and 34 ps without when (rise, fall)
 @pytest.mark.parametrize("ties, expected", [({"A0": 0, "A1": 1}, {"rise": 30.0, "fall": 34.0}),
                                             ({"A0": 1, "A1": 0}, {"rise": 28.0, "fall": 25.0})])
 def test_opensta_takes_the_when_group_of_the_tied_state(tmp_path, ties, expected):
@@ -157,7 +157,7 @@ def test_opensta_takes_the_when_group_of_the_tied_state(tmp_path, ties, expected
     report = paths.run_sta(tmp_path, "liberty", common | {"spef": "", "sdf_out": tmp_path / "path.sdf", "sdf_in": ""})
     assert paths.sta_delays(report, design) == pytest.approx(expected, abs=1e-3)
 
-    # the Liberty has no sdf_cond, so the SDF holds every S group without COND and reads back as the slower one
+    # without sdf_cond every S group is an IOPATH without COND, and the last one, without when, is read back
     assert (tmp_path / "path.sdf").read_text().count("(IOPATH S X ") == 3
     annotated = paths.run_sta(tmp_path, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": tmp_path / "path.sdf"})
     slower = {"rise": 30.0, "fall": 34.0} if ties["A0"] == 0 else {"rise": 34.0, "fall": 30.0}
