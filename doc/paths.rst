@@ -105,9 +105,9 @@ including 10% itself. The error is (OpenSTA - ngspice) / ngspice. ``build/verify
 holds one row for each kit, corner and launch edge, in the columns of "Check rows" in
 ``doc/method.rst``, with OpenSTA's delay as ``model`` and ngspice's as ``direct``.
 
-A missing Liberty, netlist or report, a report without a data arrival time or with the wrong
-output edge, an SDF that disagrees with the SPEF run, and a failed simulation raise
-``PathError`` with the file concerned.
+A missing Liberty, netlist or report, a cell port that the path leaves unconnected, a report
+without a data arrival time or with the wrong output edge, an SDF that disagrees with the SPEF
+run, and a failed simulation raise ``PathError`` with the file concerned.
 
 Conditional arcs
 ~~~~~~~~~~~~~~~~
