@@ -430,6 +430,8 @@ class _Cell:
             lines.append(self._witness(f"{self.name} {part}", parts[part]))
 
         for entry in shard["noise"]:
+            # the inputs with several side states have a line per state
+            input_name = entry["related_pin"] + (f" when {entry['when']}" if entry.get("state") else "")
             rejection = entry.get("rejection")
             if rejection:
                 loads = _Grid._array(self.where, "rejection loads", rejection.get("loads", []))
@@ -437,12 +439,12 @@ class _Cell:
                 if loads.shape != widths.shape or loads.ndim != 1:
                     raise ShardError(f"{self.where}: rejection loads and widths differ in length")
                 pairs = ", ".join(f"{_number(load)} F {_number(width)} s" for load, width in zip(loads, widths))
-                lines.append(f"rejection {self.name} {entry['related_pin']} rest {entry['input_rest']}: {pairs}")
-            if entry.get("when"):
+                lines.append(f"rejection {self.name} {input_name} rest {entry['input_rest']}: {pairs}")
+            if entry.get("when") and not entry.get("state"):
                 lines.append(f"noise state {self.name} {entry['related_pin']} rest {entry['input_rest']}: "
                              f"{entry['when']}")
             for note in entry.get("notes", []):
-                lines.append(f"note {self.name} {entry['related_pin']} rest {entry['input_rest']}: {note}")
+                lines.append(f"note {self.name} {input_name} rest {entry['input_rest']}: {note}")
         notes = shard.get("comments", [])
         if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
             raise ShardError(f"{self.where}: comments is not a list of lines")

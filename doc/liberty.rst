@@ -154,9 +154,13 @@ Description and Syntax", as the ``noise_lut_template`` and ``propagation_lut_tem
 and the noise tables as groups of the ``timing`` group of a pin (``noise_immunity_high``,
 ``noise_immunity_low``, ``propagated_noise_height_high`` and the others above, next to the
 ``_above_high`` and ``_below_low`` forms that CLINC does not write).  The tables of one input and
-output are therefore placed in the timing group of that arc.  The group whose ``when`` equals
-the glitch state is used, and otherwise the unconditional group.  The glitch state is then
-recorded in the header comment.
+output are therefore placed in the timing group of that arc.  An input with one side state has
+one group, without ``when``, and its glitch state is recorded in the header comment.  An input
+with several side states (mux2_1, xor2_1) has its tables in the group whose ``when`` is the
+glitch state, and a shard entry of such a state that finds no group of its own fails the stage.
+The slower group of such an input carries no noise table, because a tool that ignores ``when``
+would read its tables as those of every state.  The header comment of the cell says so, and the
+rejection widths are given per state.
 
 Header comment
 --------------
@@ -171,11 +175,14 @@ line                                                             content
                                                                  session, nine significant digits
 ``witness <cell> <part>: r_short <x> ohm, ...``                  corner witness of the session of one
                                                                  noise part, named
-                                                                 ``<pin>-<output>_<low|high>``
+                                                                 ``<pin>-<output>_<low|high>``, with
+                                                                 ``@<state>`` (``A1=0,S=0``) for an
+                                                                 input with several side states
 ``rejection <cell> <pin> rest <low|high>: <F> F <s> s, ...``     narrowest failing full-supply glitch at
-                                                                 each kit load
+                                                                 each kit load; ``<pin> when <state>``
+                                                                 for an input with several side states
 ``noise state <cell> <pin> rest <low|high>: <when>``             state of the other inputs during the
-                                                                 glitch
+                                                                 glitch, for an input with one
 ``note <cell>: <text>``                                          a line of the shard's ``comments`` list
 ``note <cell> <pin> rest <low|high>: <text>``                     a line of a noise entry's ``notes``
 ``omitted <cell>: <what> (<reason>)``                            a failed entry of the shard

@@ -150,11 +150,57 @@ as both kits' headers state.  Crossings are found by linear interpolation betwee
 The input is a straight ramp whose 20% to 80% time is the slew index, which is the sky130 driver
 waveform and Liberty's default on IHP.
 
-The time step is bounded by a twentieth of the output transition seen at the nearest load
-already measured.  The input ramp is written as twenty collinear PWL segments, and ngspice places
-a time point at each, so the step along the input edge is bounded by a twentieth of the ramp.
-The run ends six output transitions after the ramp and is extended by half until the output has
-settled within 0.2% of the supply, at most four times.
+The time step is bounded by a tenth of the output transition seen at the nearest load already
+measured.  The input ramp is written as ten collinear PWL segments, and ngspice places a time
+point at each, so the step along the input edge is bounded by a tenth of the ramp.  The run ends
+six output transitions after the later of the ramp's end and the expected output crossing, which
+is the ramp's middle plus 1.25 times the delay measured at the nearest point already run (nearest
+in the logarithms of slew and load).  It is extended by half until the output has settled within
+0.2% of the supply and the energy window has closed, at most four times.
+
+Both settings were cut to keep CI within its plan when mux2_1 and xor2_1 joined the sample.
+Before the cut, a run ended six output transitions after the ramp, which is too early for a
+multi-stage cell whose output switches long after the input: on mux2_1 at tt, 717 of 2,687
+transients were a second run of the same point.  Sizing the window from the delay of the nearest
+point leaves every timing table unchanged to the last digit and moves the energies by at most 5e-7
+of their value, and it cut the runs of mux2_1 at tt from 3,311 to 2,430.  The tenth in place of a
+twentieth then cut that task from 158 s to 121 s of CPU.  It moved transitions by at most 0.50%
+(5.3 ps at 1.07 ns), delays by less, and energies by at most 0.29%, and ``signoff run`` passed
+the ``arcs`` check of mux2_1 at tt 80 of 80 with either bound.  Its worst item was a slew between
+grid points, 1.63% low with a twentieth and 1.55% low with a tenth.  These figures come from single-cell runs at tt of commit 38ce8b7 with each
+change applied in turn (``clinc run --kit sky130 --corner tt --cell sky130_fd_sc_hd__mux2_1
+--timing-only``).
+
+Conditional arcs
+~~~~~~~~~~~~~~~~
+
+The side states of an input are read from the Liberty ``function`` of its output: every state of
+the other inputs in which the output follows the input.  An input with one side state (the
+inverter, the buffer, the NAND and NOR inputs) gets one ``timing`` group without ``when``.  An
+input with several (every input of mux2_1 and xor2_1) gets one group for each state, with that
+state as ``when`` and the sense that the output has in it, and one more group that is the slower
+of them at every point.  That group carries the ``when`` that the states share (mux2_1 A0 ``!S``,
+A1 ``S``) or none (mux2_1 S and both inputs of xor2_1, ``non_unate``).
+
+==========  ===============================================  ==============================
+input       groups with the state as ``when``                slower group
+==========  ===============================================  ==============================
+mux2_1 A0   ``!A1&!S``, ``A1&!S``, positive                  ``!S``, positive
+mux2_1 A1   ``!A0&S``, ``A0&S``, positive                    ``S``, positive
+mux2_1 S    ``!A0&A1`` positive, ``A0&!A1`` negative         no ``when``, non_unate
+xor2_1 A    ``!B`` positive, ``B`` negative                  no ``when``, non_unate
+xor2_1 B    ``!A`` positive, ``A`` negative                  no ``when``, non_unate
+==========  ===============================================  ==============================
+
+For each output edge, the states of one input share one grid.  Every grid point runs the input
+edge that gives that output edge in each state (for xor2_1 A, a rising A with B low and a falling
+A with B high both raise X), and the grid is refined until the delay and slew of every state and
+the greatest delay and greatest slew of the states all meet the bound.  Each entry of the slower
+group is therefore the greatest of runs made at that very point, never an interpolation.  The
+slower group's slew is the greatest slew of the states, which ``signoff`` accepts anywhere in the
+range of slews of the states that its ``when`` allows.  Internal power is written for each state
+with its ``when``, and the slower group has none.  Input capacitance is measured in the first side
+state.
 
 Each arc and output edge starts from the index values of the kit's own table of the same cell
 and arc.  A grid cell is split when linear interpolation misses the simulated value by more than

@@ -17,6 +17,14 @@ measured at half its height, and its height from the rail at which the input res
 height 2.4 V on an IHP input at rest high swings from 1.2 V down to -1.2 V. The output drives the
 load capacitor of the testbench.
 
+An input that the output follows in several side states (every input of mux2_1 and xor2_1) gets
+its tables in each of them, as a task of its own, and the glitch window is read from the timing
+group of that state.  Such a task is named by its input, output, rest level and state
+(``S-X_low@A0=0,A1=1``), its tables in ``build/verify/left_out_*.json`` and ``signoff/pending`` by
+the arc and state (``S-X@A0=0,A1=1/noise_immunity_low``), and its corner witness line by the same
+part name.  ``check witness`` reads the state back from the ``when`` of the timing group that
+holds the tables.
+
 A glitch fails when the output glitch reaches the header's output threshold (50% of the supply)
 from its rest rail. The output glitch is measured in the direction in which the output would switch.
 Its shape (width at half height and peak-time ratio) is taken from the settled output level of the

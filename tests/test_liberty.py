@@ -541,6 +541,8 @@ def test_side_state_noise_stays_in_its_own_group(headers, tmp_path):
                                    + [f"propagated_noise_{figure}_{rest}" for figure in
                                       ("height", "width", "peak_time_ratio") for rest in ("low", "high")])
     assert "note sg13g2_xor2_1: the group without when carries no noise table" in text
+    assert text.count("rejection sg13g2_xor2_1 ") == 8 and "rejection sg13g2_xor2_1 A when !B rest low: " in text
+    assert "noise state sg13g2_xor2_1" not in text
     path = tmp_path / "xor2.lib"
     path.write_text(text)
     assert "sg13g2_xor2_1" in opensta_cells(path, tmp_path)

@@ -106,12 +106,19 @@ def second_cell(corner, cell, netlist, group, header, folder):
     kit, name = corner.kit.name, corner.name
     pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
     output = next(iter(cell.outputs))
-    pin, sense, sides = cell.arcs(output)[0]
+    pin, _, sides = cell.arcs(output)[0]
     side = sides[0]
+    sense = cell.sense(output, pin, side)
+
+    # an input with several side states has its energy per state, in the group of the first one
+    condition = cells.when(side) if len(sides) > 1 else None
     timing = [arc for arc in pins[output].get_groups("timing") if str(arc["related_pin"]).strip('"') == pin]
-    power = [arc for arc in pins[output].get_groups("internal_power") if str(arc["related_pin"]).strip('"') == pin]
-    if not timing or not power:
-        raise CheckError(f"{cell.name}: no timing or internal power from {pin} to {output} in the library")
+    power = [arc for arc in pins[output].get_groups("internal_power") if str(arc["related_pin"]).strip('"') == pin
+             and (str(arc["when"]).strip('"') if arc.get("when") else None) == condition]
+    if not timing or len(power) != 1:
+        state = f" when {condition}" if condition else ""
+        raise CheckError(f"{cell.name}: {len(power)} internal power groups and {len(timing)} timing groups from "
+                         f"{pin} to {output}{state} in the library, one of each expected")
 
     thresholds = {name: value / 100 for name, value in header.thresholds.items()}
     low, high = thresholds["slew_lower_threshold_pct_rise"], thresholds["slew_upper_threshold_pct_rise"]
