@@ -44,10 +44,13 @@ $(INSTALLED): pyproject.toml
 	.venv/bin/pip install -q --disable-pip-version-check -e ".[cluster]"
 	touch $@
 
+# the two kits are signed off side by side, because their planted faults each rebuild a cell
 signoff:
-	@status=0; \
-	signoff run signoff/sky130-sample.toml || status=1; \
-	signoff run signoff/ihp-sample.toml || status=1; \
+	@mkdir -p build/log; status=0; \
+	signoff run signoff/sky130-sample.toml > build/log/signoff-sky130.txt 2>&1 & sky130=$$!; \
+	signoff run signoff/ihp-sample.toml > build/log/signoff-ihp.txt 2>&1 & ihp=$$!; \
+	wait $$sky130 || status=1; wait $$ihp || status=1; \
+	cat build/log/signoff-sky130.txt build/log/signoff-ihp.txt; \
 	exit $$status
 
 signoff-full:
