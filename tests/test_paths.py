@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
 LIBRARY = CASES / "cells.lib"
 MUX2 = CASES / "mux2.lib"
+GROUPS = CASES / "groups.lib"
 
 # the design of report.txt, built from the synthetic cells of cells.lib
 TEST = paths.Design(
@@ -162,6 +163,98 @@ def test_opensta_takes_the_when_group_of_the_tied_state(tmp_path, ties, expected
     annotated = paths.run_sta(tmp_path, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": tmp_path / "path.sdf"})
     slower = {"rise": 30.0, "fall": 34.0} if ties["A0"] == 0 else {"rise": 34.0, "fall": 30.0}
     assert paths.sta_delays(annotated, design) == pytest.approx(slower, abs=1e-3)
+
+
+@pytest.mark.parametrize("ties", [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}])
+def test_sdf_run_equals_the_slower_groups(tmp_path, ties):
+    design = select(ties)
+    (tmp_path / "path.v").write_text(paths.verilog(design))
+    common = {"liberty": MUX2, "verilog": tmp_path / "path.v", "top": design.top, "input": design.input,
+              "output": design.output, "slew": design.slew_ns, "load": design.load_pf, "spef": ""}
+    state = paths.run_sta(tmp_path, "state", common | {"sdf_out": tmp_path / "path.sdf", "sdf_in": ""})
+    annotated = paths.run_sta(tmp_path, "sdf", common | {"sdf_out": "", "sdf_in": tmp_path / "path.sdf"})
+    dropped = paths.slower_library(MUX2, tmp_path / "slower.lib")
+    assert paths.conditional_stages(design, dropped) == ["u1"]
+    assert paths.conditional_stages(TEST, dropped) == []
+    slower = paths.run_sta(tmp_path, "slower", common | {"liberty": tmp_path / "slower.lib", "sdf_out": "",
+                                                         "sdf_in": ""})
+
+    back = paths.sta_delays(annotated, design)
+    assert all(agreed for _, agreed in paths.sdf_agreement(back, paths.sta_delays(slower, design)).values())
+    # the "!A0&A1" group equals the one without when, the "A0&!A1" group is 6 and 5 ps faster
+    against_state = paths.sdf_agreement(back, paths.sta_delays(state, design))
+    assert [agreed for _, agreed in against_state.values()] == ([True, True] if ties["A0"] == 0 else [False, False])
+
+
+def timing_groups(path):
+    library = paths.liberty_groups(Path(path).read_text())
+    return [(cell.argument, pin.argument, group.attributes["related_pin"], group.attributes.get("when"))
+            for cell in library.children("cell") for pin in cell.children("pin") for group in pin.children("timing")]
+
+
+def test_slower_library_drops_only_when_groups_with_a_plain_sibling(tmp_path):
+    dropped = paths.slower_library(GROUPS, tmp_path / "slower.lib")
+    assert dropped == [("clinc_mux2", "X", "S", "!A0&A1"), ("clinc_mux2", "X", "S", "A0&!A1"),
+                       ("clinc_mux2", "X", "A1", "S")]
+    # both A0 groups carry when, the plain A group of clinc_pair is on another pin and the latch's plain
+    # group is a hold check, so all of those stay
+    kept = [group for group in timing_groups(GROUPS) if group not in dropped]
+    assert timing_groups(tmp_path / "slower.lib") == kept
+    assert ("clinc_mux2", "X", "A0", "!A1&!S") in kept and ("clinc_mux2", "X", "A0", "A1&!S") in kept
+    assert ("clinc_pair", "X", "A", "B") in kept and ("clinc_latch", "D", "G", "EN") in kept
+
+    dropped = paths.slower_library(MUX2, tmp_path / "mux2.lib")
+    assert dropped == [("clinc_mux2", "X", "S", "!A0&A1"), ("clinc_mux2", "X", "S", "A0&!A1")]
+    assert timing_groups(tmp_path / "mux2.lib") == [group for group in timing_groups(MUX2) if group not in dropped]
+    assert ("clinc_mux2", "X", "A0", "!S") in timing_groups(tmp_path / "mux2.lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    }\n  }\n}\n", "    }\n  }\n", "is not closed"),
+    ("  }\n}\n", "  }\n}\n}\n", "unexpected closing brace"),
+    ("/* timing groups", "/ timing groups", "opens without a name"),
+    ("attributes only, no tables", "attributes only\n", "unterminated string"),
+    ("  delay_model : table_lookup;\n", "  /* delay_model : table_lookup;\n", "unterminated comment"),
+    ('        related_pin : "A1";\n        timing_sense : positive_unate;\n      }',
+     "        timing_sense : positive_unate;\n      }", "a timing group has no related_pin"),
+    ("library (clinc_test_groups)", "cell (clinc_test_groups)", "no single library group"),
+    ("  }\n}\n", "  }\n}\nlibrary", "text after the last statement"),
+])
+def test_garbled_library_fails(tmp_path, old, new, message):
+    text = GROUPS.read_text()
+    assert old in text
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace(old, new, 1))
+    with pytest.raises(paths.PathError, match=message):
+        paths.slower_library(garbled, tmp_path / "slower.lib")
+    assert not (tmp_path / "slower.lib").exists()
+
+
+def test_missing_or_empty_library_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="cannot read"):
+        paths.slower_library(tmp_path / "absent.lib", tmp_path / "slower.lib")
+    (tmp_path / "empty.lib").write_text("")
+    with pytest.raises(paths.PathError, match="no single library group"):
+        paths.slower_library(tmp_path / "empty.lib", tmp_path / "slower.lib")
+
+
+@pytest.mark.parametrize("offset, agreed", [(0.06, False), (-0.06, False), (0.04, True), (-0.04, True),
+                                            (0.0, True)])
+def test_sdf_agreement_limit_in_both_signs(offset, agreed):
+    expected = {"rise": 1319.727, "fall": 780.595}
+    found = paths.sdf_agreement({"rise": 1319.727 + offset, "fall": 780.595}, expected)
+    assert found["rise"] == (pytest.approx(offset, abs=1e-9), agreed)
+    assert found["fall"] == (0.0, True)
+    found = paths.sdf_agreement({"rise": 1319.727, "fall": 780.595 + offset}, expected)
+    assert found["fall"][1] is agreed and found["rise"][1]
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), 0.0, -5.0, "12", True])
+def test_sdf_agreement_without_a_delay_fails(value):
+    with pytest.raises(paths.PathError, match="rise launch has no pair"):
+        paths.sdf_agreement({"rise": value, "fall": 100.0}, {"rise": 100.0, "fall": 100.0})
+    with pytest.raises(paths.PathError, match="fall launch has no pair"):
+        paths.sdf_agreement({"rise": 100.0, "fall": 100.0}, {"rise": 100.0})
 
 
 def test_spef_pi_sections_hold_the_whole_wire():

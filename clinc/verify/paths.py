@@ -311,16 +311,161 @@ def sta_delays(text, design, where="OpenSTA report"):
     return found
 
 
+# library with the slower groups
+
+LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|/\*|"(?:\\.|[^"\\\n])*"|"|[{};]', re.S)
+LIBERTY_HEADER = re.compile(r"\s*([A-Za-z_]\w*)\s*\((.*)\)\s*", re.S)
+LIBERTY_ATTRIBUTE = re.compile(r"\s*([A-Za-z_]\w*)\s*:(.*)", re.S)
+
+
+@dataclass
+class Group:
+    name: str
+    argument: str
+    start: int
+    end: int = 0
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, name):
+        return [group for group in self.groups if group.name == name]
+
+
+class LineNumber:
+    """Line of a position in a text, counted only when an error message asks for it."""
+
+    def __init__(self, text, position):
+        self.text, self.position = text, position
+
+    def __str__(self):
+        return str(self.text.count("\n", 0, self.position) + 1)
+
+
+def unquote(text):
+    text = text.strip()
+    return text[1:-1].strip() if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def liberty_groups(text, where="Liberty"):
+    """The library group of a Liberty text, with the span of every group and its simple attributes."""
+    root = Group("", "", 0)
+    stack = [root]
+    statement = 0
+    for token in LIBERTY_TOKEN.finditer(text):
+        mark = token.group()
+        line = LineNumber(text, token.start())
+        if mark.startswith("/*") or mark.startswith('"'):
+            if mark in ("/*", '"'):
+                raise PathError(f"{where}:{line}: unterminated {'comment' if mark == '/*' else 'string'}")
+            continue
+        body = re.sub(r"/\*.*?\*/", " ", text[statement:token.start()], flags=re.S)
+        if mark == "{":
+            header = LIBERTY_HEADER.fullmatch(body)
+            if header is None:
+                raise PathError(f"{where}:{line}: a group opens without a name ({body.strip()[:40]!r})")
+            group = Group(header.group(1), unquote(header.group(2)), statement + len(body) - len(body.lstrip()))
+            stack[-1].groups.append(group)
+            stack.append(group)
+        elif mark == "}":
+            if body.strip() or len(stack) == 1:
+                raise PathError(f"{where}:{line}: unexpected closing brace")
+            stack.pop().end = token.end()
+        else:
+            attribute = LIBERTY_ATTRIBUTE.fullmatch(body)
+            if attribute:
+                stack[-1].attributes[attribute.group(1)] = unquote(attribute.group(2))
+        statement = token.end()
+    if len(stack) > 1:
+        raise PathError(f"{where}: group {stack[-1].name} ({stack[-1].argument}) is not closed")
+    if re.sub(r"/\*.*?\*/", " ", text[statement:], flags=re.S).strip():
+        raise PathError(f"{where}:{LineNumber(text, statement)}: text after the last statement")
+    if [group.name for group in root.groups] != ["library"]:
+        raise PathError(f"{where}: no single library group")
+    return root.groups[0]
+
+
+def slower_groups(library):
+    """Timing groups with when that share their pins and timing type with a group without when."""
+    dropped = []
+    for cell in library.children("cell"):
+        for pin in cell.children("pin"):
+            timing = pin.children("timing")
+            for group in timing:
+                if "related_pin" not in group.attributes:
+                    raise PathError(f"cell {cell.argument} pin {pin.argument}: a timing group has no related_pin")
+            arcs = {(group.attributes["related_pin"], group.attributes.get("timing_type", "combinational"))
+                    for group in timing if "when" not in group.attributes}
+            for group in timing:
+                arc = (group.attributes["related_pin"], group.attributes.get("timing_type", "combinational"))
+                if "when" in group.attributes and arc in arcs:
+                    dropped.append((cell.argument, pin.argument, arc[0], group.attributes["when"], group))
+    return dropped
+
+
+def slower_library(source, target):
+    """Writes a copy of a Liberty without the timing groups that slower_groups() names; returns those
+    as (cell, pin, related_pin, when)."""
+    source, target = Path(source), Path(target)
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise PathError(f"{source}: cannot read ({error.strerror})") from error
+    dropped = slower_groups(liberty_groups(text, source))
+
+    # a group goes with its indentation and the rest of its closing line
+    pieces = []
+    kept = 0
+    for *_, group in sorted(dropped, key=lambda entry: entry[-1].start):
+        start = text.rfind("\n", 0, group.start) + 1
+        if text[start:group.start].strip():
+            start = group.start
+        end = group.end
+        newline = text.find("\n", end)
+        if newline >= 0 and not text[end:newline].strip():
+            end = newline + 1
+        pieces.append(text[kept:start])
+        kept = end
+    pieces.append(text[kept:])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("".join(pieces))
+    return [entry[:4] for entry in dropped]
+
+
+def conditional_stages(design, dropped):
+    """Stages whose arc from input to output lost a group with when in the slower library."""
+    return [stage.instance for stage in design.stages
+            if any(cell == stage.cell and pin == stage.output and stage.input in related.split()
+                   for cell, pin, related, _ in dropped)]
+
+
 # comparison
 
-def compare(kit, corner, edge, sta_ps, spice_ps, limit_pct=LIMIT_PCT, cell="path", point=""):
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def compare(kit, corner, edge, sta_ps, spice_ps, limit_pct=LIMIT_PCT, cell="path", point="", note=""):
     """OpenSTA's delay of one launch edge (model) against ngspice's (direct), as a signed error in percent."""
     for name, value in (("sta_ps", sta_ps), ("spice_ps", spice_ps)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not positive(value):
             raise PathError(f"{kit} {corner} {edge}: {name} is {value!r}, not a positive delay")
     error = (sta_ps - spice_ps) / spice_ps * 100
     return Row(kit, corner, cell, "paths", "delay", edge, point, float(sta_ps), float(spice_ps), error,
-               float(limit_pct), "%", "accuracy", abs(error) <= limit_pct, "delays in ps")
+               float(limit_pct), "%", "accuracy", abs(error) <= limit_pct,
+               "delays in ps" + (f", {note}" if note else ""))
+
+
+def sdf_agreement(annotated, expected, limit_ps=SDF_AGREEMENT_PS):
+    """Signed difference of the SDF run from the run it must equal, in ps, and whether it is within the
+    limit, for each launch edge."""
+    found = {}
+    for edge in ("rise", "fall"):
+        values = (annotated.get(edge), expected.get(edge))
+        if not all(positive(value) for value in values):
+            raise PathError(f"the {edge} launch has no pair of delays to compare ({values[0]!r}, {values[1]!r})")
+        difference = values[0] - values[1]
+        found[edge] = (difference, abs(difference) <= limit_ps)
+    return found
 
 
 def worst(rows):
@@ -475,16 +620,38 @@ def verify_paths(kit, corner_name, root="."):
     timed = sta_delays(parasitic, this, folder / "spef.log")
     annotated = run_sta(folder, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": sdf_path})
     back = sta_delays(annotated, this, folder / "sdf.log")
-    for edge in ("rise", "fall"):
-        if abs(timed[edge] - back[edge]) > SDF_AGREEMENT_PS:
-            raise PathError(f"{folder / 'sdf.log'}: {edge} launch gives {back[edge]:.3f} ps from the SDF "
-                            f"and {timed[edge]:.3f} ps from the SPEF")
+
+    # write_sdf leaves the group without when as the last IOPATH of a conditional stage, and read_sdf puts
+    # its values on every arc between the two pins, so such a path is judged against the slower groups
+    slower_path = folder / "slower.lib"
+    conditional = conditional_stages(this, slower_library(liberty, slower_path))
+    if conditional:
+        slower = run_sta(folder, "slower", common | {"liberty": slower_path, "spef": spef_path,
+                                                     "sdf_out": "", "sdf_in": ""})
+        expected = sta_delays(slower, this, folder / "slower.log")
+        reference = f"the slower groups of {', '.join(conditional)}"
+    else:
+        expected = timed
+        reference = "the SPEF run"
+    agreement = sdf_agreement(back, expected)
+    notes = {}
+    for edge, (difference, agreed) in agreement.items():
+        notes[edge] = (f"SDF run {back[edge]:.3f} against {reference} {expected[edge]:.3f} "
+                       f"({difference:+.3f}, {'within' if agreed else 'over'} {SDF_AGREEMENT_PS:g})")
+        if conditional:
+            notes[edge] += f", state groups {timed[edge]:.3f}"
 
     text = deck(this, corner, list(read_spef(spef_path).values()), netlists, spef_path.relative_to(root))
     (folder / "path.sp").write_text(text)
     simulated = simulate(this, corner, text, folder / "run", liberty)
     point = f"slew {this.slew_ns:g} ns, load {this.load_pf:g} pF"
-    rows = [compare(kit, corner_name, edge, timed[edge], simulated[edge], cell=this.top, point=point)
-            for edge in ("rise", "fall")]
+    rows = [compare(kit, corner_name, edge, timed[edge], simulated[edge], cell=this.top, point=point,
+                    note=notes[edge]) for edge in ("rise", "fall")]
     replace_rows(root / "build" / "verify" / "paths.csv", rows)
+
+    # the rows are written first so that a failed agreement still leaves its figures in paths.csv
+    failed = [f"{edge} launch gives {back[edge]:.3f} ps from the SDF and {expected[edge]:.3f} ps from {reference}"
+              for edge, (_, agreed) in agreement.items() if not agreed]
+    if failed:
+        raise PathError(f"{folder / 'sdf.log'}: {', '.join(failed)}")
     return rows
