@@ -84,13 +84,14 @@ The input net is 5 um long on both kits. Every net is routed on the first routin
 pi sections. The input transition is 50 ps (20% to 80%) and the output load 5 fF on both kits.
 
 ``verify_paths(kit, corner, root)`` writes ``path.v`` and ``path.spef`` under
-``build/verify/paths/<kit>/<corner>/`` and runs OpenSTA twice with ``tcl/path.tcl``. The first
-run reads the written Liberty ``build/lib/<kit>/<library>.lib``, the Verilog and the SPEF,
-reports the path for a rising and a falling launch, and writes ``path.sdf``. The second run
+``build/verify/paths/<kit>/<corner>/`` and runs OpenSTA with ``tcl/path.tcl``. The SPEF run
+reads the written Liberty ``build/lib/<kit>/<library>.lib``, the Verilog and the SPEF,
+reports the path for a rising and a falling launch, and writes ``path.sdf``. The SDF run
 reads the Liberty, the Verilog and the SDF without the SPEF and reports again. A virtual clock
-with zero input and output delay makes the data arrival time at ``out`` the path delay. Both
-runs must agree within 0.05 ps for each launch, and a log that holds "Warning" or "Error" fails
-the step.
+with zero input and output delay makes the data arrival time at ``out`` the path delay. For
+each launch the SDF run must equal the SPEF run within 0.05 ps, or the slower-group run on a
+path with a conditional stage (see "Conditional arcs"). A log that holds "Warning" or "Error"
+fails the step.
 
 The ngspice deck ``decks/path.sp`` holds the corner's model lines, ``.temp``, the cell
 netlists ``build/netlists/<kit>/<corner>/<cell>.sp``, one resistor and one capacitor to ground
@@ -103,11 +104,15 @@ kits), by linear interpolation between simulator points.
 A launch passes when OpenSTA's path delay is within 10% of ngspice's, in either sign and
 including 10% itself. The error is (OpenSTA - ngspice) / ngspice. ``build/verify/paths.csv``
 holds one row for each kit, corner and launch edge, in the columns of "Check rows" in
-``doc/method.rst``, with OpenSTA's delay as ``model`` and ngspice's as ``direct``.
+``doc/method.rst``, with the SPEF run's delay as ``model`` and ngspice's as ``direct``. The
+``note`` holds the SDF run, the delay it is compared with, their difference and, on a path with
+a conditional stage, the SPEF run again as the state-group delay. The rows are written before
+the SDF agreement is judged, so a failed agreement still leaves its figures in the file.
 
 A missing Liberty, netlist or report, a cell port that the path leaves unconnected, a report
-without a data arrival time or with the wrong output edge, an SDF that disagrees with the SPEF
-run, and a failed simulation raise ``PathError`` with the file concerned.
+without a data arrival time or with the wrong output edge, a Liberty whose groups can't be
+read, an SDF run that disagrees with its comparison run, and a failed simulation raise
+``PathError`` with the file concerned.
 
 Conditional arcs
 ~~~~~~~~~~~~~~~~
@@ -122,37 +127,55 @@ with that group's sense, not with the worst of all groups.
 ``tests/test_paths.py::test_opensta_takes_the_when_group_of_the_tied_state`` holds this on a
 synthetic mux whose groups differ by several picoseconds.
 
-The figures below were measured at tt with libraries built at 604ac94. The stage delays are
-those of ``report_dcalc`` in the SPEF run. The column "without when" repeats the SPEF run on a
-copy of the Liberty from which the groups of that input with ``when`` were removed.
+What the SDF carries
+^^^^^^^^^^^^^^^^^^^^
 
-======  ======  ====================  ==============  ============  ===============  ==========
-kit     launch  stage arc             state group     without when  ngspice path     error
-                                      (path)          (path)                         (state)
-======  ======  ====================  ==============  ============  ===============  ==========
-sky130  rise    u6 S fall, X fall     386.2 (1319.7)  386.2         1342.3           -1.68%
-                                                      (1319.7)
-sky130  fall    u6 S rise, X rise     238.0 (1292.8)  333.5         1319.4           -2.01%
-                                                      (1388.4)
-IHP     rise    u5 A fall, X rise     211.7 (1031.7)  235.4         1049.9           -1.73%
-                                                      (1055.4)
-IHP     fall    u5 A rise, X fall     166.9 (773.8)   173.6         812.4            -4.75%
-                                                      (780.6)
-======  ======  ====================  ==============  ============  ===============  ==========
+``write_sdf`` writes the groups of the stage as ``IOPATH`` entries without ``COND``, because
+the Liberty holds no ``sdf_cond``, and the group without ``when`` comes last. ``read_sdf``
+leaves the values of that last entry on every arc between the two pins, so the SDF run times
+the stage with the group without ``when`` but keeps the sense of the state group. An
+``IOPATH`` holds one delay for each output edge. OpenSTA takes it from the last arc of the
+group that ends in that edge, and for a non-unate group that is the arc from the opposite input
+edge (``report_dcalc`` lists S fall to X fall, S rise to X fall, S rise to X rise, S fall to X
+rise). A copy of the sky130 Liberty with an ``sdf_cond`` equal to each ``when`` gave ``COND``
+entries for the state groups and the same read-back delays, because the ``IOPATH``
+without ``COND`` still follows them.
 
-Delays are in ps. The state group of u6 is ``when : "!A0&A1"`` and that of u5 is
-``when : "B"``. The group without ``when`` of u6 gives the same falling delay because a
-non-unate group reads the same table for both input edges.
+The SDF run is therefore compared with a slower-group run, which reads the SPEF like the SPEF
+run but with ``slower.lib`` in the run folder. That copy of the Liberty lacks every timing group
+with ``when`` that has a group without ``when`` of the same ``related_pin``, pin and
+``timing_type``. Every other group and line is kept as written. The slower-group run is made
+only when the input-to-output arc of a stage lost a group, and other paths are compared with
+the SPEF run as before. The 10% accuracy against ngspice is always judged on the SPEF run.
 
-The SDF run does not reproduce the state group. ``write_sdf`` writes one ``IOPATH`` for each
-group, without ``COND`` because the Liberty holds no ``sdf_cond``, and the group without
-``when`` comes last. Reading the file back leaves the values of that last ``IOPATH`` on every
-arc between the two pins, so the SDF run times the group without ``when``. Its ``IOPATH``
-holds one value for each output edge, which for a non-unate group is the larger of the two
-input edges. The SDF run gives 1350.7 and 1347.5 ps on sky130 and 1055.4 and 780.6 ps on IHP,
-and both paths fail the 0.05 ps agreement between the two runs. A copy of the sky130 Liberty
-with an ``sdf_cond`` equal to each ``when`` gave ``COND`` entries for the state groups and the
-same read-back delays, because the ``IOPATH`` without ``COND`` still follows them.
+Figures
+^^^^^^^
+
+The figures were measured at tt by commit dfbadad with
+``python -m clinc verify --kit sky130 --kit ihp --corner tt paths map``, on the libraries in
+``build/lib`` whose header names 604ac94 with local changes. Delays are in ps, and the
+difference is the SDF run minus the slower-group run.
+
+======  ======  ========  =======  ======  ========  =============  ==========
+kit     launch  SPEF run  ngspice  error   SDF run   slower groups  difference
+======  ======  ========  =======  ======  ========  =============  ==========
+sky130  rise    1319.727  1342.3   -1.68%  1350.714  1319.727       +30.987
+sky130  fall    1292.841  1319.4   -2.01%  1347.550  1388.369       -40.819
+IHP     rise    1031.746  1049.9   -1.73%  1055.444  1055.444       +0.000
+IHP     fall    773.838   812.4    -4.75%  780.595   780.595        +0.000
+======  ======  ========  =======  ======  ========  =============  ==========
+
+Both paths pass the 10% accuracy. IHP passes the SDF agreement and sky130 fails it.
+
+The stage delays explain the result. With B high the IHP stage u5 is negative unate, so each
+output edge of the SDF comes from the input edge that the path uses, at the same slew. The
+slower-group run then gives u5 exactly the SDF values (A fall to X rise 235.4 ps, A rise to X
+fall 173.6 ps, against 211.7 and 166.9 ps in the state group ``when : "B"``). With A0 low and
+A1 high the sky130 stage u6 is positive unate. The SDF holds 417.2 ps for X fall, taken from
+S rise at the slew of the falling launch, and 292.7 ps for X rise, taken from S fall. The
+slower-group run times S fall to X fall at 386.2 ps and S rise to X rise at 333.5 ps, which
+gives the differences in the table. The state group ``when : "!A0&A1"`` gives 386.2 and
+238.0 ps.
 
 Mapping
 -------
