@@ -1,5 +1,6 @@
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -89,14 +90,40 @@ def test_garbled_report_fails(text, message):
 # netlist, SPEF and OpenSTA
 
 def test_verilog_ties_side_inputs():
-    text = paths.verilog(paths.DESIGNS["sky130"])
+    text = paths.verilog(paths.DESIGNS["sky130"]["path"])
     assert "sky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));" in text
-    assert "sky130_fd_sc_hd__mux2_1 u6 (.S(n5), .A0(1'b0), .A1(1'b1), .X(out));" in text
-    text = paths.verilog(paths.DESIGNS["ihp"])
+    text = paths.verilog(paths.DESIGNS["sky130"]["select"])
+    assert "module select (in, out);" in text
+    assert "sky130_fd_sc_hd__mux2_1 u2 (.S(n1), .A0(1'b0), .A1(1'b1), .X(n2));" in text
+    text = paths.verilog(paths.DESIGNS["ihp"]["path"])
     assert "sg13g2_nor2_1 u2 (.A(n1), .B(1'b0), .Y(n2));" in text
-    assert "sg13g2_xor2_1 u5 (.A(n4), .B(1'b1), .X(out));" in text
-    assert all(len(design.stages) >= 4 for design in paths.DESIGNS.values())
-    assert paths.DESIGNS["sky130"].inverting() and not paths.DESIGNS["ihp"].inverting()
+    text = paths.verilog(paths.DESIGNS["ihp"]["parity"])
+    assert "sg13g2_xor2_1 u2 (.A(n1), .B(1'b1), .X(n2));" in text
+    assert paths.DESIGNS["sky130"]["select"].inverting() and not paths.DESIGNS["ihp"]["parity"].inverting()
+
+
+def test_path_designs_keep_their_stages():
+    def listed(design):
+        return [(stage.instance, stage.cell, stage.input, stage.output, stage.inverting, stage.ties)
+                for stage in design.stages]
+
+    sky130, ihp = paths.DESIGNS["sky130"]["path"], paths.DESIGNS["ihp"]["path"]
+    assert listed(sky130) == [("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True, {}),
+                              ("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
+                              ("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False, {}),
+                              ("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True, {}),
+                              ("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False, {})]
+    assert sky130.lengths_um == (5.0, 40.0, 200.0, 25.0, 60.0, 30.0)
+    assert listed(ihp) == [("u1", "sg13g2_inv_1", "A", "Y", True, {}),
+                           ("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
+                           ("u3", "sg13g2_buf_1", "A", "X", False, {}),
+                           ("u4", "sg13g2_inv_1", "A", "Y", True, {})]
+    assert ihp.lengths_um == (5.0, 20.0, 40.0, 60.0, 20.0)
+    assert sky130.sdf_judged and ihp.sdf_judged and sky130.inverting() and ihp.inverting()
+    assert {kit: list(chosen) for kit, chosen in paths.DESIGNS.items()} == {"sky130": ["path", "select"],
+                                                                           "ihp": ["path", "parity"]}
+    assert not paths.DESIGNS["sky130"]["select"].sdf_judged and not paths.DESIGNS["ihp"]["parity"].sdf_judged
+    assert all(name == design.top for chosen in paths.DESIGNS.values() for name, design in chosen.items())
 
 
 def written(folder, design=TEST, layer=ROUND):
@@ -257,6 +284,68 @@ def test_sdf_agreement_without_a_delay_fails(value):
         paths.sdf_agreement({"rise": 100.0, "fall": 100.0}, {"rise": 100.0})
 
 
+# the figures of the sky130 select design at tt, with the SDF run off the SPEF run by tens of ps
+SELECT_RUN = {"timed": {"rise": 577.3, "fall": 504.2}, "back": {"rise": 603.2, "fall": 558.0},
+              "slower": {"rise": 577.3, "fall": 593.5}}
+
+
+def test_conditional_rows_note_that_the_sdf_is_not_judged():
+    design = paths.DESIGNS["sky130"]["select"]
+    rows, failures, line = paths.design_rows(design, "tt", SELECT_RUN["timed"], {"rise": 577.3, "fall": 506.9},
+                                             SELECT_RUN["back"], SELECT_RUN["slower"], ["u2"])
+    assert failures == [] and all(row.passed for row in rows)
+    assert [(row.cell, row.item) for row in rows] == [("select", "rise"), ("select", "fall")]
+    for row in rows:
+        assert "SDF agreement not judged because OpenSTA's SDF holds one delay per output edge of a non_unate " \
+               "group (stage u2 sky130_fd_sc_hd__mux2_1 S)" in row.note
+    assert "SDF run 603.200" in rows[0].note and "+25.900 from the slower groups 577.300" in rows[0].note
+    assert "-35.500 from the slower groups 593.500, +53.800 from the SPEF run" in rows[1].note
+    assert line.startswith("paths: sky130/tt select: SDF agreement not judged because OpenSTA's SDF holds")
+    assert "less slower groups rise +25.900 fall -35.500 ps, less SPEF run rise +25.900 fall +53.800 ps" in line
+    with pytest.raises(paths.PathError, match="no slower-group run"):
+        paths.design_rows(design, "tt", SELECT_RUN["timed"], SELECT_RUN["timed"], SELECT_RUN["back"])
+    with pytest.raises(paths.PathError, match="fall launch has no pair"):
+        paths.design_rows(design, "tt", SELECT_RUN["timed"], SELECT_RUN["timed"], SELECT_RUN["back"],
+                          {"rise": 577.3}, ["u2"])
+
+
+@pytest.mark.parametrize("kit, name", [("sky130", "select"), ("ihp", "parity")])
+@pytest.mark.parametrize("sta, passed", [(110.02, False), (89.98, False), (109.98, True), (90.02, True)])
+def test_accuracy_gate_on_a_conditional_design(kit, name, sta, passed):
+    design = paths.DESIGNS[kit][name]
+    timed = {"rise": sta, "fall": 100.0}
+    rows, failures, _ = paths.design_rows(design, "tt", timed, {"rise": 100.0, "fall": 100.0},
+                                          {"rise": 100.0, "fall": 100.0}, timed, ["u2"])
+    assert [row.passed for row in rows] == [passed, True]
+    assert rows[0].error == pytest.approx(sta - 100.0) and rows[0].bound == paths.LIMIT_PCT
+    assert failures == []
+    rows, _, _ = paths.design_rows(design, "tt", {"rise": 100.0, "fall": sta}, {"rise": 100.0, "fall": 100.0},
+                                   {"rise": 100.0, "fall": 100.0}, timed, ["u2"])
+    assert [row.passed for row in rows] == [True, passed]
+
+
+@pytest.mark.parametrize("offset, agreed", [(0.06, False), (-0.06, False), (0.04, True)])
+def test_path_design_judges_its_sdf_run(offset, agreed):
+    design = paths.DESIGNS["ihp"]["path"]
+    timed = {"rise": 820.1, "fall": 607.0}
+    rows, failures, line = paths.design_rows(design, "tt", timed, {"rise": 832.5, "fall": 634.9},
+                                             {"rise": 820.1, "fall": 607.0 + offset})
+    assert bool(failures) is not agreed and all(row.passed for row in rows)
+    assert rows[1].note.endswith(f"against the SPEF run 607.000 ({offset:+.3f}, {'within' if agreed else 'over'} 0.05)")
+    assert "not judged" not in rows[0].note + rows[1].note + line
+    assert line == f"paths: ihp/tt path: SDF run less SPEF run rise +0.000 fall {offset:+.3f} ps, limit 0.05 ps"
+
+
+def test_judged_stages_match_the_design(tmp_path):
+    dropped = paths.slower_library(MUX2, tmp_path / "slower.lib")
+    assert paths.judged_stages(replace(select({"A0": 0, "A1": 1}), sdf_judged=False), dropped) == ["u1"]
+    with pytest.raises(paths.PathError, match="stage u1 has when groups .* can't be judged"):
+        paths.judged_stages(select({"A0": 0, "A1": 1}), dropped)
+    assert paths.judged_stages(TEST, dropped) == []
+    with pytest.raises(paths.PathError, match="must be judged"):
+        paths.judged_stages(replace(TEST, sdf_judged=False), dropped)
+
+
 def test_spef_pi_sections_hold_the_whole_wire():
     net = paths.wire("n1", "u1:Y", "u2:A", ROUND, 40.0, 4)
     assert len(net.resistors) == 4
@@ -349,15 +438,15 @@ def test_deck_without_a_tie_fails():
     from clinc.corners import resolve
 
     corner = resolve("sky130", "tt", ROOT)
-    design = paths.DESIGNS["sky130"]
+    design = paths.DESIGNS["sky130"]["select"]
     kit_netlist = rcx.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     netlists = {stage.cell: kit_netlist for stage in design.stages}
     nets = paths.parasitics(design, rcx.layers("sky130", "nom")["met1"])
     text = paths.deck(design, corner, nets, netlists, "path.spef")
-    assert "xu6 0 vdd u6_s 0 0 vdd vdd u6_x sky130_fd_sc_hd__mux2_1" in text
+    assert "xu2 0 vdd u2_s 0 0 vdd vdd u2_x sky130_fd_sc_hd__mux2_1" in text
 
-    loose = paths.Stage("u6", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0})
-    broken = paths.Design(**{**design.__dict__, "stages": (*design.stages[:-1], loose)})
+    loose = paths.Stage("u2", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0})
+    broken = paths.Design(**{**design.__dict__, "stages": (design.stages[0], loose, design.stages[2])})
     with pytest.raises(paths.PathError, match="port A1 of sky130_fd_sc_hd__mux2_1 has no connection"):
         paths.deck(broken, corner, nets, netlists, "path.spef")
 
@@ -368,7 +457,7 @@ def test_ihp_path_simulates(tmp_path):
     from clinc.corners import resolve
 
     corner = resolve("ihp", "tt", ROOT)
-    design = paths.DESIGNS["ihp"]
+    design = paths.DESIGNS["ihp"]["path"]
     kit_netlist = rcx.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     netlists = {stage.cell: kit_netlist for stage in design.stages}
     nets = paths.parasitics(design, rcx.layers("ihp", "nom")["Metal2"])

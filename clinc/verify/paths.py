@@ -45,6 +45,7 @@ class Design:
     top: str = "path"
     input: str = "in"
     output: str = "out"
+    sdf_judged: bool = True
 
     def nets(self):
         inner = [f"n{index}" for index in range(1, len(self.stages))]
@@ -57,33 +58,57 @@ class Design:
 # side inputs hold the state in which the output follows the stage input (B high on a NAND, low on a NOR,
 # A0 low and A1 high on the mux, B high on the xor, which then inverts)
 DESIGNS = {
-    "sky130": Design(
-        kit="sky130",
-        stages=(
-            Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
-            Stage("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
-            Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
-            Stage("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
-            Stage("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False),
-            Stage("u6", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0, "A1": 1}),
-        ),
-        lengths_um=(5.0, 40.0, 200.0, 25.0, 60.0, 30.0, 30.0),
-        layer="met1", sections=3, slew_ns=0.05, load_pf=0.005),
-    "ihp": Design(
-        kit="ihp",
-        stages=(
-            Stage("u1", "sg13g2_inv_1", "A", "Y", True),
-            Stage("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
-            Stage("u3", "sg13g2_buf_1", "A", "X", False),
-            Stage("u4", "sg13g2_inv_1", "A", "Y", True),
-            Stage("u5", "sg13g2_xor2_1", "A", "X", True, {"B": 1}),
-        ),
-        lengths_um=(5.0, 20.0, 40.0, 60.0, 20.0, 20.0),
-        layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005),
+    "sky130": {
+        "path": Design(
+            kit="sky130",
+            stages=(
+                Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
+                Stage("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
+                Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+                Stage("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
+                Stage("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+            ),
+            lengths_um=(5.0, 40.0, 200.0, 25.0, 60.0, 30.0),
+            layer="met1", sections=3, slew_ns=0.05, load_pf=0.005),
+        "select": Design(
+            kit="sky130",
+            stages=(
+                Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
+                Stage("u2", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0, "A1": 1}),
+                Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+            ),
+            lengths_um=(5.0, 30.0, 30.0, 20.0),
+            layer="met1", sections=3, slew_ns=0.05, load_pf=0.005, top="select", sdf_judged=False),
+    },
+    "ihp": {
+        "path": Design(
+            kit="ihp",
+            stages=(
+                Stage("u1", "sg13g2_inv_1", "A", "Y", True),
+                Stage("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
+                Stage("u3", "sg13g2_buf_1", "A", "X", False),
+                Stage("u4", "sg13g2_inv_1", "A", "Y", True),
+            ),
+            lengths_um=(5.0, 20.0, 40.0, 60.0, 20.0),
+            layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005),
+        "parity": Design(
+            kit="ihp",
+            stages=(
+                Stage("u1", "sg13g2_buf_1", "A", "X", False),
+                Stage("u2", "sg13g2_xor2_1", "A", "X", True, {"B": 1}),
+                Stage("u3", "sg13g2_inv_1", "A", "Y", True),
+            ),
+            lengths_um=(5.0, 20.0, 20.0, 20.0),
+            layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005, top="parity", sdf_judged=False),
+    },
 }
 
+# write_sdf gives a non_unate group one IOPATH delay per output edge, taken from its last arc in OpenSTA's
+# order, so the SDF of a conditional stage can't give back the delay of the tied state
+NOT_JUDGED = "OpenSTA's SDF holds one delay per output edge of a non_unate group"
 
-def design(kit):
+
+def designs(kit):
     if kit not in DESIGNS:
         raise PathError(f"unknown kit {kit!r}; timed paths exist for {', '.join(DESIGNS)}")
     return DESIGNS[kit]
@@ -438,6 +463,19 @@ def conditional_stages(design, dropped):
                    for cell, pin, related, _ in dropped)]
 
 
+def judged_stages(design, dropped):
+    """Conditional stages of a design, which must be none where the SDF run is judged and some where it
+    is not."""
+    conditional = conditional_stages(design, dropped)
+    if design.sdf_judged and conditional:
+        raise PathError(f"{design.kit} {design.top}: stage {', '.join(conditional)} has when groups beside a "
+                        f"group without when, so the SDF run of this design can't be judged")
+    if not design.sdf_judged and not conditional:
+        raise PathError(f"{design.kit} {design.top}: no stage has when groups beside a group without when, "
+                        f"so its SDF run must be judged")
+    return conditional
+
+
 # comparison
 
 def positive(value):
@@ -588,25 +626,48 @@ def simulate(design, corner, text, folder, liberty):
 
 # verify paths
 
-def verify_paths(kit, corner_name, root="."):
-    from ..corners import resolve
-    from ..netlists import path as netlist_path
+def design_rows(design, corner_name, timed, simulated, back, slower=None, conditional=()):
+    """Rows of one design against ngspice, the failed SDF agreements and a line on the SDF run. A design
+    with sdf_judged must give back the SPEF run from its SDF. On any other design the SDF run is only
+    reported, against the slower groups and the SPEF run."""
+    point = f"slew {design.slew_ns:g} ns, load {design.load_pf:g} pF"
+    label = f"paths: {design.kit}/{corner_name} {design.top}:"
+    notes = {}
+    failures = []
+    if design.sdf_judged:
+        agreement = sdf_agreement(back, timed)
+        for edge, (difference, agreed) in agreement.items():
+            notes[edge] = (f"SDF run {back[edge]:.3f} against the SPEF run {timed[edge]:.3f} "
+                           f"({difference:+.3f}, {'within' if agreed else 'over'} {SDF_AGREEMENT_PS:g})")
+            if not agreed:
+                failures.append(f"{design.top} {edge} launch gives {back[edge]:.3f} ps from the SDF and "
+                                f"{timed[edge]:.3f} ps from the SPEF run")
+        line = " ".join(f"{edge} {difference:+.3f}" for edge, (difference, _) in agreement.items())
+        line = f"{label} SDF run less SPEF run {line} ps, limit {SDF_AGREEMENT_PS:g} ps"
+    else:
+        if slower is None:
+            raise PathError(f"{design.kit} {design.top}: no slower-group run to report the SDF run against")
+        against_slower = sdf_agreement(back, slower)
+        against_timed = sdf_agreement(back, timed)
+        named = [f"{stage.instance} {stage.cell} {stage.input}" for stage in design.stages
+                 if stage.instance in conditional]
+        where = f" (stage {', '.join(named)})" if named else ""
+        for edge in ("rise", "fall"):
+            notes[edge] = (f"SDF run {back[edge]:.3f}, SDF agreement not judged because {NOT_JUDGED}{where}, "
+                           f"{against_slower[edge][0]:+.3f} from the slower groups "
+                           f"{slower[edge]:.3f}, {against_timed[edge][0]:+.3f} from the SPEF run")
+        slower_text, timed_text = (" ".join(f"{edge} {against[edge][0]:+.3f}" for edge in ("rise", "fall"))
+                                   for against in (against_slower, against_timed))
+        line = (f"{label} SDF agreement not judged because {NOT_JUDGED}{where}. SDF run less slower groups "
+                f"{slower_text} ps, less SPEF run {timed_text} ps")
+    rows = [compare(design.kit, corner_name, edge, timed[edge], simulated[edge], cell=design.top, point=point,
+                    note=notes[edge]) for edge in ("rise", "fall")]
+    return rows, failures, line
 
-    root = Path(root).resolve()
-    this = design(kit)
-    corner = resolve(kit, corner_name, root)
-    liberty = root / "build" / "lib" / kit / f"{corner.library_name}.lib"
-    if not liberty.is_file():
-        raise PathError(f"{liberty}: no written Liberty for {kit} {corner_name}")
-    netlists = {}
-    for stage in this.stages:
-        netlists[stage.cell] = netlist_path(corner.kit, corner_name, stage.cell, root)
-        if not netlists[stage.cell].is_file():
-            raise PathError(f"{netlists[stage.cell]}: no cell netlist for {stage.cell}")
-    folder = root / "build" / "verify" / "paths" / kit / corner_name
+
+def time_design(this, corner, corner_name, liberty, slower_path, dropped, netlists, folder, root):
     folder.mkdir(parents=True, exist_ok=True)
-
-    layer = rcx.layers(kit, corner.wiring)[this.layer]
+    layer = rcx.layers(this.kit, corner.wiring)[this.layer]
     nets = parasitics(this, layer)
     (folder / "path.v").write_text(verilog(this))
     spef_path = folder / "path.spef"
@@ -614,44 +675,66 @@ def verify_paths(kit, corner_name, root="."):
     sdf_path = folder / "path.sdf"
     sdf_path.unlink(missing_ok=True)
 
+    conditional = judged_stages(this, dropped)
+
     common = {"liberty": liberty, "verilog": folder / "path.v", "top": this.top, "input": this.input,
               "output": this.output, "slew": this.slew_ns, "load": this.load_pf}
     parasitic = run_sta(folder, "spef", common | {"spef": spef_path, "sdf_out": sdf_path, "sdf_in": ""})
     timed = sta_delays(parasitic, this, folder / "spef.log")
     annotated = run_sta(folder, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": sdf_path})
     back = sta_delays(annotated, this, folder / "sdf.log")
-
-    # write_sdf leaves the group without when as the last IOPATH of a conditional stage, and read_sdf puts
-    # its values on every arc between the two pins, so such a path is judged against the slower groups
-    slower_path = folder / "slower.lib"
-    conditional = conditional_stages(this, slower_library(liberty, slower_path))
+    slower = None
     if conditional:
-        slower = run_sta(folder, "slower", common | {"liberty": slower_path, "spef": spef_path,
+        report = run_sta(folder, "slower", common | {"liberty": slower_path, "spef": spef_path,
                                                      "sdf_out": "", "sdf_in": ""})
-        expected = sta_delays(slower, this, folder / "slower.log")
-        reference = f"the slower groups of {', '.join(conditional)}"
-    else:
-        expected = timed
-        reference = "the SPEF run"
-    agreement = sdf_agreement(back, expected)
-    notes = {}
-    for edge, (difference, agreed) in agreement.items():
-        notes[edge] = (f"SDF run {back[edge]:.3f} against {reference} {expected[edge]:.3f} "
-                       f"({difference:+.3f}, {'within' if agreed else 'over'} {SDF_AGREEMENT_PS:g})")
-        if conditional:
-            notes[edge] += f", state groups {timed[edge]:.3f}"
+        slower = sta_delays(report, this, folder / "slower.log")
 
     text = deck(this, corner, list(read_spef(spef_path).values()), netlists, spef_path.relative_to(root))
     (folder / "path.sp").write_text(text)
     simulated = simulate(this, corner, text, folder / "run", liberty)
-    point = f"slew {this.slew_ns:g} ns, load {this.load_pf:g} pF"
-    rows = [compare(kit, corner_name, edge, timed[edge], simulated[edge], cell=this.top, point=point,
-                    note=notes[edge]) for edge in ("rise", "fall")]
-    replace_rows(root / "build" / "verify" / "paths.csv", rows)
+    rows, failed, line = design_rows(this, corner_name, timed, simulated, back, slower, conditional)
+    return rows, [f"{folder / 'sdf.log'}: {text}" for text in failed], line
 
-    # the rows are written first so that a failed agreement still leaves its figures in paths.csv
-    failed = [f"{edge} launch gives {back[edge]:.3f} ps from the SDF and {expected[edge]:.3f} ps from {reference}"
-              for edge, (_, agreed) in agreement.items() if not agreed]
-    if failed:
-        raise PathError(f"{folder / 'sdf.log'}: {', '.join(failed)}")
+
+def verify_paths(kit, corner_name, root="."):
+    from ..corners import resolve
+    from ..netlists import path as netlist_path
+
+    root = Path(root).resolve()
+    chosen = designs(kit)
+    corner = resolve(kit, corner_name, root)
+    liberty = root / "build" / "lib" / kit / f"{corner.library_name}.lib"
+    if not liberty.is_file():
+        raise PathError(f"{liberty}: no written Liberty for {kit} {corner_name}")
+    netlists = {}
+    for this in chosen.values():
+        for stage in this.stages:
+            netlists[stage.cell] = netlist_path(corner.kit, corner_name, stage.cell, root)
+            if not netlists[stage.cell].is_file():
+                raise PathError(f"{netlists[stage.cell]}: no cell netlist for {stage.cell}")
+    folder = root / "build" / "verify" / "paths" / kit / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    slower_path = folder / "slower.lib"
+    dropped = slower_library(liberty, slower_path)
+
+    rows = []
+    failures = []
+    for name, this in chosen.items():
+        try:
+            found, failed, line = time_design(this, corner, corner_name, liberty, slower_path, dropped,
+                                              netlists, folder / name, root)
+        except PathError as error:
+            failures.append(str(error))
+            continue
+        print(line)
+        rows += found
+        failures += failed
+
+    # the rows are written first so that a failed design still leaves the figures of the others in paths.csv
+    if rows:
+        replace_rows(root / "build" / "verify" / "paths.csv", rows)
+    if failures:
+        failures += [f"{row.cell} {row.item} launch is {row.error:+.2f}% from ngspice, over {row.bound:g}%"
+                     for row in rows if not row.passed]
+        raise PathError("; ".join(failures))
     return rows
