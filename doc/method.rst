@@ -230,7 +230,8 @@ column   content
 =======  ======================================================================================
 kit      ``sky130`` or ``ihp``
 corner   corner name
-cell     the cell, or the design of a path or mapping check (``path``, ``select4``, ``parity4``)
+cell     the cell, or the design of a path or mapping check (``path``, ``select``, ``parity``,
+         ``select4``, ``parity4``)
 check    ``second``, ``paths`` or ``map``
 table    ``capacitance``, ``leakage``, ``energy``, ``delay`` or ``mapping``
 item     the pin and attribute, the leakage state, the energy arc, the launch edge
@@ -243,8 +244,8 @@ bound    the bound of the check, in the unit of ``error``
 unit     ``%`` or ``instances``
 band     ``accuracy``
 passed   ``pass`` or ``fail``
-note     the reference of an energy row, the delay unit of a path row, the cells by type of a
-         mapping or the reason it failed
+note     the reference of an energy row, the delay unit and SDF run of a path row, the cells by
+         type of a mapping or the reason it failed
 digest   empty for these checks
 =======  ======================================================================================
 

@@ -59,39 +59,50 @@ about four times as much.
 Timed paths
 -----------
 
-Each kit has one path of the written cells, from input port ``in`` to output port ``out``. A
-side input is tied to the level at which the output follows the stage input, with a constant in
-the Verilog and to the rail in the deck.
+Each kit has two designs of the written cells, each from input port ``in`` to output port
+``out``. The design ``path`` is a chain of plain stages. The second design carries a stage whose
+arc from input to output has timing groups with ``when`` (see "Conditional arcs"), which is
+``select`` on sky130 and ``parity`` on IHP. A side input is tied to the level at which the
+output follows the stage input, with a constant in the Verilog and to the rail in the deck.
 
 ======  =====  ==========================  ====================  ==================
-kit     stage  cell and input              side inputs           wire after (um)
+design  stage  cell and input              side inputs           wire after (um)
 ======  =====  ==========================  ====================  ==================
-sky130  u1     sky130_fd_sc_hd__inv_1 A                          40
-sky130  u2     sky130_fd_sc_hd__nand2_1 A  B high                200
-sky130  u3     sky130_fd_sc_hd__buf_1 A                          25
-sky130  u4     sky130_fd_sc_hd__inv_1 A                          60
-sky130  u5     sky130_fd_sc_hd__buf_1 A                          30
-sky130  u6     sky130_fd_sc_hd__mux2_1 S   A0 low, A1 high       30
-IHP     u1     sg13g2_inv_1 A                                    20
-IHP     u2     sg13g2_nor2_1 A             B low                 40
-IHP     u3     sg13g2_buf_1 A                                    60
-IHP     u4     sg13g2_inv_1 A                                    20
-IHP     u5     sg13g2_xor2_1 A             B high                20
+path    u1     sky130_fd_sc_hd__inv_1 A                          40
+path    u2     sky130_fd_sc_hd__nand2_1 A  B high                200
+path    u3     sky130_fd_sc_hd__buf_1 A                          25
+path    u4     sky130_fd_sc_hd__inv_1 A                          60
+path    u5     sky130_fd_sc_hd__buf_1 A                          30
+select  u1     sky130_fd_sc_hd__inv_1 A                          30
+select  u2     sky130_fd_sc_hd__mux2_1 S   A0 low, A1 high       30
+select  u3     sky130_fd_sc_hd__buf_1 A                          20
 ======  =====  ==========================  ====================  ==================
 
-The input net is 5 um long on both kits. Every net is routed on the first routing metal
-(sky130 met1, IHP Metal2) with the values of the corner's rules file, and is split into three
-pi sections. The input transition is 50 ps (20% to 80%) and the output load 5 fF on both kits.
+======  =====  ==========================  ====================  ==================
+design  stage  cell and input              side inputs           wire after (um)
+======  =====  ==========================  ====================  ==================
+path    u1     sg13g2_inv_1 A                                    20
+path    u2     sg13g2_nor2_1 A             B low                 40
+path    u3     sg13g2_buf_1 A                                    60
+path    u4     sg13g2_inv_1 A                                    20
+parity  u1     sg13g2_buf_1 A                                    20
+parity  u2     sg13g2_xor2_1 A             B high                20
+parity  u3     sg13g2_inv_1 A                                    20
+======  =====  ==========================  ====================  ==================
 
-``verify_paths(kit, corner, root)`` writes ``path.v`` and ``path.spef`` under
-``build/verify/paths/<kit>/<corner>/`` and runs OpenSTA with ``tcl/path.tcl``. The SPEF run
-reads the written Liberty ``build/lib/<kit>/<library>.lib``, the Verilog and the SPEF,
-reports the path for a rising and a falling launch, and writes ``path.sdf``. The SDF run
-reads the Liberty, the Verilog and the SDF without the SPEF and reports again. A virtual clock
-with zero input and output delay makes the data arrival time at ``out`` the path delay. For
-each launch the SDF run must equal the SPEF run within 0.05 ps, or the slower-group run on a
-path with a conditional stage (see "Conditional arcs"). A log that holds "Warning" or "Error"
-fails the step.
+The first table holds the sky130 designs and the second the IHP designs. The input net is
+5 um long in every design. Every net is routed on the first routing metal (sky130 met1, IHP
+Metal2) with the values of the corner's rules file, and is split into three pi sections. The
+input transition is 50 ps (20% to 80%) and the output load 5 fF in every design.
+
+``verify_paths(kit, corner, root)`` times every design of the kit in its own folder
+``build/verify/paths/<kit>/<corner>/<design>/``. It writes ``path.v`` and ``path.spef`` there
+and runs OpenSTA with ``tcl/path.tcl``. The SPEF run reads the written Liberty
+``build/lib/<kit>/<library>.lib``, the Verilog and the SPEF, reports the path for a rising and a
+falling launch, and writes ``path.sdf``. The SDF run reads the Liberty, the Verilog and the SDF
+without the SPEF and reports again. A virtual clock with zero input and output delay makes the
+data arrival time at ``out`` the path delay. A log that holds "Warning" or "Error" fails the
+design.
 
 The ngspice deck ``decks/path.sp`` holds the corner's model lines, ``.temp``, the cell
 netlists ``build/netlists/<kit>/<corner>/<cell>.sp``, one resistor and one capacitor to ground
@@ -101,29 +112,37 @@ process, so a caller that holds its own ngspice session is not disturbed. The de
 from the Liberty's input threshold on ``in`` to its output threshold on ``out`` (50% on both
 kits), by linear interpolation between simulator points.
 
-A launch passes when OpenSTA's path delay is within 10% of ngspice's, in either sign and
-including 10% itself. The error is (OpenSTA - ngspice) / ngspice. ``build/verify/paths.csv``
-holds one row for each kit, corner and launch edge, in the columns of "Check rows" in
-``doc/method.rst``, with the SPEF run's delay as ``model`` and ngspice's as ``direct``. The
-``note`` holds the SDF run, the delay it is compared with, their difference and, on a path with
-a conditional stage, the SPEF run again as the state-group delay. The rows are written before
-the SDF agreement is judged, so a failed agreement still leaves its figures in the file.
+A launch passes when the SPEF run's path delay is within 10% of ngspice's, in either sign and
+including 10% itself. The error is (OpenSTA - ngspice) / ngspice. This accuracy is judged on
+every design. On ``path`` the SDF run must also equal the SPEF run within 0.05 ps for each
+launch. On ``select`` and ``parity`` the SDF run is reported and not judged.
+
+``build/verify/paths.csv`` holds one row for each kit, corner, design and launch edge, in the
+columns of "Check rows" in ``doc/method.rst``. The design is in ``cell``, the SPEF run's delay
+is ``model`` and ngspice's is ``direct``. On ``path`` the ``note`` holds the SDF run, the SPEF
+run and their difference. On a conditional design it holds the SDF run, the statement that the
+SDF agreement is not judged with its reason, and the difference of the SDF run from the
+slower-group run and from the SPEF run. ``verify`` prints one line for each design on its SDF
+run before the rows, which it prints in design order (``path`` first) without the design name.
+The rows of the designs that completed are written before any failure is raised, so a failed
+design still leaves the figures of the others in the file.
 
 A missing Liberty, netlist or report, a cell port that the path leaves unconnected, a report
 without a data arrival time or with the wrong output edge, a Liberty whose groups can't be
-read, an SDF run that disagrees with its comparison run, and a failed simulation raise
-``PathError`` with the file concerned.
+read, a ``path`` whose SDF run disagrees with its SPEF run, and a failed simulation raise
+``PathError`` with the file concerned. So does a design whose stages do not match its kind,
+that is a ``path`` with a conditional stage or a conditional design without one.
 
 Conditional arcs
 ~~~~~~~~~~~~~~~~
 
 The S input of ``sky130_fd_sc_hd__mux2_1`` and the inputs of ``sg13g2_xor2_1`` have one timing
 group for each side state, with its ``when``, and one group without ``when`` that is the slower
-of them at every point. OpenSTA propagates the tied constants through the netlist and evaluates
-every ``when`` of the stage. A group whose ``when`` evaluates to 0 is disabled. The group
-without ``when`` is disabled when another group between the same pins evaluates to 1 and has
-arcs to both output edges. The stage is therefore timed with the group of the tied state and
-with that group's sense, not with the worst of all groups.
+of them at every point. The group without ``when`` is ``non_unate``. OpenSTA propagates the tied
+constants through the netlist and evaluates every ``when`` of the stage. A group whose ``when``
+evaluates to 0 is disabled. The group without ``when`` is disabled when another group between
+the same pins evaluates to 1 and has arcs to both output edges. The stage is therefore timed
+with the group of the tied state and with that group's sense, not with the worst of all groups.
 ``tests/test_paths.py::test_opensta_takes_the_when_group_of_the_tied_state`` holds this on a
 synthetic mux whose groups differ by several picoseconds.
 
@@ -141,41 +160,58 @@ rise). A copy of the sky130 Liberty with an ``sdf_cond`` equal to each ``when`` 
 entries for the state groups and the same read-back delays, because the ``IOPATH``
 without ``COND`` still follows them.
 
-The SDF run is therefore compared with a slower-group run, which reads the SPEF like the SPEF
-run but with ``slower.lib`` in the run folder. That copy of the Liberty lacks every timing group
-with ``when`` that has a group without ``when`` of the same ``related_pin``, pin and
-``timing_type``. Every other group and line is kept as written. The slower-group run is made
-only when the input-to-output arc of a stage lost a group, and other paths are compared with
-the SPEF run as before. The 10% accuracy against ngspice is always judged on the SPEF run.
+What is compared
+^^^^^^^^^^^^^^^^
+
+The SDF run of a design with a conditional stage can't give back its SPEF run, and on a
+positive-unate state it can't give back a run with the group without ``when`` either, because
+the SDF holds only one delay per output edge of the non-unate group. Its SDF agreement is
+therefore not judged. The SDF run is reported against two runs:
+
+* the SPEF run, which times the stage with the group of the tied state
+* the slower-group run, which reads the SPEF like the SPEF run but with ``slower.lib``
+
+``slower.lib`` is written once for each kit and corner in ``build/verify/paths/<kit>/<corner>/``.
+It is a copy of the Liberty without every timing group with ``when`` that has a group without
+``when`` of the same ``related_pin``, pin and ``timing_type``. Every other group and line is
+kept as written. The 10% accuracy against ngspice is judged on the SPEF run of every design, as
+for ``path``.
 
 Figures
 ^^^^^^^
 
-The figures were measured at tt by commit dfbadad with
+The figures were measured at tt by commit fac3a8a with
 ``python -m clinc verify --kit sky130 --kit ihp --corner tt paths map``, on the libraries in
-``build/lib`` whose header names 604ac94 with local changes. Delays are in ps, and the
-difference is the SDF run minus the slower-group run.
+``build/lib`` whose header names 604ac94 with local changes. Delays are in ps. The SDF run of
+``path`` is compared with the SPEF run, and the others are only reported.
 
-======  ======  ========  =======  ======  ========  =============  ==========
-kit     launch  SPEF run  ngspice  error   SDF run   slower groups  difference
-======  ======  ========  =======  ======  ========  =============  ==========
-sky130  rise    1319.727  1342.3   -1.68%  1350.714  1319.727       +30.987
-sky130  fall    1292.841  1319.4   -2.01%  1347.550  1388.369       -40.819
-IHP     rise    1031.746  1049.9   -1.73%  1055.444  1055.444       +0.000
-IHP     fall    773.838   812.4    -4.75%  780.595   780.595        +0.000
-======  ======  ========  =======  ======  ========  =============  ==========
+======  ======  ======  ========  ========  ======  ========  =============  ===============
+kit     design  launch  SPEF run  ngspice   error   SDF run   SDF less SPEF  SDF less slower
+======  ======  ======  ========  ========  ======  ========  =============  ===============
+sky130  path    rise    937.141   957.322   -2.11%  937.140   -0.001
+sky130  path    fall    1062.836  1087.141  -2.24%  1062.836  +0.000
+sky130  select  rise    577.305   577.263   +0.01%  603.175   +25.870        +25.870
+sky130  select  fall    504.250   506.933   -0.53%  558.040   +53.790        -35.457
+IHP     path    rise    820.140   832.480   -1.48%  820.140   +0.000
+IHP     path    fall    607.048   634.889   -4.39%  607.048   +0.000
+IHP     parity  rise    412.505   430.936   -4.28%  423.305   +10.800        +0.222
+IHP     parity  fall    456.176   468.478   -2.63%  478.258   +22.082        +0.001
+======  ======  ======  ========  ========  ======  ========  =============  ===============
 
-Both paths pass the 10% accuracy. IHP passes the SDF agreement and sky130 fails it.
+Every design passes the 10% accuracy, and both ``path`` designs pass the SDF agreement. The
+slower-group run gives 577.305 and 593.497 ps on ``select`` and 423.083 and 478.257 ps on
+``parity`` (rise, fall).
 
-The stage delays explain the result. With B high the IHP stage u5 is negative unate, so each
-output edge of the SDF comes from the input edge that the path uses, at the same slew. The
-slower-group run then gives u5 exactly the SDF values (A fall to X rise 235.4 ps, A rise to X
-fall 173.6 ps, against 211.7 and 166.9 ps in the state group ``when : "B"``). With A0 low and
-A1 high the sky130 stage u6 is positive unate. The SDF holds 417.2 ps for X fall, taken from
-S rise at the slew of the falling launch, and 292.7 ps for X rise, taken from S fall. The
-slower-group run times S fall to X fall at 386.2 ps and S rise to X rise at 333.5 ps, which
-gives the differences in the table. The state group ``when : "!A0&A1"`` gives 386.2 and
-238.0 ps.
+The stage delays explain the differences. With A0 low and A1 high the sky130 stage u2 of
+``select`` is positive unate. The SDF holds 392.6 ps for X fall, taken from S rise, and 263.5 ps
+for X rise, taken from S fall. The slower-group run times S fall to X fall at 366.7 ps and S
+rise to X rise at 299.0 ps, and the state group ``when : "!A0&A1"`` gives 366.7 and 209.7 ps.
+With B high the IHP stage u2 of ``parity`` is negative unate, so each output edge of the SDF
+comes from the input edge that the path uses. The SDF run and the slower-group run then give u2
+the same delays (166.1 ps for X fall and 214.9 ps for X rise, against 155.3 and 192.9 ps in the
+state group ``when : "B"``). The small remainder lies in u3, whose SDF delay was computed in the
+SPEF run with the output slew of the state group (137.3 ps at the rising launch) instead of the
+slower group's 136.8 ps.
 
 Mapping
 -------
