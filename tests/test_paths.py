@@ -1,5 +1,6 @@
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
 LIBRARY = CASES / "cells.lib"
 MUX2 = CASES / "mux2.lib"
+GROUPS = CASES / "groups.lib"
 
 # the design of report.txt, built from the synthetic cells of cells.lib
 TEST = paths.Design(
@@ -88,14 +90,40 @@ def test_garbled_report_fails(text, message):
 # netlist, SPEF and OpenSTA
 
 def test_verilog_ties_side_inputs():
-    text = paths.verilog(paths.DESIGNS["sky130"])
+    text = paths.verilog(paths.DESIGNS["sky130"]["path"])
     assert "sky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));" in text
-    assert "sky130_fd_sc_hd__mux2_1 u6 (.S(n5), .A0(1'b0), .A1(1'b1), .X(out));" in text
-    text = paths.verilog(paths.DESIGNS["ihp"])
+    text = paths.verilog(paths.DESIGNS["sky130"]["select"])
+    assert "module select (in, out);" in text
+    assert "sky130_fd_sc_hd__mux2_1 u2 (.S(n1), .A0(1'b0), .A1(1'b1), .X(n2));" in text
+    text = paths.verilog(paths.DESIGNS["ihp"]["path"])
     assert "sg13g2_nor2_1 u2 (.A(n1), .B(1'b0), .Y(n2));" in text
-    assert "sg13g2_xor2_1 u5 (.A(n4), .B(1'b1), .X(out));" in text
-    assert all(len(design.stages) >= 4 for design in paths.DESIGNS.values())
-    assert paths.DESIGNS["sky130"].inverting() and not paths.DESIGNS["ihp"].inverting()
+    text = paths.verilog(paths.DESIGNS["ihp"]["parity"])
+    assert "sg13g2_xor2_1 u2 (.A(n1), .B(1'b1), .X(n2));" in text
+    assert paths.DESIGNS["sky130"]["select"].inverting() and not paths.DESIGNS["ihp"]["parity"].inverting()
+
+
+def test_path_designs_keep_their_stages():
+    def listed(design):
+        return [(stage.instance, stage.cell, stage.input, stage.output, stage.inverting, stage.ties)
+                for stage in design.stages]
+
+    sky130, ihp = paths.DESIGNS["sky130"]["path"], paths.DESIGNS["ihp"]["path"]
+    assert listed(sky130) == [("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True, {}),
+                              ("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
+                              ("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False, {}),
+                              ("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True, {}),
+                              ("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False, {})]
+    assert sky130.lengths_um == (5.0, 40.0, 200.0, 25.0, 60.0, 30.0)
+    assert listed(ihp) == [("u1", "sg13g2_inv_1", "A", "Y", True, {}),
+                           ("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
+                           ("u3", "sg13g2_buf_1", "A", "X", False, {}),
+                           ("u4", "sg13g2_inv_1", "A", "Y", True, {})]
+    assert ihp.lengths_um == (5.0, 20.0, 40.0, 60.0, 20.0)
+    assert sky130.sdf_judged and ihp.sdf_judged and sky130.inverting() and ihp.inverting()
+    assert {kit: list(chosen) for kit, chosen in paths.DESIGNS.items()} == {"sky130": ["path", "select"],
+                                                                           "ihp": ["path", "parity"]}
+    assert not paths.DESIGNS["sky130"]["select"].sdf_judged and not paths.DESIGNS["ihp"]["parity"].sdf_judged
+    assert all(name == design.top for chosen in paths.DESIGNS.values() for name, design in chosen.items())
 
 
 def written(folder, design=TEST, layer=ROUND):
@@ -162,6 +190,160 @@ def test_opensta_takes_the_when_group_of_the_tied_state(tmp_path, ties, expected
     annotated = paths.run_sta(tmp_path, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": tmp_path / "path.sdf"})
     slower = {"rise": 30.0, "fall": 34.0} if ties["A0"] == 0 else {"rise": 34.0, "fall": 30.0}
     assert paths.sta_delays(annotated, design) == pytest.approx(slower, abs=1e-3)
+
+
+@pytest.mark.parametrize("ties", [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}])
+def test_sdf_run_equals_the_slower_groups(tmp_path, ties):
+    design = select(ties)
+    (tmp_path / "path.v").write_text(paths.verilog(design))
+    common = {"liberty": MUX2, "verilog": tmp_path / "path.v", "top": design.top, "input": design.input,
+              "output": design.output, "slew": design.slew_ns, "load": design.load_pf, "spef": ""}
+    state = paths.run_sta(tmp_path, "state", common | {"sdf_out": tmp_path / "path.sdf", "sdf_in": ""})
+    annotated = paths.run_sta(tmp_path, "sdf", common | {"sdf_out": "", "sdf_in": tmp_path / "path.sdf"})
+    dropped = paths.slower_library(MUX2, tmp_path / "slower.lib")
+    assert paths.conditional_stages(design, dropped) == ["u1"]
+    assert paths.conditional_stages(TEST, dropped) == []
+    slower = paths.run_sta(tmp_path, "slower", common | {"liberty": tmp_path / "slower.lib", "sdf_out": "",
+                                                         "sdf_in": ""})
+
+    back = paths.sta_delays(annotated, design)
+    assert all(agreed for _, agreed in paths.sdf_agreement(back, paths.sta_delays(slower, design)).values())
+    # the "!A0&A1" group equals the one without when, the "A0&!A1" group is 6 and 5 ps faster
+    against_state = paths.sdf_agreement(back, paths.sta_delays(state, design))
+    assert [agreed for _, agreed in against_state.values()] == ([True, True] if ties["A0"] == 0 else [False, False])
+
+
+def timing_groups(path):
+    library = paths.liberty_groups(Path(path).read_text())
+    return [(cell.argument, pin.argument, group.attributes["related_pin"], group.attributes.get("when"))
+            for cell in library.children("cell") for pin in cell.children("pin") for group in pin.children("timing")]
+
+
+def test_slower_library_drops_only_when_groups_with_a_plain_sibling(tmp_path):
+    dropped = paths.slower_library(GROUPS, tmp_path / "slower.lib")
+    assert dropped == [("clinc_mux2", "X", "S", "!A0&A1"), ("clinc_mux2", "X", "S", "A0&!A1"),
+                       ("clinc_mux2", "X", "A1", "S")]
+    # both A0 groups carry when, the plain A group of clinc_pair is on another pin and the latch's plain
+    # group is a hold check, so all of those stay
+    kept = [group for group in timing_groups(GROUPS) if group not in dropped]
+    assert timing_groups(tmp_path / "slower.lib") == kept
+    assert ("clinc_mux2", "X", "A0", "!A1&!S") in kept and ("clinc_mux2", "X", "A0", "A1&!S") in kept
+    assert ("clinc_pair", "X", "A", "B") in kept and ("clinc_latch", "D", "G", "EN") in kept
+
+    dropped = paths.slower_library(MUX2, tmp_path / "mux2.lib")
+    assert dropped == [("clinc_mux2", "X", "S", "!A0&A1"), ("clinc_mux2", "X", "S", "A0&!A1")]
+    assert timing_groups(tmp_path / "mux2.lib") == [group for group in timing_groups(MUX2) if group not in dropped]
+    assert ("clinc_mux2", "X", "A0", "!S") in timing_groups(tmp_path / "mux2.lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    }\n  }\n}\n", "    }\n  }\n", "is not closed"),
+    ("  }\n}\n", "  }\n}\n}\n", "unexpected closing brace"),
+    ("/* timing groups", "/ timing groups", "opens without a name"),
+    ("attributes only, no tables", "attributes only\n", "unterminated string"),
+    ("  delay_model : table_lookup;\n", "  /* delay_model : table_lookup;\n", "unterminated comment"),
+    ('        related_pin : "A1";\n        timing_sense : positive_unate;\n      }',
+     "        timing_sense : positive_unate;\n      }", "a timing group has no related_pin"),
+    ("library (clinc_test_groups)", "cell (clinc_test_groups)", "no single library group"),
+    ("  }\n}\n", "  }\n}\nlibrary", "text after the last statement"),
+])
+def test_garbled_library_fails(tmp_path, old, new, message):
+    text = GROUPS.read_text()
+    assert old in text
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace(old, new, 1))
+    with pytest.raises(paths.PathError, match=message):
+        paths.slower_library(garbled, tmp_path / "slower.lib")
+    assert not (tmp_path / "slower.lib").exists()
+
+
+def test_missing_or_empty_library_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="cannot read"):
+        paths.slower_library(tmp_path / "absent.lib", tmp_path / "slower.lib")
+    (tmp_path / "empty.lib").write_text("")
+    with pytest.raises(paths.PathError, match="no single library group"):
+        paths.slower_library(tmp_path / "empty.lib", tmp_path / "slower.lib")
+
+
+@pytest.mark.parametrize("offset, agreed", [(0.06, False), (-0.06, False), (0.04, True), (-0.04, True),
+                                            (0.0, True)])
+def test_sdf_agreement_limit_in_both_signs(offset, agreed):
+    expected = {"rise": 1319.727, "fall": 780.595}
+    found = paths.sdf_agreement({"rise": 1319.727 + offset, "fall": 780.595}, expected)
+    assert found["rise"] == (pytest.approx(offset, abs=1e-9), agreed)
+    assert found["fall"] == (0.0, True)
+    found = paths.sdf_agreement({"rise": 1319.727, "fall": 780.595 + offset}, expected)
+    assert found["fall"][1] is agreed and found["rise"][1]
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), 0.0, -5.0, "12", True])
+def test_sdf_agreement_without_a_delay_fails(value):
+    with pytest.raises(paths.PathError, match="rise launch has no pair"):
+        paths.sdf_agreement({"rise": value, "fall": 100.0}, {"rise": 100.0, "fall": 100.0})
+    with pytest.raises(paths.PathError, match="fall launch has no pair"):
+        paths.sdf_agreement({"rise": 100.0, "fall": 100.0}, {"rise": 100.0})
+
+
+# the figures of the sky130 select design at tt, with the SDF run off the SPEF run by tens of ps
+SELECT_RUN = {"timed": {"rise": 577.3, "fall": 504.2}, "back": {"rise": 603.2, "fall": 558.0},
+              "slower": {"rise": 577.3, "fall": 593.5}}
+
+
+def test_conditional_rows_note_that_the_sdf_is_not_judged():
+    design = paths.DESIGNS["sky130"]["select"]
+    rows, failures, line = paths.design_rows(design, "tt", SELECT_RUN["timed"], {"rise": 577.3, "fall": 506.9},
+                                             SELECT_RUN["back"], SELECT_RUN["slower"], ["u2"])
+    assert failures == [] and all(row.passed for row in rows)
+    assert [(row.cell, row.item) for row in rows] == [("select", "rise"), ("select", "fall")]
+    for row in rows:
+        assert "SDF agreement not judged because OpenSTA's SDF holds one delay per output edge of a non_unate " \
+               "group (stage u2 sky130_fd_sc_hd__mux2_1 S)" in row.note
+    assert "SDF run 603.200" in rows[0].note and "+25.900 from the slower groups 577.300" in rows[0].note
+    assert "-35.500 from the slower groups 593.500, +53.800 from the SPEF run" in rows[1].note
+    assert line.startswith("paths: sky130/tt select: SDF agreement not judged because OpenSTA's SDF holds")
+    assert "less slower groups rise +25.900 fall -35.500 ps, less SPEF run rise +25.900 fall +53.800 ps" in line
+    with pytest.raises(paths.PathError, match="no slower-group run"):
+        paths.design_rows(design, "tt", SELECT_RUN["timed"], SELECT_RUN["timed"], SELECT_RUN["back"])
+    with pytest.raises(paths.PathError, match="fall launch has no pair"):
+        paths.design_rows(design, "tt", SELECT_RUN["timed"], SELECT_RUN["timed"], SELECT_RUN["back"],
+                          {"rise": 577.3}, ["u2"])
+
+
+@pytest.mark.parametrize("kit, name", [("sky130", "select"), ("ihp", "parity")])
+@pytest.mark.parametrize("sta, passed", [(110.02, False), (89.98, False), (109.98, True), (90.02, True)])
+def test_accuracy_gate_on_a_conditional_design(kit, name, sta, passed):
+    design = paths.DESIGNS[kit][name]
+    timed = {"rise": sta, "fall": 100.0}
+    rows, failures, _ = paths.design_rows(design, "tt", timed, {"rise": 100.0, "fall": 100.0},
+                                          {"rise": 100.0, "fall": 100.0}, timed, ["u2"])
+    assert [row.passed for row in rows] == [passed, True]
+    assert rows[0].error == pytest.approx(sta - 100.0) and rows[0].bound == paths.LIMIT_PCT
+    assert failures == []
+    rows, _, _ = paths.design_rows(design, "tt", {"rise": 100.0, "fall": sta}, {"rise": 100.0, "fall": 100.0},
+                                   {"rise": 100.0, "fall": 100.0}, timed, ["u2"])
+    assert [row.passed for row in rows] == [True, passed]
+
+
+@pytest.mark.parametrize("offset, agreed", [(0.06, False), (-0.06, False), (0.04, True)])
+def test_path_design_judges_its_sdf_run(offset, agreed):
+    design = paths.DESIGNS["ihp"]["path"]
+    timed = {"rise": 820.1, "fall": 607.0}
+    rows, failures, line = paths.design_rows(design, "tt", timed, {"rise": 832.5, "fall": 634.9},
+                                             {"rise": 820.1, "fall": 607.0 + offset})
+    assert bool(failures) is not agreed and all(row.passed for row in rows)
+    assert rows[1].note.endswith(f"against the SPEF run 607.000 ({offset:+.3f}, {'within' if agreed else 'over'} 0.05)")
+    assert "not judged" not in rows[0].note + rows[1].note + line
+    assert line == f"paths: ihp/tt path: SDF run less SPEF run rise +0.000 fall {offset:+.3f} ps, limit 0.05 ps"
+
+
+def test_judged_stages_match_the_design(tmp_path):
+    dropped = paths.slower_library(MUX2, tmp_path / "slower.lib")
+    assert paths.judged_stages(replace(select({"A0": 0, "A1": 1}), sdf_judged=False), dropped) == ["u1"]
+    with pytest.raises(paths.PathError, match="stage u1 has when groups .* can't be judged"):
+        paths.judged_stages(select({"A0": 0, "A1": 1}), dropped)
+    assert paths.judged_stages(TEST, dropped) == []
+    with pytest.raises(paths.PathError, match="must be judged"):
+        paths.judged_stages(replace(TEST, sdf_judged=False), dropped)
 
 
 def test_spef_pi_sections_hold_the_whole_wire():
@@ -256,15 +438,15 @@ def test_deck_without_a_tie_fails():
     from clinc.corners import resolve
 
     corner = resolve("sky130", "tt", ROOT)
-    design = paths.DESIGNS["sky130"]
+    design = paths.DESIGNS["sky130"]["select"]
     kit_netlist = rcx.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     netlists = {stage.cell: kit_netlist for stage in design.stages}
     nets = paths.parasitics(design, rcx.layers("sky130", "nom")["met1"])
     text = paths.deck(design, corner, nets, netlists, "path.spef")
-    assert "xu6 0 vdd u6_s 0 0 vdd vdd u6_x sky130_fd_sc_hd__mux2_1" in text
+    assert "xu2 0 vdd u2_s 0 0 vdd vdd u2_x sky130_fd_sc_hd__mux2_1" in text
 
-    loose = paths.Stage("u6", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0})
-    broken = paths.Design(**{**design.__dict__, "stages": (*design.stages[:-1], loose)})
+    loose = paths.Stage("u2", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0})
+    broken = paths.Design(**{**design.__dict__, "stages": (design.stages[0], loose, design.stages[2])})
     with pytest.raises(paths.PathError, match="port A1 of sky130_fd_sc_hd__mux2_1 has no connection"):
         paths.deck(broken, corner, nets, netlists, "path.spef")
 
@@ -275,7 +457,7 @@ def test_ihp_path_simulates(tmp_path):
     from clinc.corners import resolve
 
     corner = resolve("ihp", "tt", ROOT)
-    design = paths.DESIGNS["ihp"]
+    design = paths.DESIGNS["ihp"]["path"]
     kit_netlist = rcx.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     netlists = {stage.cell: kit_netlist for stage in design.stages}
     nets = paths.parasitics(design, rcx.layers("ihp", "nom")["Metal2"])

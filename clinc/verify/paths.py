@@ -45,6 +45,7 @@ class Design:
     top: str = "path"
     input: str = "in"
     output: str = "out"
+    sdf_judged: bool = True
 
     def nets(self):
         inner = [f"n{index}" for index in range(1, len(self.stages))]
@@ -57,33 +58,57 @@ class Design:
 # side inputs hold the state in which the output follows the stage input (B high on a NAND, low on a NOR,
 # A0 low and A1 high on the mux, B high on the xor, which then inverts)
 DESIGNS = {
-    "sky130": Design(
-        kit="sky130",
-        stages=(
-            Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
-            Stage("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
-            Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
-            Stage("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
-            Stage("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False),
-            Stage("u6", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0, "A1": 1}),
-        ),
-        lengths_um=(5.0, 40.0, 200.0, 25.0, 60.0, 30.0, 30.0),
-        layer="met1", sections=3, slew_ns=0.05, load_pf=0.005),
-    "ihp": Design(
-        kit="ihp",
-        stages=(
-            Stage("u1", "sg13g2_inv_1", "A", "Y", True),
-            Stage("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
-            Stage("u3", "sg13g2_buf_1", "A", "X", False),
-            Stage("u4", "sg13g2_inv_1", "A", "Y", True),
-            Stage("u5", "sg13g2_xor2_1", "A", "X", True, {"B": 1}),
-        ),
-        lengths_um=(5.0, 20.0, 40.0, 60.0, 20.0, 20.0),
-        layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005),
+    "sky130": {
+        "path": Design(
+            kit="sky130",
+            stages=(
+                Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
+                Stage("u2", "sky130_fd_sc_hd__nand2_1", "A", "Y", True, {"B": 1}),
+                Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+                Stage("u4", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
+                Stage("u5", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+            ),
+            lengths_um=(5.0, 40.0, 200.0, 25.0, 60.0, 30.0),
+            layer="met1", sections=3, slew_ns=0.05, load_pf=0.005),
+        "select": Design(
+            kit="sky130",
+            stages=(
+                Stage("u1", "sky130_fd_sc_hd__inv_1", "A", "Y", True),
+                Stage("u2", "sky130_fd_sc_hd__mux2_1", "S", "X", False, {"A0": 0, "A1": 1}),
+                Stage("u3", "sky130_fd_sc_hd__buf_1", "A", "X", False),
+            ),
+            lengths_um=(5.0, 30.0, 30.0, 20.0),
+            layer="met1", sections=3, slew_ns=0.05, load_pf=0.005, top="select", sdf_judged=False),
+    },
+    "ihp": {
+        "path": Design(
+            kit="ihp",
+            stages=(
+                Stage("u1", "sg13g2_inv_1", "A", "Y", True),
+                Stage("u2", "sg13g2_nor2_1", "A", "Y", True, {"B": 0}),
+                Stage("u3", "sg13g2_buf_1", "A", "X", False),
+                Stage("u4", "sg13g2_inv_1", "A", "Y", True),
+            ),
+            lengths_um=(5.0, 20.0, 40.0, 60.0, 20.0),
+            layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005),
+        "parity": Design(
+            kit="ihp",
+            stages=(
+                Stage("u1", "sg13g2_buf_1", "A", "X", False),
+                Stage("u2", "sg13g2_xor2_1", "A", "X", True, {"B": 1}),
+                Stage("u3", "sg13g2_inv_1", "A", "Y", True),
+            ),
+            lengths_um=(5.0, 20.0, 20.0, 20.0),
+            layer="Metal2", sections=3, slew_ns=0.05, load_pf=0.005, top="parity", sdf_judged=False),
+    },
 }
 
+# write_sdf gives a non_unate group one IOPATH delay per output edge, taken from its last arc in OpenSTA's
+# order, so the SDF of a conditional stage can't give back the delay of the tied state
+NOT_JUDGED = "OpenSTA's SDF holds one delay per output edge of a non_unate group"
 
-def design(kit):
+
+def designs(kit):
     if kit not in DESIGNS:
         raise PathError(f"unknown kit {kit!r}; timed paths exist for {', '.join(DESIGNS)}")
     return DESIGNS[kit]
@@ -311,16 +336,174 @@ def sta_delays(text, design, where="OpenSTA report"):
     return found
 
 
+# library with the slower groups
+
+LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|/\*|"(?:\\.|[^"\\\n])*"|"|[{};]', re.S)
+LIBERTY_HEADER = re.compile(r"\s*([A-Za-z_]\w*)\s*\((.*)\)\s*", re.S)
+LIBERTY_ATTRIBUTE = re.compile(r"\s*([A-Za-z_]\w*)\s*:(.*)", re.S)
+
+
+@dataclass
+class Group:
+    name: str
+    argument: str
+    start: int
+    end: int = 0
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, name):
+        return [group for group in self.groups if group.name == name]
+
+
+class LineNumber:
+    """Line of a position in a text, counted only when an error message asks for it."""
+
+    def __init__(self, text, position):
+        self.text, self.position = text, position
+
+    def __str__(self):
+        return str(self.text.count("\n", 0, self.position) + 1)
+
+
+def unquote(text):
+    text = text.strip()
+    return text[1:-1].strip() if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def liberty_groups(text, where="Liberty"):
+    """The library group of a Liberty text, with the span of every group and its simple attributes."""
+    root = Group("", "", 0)
+    stack = [root]
+    statement = 0
+    for token in LIBERTY_TOKEN.finditer(text):
+        mark = token.group()
+        line = LineNumber(text, token.start())
+        if mark.startswith("/*") or mark.startswith('"'):
+            if mark in ("/*", '"'):
+                raise PathError(f"{where}:{line}: unterminated {'comment' if mark == '/*' else 'string'}")
+            continue
+        body = re.sub(r"/\*.*?\*/", " ", text[statement:token.start()], flags=re.S)
+        if mark == "{":
+            header = LIBERTY_HEADER.fullmatch(body)
+            if header is None:
+                raise PathError(f"{where}:{line}: a group opens without a name ({body.strip()[:40]!r})")
+            group = Group(header.group(1), unquote(header.group(2)), statement + len(body) - len(body.lstrip()))
+            stack[-1].groups.append(group)
+            stack.append(group)
+        elif mark == "}":
+            if body.strip() or len(stack) == 1:
+                raise PathError(f"{where}:{line}: unexpected closing brace")
+            stack.pop().end = token.end()
+        else:
+            attribute = LIBERTY_ATTRIBUTE.fullmatch(body)
+            if attribute:
+                stack[-1].attributes[attribute.group(1)] = unquote(attribute.group(2))
+        statement = token.end()
+    if len(stack) > 1:
+        raise PathError(f"{where}: group {stack[-1].name} ({stack[-1].argument}) is not closed")
+    if re.sub(r"/\*.*?\*/", " ", text[statement:], flags=re.S).strip():
+        raise PathError(f"{where}:{LineNumber(text, statement)}: text after the last statement")
+    if [group.name for group in root.groups] != ["library"]:
+        raise PathError(f"{where}: no single library group")
+    return root.groups[0]
+
+
+def slower_groups(library):
+    """Timing groups with when that share their pins and timing type with a group without when."""
+    dropped = []
+    for cell in library.children("cell"):
+        for pin in cell.children("pin"):
+            timing = pin.children("timing")
+            for group in timing:
+                if "related_pin" not in group.attributes:
+                    raise PathError(f"cell {cell.argument} pin {pin.argument}: a timing group has no related_pin")
+            arcs = {(group.attributes["related_pin"], group.attributes.get("timing_type", "combinational"))
+                    for group in timing if "when" not in group.attributes}
+            for group in timing:
+                arc = (group.attributes["related_pin"], group.attributes.get("timing_type", "combinational"))
+                if "when" in group.attributes and arc in arcs:
+                    dropped.append((cell.argument, pin.argument, arc[0], group.attributes["when"], group))
+    return dropped
+
+
+def slower_library(source, target):
+    """Writes a copy of a Liberty without the timing groups that slower_groups() names; returns those
+    as (cell, pin, related_pin, when)."""
+    source, target = Path(source), Path(target)
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise PathError(f"{source}: cannot read ({error.strerror})") from error
+    dropped = slower_groups(liberty_groups(text, source))
+
+    # a group goes with its indentation and the rest of its closing line
+    pieces = []
+    kept = 0
+    for *_, group in sorted(dropped, key=lambda entry: entry[-1].start):
+        start = text.rfind("\n", 0, group.start) + 1
+        if text[start:group.start].strip():
+            start = group.start
+        end = group.end
+        newline = text.find("\n", end)
+        if newline >= 0 and not text[end:newline].strip():
+            end = newline + 1
+        pieces.append(text[kept:start])
+        kept = end
+    pieces.append(text[kept:])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("".join(pieces))
+    return [entry[:4] for entry in dropped]
+
+
+def conditional_stages(design, dropped):
+    """Stages whose arc from input to output lost a group with when in the slower library."""
+    return [stage.instance for stage in design.stages
+            if any(cell == stage.cell and pin == stage.output and stage.input in related.split()
+                   for cell, pin, related, _ in dropped)]
+
+
+def judged_stages(design, dropped):
+    """Conditional stages of a design, which must be none where the SDF run is judged and some where it
+    is not."""
+    conditional = conditional_stages(design, dropped)
+    if design.sdf_judged and conditional:
+        raise PathError(f"{design.kit} {design.top}: stage {', '.join(conditional)} has when groups beside a "
+                        f"group without when, so the SDF run of this design can't be judged")
+    if not design.sdf_judged and not conditional:
+        raise PathError(f"{design.kit} {design.top}: no stage has when groups beside a group without when, "
+                        f"so its SDF run must be judged")
+    return conditional
+
+
 # comparison
 
-def compare(kit, corner, edge, sta_ps, spice_ps, limit_pct=LIMIT_PCT, cell="path", point=""):
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def compare(kit, corner, edge, sta_ps, spice_ps, limit_pct=LIMIT_PCT, cell="path", point="", note=""):
     """OpenSTA's delay of one launch edge (model) against ngspice's (direct), as a signed error in percent."""
     for name, value in (("sta_ps", sta_ps), ("spice_ps", spice_ps)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not positive(value):
             raise PathError(f"{kit} {corner} {edge}: {name} is {value!r}, not a positive delay")
     error = (sta_ps - spice_ps) / spice_ps * 100
     return Row(kit, corner, cell, "paths", "delay", edge, point, float(sta_ps), float(spice_ps), error,
-               float(limit_pct), "%", "accuracy", abs(error) <= limit_pct, "delays in ps")
+               float(limit_pct), "%", "accuracy", abs(error) <= limit_pct,
+               "delays in ps" + (f", {note}" if note else ""))
+
+
+def sdf_agreement(annotated, expected, limit_ps=SDF_AGREEMENT_PS):
+    """Signed difference of the SDF run from the run it must equal, in ps, and whether it is within the
+    limit, for each launch edge."""
+    found = {}
+    for edge in ("rise", "fall"):
+        values = (annotated.get(edge), expected.get(edge))
+        if not all(positive(value) for value in values):
+            raise PathError(f"the {edge} launch has no pair of delays to compare ({values[0]!r}, {values[1]!r})")
+        difference = values[0] - values[1]
+        found[edge] = (difference, abs(difference) <= limit_ps)
+    return found
 
 
 def worst(rows):
@@ -443,25 +626,48 @@ def simulate(design, corner, text, folder, liberty):
 
 # verify paths
 
-def verify_paths(kit, corner_name, root="."):
-    from ..corners import resolve
-    from ..netlists import path as netlist_path
+def design_rows(design, corner_name, timed, simulated, back, slower=None, conditional=()):
+    """Rows of one design against ngspice, the failed SDF agreements and a line on the SDF run. A design
+    with sdf_judged must give back the SPEF run from its SDF. On any other design the SDF run is only
+    reported, against the slower groups and the SPEF run."""
+    point = f"slew {design.slew_ns:g} ns, load {design.load_pf:g} pF"
+    label = f"paths: {design.kit}/{corner_name} {design.top}:"
+    notes = {}
+    failures = []
+    if design.sdf_judged:
+        agreement = sdf_agreement(back, timed)
+        for edge, (difference, agreed) in agreement.items():
+            notes[edge] = (f"SDF run {back[edge]:.3f} against the SPEF run {timed[edge]:.3f} "
+                           f"({difference:+.3f}, {'within' if agreed else 'over'} {SDF_AGREEMENT_PS:g})")
+            if not agreed:
+                failures.append(f"{design.top} {edge} launch gives {back[edge]:.3f} ps from the SDF and "
+                                f"{timed[edge]:.3f} ps from the SPEF run")
+        line = " ".join(f"{edge} {difference:+.3f}" for edge, (difference, _) in agreement.items())
+        line = f"{label} SDF run less SPEF run {line} ps, limit {SDF_AGREEMENT_PS:g} ps"
+    else:
+        if slower is None:
+            raise PathError(f"{design.kit} {design.top}: no slower-group run to report the SDF run against")
+        against_slower = sdf_agreement(back, slower)
+        against_timed = sdf_agreement(back, timed)
+        named = [f"{stage.instance} {stage.cell} {stage.input}" for stage in design.stages
+                 if stage.instance in conditional]
+        where = f" (stage {', '.join(named)})" if named else ""
+        for edge in ("rise", "fall"):
+            notes[edge] = (f"SDF run {back[edge]:.3f}, SDF agreement not judged because {NOT_JUDGED}{where}, "
+                           f"{against_slower[edge][0]:+.3f} from the slower groups "
+                           f"{slower[edge]:.3f}, {against_timed[edge][0]:+.3f} from the SPEF run")
+        slower_text, timed_text = (" ".join(f"{edge} {against[edge][0]:+.3f}" for edge in ("rise", "fall"))
+                                   for against in (against_slower, against_timed))
+        line = (f"{label} SDF agreement not judged because {NOT_JUDGED}{where}. SDF run less slower groups "
+                f"{slower_text} ps, less SPEF run {timed_text} ps")
+    rows = [compare(design.kit, corner_name, edge, timed[edge], simulated[edge], cell=design.top, point=point,
+                    note=notes[edge]) for edge in ("rise", "fall")]
+    return rows, failures, line
 
-    root = Path(root).resolve()
-    this = design(kit)
-    corner = resolve(kit, corner_name, root)
-    liberty = root / "build" / "lib" / kit / f"{corner.library_name}.lib"
-    if not liberty.is_file():
-        raise PathError(f"{liberty}: no written Liberty for {kit} {corner_name}")
-    netlists = {}
-    for stage in this.stages:
-        netlists[stage.cell] = netlist_path(corner.kit, corner_name, stage.cell, root)
-        if not netlists[stage.cell].is_file():
-            raise PathError(f"{netlists[stage.cell]}: no cell netlist for {stage.cell}")
-    folder = root / "build" / "verify" / "paths" / kit / corner_name
+
+def time_design(this, corner, corner_name, liberty, slower_path, dropped, netlists, folder, root):
     folder.mkdir(parents=True, exist_ok=True)
-
-    layer = rcx.layers(kit, corner.wiring)[this.layer]
+    layer = rcx.layers(this.kit, corner.wiring)[this.layer]
     nets = parasitics(this, layer)
     (folder / "path.v").write_text(verilog(this))
     spef_path = folder / "path.spef"
@@ -469,22 +675,66 @@ def verify_paths(kit, corner_name, root="."):
     sdf_path = folder / "path.sdf"
     sdf_path.unlink(missing_ok=True)
 
+    conditional = judged_stages(this, dropped)
+
     common = {"liberty": liberty, "verilog": folder / "path.v", "top": this.top, "input": this.input,
               "output": this.output, "slew": this.slew_ns, "load": this.load_pf}
     parasitic = run_sta(folder, "spef", common | {"spef": spef_path, "sdf_out": sdf_path, "sdf_in": ""})
     timed = sta_delays(parasitic, this, folder / "spef.log")
     annotated = run_sta(folder, "sdf", common | {"spef": "", "sdf_out": "", "sdf_in": sdf_path})
     back = sta_delays(annotated, this, folder / "sdf.log")
-    for edge in ("rise", "fall"):
-        if abs(timed[edge] - back[edge]) > SDF_AGREEMENT_PS:
-            raise PathError(f"{folder / 'sdf.log'}: {edge} launch gives {back[edge]:.3f} ps from the SDF "
-                            f"and {timed[edge]:.3f} ps from the SPEF")
+    slower = None
+    if conditional:
+        report = run_sta(folder, "slower", common | {"liberty": slower_path, "spef": spef_path,
+                                                     "sdf_out": "", "sdf_in": ""})
+        slower = sta_delays(report, this, folder / "slower.log")
 
     text = deck(this, corner, list(read_spef(spef_path).values()), netlists, spef_path.relative_to(root))
     (folder / "path.sp").write_text(text)
     simulated = simulate(this, corner, text, folder / "run", liberty)
-    point = f"slew {this.slew_ns:g} ns, load {this.load_pf:g} pF"
-    rows = [compare(kit, corner_name, edge, timed[edge], simulated[edge], cell=this.top, point=point)
-            for edge in ("rise", "fall")]
-    replace_rows(root / "build" / "verify" / "paths.csv", rows)
+    rows, failed, line = design_rows(this, corner_name, timed, simulated, back, slower, conditional)
+    return rows, [f"{folder / 'sdf.log'}: {text}" for text in failed], line
+
+
+def verify_paths(kit, corner_name, root="."):
+    from ..corners import resolve
+    from ..netlists import path as netlist_path
+
+    root = Path(root).resolve()
+    chosen = designs(kit)
+    corner = resolve(kit, corner_name, root)
+    liberty = root / "build" / "lib" / kit / f"{corner.library_name}.lib"
+    if not liberty.is_file():
+        raise PathError(f"{liberty}: no written Liberty for {kit} {corner_name}")
+    netlists = {}
+    for this in chosen.values():
+        for stage in this.stages:
+            netlists[stage.cell] = netlist_path(corner.kit, corner_name, stage.cell, root)
+            if not netlists[stage.cell].is_file():
+                raise PathError(f"{netlists[stage.cell]}: no cell netlist for {stage.cell}")
+    folder = root / "build" / "verify" / "paths" / kit / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    slower_path = folder / "slower.lib"
+    dropped = slower_library(liberty, slower_path)
+
+    rows = []
+    failures = []
+    for name, this in chosen.items():
+        try:
+            found, failed, line = time_design(this, corner, corner_name, liberty, slower_path, dropped,
+                                              netlists, folder / name, root)
+        except PathError as error:
+            failures.append(str(error))
+            continue
+        print(line)
+        rows += found
+        failures += failed
+
+    # the rows are written first so that a failed design still leaves the figures of the others in paths.csv
+    if rows:
+        replace_rows(root / "build" / "verify" / "paths.csv", rows)
+    if failures:
+        failures += [f"{row.cell} {row.item} launch is {row.error:+.2f}% from ngspice, over {row.bound:g}%"
+                     for row in rows if not row.passed]
+        raise PathError("; ".join(failures))
     return rows
