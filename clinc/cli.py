@@ -390,10 +390,11 @@ def verify(args):
             for corner_name in built[kit_name]:
                 try:
                     for row in paths.verify_paths(kit_name, corner_name, root):
-                        print(f"paths: {kit_name}/{corner_name} {row.item}: OpenSTA {row.model:.1f} ps, "
+                        print(f"paths: {kit_name}/{corner_name} {row.cell} {row.item}: OpenSTA {row.model:.1f} ps, "
                               f"ngspice {row.direct:.1f} ps, {row.error:+.2f}%")
                         if not row.passed:
-                            failures.append(f"paths {kit_name}/{corner_name} {row.item}: {row.error:+.2f}%")
+                            failures.append(f"paths {kit_name}/{corner_name} {row.cell} {row.item}: "
+                                            f"{row.error:+.2f}%")
                 except (paths.PathError, RowError) as error:
                     failures.append(f"paths {kit_name}/{corner_name}: {error}")
     if "map" in args.what:

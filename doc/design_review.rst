@@ -576,3 +576,61 @@ cells, and their parts stand in ``signoff/pending``.
        (sky130 ``A-Y_high``, IHP ``A-Y_low``).
      - ``signoff``'s ``faults`` check on both sample configurations in CI;
        ``tests/test_witness.py::test_typical_noise_part_at_hh_prints_its_pin_and_rest``.
+
+Conditional arcs of mux2_1 and xor2_1
+-------------------------------------
+
+mux2_1 and xor2_1 are the first cells whose output follows an input in more than one side state.
+The choices made while building them are the F rows.  They change no bound of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - Noise tables must sit in the timing group of their side state, and the plan's mux2_1 A0
+       arc (``when`` S low) covers two states (A1 low and high), so it cannot hold both.
+     - serious
+     - Every input with several side states has one group per state with its ``when``, holding
+       that state's timing, power and noise, and a slower group (``!S``, ``S`` or none).
+     - ``tests/test_timing.py``, ``tests/test_liberty.py::test_side_state_noise_stays_in_its_own_group``.
+   * - F2
+     - A tool that ignores ``when`` reads every group of a pin, so noise tables in the slower
+       group would stand for every state.
+     - moderate
+     - The slower group carries no noise table, and the cell's header comment says so.
+     - ``tests/test_liberty.py::test_side_state_noise_stays_in_its_own_group``.
+   * - F3
+     - A slower group built from two separately refined grids would be read off the union of
+       their indices, where one state was never run.
+     - serious
+     - The states of one output edge share one grid, refined until every state's figures and
+       their greatest delay and slew meet the bound, so every entry is a run.
+     - ``tests/test_timing.py::test_mux_select_has_a_group_per_data_state_and_the_slower_one``.
+   * - F4
+     - The second simulation of energy took the sense of the whole arc, so for xor2_1 A
+       (non_unate) it ran the wrong output edge against the state's power group.
+     - serious
+     - It takes the first side state's sense and its own ``internal_power`` group, and fails
+       unless exactly one group matches.
+     - ``clinc verify --sample`` second simulations in CI.
+   * - F5
+     - The run window ended six output transitions after the ramp, before a multi-stage
+       cell's output had switched, so 717 of 2,687 transients of mux2_1 at tt ran twice.
+     - moderate
+     - The window reaches past the delay measured at the nearest point, with a quarter in
+       hand.  Every timing table is unchanged to the last digit (``doc/method.rst``).
+     - Runs of mux2_1 at tt before and after (``doc/method.rst``).
+   * - F6
+     - OpenSTA's ``write_sdf`` gives a non_unate group one delay per output edge, from the
+       last arc of the group, so the SDF of a path through mux2_1 S cannot reproduce its STA
+       delay.
+     - moderate
+     - The paths with conditional stages are designs of their own, whose SDF agreement is
+       reported and not judged; the first designs keep theirs.
+     - ``doc/paths.rst``; ``tests/test_paths.py``; the row ``clinc:sdf:conditional``.
