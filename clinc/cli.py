@@ -34,6 +34,9 @@ SAMPLE_NOISE = (
     ("ihp", "tt", "sg13g2_nor2_1", "A-Y_low"),
     ("ihp", "fs", "sg13g2_inv_1", "A-Y_high"),
     ("ihp", "ll", "sg13g2_inv_1", "A-Y_low"),
+    # the cheapest task that writes a table, measured at tt (mux2_1) and over the corners run so far (xor2_1)
+    ("sky130", "tt", "sky130_fd_sc_hd__mux2_1", "A0-X_high@A1=0,S=0"),
+    ("ihp", "fs", "sg13g2_xor2_1", "B-X_high@A=1"),
 )
 
 

@@ -21,8 +21,8 @@ The corner table is the locked `signoff/<kit>.limits.toml`; `signoff/<kit>.toml`
 
 | kit | cells | corners (1.80 V or 1.20 V, 25 C) | libraries |
 |---|---|---|---|
-| sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1 | tt, sf, fs, ll, hh | `clinc_sky130_fd_sc_hd__<corner>_025C_1v80` |
-| ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1 | tt, sf, fs, ll, hh | `clinc_sg13g2_stdcell_<corner>_1p20V_25C` |
+| sky130 | sky130_fd_sc_hd__nand3_4, __inv_1, __buf_1, __nand2_1, __mux2_1 | tt, sf, fs, ll, hh | `clinc_sky130_fd_sc_hd__<corner>_025C_1v80` |
+| ihp-sg13g2 | sg13g2_nor2_1, sg13g2_inv_1, sg13g2_buf_1, sg13g2_xor2_1 | tt, sf, fs, ll, hh | `clinc_sg13g2_stdcell_<corner>_1p20V_25C` |
 
 `clinc run` builds every corner of the locked table unless `--corner` names some. sf and fs are the skewed transistor corners at typical R, C and wiring, and ll and hh are the tt transistors with the low and high R and C corners and the min and max wiring rules. The corners, their checks and their measured figures are described in `doc/corners.rst`. The passive corner deck of both kits (a precision poly resistor at two lengths, a MIM capacitor and their low-pass) runs at tt, ll and hh, and its figures are in `doc/passive.rst`.
 
@@ -34,11 +34,11 @@ The main job characterises every built cell at every corner of the locked tables
 
     make lib
 
-The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1 and the two-input cell of each kit), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`), the corner witness and the wiring scale (`check witness`, `check wiring`) and `signoff run` on the sample configurations, whose planted faults repeat the passive deck, the timing of inv_1 and one of its noise tasks of each kit at hh, draw the histograms, and print the pending list:
+The tests run the unit tests, then the same job on the fixed CI sample of `signoff/sky130-sample.toml` and `signoff/ihp-sample.toml` (inv_1, buf_1, the two-input cell of each kit, and sky130 mux2_1 and IHP xor2_1 with their conditional arcs), CLINC's own checks of the written Liberty (noise read-back, `verify paths`, `verify map`, the second simulations), the passive corner deck of both kits (`check passive`), the corner witness and the wiring scale (`check witness`, `check wiring`) and `signoff run` on the sample configurations, whose planted faults repeat the passive deck, the timing of inv_1 and one of its noise tasks of each kit at hh, draw the histograms, and print the pending list:
 
     make test
 
-The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones. The sample builds timing and power of its three cells of each kit at every corner, but only six of the 80 noise tasks (one input at one rest level each), spread over kits, corners, rest levels and side inputs (`SAMPLE_NOISE` in `clinc/cli.py`), because every noise table at every corner would take about three hours of CPU on two cores. The run prints the tasks built of the total for each kit. The main job builds every noise table at every corner. The cost of the noise tables, phase by phase, is in `doc/cost.rst`, and `python -m clinc benchmark --before COMMIT` compares it with an earlier commit.
+The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones. The sample builds timing and power of its four cells of each kit at every corner, but only eight of the 180 noise tasks (one input at one rest level, in one side state where the input has several), spread over kits, corners, rest levels and side inputs, with one task each of mux2_1 and xor2_1 (`SAMPLE_NOISE` in `clinc/cli.py`), because every noise table at every corner would take about three hours of CPU on two cores. The run prints the tasks built of the total for each kit. The main job builds every noise table at every corner. The cost of the noise tables, phase by phase, is in `doc/cost.rst`, and `python -m clinc benchmark --before COMMIT` compares it with an earlier commit.
 
 Rows of `signoff/pending` are keyed by configuration. A row whose name is `sky130*` or `ihp*` stands for both the full and the sample configuration of that kit, and a row named `sky130` or `ihp` for the full one alone. Rows under `clinc:` are the project's own: `clinc pending --shards` judges the `clinc:omitted:` rows of the cells that the last run built, so CI judges the sample's rows and the main command all of them, and each such row names the full run that left its table out.
 
