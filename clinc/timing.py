@@ -87,11 +87,18 @@ class Edge:
             out = wave[self.output.lower()]
             final = self.vdd if self.output_rising else 0.0
             settled = abs(out[-1] - final) <= SETTLE * self.vdd
-            if settled:
+            try:
                 found = self._figures(wave, start, slew, load)
-                if found["energy_end"] <= wave["time"][-1]:
-                    break
-            stop *= 1.5
+            except PointFailed:
+                if settled:
+                    raise
+                found = None
+            if settled and found and found["energy_end"] <= wave["time"][-1]:
+                break
+
+            # the first point of a slow corner has no delay to go by (mux2_1 at sf switches 270 ps after its
+            # input), so a run that saw no edge doubles, and one that did reaches past its energy window
+            stop = max(1.5 * stop, 1.1 * found["energy_end"]) if found else 2 * stop
         else:
             raise PointFailed(f"{self.pin} to {self.output} does not settle by {stop:.3g} s at slew {slew:.3g} s, load {load:.3g} F")
         self.estimates[load] = max(self.estimates.get(load, 0.0), found["transition"])

@@ -634,3 +634,14 @@ The choices made while building them are the F rows.  They change no bound of th
      - The paths with conditional stages are designs of their own, whose SDF agreement is
        reported and not judged; the first designs keep theirs.
      - ``doc/paths.rst``; ``tests/test_paths.py``; the row ``clinc:sdf:conditional``.
+   * - F7
+     - Most noise tasks of mux2_1 at tt fail a table.  Every propagation table that was built
+       stops its width axis at 16 points with cell sums of 1.02 to 1.72 times the bound, in the
+       safe-side band, as buf_1's did.  Three immunity searches are still moving by 5.2 to
+       6.1 mV between 115 ns and 230 ns, and two regula falsi searches on S end 2.6 mV and 3.0 mV
+       wide after their 8 runs.
+     - serious
+     - None in this issue.  The tables are left out and each stands in ``signoff/pending`` with
+       the miss that stopped it, as the plan requires.
+     - ``clinc run --kit sky130 --corner tt --cell sky130_fd_sc_hd__mux2_1`` at commit
+       c2d7b26; the full run (``doc/results.rst``).

@@ -155,8 +155,13 @@ measured.  The input ramp is written as ten collinear PWL segments, and ngspice 
 point at each, so the step along the input edge is bounded by a tenth of the ramp.  The run ends
 six output transitions after the later of the ramp's end and the expected output crossing, which
 is the ramp's middle plus 1.25 times the delay measured at the nearest point already run (nearest
-in the logarithms of slew and load).  It is extended by half until the output has settled within
-0.2% of the supply and the energy window has closed, at most four times.
+in the logarithms of slew and load).  A run is repeated, four runs at most, until the output has
+settled within 0.2% of the supply and the energy window has closed.  A run that shows no output
+edge is repeated twice as long, and one that does is repeated to 1.1 times the end of its energy
+window, or half as long again if that is longer.  The first point of an edge has no delay to go
+by: at sf, mux2_1 switches 270 ps after its input at the smallest slew and load, which four runs
+grown by half each could not reach, and the full run of 33e5d90 left mux2_1 out of the sf library
+for it.
 
 Both settings were cut to keep CI within its plan when mux2_1 and xor2_1 joined the sample.
 Before the cut, a run ended six output transitions after the ramp, which is too early for a

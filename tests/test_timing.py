@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from clinc import timing
@@ -114,3 +116,57 @@ def test_a_failed_state_leaves_the_whole_input_out(planes):
                                           Thresholds(), failed)
     assert entries == [] and powers == []
     assert failed[0]["what"] == "A-X/rise" and "planted failure" in failed[0]["reason"]
+
+
+class LateBench:
+    """An output that falls exponentially a fixed time after the input's middle, as a slow two-stage cell."""
+
+    vdd = 1.8
+
+    def __init__(self, lag, tau=20e-12):
+        self.lag, self.tau, self.runs = lag, tau, []
+
+    def state(self, values):
+        pass
+
+    def drive(self, pin, points):
+        self.points = points
+
+    def set_load(self, output, farads):
+        pass
+
+    def transient(self, stop, step):
+        import numpy as np
+
+        self.runs.append(stop)
+        time = np.arange(0.0, stop + step / 2, step)
+        source = np.interp(time, self.points[0::2], self.points[1::2])
+        middle = time[np.argmax(source <= self.vdd / 2)]
+        switch = middle + self.lag
+        output = self.vdd * np.exp(-np.clip(time - switch, 0.0, None) / self.tau)
+        return {"time": time, "a0": source, "x": output}
+
+    def supply_power(self, wave):
+        import numpy as np
+
+        return np.zeros_like(wave["time"])
+
+    def supply_energy(self, wave, begin, end):
+        return 0.0
+
+
+@pytest.mark.parametrize("lag", [270e-12, 400e-12])
+def test_a_late_output_is_reached_within_the_extensions(lag):
+    bench = LateBench(lag)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    found = edge.measure(1e-11, 5e-16)
+    assert found["delay"] == pytest.approx(lag + 20e-12 * math.log(2), abs=1e-12)
+    assert len(bench.runs) <= timing.EXTENSIONS and bench.runs[-1] >= found["energy_end"]
+
+
+def test_an_output_that_never_switches_fails():
+    bench = LateBench(1e-6)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    with pytest.raises(PointFailed, match="does not settle"):
+        edge.measure(1e-11, 5e-16)
+    assert len(bench.runs) == timing.EXTENSIONS
