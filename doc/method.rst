@@ -150,31 +150,36 @@ as both kits' headers state.  Crossings are found by linear interpolation betwee
 The input is a straight ramp whose 20% to 80% time is the slew index, which is the sky130 driver
 waveform and Liberty's default on IHP.
 
-The time step is bounded by a tenth of the output transition seen at the nearest load already
-measured.  The input ramp is written as ten collinear PWL segments, and ngspice places a time
-point at each, so the step along the input edge is bounded by a tenth of the ramp.  The run ends
-six output transitions after the later of the ramp's end and the expected output crossing, which
-is the ramp's middle plus 1.25 times the delay measured at the nearest point already run (nearest
-in the logarithms of slew and load).  A run is repeated, four runs at most, until the output has
-settled within 0.2% of the supply and the energy window has closed.  A run that shows no output
-edge is repeated twice as long, and one that does is repeated to 1.1 times the end of its energy
-window, or half as long again if that is longer.  The first point of an edge has no delay to go
-by: at sf, mux2_1 switches 270 ps after its input at the smallest slew and load, which four runs
+The time step is bounded by a twentieth of the output transition seen at the nearest load already
+measured.  The input ramp is written as twenty collinear PWL segments, and ngspice places a time
+point at each, so the step along the input edge is bounded by a twentieth of the ramp.  The run
+ends six output transitions after the later of the ramp's end and the expected output crossing,
+which is the ramp's middle plus 1.25 times the delay measured at the nearest point already run
+(nearest in the logarithms of slew and load).  A run is repeated, four runs at most, until the
+output has settled within 0.2% of the supply and the energy window has closed.  A run that shows
+no output edge is repeated twice as long, and one that does is repeated to 1.1 times the end of its
+energy window, or half as long again if that is longer.  The first point of an edge has no delay to
+go by: at sf, mux2_1 switches 270 ps after its input at the smallest slew and load, which four runs
 grown by half each could not reach, and the full run of 33e5d90 left mux2_1 out of the sf library
 for it.
 
-Both settings were cut to keep CI within its plan when mux2_1 and xor2_1 joined the sample.
-Before the cut, a run ended six output transitions after the ramp, which is too early for a
-multi-stage cell whose output switches long after the input: on mux2_1 at tt, 717 of 2,687
-transients were a second run of the same point.  Sizing the window from the delay of the nearest
-point leaves every timing table unchanged to the last digit and moves the energies by at most 5e-7
-of their value, and it cut the runs of mux2_1 at tt from 3,311 to 2,430.  The tenth in place of a
-twentieth then cut that task from 158 s to 121 s of CPU.  It moved transitions by at most 0.50%
-(5.3 ps at 1.07 ns), delays by less, and energies by at most 0.29%, and ``signoff run`` passed
-the ``arcs`` check of mux2_1 at tt 80 of 80 with either bound.  Its worst item was a slew between
-grid points, 1.63% low with a twentieth and 1.55% low with a tenth.  These figures come from single-cell runs at tt of commit 38ce8b7 with each
-change applied in turn (``clinc run --kit sky130 --corner tt --cell sky130_fd_sc_hd__mux2_1
---timing-only``).
+The window was changed to keep CI within its plan when mux2_1 and xor2_1 joined the sample.
+Before, a run ended six output transitions after the ramp, which is too early for a multi-stage
+cell whose output switches long after its input: on mux2_1 at tt, 717 of 2,687 transients were a
+second run of the same point.  Sizing the window from the delay of the nearest point leaves every
+timing table unchanged to the last digit and moves the energies by at most 5e-7 of their value,
+and it cut the runs of mux2_1 at tt from 3,311 to 2,430.  These figures come from single-cell runs
+at tt (``clinc run --kit sky130 --corner tt --cell sky130_fd_sc_hd__mux2_1 --timing-only``) on
+commit 38ce8b7 with the change applied.
+
+A bound of a tenth of the transition and ten ramp segments cut that task by a further 23% of
+CPU, moved transitions by at most 0.50% and delays by less, and ``signoff``'s ``arcs`` check of
+mux2_1 at tt passed 80 of 80 with either bound.  It was taken back: the second simulation of
+sky130_fd_sc_hd__nand2_1's fall energy at the second slew and smallest load, 0.93% of its 1% bound
+with a twentieth, read 2.07% with a tenth (``clinc verify --sample`` in CI at 46658b9).  A tenth
+for the step with twenty ramp segments moves that energy by 38% of the same shift, which would
+still leave it past the bound.  The full run of 33e5d90 was made with a tenth, so its timing
+tables and energies are those of the coarser step.
 
 Conditional arcs
 ~~~~~~~~~~~~~~~~
