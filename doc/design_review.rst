@@ -626,16 +626,6 @@ The choices made while building them are the F rows.  They change no bound of th
      - The window reaches past the delay measured at the nearest point, with a quarter in
        hand.  Every timing table is unchanged to the last digit (``doc/method.rst``).
      - Runs of mux2_1 at tt before and after (``doc/method.rst``).
-   * - F8
-     - A time step of a tenth of the output transition, tried as a further cut of the CI timing
-       tasks (23% of CPU on mux2_1 at tt), moved the second simulation of nand2_1's fall energy
-       from 0.93% to 2.07% of its 1% bound.
-     - serious
-     - The step stays at a twentieth.  The first point of an edge, which has no delay to go by,
-       grows its window from what the last run showed (mux2_1 at sf failed its first point).
-     - ``clinc verify --sample`` second simulations in CI; ``tests/test_timing.py``:
-       ``test_a_late_output_is_reached_within_the_extensions``,
-       ``test_an_output_that_never_switches_fails``.
    * - F6
      - OpenSTA's ``write_sdf`` gives a non_unate group one delay per output edge, from the
        last arc of the group, so the SDF of a path through mux2_1 S cannot reproduce its STA
@@ -655,3 +645,13 @@ The choices made while building them are the F rows.  They change no bound of th
        the miss that stopped it, as the plan requires.
      - ``clinc run --kit sky130 --corner tt --cell sky130_fd_sc_hd__mux2_1`` at commit
        c2d7b26; the full run (``doc/results.rst``).
+   * - F8
+     - A time step of a tenth of the output transition, tried as a further cut of the CI timing
+       tasks (23% of CPU on mux2_1 at tt), moved the second simulation of nand2_1's fall energy
+       from 0.93% to 2.07% of its 1% bound.
+     - serious
+     - The step stays at a twentieth.  The first point of an edge, which has no delay to go by,
+       grows its window from what the last run showed (mux2_1 at sf failed its first point).
+     - ``clinc verify --sample`` second simulations in CI; ``tests/test_timing.py``:
+       ``test_a_late_output_is_reached_within_the_extensions``,
+       ``test_an_output_that_never_switches_fails``.
