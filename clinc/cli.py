@@ -190,6 +190,13 @@ def read_back(root, chosen, corner_names):
     return [row for row in rows if not row.passed]
 
 
+def left_out_tables(kit_name, corner_name, shards):
+    """The noise tables that the shards list as failed, keyed as pending rows, with their reasons. A failed
+    timing arc is not among them: it leaves its cell out, which signoff's liberty check names."""
+    return {f"clinc:omitted:{kit_name}/{corner_name}/{shard['cell']}/{item['what']}": item["reason"]
+            for shard in shards for item in shard["failed"] if item["what"] in shard.get("noise_tables", [])}
+
+
 def write_libraries(root, chosen, corner_names, command):
     """Liberty of every kit and corner without the noise tables that missed, and the list of left-out tables."""
     from . import liberty
@@ -203,8 +210,7 @@ def write_libraries(root, chosen, corner_names, command):
             target.parent.mkdir(parents=True, exist_ok=True)
             dropped = liberty.write_library(header, shards, target, command, commit(root))
             left_out += [(kit_name, corner_name, cell, reason) for cell, reason in dropped]
-            tables = {f"clinc:omitted:{kit_name}/{corner_name}/{shard['cell']}/{item['what']}": item["reason"]
-                      for shard in shards for item in shard["failed"]}
+            tables = left_out_tables(kit_name, corner_name, shards)
             path = left_out_path(root, kit_name, corner_name)
             path.parent.mkdir(parents=True, exist_ok=True)
             attempted = [f"{shard['cell']}/{name}" for shard in shards for name in shard.get("noise_tables", [])]

@@ -236,3 +236,15 @@ def test_named_noise_task_narrows_every_chosen_cell():
 def test_noise_task_with_timing_only_stops_the_run(root, capsys):
     line = stopped(root, capsys, "run", "--kit", "sky130", "--timing-only", "--noise-task", "A-Y_low")
     assert line == "clinc: --timing-only builds no noise task, so --noise-task has nothing to name"
+
+
+def test_left_out_list_holds_noise_tables_and_no_timing_arc():
+    from clinc.cli import left_out_tables
+
+    shard = {"cell": "sky130_fd_sc_hd__mux2_1",
+             "noise_tables": ["S-X@A0=1,A1=0/noise_immunity_low", "S-X@A0=1,A1=0/propagated_noise_high"],
+             "failed": [{"what": "S-X/fall", "reason": "does not settle"},
+                        {"what": "S-X@A0=1,A1=0/noise_immunity_low", "reason": "bracket still wider"}]}
+    assert left_out_tables("sky130", "sf", [shard]) == {
+        "clinc:omitted:sky130/sf/sky130_fd_sc_hd__mux2_1/S-X@A0=1,A1=0/noise_immunity_low": "bracket still wider"}
+    assert left_out_tables("sky130", "sf", [{**shard, "noise_tables": []}]) == {}
