@@ -7,8 +7,106 @@ marked "recorded at", and the run is described as the manual described it.  The 
 figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst`` and
 ``doc/paths.rst``.
 
-Seven cells are built: sky130 nand3_4, inv_1, buf_1 and nand2_1, and IHP nor2_1, inv_1 and buf_1.
-The sections below run from the newest run to the oldest.
+Nine cells are built: sky130 nand3_4, inv_1, buf_1, nand2_1 and mux2_1, and IHP nor2_1, inv_1,
+buf_1 and xor2_1.  The sections below run from the newest run to the oldest.
+
+Full run with mux2_1 and xor2_1, 33e5d905065c
+---------------------------------------------
+
+Measured by ``taskset -c 2-7 make lib JOBS=6`` at commit 33e5d905065c in a clone of the project,
+with other work on cores 0 and 1 beside it.  Its report is ``runs/33e5d905065c.rst``.  This commit
+bounds the time step to a tenth of the output transition, which was taken back afterwards
+(``doc/method.rst``), so its timing tables and energies are those of the coarser step.  Its timing
+runs grew their window by half at most four times, and mux2_1 at sf failed its first point for it.
+
+================================  ==================================  ==================================
+figure                            455b56aa0eb0                        33e5d905065c
+================================  ==================================  ==================================
+cells                             7                                   9
+``make lib``, three stages        89 min 34 s                         153 min 14 s
+CPU of noise tasks                456 min 19 s in 110 tasks           793 min 56 s in 210 tasks
+CPU of timing and power tasks     52 min 10 s in 35 tasks             70 min 56 s in 45 tasks
+CPU of ``verify noise``           14 min 37 s                         28 min 54 s
+noise tables written, sky130      199                                 237
+noise tables written, IHP         154                                 299
+tables left out, sky130           27                                  27 of the first cells, 58 of mux2_1
+tables left out, IHP              2                                   2 of buf_1, 5 of xor2_1
+================================  ==================================  ==================================
+
+The tables left out of the first seven cells are the same 29 as at 455b56aa0eb0.  ``signoff run``
+gave SIGNOFF PASS on ``signoff/ihp.toml`` and SIGNOFF OPEN on ``signoff/sky130.toml``, whose one
+open item is mux2_1 missing from the sf library, listed as
+``sky130:liberty:sky130_fd_sc_hd__mux2_1/sf/present``.  ``clinc pending --shards`` found every
+left-out noise table listed.  It still named the three failed fall arcs of mux2_1 at sf, because
+the left-out list of this commit held timing arcs too; the list now holds noise tables alone, and
+the cell's absence is ``signoff``'s row.  ``verify noise`` failed its task of mux2_1 at sf, which
+had no noise entry to check.
+
+Timing and noise of the two cells, from ``build/report/tasks.csv`` of the run (CPU seconds):
+
+==============  ======================  ============================  =============================
+cell            timing, five corners    longest timing session        noise
+==============  ======================  ============================  =============================
+mux2_1          615 s                   143 s (tt)                    8,919 s in 60 tasks, longest
+                                                                      368 s
+xor2_1          1,536 s                 337 s (sf)                    15,001 s in 40 tasks, longest
+                                                                      643 s
+==============  ======================  ============================  =============================
+
+``signoff``'s ``arcs`` check of the two cells, worst item outside the range of ngspice delays or
+slews of the side states that the group's ``when`` allows:
+
+======  ==============================================  ==============================================
+corner  mux2_1 (80 items)                               xor2_1 (54 or 55 items)
+======  ==============================================  ==============================================
+tt      -1.36%, slew A1-X ``!A0&S`` fall, between       -1.82%, slew A-X ``B`` fall, between
+sf      left out                                        -1.21%, delay B-X ``A`` rise, between
+fs      -1.70%, delay S-X ``!A0&A1`` fall, between      -1.03%, delay A-X ``B`` rise, between
+ll      -1.58%, delay A0-X ``A1&!S`` rise, between      +2.00%, slew B-X ``A`` fall, between
+hh      -2.32%, slew A1-X ``!A0&S`` fall, between       +2.09%, slew B-X, rise, between
+======  ==============================================  ==============================================
+
+The median error against the kit's own tables (``signoff``'s ``reference``) is 7.71% (tt), 7.16%
+(ll) and 8.39% (hh) on sky130 and 2.90%, 3.11% and 2.83% on IHP, all within 10%.  Read from
+``models/reference.<corner>.csv``, the medians of the cells alone are 9.12%, 7.56% and 11.47% for
+mux2_1 and 2.15%, 2.50% and 1.98% for xor2_1.  mux2_1 is slower than the kit's tt tables, which
+were not made at the high wiring corner, as buf_1 is (12.53% at hh).
+
+Noise tables of the two cells, written of those tried:
+
+=======  ===============  ==================  ===============  ==================
+corner   mux2_1 immunity  mux2_1 propagation  xor2_1 immunity  xor2_1 propagation
+=======  ===============  ==================  ===============  ==================
+tt       7 of 12          0 of 12             8 of 8           7 of 8
+sf       0 of 12          0 of 12             8 of 8           7 of 8
+fs       9 of 12          0 of 12             8 of 8           7 of 8
+ll       7 of 12          1 of 12             8 of 8           7 of 8
+hh       9 of 12          1 of 12             8 of 8           7 of 8
+=======  ===============  ==================  ===============  ==================
+
+The mux2_1 tables were left out for four causes.  30 propagation tables stopped an axis at 16 points
+with cells whose misses add up to 1.02 to 8.05 times the bound, as buf_1's do.  Eight immunity
+searches at a wide glitch were still moving by more than 5 mV between doublings near 115 ns and
+230 ns (mostly A0 or A1 at rest high with the other data input high, and S at rest high with A0
+low and A1 high).  Eight regula falsi searches on S with A0 high and A1 low, at both rest levels
+and at every corner built, ended 2.3 mV to 3.3 mV wide after their 8 runs.  At sf every table
+failed with the cell's timing.  The five xor2_1 propagation tables left out stop their
+height axis at 16 points with cell sums of 1.06 to 2.72 times the bound.
+
+The worst ``verify noise`` error over its bound among the written tables of the two cells:
+
+=================  ==================  ==========================  ===================================
+figure, band       mux2_1              xor2_1                      where (xor2_1)
+=================  ==================  ==========================  ===================================
+immunity           0.299 (192 rows)    0.366 (240 rows)            fs A-X ``B=1`` at rest low
+immunity, DC       0.652 (32 rows)     0.563 (40 rows)             hh B-X ``A=0`` at rest high
+height, accuracy   0.023 (24 rows)     0.390 (420 rows)            hh B-X ``A=1`` at rest low
+height, safe-side  0 (24 rows)         0.512 (420 rows)            sf A-X ``B=0`` at rest high
+width              0.007 (24 rows)     0.518 (420 rows)            fs B-X ``A=1`` at rest high
+peak-time ratio    0.002 (24 rows)     0.132 (420 rows)            hh A-X ``B=1`` at rest high
+=================  ==================  ==========================  ===================================
+
+No row failed.
 
 Full run at every corner, 455b56aa0eb0
 --------------------------------------

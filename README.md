@@ -38,7 +38,7 @@ The tests run the unit tests, then the same job on the fixed CI sample of `signo
 
     make test
 
-The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones. The sample builds timing and power of its four cells of each kit at every corner, but only eight of the 180 noise tasks (one input at one rest level, in one side state where the input has several), spread over kits, corners, rest levels and side inputs, with one task each of mux2_1 and xor2_1 (`SAMPLE_NOISE` in `clinc/cli.py`), because every noise table at every corner would take about three hours of CPU on two cores. The run prints the tasks built of the total for each kit. The main job builds every noise table at every corner. The cost of the noise tables, phase by phase, is in `doc/cost.rst`, and `python -m clinc benchmark --before COMMIT` compares it with an earlier commit.
+The libraries committed under `lib/` are the sample's, which the sample configurations compare with the rebuilt ones. The sample builds timing and power of its four cells of each kit at every corner, but only eight of the 180 noise tasks (one input at one rest level, in one side state where the input has several), spread over kits, corners, rest levels and side inputs, with one task each of mux2_1 and xor2_1 (`SAMPLE_NOISE` in `clinc/cli.py`), because every noise table of these cells at every corner would take about five hours on two cores (597 min of CPU in the full run of 33e5d905065c). The run prints the tasks built of the total for each kit. The main job builds every noise table at every corner. The cost of the noise tables, phase by phase, is in `doc/cost.rst`, and `python -m clinc benchmark --before COMMIT` compares it with an earlier commit.
 
 Rows of `signoff/pending` are keyed by configuration. A row whose name is `sky130*` or `ihp*` stands for both the full and the sample configuration of that kit, and a row named `sky130` or `ihp` for the full one alone. Rows under `clinc:` are the project's own: `clinc pending --shards` judges the `clinc:omitted:` rows of the cells that the last run built, so CI judges the sample's rows and the main command all of them, and each such row names the full run that left its table out.
 
