@@ -124,7 +124,10 @@ def test_committed_tt_library_is_read(kit_name):
     path = ROOT / "lib" / kit_name / NAMES[kit_name].format(corner="tt")
     kit, corner, found = witness.read_library(path)
     assert (kit, corner) == (kit_name, "tt")
-    assert [part for _, part in found] == [None, None, None, NOISE_PART[kit_name]]
+    # the cells in the order of the header, each timing part followed by its noise parts
+    parts = {"sky130": [None, None, None, "A0-X_high@A1=0,S=0", None, "B-Y_high"],
+             "ihp": [None, None, None, "A-Y_low", None]}
+    assert [part for _, part in found] == parts[kit_name]
     assert set(found.values()) == {TYPICAL[kit_name]}
 
 
