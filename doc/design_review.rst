@@ -655,3 +655,15 @@ The choices made while building them are the F rows.  They change no bound of th
      - ``clinc verify --sample`` second simulations in CI; ``tests/test_timing.py``:
        ``test_a_late_output_is_reached_within_the_extensions``,
        ``test_an_output_that_never_switches_fails``.
+   * - F9
+     - Internal energy subtracts the supply power at the end of its window as static power, but
+       mux2_1's supply still delivers 10.1 uW there (leakage 23 pW): for A1 falling at sf with
+       A0 low and S high, at 10 ps and 0.5 fF, the window gives 7.90 fJ and a 4 ns run 14.67 fJ.
+       ``signoff``'s ``arcs`` check reads 15.51 fJ against 22.37 fJ for the rise plus fall energy,
+       past its factor of 1.35, and mux2_1 reads 0.76 to 0.88 of ``signoff``'s energy at the other
+       corners.  The second simulation uses the same window, so it cannot see this.
+     - serious
+     - Open.  The window must end where the supply power has returned to its static level, in
+       the cell runs and in ``decks/second.sp`` alike, and the sample libraries must be rebuilt.
+     - ``signoff run signoff/sky130-sample.toml`` (``arcs``, ``sky130_fd_sc_hd__mux2_1/sf/energy/X``)
+       fails until then.

@@ -108,6 +108,20 @@ peak-time ratio    0.002 (24 rows)     0.132 (420 rows)            hh A-X ``B=1`
 
 No row failed.
 
+CI with the two cells in the sample, ``CI=true bash .ci/run`` on a clean clone of b2fdbd2 on cores
+0 and 1 with nothing else running: 60 min 54 s, of which the sample's characterisation took 41 min
+50 s (timing and power 62 min 39 s of CPU in 40 tasks, noise 19 min 39 s in 8 tasks) and the two
+``signoff run`` commands, side by side, about 7 minutes.  Before the cells joined, the sample's 30
+timing tasks took 24 min 56 s of CPU (aad9139 on eight cores) and CI 32 min 25 s on two cores
+(fe3e6de).  Of the 40 timing tasks, mux2_1 took 748 s (longest session 163 s, tt) and xor2_1 1,762 s (longest 360 s, ll) at five corners.  The
+plan of 45 minutes and the hard limit of 60 are not met (``clinc:cost:ci``).
+
+That run failed two items.  A unit test still expected the committed tt libraries without
+mux2_1's noise part, which 138570d mends.  ``signoff``'s ``arcs`` check found the energy of mux2_1
+at sf 15.51 fJ against 22.37 fJ from the supplies, past its factor of 1.35, which is finding F9 of
+``doc/design_review.rst``: the energy window ends while the supply of mux2_1 still delivers
+10.1 uW, and its tail is taken off as static power.
+
 Full run at every corner, 455b56aa0eb0
 --------------------------------------
 
