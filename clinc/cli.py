@@ -6,6 +6,8 @@ import subprocess
 import sys
 import time
 import tomllib
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import cells, characterise, corners, netlists
@@ -27,6 +29,9 @@ def commit(root):
 
 # noise tasks of the CI sample, spread over kit, corner, polarity, rest level and side inputs; the full
 # run builds every pin at both rest levels at every corner
+# worker processes of verify and check start afresh, because a fork of a process that holds threads may hang
+SPAWN = multiprocessing.get_context("spawn")
+
 SAMPLE_NOISE = (
     ("sky130", "tt", "sky130_fd_sc_hd__nand2_1", "B-Y_high"),
     ("sky130", "sf", "sky130_fd_sc_hd__inv_1", "A-Y_low"),
@@ -365,10 +370,54 @@ def show_pending(args):
         return 1
 
 
-def verify(args):
+def _verify_one(item):
+    """One of the second simulations, timed paths or mapping of one kit and corner; returns its rows, the
+    lines to print and the failures."""
+    import contextlib
+    import io
+
     from .verify import map as mapping
     from .verify import paths, second
     from .verify.rows import RowError
+
+    what, kit_name, corner_name, root, cell_names = item
+    rows, lines, failures = [], [], []
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        if what == "second":
+            try:
+                rows = second.verify_second(kit_name, corner_name, root, cell_names)
+            except (second.CheckError, RowError) as error:
+                failures.append(f"second {kit_name}/{corner_name}: {error}")
+            for row in rows:
+                if not row.passed:
+                    failures.append(f"second {row.kit}/{row.corner}/{row.cell} {row.table} {row.item}: "
+                                    f"library {row.model:.4g}, ngspice {row.direct:.4g}, "
+                                    f"{row.error:.2f}% over {row.bound:g}%")
+        elif what == "paths":
+            try:
+                for row in paths.verify_paths(kit_name, corner_name, root):
+                    print(f"paths: {kit_name}/{corner_name} {row.cell} {row.item}: OpenSTA {row.model:.1f} ps, "
+                          f"ngspice {row.direct:.1f} ps, {row.error:+.2f}%")
+                    if not row.passed:
+                        failures.append(f"paths {kit_name}/{corner_name} {row.cell} {row.item}: {row.error:+.2f}%")
+            except (paths.PathError, RowError) as error:
+                failures.append(f"paths {kit_name}/{corner_name}: {error}")
+        else:
+            try:
+                row = mapping.verify_map(kit_name, corner_name, root)
+            except (mapping.MapError, RowError) as error:
+                failures.append(f"map {kit_name}/{corner_name}: {error}")
+            else:
+                print(f"map: {kit_name}/{corner_name}: {'pass' if row.passed else 'FAIL'} {row.note}")
+                if not row.passed:
+                    failures.append(f"map {kit_name}/{corner_name}: {row.note}")
+    lines = output.getvalue().splitlines()
+    return rows, lines, failures
+
+
+def verify(args):
+    from .verify import second
 
     args.what = args.what or ["readback", "paths", "map", "second"]
 
@@ -377,46 +426,24 @@ def verify(args):
     chosen = selection(root, kits, None, args.sample)
     built = {kit_name: locked_corners(root, [kit_name], args.corner) for kit_name in kits}
     failures = []
-    if "second" in args.what:
-        rows = []
-        for kit_name in kits:
-            for corner_name in built[kit_name]:
-                try:
-                    rows += second.verify_second(kit_name, corner_name, root, chosen[kit_name])
-                except (second.CheckError, RowError) as error:
-                    failures.append(f"second {kit_name}/{corner_name}: {error}")
-        for row in rows:
-            if not row.passed:
-                failures.append(f"second {row.kit}/{row.corner}/{row.cell} {row.table} {row.item}: "
-                                f"library {row.model:.4g}, ngspice {row.direct:.4g}, "
-                                f"{row.error:.2f}% over {row.bound:g}%")
-        if rows:
-            top = second.worst(rows)
-            print(f"second: {len(rows)} figures, worst {top.cell} {top.table} {top.item} at "
-                  f"{top.error:.2f}% of {top.bound:g}%")
-    if "paths" in args.what:
-        for kit_name in kits:
-            for corner_name in built[kit_name]:
-                try:
-                    for row in paths.verify_paths(kit_name, corner_name, root):
-                        print(f"paths: {kit_name}/{corner_name} {row.cell} {row.item}: OpenSTA {row.model:.1f} ps, "
-                              f"ngspice {row.direct:.1f} ps, {row.error:+.2f}%")
-                        if not row.passed:
-                            failures.append(f"paths {kit_name}/{corner_name} {row.cell} {row.item}: "
-                                            f"{row.error:+.2f}%")
-                except (paths.PathError, RowError) as error:
-                    failures.append(f"paths {kit_name}/{corner_name}: {error}")
-    if "map" in args.what:
-        for kit_name in kits:
-            for corner_name in built[kit_name]:
-                try:
-                    row = mapping.verify_map(kit_name, corner_name, root)
-                except (mapping.MapError, RowError) as error:
-                    failures.append(f"map {kit_name}/{corner_name}: {error}")
-                    continue
-                print(f"map: {kit_name}/{corner_name}: {'pass' if row.passed else 'FAIL'} {row.note}")
-                if not row.passed:
-                    failures.append(f"map {kit_name}/{corner_name}: {row.note}")
+    # the second simulations, paths and mappings of each kit and corner are independent, so they run in
+    # worker processes and their lines are printed in this order when all have ended
+    work = [(what, kit_name, corner_name, str(root), chosen[kit_name])
+            for what in ("second", "paths", "map") if what in args.what
+            for kit_name in kits for corner_name in built[kit_name]]
+    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(work) or 1)), mp_context=SPAWN) as pool:
+        done = list(pool.map(_verify_one, work))
+    rows = []
+    for (what, *_), (found, lines, failed) in zip(work, done):
+        for line in lines:
+            print(line)
+        failures += failed
+        if what == "second":
+            rows += found
+    if rows:
+        top = second.worst(rows)
+        print(f"second: {len(rows)} figures, worst {top.cell} {top.table} {top.item} at "
+              f"{top.error:.2f}% of {top.bound:g}%")
     if "readback" in args.what:
         try:
             mismatched = read_back(root, chosen, locked_corners(root, kits, args.corner))
@@ -435,31 +462,41 @@ def verify(args):
     return 1 if failures else 0
 
 
-def own_check(args):
+def _own_one(item):
+    """One own check of one kit; returns the line to print and the failures."""
     from . import passive, wiring, witness
     from .engine import SimulationFailed
     from .verify.rows import RowError
 
+    what, kit_name, root = item
     checks = {"passive": (passive.check, passive.worst, passive.PassiveError),
               "witness": (witness.check, witness.worst, witness.WitnessError),
               "wiring": (wiring.check, wiring.worst, wiring.WiringError)}
+    run_check, worst, error_type = checks[what]
+    try:
+        rows = run_check(kit_name, root)
+        top = worst(rows)
+    except (error_type, corners.CornerError, SimulationFailed, RowError) as error:
+        return [], [f"{what} {kit_name}: {error}"]
+    missed = [row for row in rows if not row.passed]
+    line = (f"{what} {kit_name}: {'FAIL' if missed else 'pass'}, {len(rows)} figures, worst {top.corner} "
+            f"{top.cell} {top.table} {top.item} at {top.error:.3g} of {top.bound:g}{top.unit and ' ' + top.unit}")
+    return [line], [f"{what} {kit_name}/{row.corner} {row.cell} {row.table} {row.item}: {row.model:.10g} "
+                    f"against {row.direct:.10g}, error {row.error:.3g} over {row.bound:g}"
+                    f"{row.unit and ' ' + row.unit}" for row in missed]
+
+
+def own_check(args):
     root = Path(args.root).resolve()
+    # the kits are checked side by side, each in a worker process, and printed in order
+    work = [(what, kit_name, root) for what in args.what for kit_name in args.kit or list(corners.KITS)]
+    with ProcessPoolExecutor(max_workers=min(os.cpu_count() or 1, len(work)), mp_context=SPAWN) as pool:
+        done = list(pool.map(_own_one, work))
     failures = []
-    for what in args.what:
-        run_check, worst, error_type = checks[what]
-        for kit_name in args.kit or list(corners.KITS):
-            try:
-                rows = run_check(kit_name, root)
-                top = worst(rows)
-            except (error_type, corners.CornerError, SimulationFailed, RowError) as error:
-                failures.append(f"{what} {kit_name}: {error}")
-                continue
-            missed = [row for row in rows if not row.passed]
-            print(f"{what} {kit_name}: {'FAIL' if missed else 'pass'}, {len(rows)} figures, worst {top.corner} "
-                  f"{top.cell} {top.table} {top.item} at {top.error:.3g} of {top.bound:g}{top.unit and ' ' + top.unit}")
-            failures += [f"{what} {kit_name}/{row.corner} {row.cell} {row.table} {row.item}: {row.model:.10g} "
-                         f"against {row.direct:.10g}, error {row.error:.3g} over {row.bound:g}"
-                         f"{row.unit and ' ' + row.unit}" for row in missed]
+    for lines, failed in done:
+        for line in lines:
+            print(line)
+        failures += failed
     for line in failures:
         print(f"FAIL {line}")
     return 1 if failures else 0
@@ -582,7 +619,8 @@ def main(argv=None):
     check.add_argument("--corner", action="append",
                        help=f"corner to check, for example hh; repeat for more (default: {every})")
     check.add_argument("--jobs", type=int, default=cpus,
-                       help=f"worker processes of verify noise, one per cell at a time (default: {cpus}, the CPU count)")
+                       help=f"worker processes of verify noise, one per cell at a time, and of the second simulations, "
+                            f"paths and mappings, one per kit and corner (default: {cpus}, the CPU count)")
 
     own = commands.add_parser("check", help="CLINC's own checks of the kits, the netlists and the corner witness")
     own.add_argument("what", nargs="+", choices=["passive", "witness", "wiring"],

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 from string import Template
@@ -218,17 +219,23 @@ def figures(text, where):
 
 
 def simulate(kit_name, root):
-    """Runs the deck at the three corners, one ngspice run at a time, and returns their figures."""
+    """Runs the deck at the three corners, side by side as one-thread ngspice runs, and returns their
+    figures; the sky130 library takes about 30 s to read in each."""
+    from concurrent.futures import ThreadPoolExecutor
+
     folder = Path(root, "build", "run", "passive", kit_name)
-    measured = {}
-    for name in CORNERS:
-        corner = corners.passive(kit_name, name, root)
+    chosen = {name: corners.passive(kit_name, name, root) for name in CORNERS}
+
+    def one(name):
         try:
-            text = batch(corner, folder, f"passive_{name}", deck(corner))
+            # each run has a folder of its own, because batch writes the run's .spiceinit beside its deck
+            return batch(chosen[name], folder / name, f"passive_{name}", deck(chosen[name]))
         except SimulationFailed as error:
             raise PassiveError(str(error)) from None
-        measured[name] = figures(text, folder / f"passive_{name}.out")
-    return measured
+
+    with ThreadPoolExecutor(max_workers=min(len(CORNERS), os.cpu_count() or 1)) as pool:
+        texts = dict(zip(CORNERS, pool.map(one, CORNERS)))
+    return {name: figures(texts[name], folder / name / f"passive_{name}.out") for name in CORNERS}
 
 
 # judgement

@@ -118,6 +118,13 @@ class Bench:
             total -= self.vdd * wave["_raw"][f"i({source(port)})"]
         return total
 
+    def static_power(self, values):
+        """Power delivered by the supplies at one input state, from an operating point at the transient's
+        own options, to which a run's supply power settles."""
+        self.state(values)
+        currents = self.session.op([f"i({source(port)})" for port in self.powered])
+        return -self.vdd * sum(currents[f"i({source(port)})"] for port in self.powered)
+
     def supply_energy(self, wave, begin, end):
         """Energy delivered by the supplies, read from the charge meter."""
         time, meter = wave["time"], wave["_raw"]["v(qsupply)"]

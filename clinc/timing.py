@@ -12,8 +12,12 @@ DELAY_BOUND = (2.5, 1e-12)
 SETTLE = 0.002
 WINDOW = 6
 ENERGY_WINDOW = 5
+# the energy window reaches on until the supply power stays within this share of its greatest distance from
+# the static power of the new input state, and the run goes on for SETTLE_MARGIN of an output transition more
+SETTLE_POWER = 1e-3
+SETTLE_MARGIN = 0.5
 STEPS = 20
-EXTENSIONS = 4
+EXTENSIONS = 5
 
 
 @dataclass
@@ -33,6 +37,32 @@ class PointFailed(RuntimeError):
     pass
 
 
+def settled_end(time, power, static, nominal, margin):
+    """End of the energy window and whether the supply has settled by it.
+
+    The end is the nominal end, or later the last time at which the supply power is further from the
+    static power of the new input state than SETTLE_POWER of its greatest distance from it; the supply
+    has settled when the run goes on for at least margin after the end."""
+    time, power = np.asarray(time, float), np.asarray(power, float)
+    if time.ndim != 1 or time.shape != power.shape or time.size < 2:
+        raise MeasureError("the supply's settling needs two equal vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(power))) or np.any(np.diff(time) < 0):
+        raise MeasureError("the supply's settling needs finite values at rising times")
+    if not all(math.isfinite(value) for value in (static, nominal, margin)) or margin < 0:
+        raise MeasureError(f"static power {static!r}, nominal end {nominal!r} or margin {margin!r} is not a number")
+    distance = np.abs(power - static)
+    level = SETTLE_POWER * distance.max()
+    above = np.nonzero(distance > level)[0]
+    if above.size and above[-1] == time.size - 1:
+        return float(time[-1]), False
+    end = nominal
+    if above.size:
+        k = int(above[-1])
+        span = time[k + 1] - time[k]
+        end = max(nominal, float(time[k] + span * (distance[k] - level) / (distance[k] - distance[k + 1])))
+    return end, bool(time[-1] - end >= margin)
+
+
 class Edge:
     """One input edge of one arc, measured point by point on a bench."""
 
@@ -45,6 +75,9 @@ class Edge:
         self.vdd = bench.vdd
         self.estimates = {}
         self.lags = {}
+        self.late = {}
+        self.transitions = {}
+        self.static = None
 
     @staticmethod
     def _nearest(known, load):
@@ -60,8 +93,7 @@ class Edge:
         """Expected input-to-output delay, with a quarter in hand, from the nearest point run so far."""
         if not self.lags:
             return 0.0
-        near = min(self.lags, key=lambda point: abs(math.log(point[0] / slew)) + abs(math.log((point[1] + 2e-15) /
-                                                                                                (load + 2e-15))))
+        near = self._near(self.lags, slew, load)
         return 1.25 * self.lags[near] * max(1.0, (load + 2e-15) / (near[1] + 2e-15))
 
     def waveform(self, slew, load, stop=None):
@@ -72,7 +104,8 @@ class Edge:
         start = max(4 * step, 5e-12)
         # a multi-stage cell switches its output well after the ramp's middle, and a window that ends
         # before the energy settles costs a second run
-        stop = stop or start + max(full, full / 2 + self._lag(slew, load)) + WINDOW * output_edge + 10e-12
+        stop = stop or (start + max(full, full / 2 + self._lag(slew, load))
+                        + WINDOW * max(output_edge, self._transition(slew, load)) + 10e-12 + self._late(slew, load))
         self.bench.state(self.side)
         rest, target = (0.0, self.vdd) if self.rising else (self.vdd, 0.0)
         self.bench.drive(self.pin, ramp(rest, target, slew, start, self.thresholds.slew_low, self.thresholds.slew_high,
@@ -80,7 +113,31 @@ class Edge:
         self.bench.set_load(self.output, load)
         return self.bench.transient(stop, step), start, full, stop
 
+    @staticmethod
+    def _near(known, slew, load):
+        """The point run so far nearest in the logarithms of slew and load."""
+        return min(known, key=lambda point: abs(math.log(point[0] / slew)) + abs(math.log((point[1] + 2e-15) /
+                                                                                           (load + 2e-15))))
+
+    def _transition(self, slew, load):
+        """Output transition expected from the nearest point run so far, grown with the slew and the load
+        where they are greater, because a slower input slows the output too; the run's end goes by it."""
+        if not self.transitions:
+            return 0.0
+        near = self._near(self.transitions, slew, load)
+        return (self.transitions[near] * max(1.0, slew / near[0]) ** 0.75
+                * max(1.0, (load + 2e-15) / (near[1] + 2e-15)))
+
+    def _late(self, slew, load):
+        """How far past its nominal end the energy window of the nearest point run so far reached, with a
+        quarter in hand."""
+        if not self.late:
+            return 0.0
+        return 1.25 * self.late[self._near(self.late, slew, load)]
+
     def measure(self, slew, load):
+        if self.static is None:
+            self.static = self.bench.static_power({**self.side, self.pin: self.rising})
         stop = None
         for _ in range(EXTENSIONS):
             wave, start, full, stop = self.waveform(slew, load, stop)
@@ -93,16 +150,25 @@ class Edge:
                 if settled:
                     raise
                 found = None
-            if settled and found and found["energy_end"] <= wave["time"][-1]:
+            if settled and found and found["supply_settled"]:
                 break
 
             # the first point of a slow corner has no delay to go by (mux2_1 at sf switches 270 ps after its
-            # input), so a run that saw no edge doubles, and one that did reaches past its energy window
-            stop = max(1.5 * stop, 1.1 * found["energy_end"]) if found else 2 * stop
+            # input, and its supply settles 1.2 ns after it), so a run that saw no edge, or whose supply was
+            # still away from its static power at the end, doubles; one that stopped short of its energy
+            # window, or of the margin after it, reaches past it
+            end = wave["time"][-1]
+            if found and (found["energy_nominal"] >= end or found["energy_end"] < end):
+                reach = max(found["energy_nominal"], found["energy_end"]) + SETTLE_MARGIN * found["transition"]
+                stop = max(1.5 * stop, 1.1 * reach)
+            else:
+                stop = 2 * stop
         else:
             raise PointFailed(f"{self.pin} to {self.output} does not settle by {stop:.3g} s at slew {slew:.3g} s, load {load:.3g} F")
         self.estimates[load] = max(self.estimates.get(load, 0.0), found["transition"])
         self.lags[(slew, load)] = found["delay"]
+        self.transitions[(slew, load)] = found["transition"]
+        self.late[(slew, load)] = found["energy_end"] - found["energy_nominal"]
         return found
 
     def _figures(self, wave, start, slew, load):
@@ -117,17 +183,23 @@ class Edge:
             raise PointFailed(f"{self.pin} to {self.output} at slew {slew:.3g} s, load {load:.3g} F: {error}") from None
         transition = abs(high - low)
         ramp_end = start + slew / (t.slew_high - t.slew_low)
-        end = max(t_out, ramp_end) + ENERGY_WINDOW * transition
+        nominal = max(t_out, ramp_end) + ENERGY_WINDOW * transition
+        power = self.bench.supply_power(wave)
+        try:
+            end, supply_settled = settled_end(time, power, self.static, nominal, SETTLE_MARGIN * transition)
+        except MeasureError as error:
+            raise PointFailed(f"{self.pin} to {self.output} at slew {slew:.3g} s, load {load:.3g} F: {error}") from None
         energy = float("nan")
-        if end <= time[-1]:
-            power = self.bench.supply_power(wave)
-            # static power is taken from the run itself, before the edge and at the window's end, so that gmin
-            # and solver tolerances cancel; the leakage tables come from operating points at a lower gmin
+        if supply_settled:
+            # static power is that of the run's own operating points at its own options, of the old input state
+            # before the input's middle and of the new one after it; the leakage tables come from operating
+            # points at a lower gmin
             energy = self.bench.supply_energy(wave, 0.0, end)
-            energy -= power[0] * t_in + float(np.interp(end, time, power)) * (end - t_in)
+            energy -= power[0] * t_in + self.static * (end - t_in)
             if self.output_rising:
                 energy -= load * self.vdd ** 2
-        return {"delay": t_out - t_in, "transition": transition, "energy": energy, "energy_end": end}
+        return {"delay": t_out - t_in, "transition": transition, "energy": energy, "energy_end": end,
+                "energy_nominal": nominal, "supply_settled": supply_settled}
 
 
 def _table(grid, name):

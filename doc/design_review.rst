@@ -663,7 +663,33 @@ The choices made while building them are the F rows.  They change no bound of th
        past its factor of 1.35, and mux2_1 reads 0.76 to 0.88 of ``signoff``'s energy at the other
        corners.  The second simulation uses the same window, so it cannot see this.
      - serious
-     - Open.  The window must end where the supply power has returned to its static level, in
-       the cell runs and in ``decks/second.sp`` alike, and the sample libraries must be rebuilt.
-     - ``signoff run signoff/sky130-sample.toml`` (``arcs``, ``sky130_fd_sc_hd__mux2_1/sf/energy/X``)
-       fails until then.
+     - The window reaches on until the supply power stays within 0.1% of its greatest distance
+       from the static power of the new input state, read from an operating point at the run's own
+       options, and the static power taken off after the input's middle is that operating point's.
+       ``decks/second.sp`` does the same with ngspice's ``meas`` (``when ... fall=LAST``) after an
+       ``op`` at the ramp's end level.  On the case above the window now ends at 1.20 ns and gives
+       14.65 fJ, and the rise and fall of A1 add up to 22.35 fJ.
+     - ``tests/test_timing.py``: ``test_the_window_reaches_on_until_the_supply_settles``,
+       ``test_the_energy_holds_a_supply_tail_that_outlasts_the_output`` and the settling cases
+       beside them; ``signoff run signoff/sky130-sample.toml`` (``arcs``) in CI.
+   * - F10
+     - The second simulation's ``meas integ`` is a trapezoidal sum of the sampled supply
+       current.  At its 0.2 ps step it reads nand2_1's fall energy at hh, second slew, smallest
+       load as -9.929e-17 J, and at 0.05 ps -9.880e-17 J: half a percent of that edge's supply
+       energy of 1e-16 J, half the bound it judges.  The cell runs read -9.826e-17 J.
+     - serious
+     - The second deck integrates the supply current with its own charge meter, as the cell
+       deck does, and reads -9.881e-17 J at 0.2 ps.  The cell runs stay 0.56% from it.
+     - ``clinc verify --sample`` second simulations in CI.
+   * - F11
+     - Runs repeated because they stopped short of their window added 14% to 32% to the time
+       points of the first runs of one edge's grid at tt (sg13g2_xor2_1 A 32%, sg13g2_nor2_1 A
+       22%, sky130_fd_sc_hd__nand2_1 A 20%, sky130_fd_sc_hd__mux2_1 S 14%), mostly at the first
+       point of a slower slew row, whose output transition the slowest one so far at the nearest
+       load underestimates.
+     - moderate
+     - The run's end also goes by the transition of the nearest point already run, grown as the
+       slew to the power 0.75 and as the load where they are greater.  Over the same edges the
+       repeated runs fell from 48, 52, 38 and 8 to 1, 4, 1 and 1, and the time points by 18%, 12%,
+       10% and 7%.
+     - ``tests/test_timing.py::test_a_slower_input_after_a_fast_one_needs_no_second_run``.

@@ -155,13 +155,20 @@ measured.  The input ramp is written as twenty collinear PWL segments, and ngspi
 point at each, so the step along the input edge is bounded by a twentieth of the ramp.  The run
 ends six output transitions after the later of the ramp's end and the expected output crossing,
 which is the ramp's middle plus 1.25 times the delay measured at the nearest point already run
-(nearest in the logarithms of slew and load).  A run is repeated, four runs at most, until the
-output has settled within 0.2% of the supply and the energy window has closed.  A run that shows
-no output edge is repeated twice as long, and one that does is repeated to 1.1 times the end of its
-energy window, or half as long again if that is longer.  The first point of an edge has no delay to
-go by: at sf, mux2_1 switches 270 ps after its input at the smallest slew and load, which four runs
-grown by half each could not reach, and the full run of 33e5d90 left mux2_1 out of the sf library
-for it.
+(nearest in the logarithms of slew and load).  The output transition that this end goes by is the
+greater of the slowest one seen at the nearest load and that of the nearest point, grown as the
+slew to the power 0.75 and as the load where they are greater (sg13g2_xor2_1's transition at tt
+and 1 fF grew as the slew to the power 0.6 from 1.26 ns to 2.51 ns).  Where the supply of the
+nearest point settled after its energy window's nominal end (below), the run goes on by 1.25 times
+as long again.
+
+A run is repeated, five runs at most, until the output has settled within 0.2% of the supply and
+the supply power has settled (Power, below).  A run that shows no output edge, or whose supply is
+still away from its static power at its end, is repeated twice as long; one that stopped short of
+its energy window, or of the margin after it, is repeated to 1.1 times that, or half as long
+again if that is longer.  The first point of an edge has no delay to go by: at sf, mux2_1 switches
+270 ps after its input at the smallest slew and load and its supply settles 1.2 ns after it, which
+takes four runs.
 
 The window was changed to keep CI within its plan when mux2_1 and xor2_1 joined the sample.
 Before, a run ended six output transitions after the ramp, which is too early for a multi-stage
@@ -221,11 +228,23 @@ than 16 points is reported and its arc left out.
 Power
 -----
 
-Internal energy is read from the charge meter from the start of the run to five output
-transitions after the later of the output's 50% crossing and the end of the input ramp.  The static power before the edge is taken off up
-to the input's 50% crossing and the static power at the window's end from there on, both read
-from the same run, and the load's CV² is taken off where the supply charges the load (a rising
-output).  The energy is written as ``rise_power`` or ``fall_power`` by the edge of the output.
+Internal energy is read from the charge meter from the start of the run to the end of the energy
+window.  Its nominal end is five output transitions after the later of the output's 50% crossing
+and the end of the input ramp.  The window reaches on past it while the supply power is further
+from the static power of the new input state than 0.1% of its greatest distance from it in the
+run, and the run must go on for half an output transition after the window's end.  The static
+power of the new state is read from an operating point in the cell's session at the run's own
+options; that of the old state is the run's own first point.  The old state's static power is
+taken off up to the input's 50% crossing and the new state's from there on, and the load's CV² is
+taken off where the supply charges the load (a rising output).  The energy is written as
+``rise_power`` or ``fall_power`` by the edge of the output.
+
+The window reaches on because an inner node can settle long after the output: mux2_1's supply at
+sf, for A1 falling with A0 low and S high at 10 ps and 0.5 fF, still delivered 10.1 uW five output
+transitions after the output's middle, against a static power of 21 pW, and ended at 1.20 ns.
+Five output transitions gave 7.90 fJ, and the settled window 14.65 fJ; the rise and fall of that
+arc add up to 22.35 fJ, where ``signoff``'s ``arcs`` check reads 22.37 fJ from the supplies
+(``doc/design_review.rst``, F9).
 
 Leakage is the power from every source at an operating point for each input state, with gmin
 lowered to 1e-15 S, and is written with ``when`` for every state.  ``cell_leakage_power`` is
@@ -258,7 +277,15 @@ Second simulations
 ``clinc verify second`` compares, for every cell, the written capacitance of the first input,
 the leakage of every state and the internal energy of both output edges at the second and the last
 slew index and the first load index, with ngspice batch runs of ``decks/second.sp`` that use ngspice's own
-``meas`` (``integ`` of the source currents, ``when`` crossings) and a step of at most 0.2 ps.
+``meas`` (``integ`` of the source currents for the capacitance, ``when`` crossings, ``find`` on a
+supply charge meter like the cell deck's for the energy) and a step of at most 0.2 ps.  The energy
+window is found in the same way as in the cell runs, by ngspice's control language: an ``op``
+before the transient takes the ramp's ``dc`` value, its end level, for the new state's static
+power, and ``meas ... when distance=level fall=LAST`` finds the window's end.  A run whose supply
+is still away at its end, or has not gone on half an output transition past the window, is
+repeated twice as long, four runs at most.  The charge meter stands in for the trapezoidal
+``integ`` of the supply current, which at the 0.2 ps step is itself half a percent off on the
+smallest energies (``doc/design_review.rst``, F10).
 
 =============  =====================================  ==========
 figure         error against                          bound
@@ -277,7 +304,10 @@ Check rows
 
 The second simulations, the timed paths and the mapping write one row per judged figure, in one
 shape, to ``build/verify/second.csv``, ``paths.csv`` and ``map.csv``.  A run replaces the rows of
-its own kit and corner and keeps the others.  A file with a wrong header, a field that is not a
+its own kit and corner and keeps the others, under a lock on the file, because ``clinc verify``
+runs each kit and corner of each of the three in a worker process of its own (``--jobs``) and
+prints their lines in order when all have ended.  ``clinc check`` runs each kit in a worker
+process of its own in the same way.  A file with a wrong header, a field that is not a
 number or a ``passed`` field other than ``pass`` or ``fail`` fails the check that reads or
 extends it, with its line.
 

@@ -37,8 +37,9 @@ the deck reads the r+c corner files through ``sky130.lib.spice`` alone. The corn
 IHP, hh is high and wcs, tt is typical).
 
 The templates are ``decks/passive_sky130.sp`` and ``decks/passive_ihp.sp``. ``clinc check
-passive`` runs them with ``ngspice -b`` in ``build/run/passive/<kit>/``, one run at a time, and
-writes one row per judged figure to ``build/passive/<kit>.csv``. It exits with 1 on any miss and
+passive`` runs them with ``ngspice -b`` in ``build/run/passive/<kit>/<corner>/``, the three corners of a
+kit side by side and the two kits side by side, one thread each (ngspice reads the sky130 library
+for about 30 s in each run), and writes one row per judged figure to ``build/passive/<kit>.csv``. It exits with 1 on any miss and
 on a check that can't run (a missing kit file or section, a garbled value, a figure missing
 from the ngspice output, an ngspice failure).
 

@@ -65,6 +65,23 @@ def test_replace_rows_replaces_own_kit_and_corner_only(tmp_path):
     assert read_rows(path) == [ROWS[1], again]
 
 
+def _replace_many(path, corner):
+    row = Row("sky130", corner, "path", "paths", "delay", "rise", "", 101.0, 100.0, 1.0, 10.0, "%", "accuracy", True)
+    for _ in range(40):
+        replace_rows(path, [row])
+
+
+def test_workers_of_other_corners_keep_each_other_s_rows(tmp_path):
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    path = tmp_path / "rows.csv"
+    corners = ["tt", "sf", "fs", "ll", "hh"]
+    with ProcessPoolExecutor(max_workers=5, mp_context=multiprocessing.get_context("spawn")) as pool:
+        list(pool.map(_replace_many, [path] * len(corners), corners))
+    assert sorted(row.corner for row in read_rows(path)) == sorted(corners)
+
+
 def test_new_file_without_keep(tmp_path):
     path = tmp_path / "rows.csv"
     write_rows(path, ROWS, keep=lambda row: True)

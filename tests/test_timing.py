@@ -4,7 +4,8 @@ import pytest
 
 from clinc import timing
 from clinc.cells import FUNCTIONS, Cell
-from clinc.timing import PointFailed, Thresholds, characterise_arc, combine
+from clinc.measure import MeasureError
+from clinc.timing import PointFailed, Thresholds, characterise_arc, combine, settled_end
 
 INDICES = {"cell_rise": ([0.01e-9, 1.5e-9], [1e-15, 0.1e-12]), "cell_fall": ([0.01e-9, 1.5e-9], [1e-15, 0.1e-12])}
 
@@ -154,6 +155,9 @@ class LateBench:
     def supply_energy(self, wave, begin, end):
         return 0.0
 
+    def static_power(self, values):
+        return 0.0
+
 
 @pytest.mark.parametrize("lag", [270e-12, 400e-12])
 def test_a_late_output_is_reached_within_the_extensions(lag):
@@ -170,3 +174,130 @@ def test_an_output_that_never_switches_fails():
     with pytest.raises(PointFailed, match="does not settle"):
         edge.measure(1e-11, 5e-16)
     assert len(bench.runs) == timing.EXTENSIONS
+
+
+# the supply's settling: an exponential tail of 2 uW and 100 ps from 1 ns on a static power of 3 nW, sampled
+# every picosecond, settles SETTLE_POWER of the way in at 1 ns + 100 ps ln(1000)
+def tail(stop=3e-9, peak=2e-6, tau=100e-12, static=3e-9, sign=1.0):
+    import numpy as np
+
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    power = static + sign * peak * np.exp(-np.clip(time - 1e-9, 0.0, None) / tau) * (time >= 1e-9)
+    return time, power
+
+
+SETTLES = 1e-9 + 100e-12 * math.log(1 / timing.SETTLE_POWER)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_the_window_reaches_on_until_the_supply_settles(sign):
+    time, power = tail(sign=sign)
+    end, settled = settled_end(time, power, 3e-9, 1.2e-9, 50e-12)
+    assert end == pytest.approx(SETTLES, abs=0.2e-12) and settled
+
+
+def test_a_nominal_end_after_the_settling_stands():
+    time, power = tail()
+    assert settled_end(time, power, 3e-9, 2e-9, 50e-12) == (2e-9, True)
+
+
+@pytest.mark.parametrize("after, settled", [(0.999, False), (1.001, True)])
+def test_the_run_must_go_on_a_margin_past_the_end(after, settled):
+    time, power = tail()
+    margin = (time[-1] - SETTLES) / after
+    assert settled_end(time, power, 3e-9, 1.2e-9, margin)[1] is settled
+
+
+def test_a_supply_still_away_at_the_run_s_end_has_not_settled():
+    time, power = tail(stop=1.5e-9)
+    assert settled_end(time, power, 3e-9, 1.2e-9, 0.0) == (pytest.approx(1.5e-9), False)
+
+
+def test_a_static_power_of_the_wrong_state_leaves_the_supply_unsettled():
+    time, power = tail()
+    assert settled_end(time, power, 3e-9 + 1e-8, 1.2e-9, 0.0)[1] is False
+
+
+@pytest.mark.parametrize("first", [2e-6, 5e-6])
+def test_the_level_is_taken_from_the_greatest_distance_in_either_order(first):
+    import numpy as np
+
+    # two lobes of 2 uW and 5 uW in either order; the level is SETTLE_POWER of 5 uW, so the end is where the
+    # later lobe falls to 5 nW
+    time = np.arange(0.0, 4e-9 + 0.5e-12, 1e-12)
+    second = 7e-6 - first
+    power = (first * np.exp(-np.clip(time - 1e-9, 0.0, None) / 100e-12) * (time >= 1e-9)
+             + second * np.exp(-np.clip(time - 2e-9, 0.0, None) / 100e-12) * (time >= 2e-9))
+    end, _ = settled_end(time, power, 0.0, 1.2e-9, 0.0)
+    expected = 2e-9 + 100e-12 * math.log(second / (timing.SETTLE_POWER * 5e-6))
+    assert end == pytest.approx(expected, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("time, power, static, nominal", [
+    ([0.0, 1e-9], [1e-6], 0.0, 0.5e-9),
+    ([0.0], [1e-6], 0.0, 0.5e-9),
+    ([0.0, 1e-9, 0.5e-9], [1e-6, 0.0, 0.0], 0.0, 0.5e-9),
+    ([0.0, 1e-9], [float("nan"), 0.0], 0.0, 0.5e-9),
+    ([0.0, 1e-9], [1e-6, 0.0], float("nan"), 0.5e-9),
+    ([0.0, 1e-9], [1e-6, 0.0], 0.0, float("inf")),
+])
+def test_a_garbled_supply_fails(time, power, static, nominal):
+    with pytest.raises(MeasureError):
+        settled_end(time, power, static, nominal, 0.0)
+
+
+class TailBench(LateBench):
+    """LateBench whose supply draws 2 uW that decays with 300 ps from the output's switching, like the inner
+    node of mux2_1 at sf that settles long after its output; the energy beyond static is 2 uW times 300 ps."""
+
+    def transient(self, stop, step):
+        wave = super().transient(stop, step)
+        self.switch = wave["time"][wave["x"] < self.vdd][0] - step
+        return wave
+
+    def _power(self, time):
+        import numpy as np
+
+        return 1e-9 + 2e-6 * np.exp(-np.clip(time - self.switch, 0.0, None) / 300e-12) * (time >= self.switch)
+
+    def supply_power(self, wave):
+        return self._power(wave["time"])
+
+    def supply_energy(self, wave, begin, end):
+        import numpy as np
+
+        span = np.clip([begin, end], self.switch, None) - self.switch
+        return 1e-9 * (end - begin) + 2e-6 * 300e-12 * float(np.exp(-span[0] / 300e-12) - np.exp(-span[1] / 300e-12))
+
+    def static_power(self, values):
+        return 1e-9
+
+
+def test_the_energy_holds_a_supply_tail_that_outlasts_the_output():
+    bench = TailBench(100e-12)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    found = edge.measure(1e-11, 5e-16)
+    # the nominal window ends five output transitions (about 28 ps each) after the output's middle, when
+    # three fifths of the tail are still to come
+    assert found["energy_nominal"] < found["energy_end"]
+    assert found["energy"] == pytest.approx(2e-6 * 300e-12 * (1 - timing.SETTLE_POWER), rel=1e-3)
+
+
+class SlewBench(LateBench):
+    """LateBench whose output falls with a time constant that grows as the input's slew to the power 0.6,
+    as sg13g2_xor2_1's output transition at tt and 1 fF grew from 166 ps to 255 ps when the slew doubled
+    from 1.26 ns to 2.51 ns."""
+
+    def drive(self, pin, points):
+        super().drive(pin, points)
+        self.tau = 120e-12 * ((points[-4] - points[2]) / 2.1e-9) ** 0.6
+
+
+def test_a_slower_input_after_a_fast_one_needs_no_second_run():
+    bench = SlewBench(50e-12)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    edge.measure(1.26e-9, 1e-15)
+    before = len(bench.runs)
+    found = edge.measure(2.51e-9, 1e-15)
+    assert len(bench.runs) == before + 1
+    assert found["transition"] == pytest.approx(120e-12 * (2.51 / 1.26) ** 0.6 * math.log(4), rel=0.02)

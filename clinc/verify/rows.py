@@ -1,4 +1,5 @@
 import csv
+import fcntl
 import math
 import numbers
 from dataclasses import asdict, dataclass, fields
@@ -58,9 +59,16 @@ def write_rows(path, rows, keep=None):
 
 
 def replace_rows(path, rows):
-    """Writes rows in place of the file's rows of the same kits and corners; the rows of others stay."""
+    """Writes rows in place of the file's rows of the same kits and corners; the rows of others stay.
+
+    The file is read and written under a lock, so that the workers of one check, each with its own kit
+    and corner, can each replace their rows."""
+    path = Path(path)
     pairs = {(row.kit, row.corner) for row in rows}
-    write_rows(path, rows, keep=lambda row: (row.kit, row.corner) not in pairs)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_name(path.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        write_rows(path, rows, keep=lambda row: (row.kit, row.corner) not in pairs)
 
 
 def read_rows(path):

@@ -6,7 +6,7 @@ from string import Template
 from .. import cells, corners, netlists
 from ..engine import DECKS, SimulationFailed, batch, options
 from ..testbench import LEAKAGE_GMIN, source
-from ..timing import ENERGY_WINDOW
+from ..timing import ENERGY_WINDOW, SETTLE_MARGIN, SETTLE_POWER
 from .rows import Row, replace_rows
 
 BOUNDS = {"capacitance": 2.0, "leakage": 2.0, "energy": 1.0}
@@ -53,10 +53,12 @@ def run(corner, folder, name, deck):
 def _deck(corner, cell, netlist, what, sources, output, load_value, control, gmin=None):
     supplies = [f"{source(port)} {port.lower()} 0 {corner.vdd if level == 'vdd' else 0}"
                 for port, level in cell.supplies.items()]
+    meter = [f"fq{port.lower()} 0 qsupply {source(port)} {-corner.vdd:g}"
+             for port, level in cell.supplies.items() if level == "vdd"]
     return Template((DECKS / "second.sp").read_text()).substitute(
         cell=cell.name, corner=corner.name, what=what, models="\n".join(corner.model_lines), temp=f"{corner.temp:g}",
         netlist=netlist, ports=" ".join(port.lower() for port in cell.ports), supplies="\n".join(supplies),
-        sources="\n".join(sources), output=output.lower(), load=f"{max(load_value, 1e-21):.6g}",
+        sources="\n".join(sources), meter="\n".join(meter), output=output.lower(), load=f"{max(load_value, 1e-21):.6g}",
         options=options(corner, gmin), control="\n".join(control))
 
 
@@ -65,9 +67,12 @@ def _point(slew, load):
 
 
 def _ramp_source(pin, rising, vdd, slew, start, swing=0.6):
+    """A straight ramp; its DC value, which an operating point takes and a transient does not, is the level
+    that it ends at."""
     full = slew / swing
     rest, target = (0, vdd) if rising else (vdd, 0)
-    return f"{source(pin)} {pin.lower()} 0 pwl(0 {rest} {start:.6g} {rest} {start + full:.6g} {target} 1 {target})"
+    return (f"{source(pin)} {pin.lower()} 0 dc {target} "
+            f"pwl(0 {rest} {start:.6g} {rest} {start + full:.6g} {target} 1 {target})")
 
 
 def _side_sources(cell, state, vdd):
@@ -176,21 +181,41 @@ def second_cell(corner, cell, netlist, group, header, folder):
             step = max(min(full, 20e-12) / 100, 0.02e-12)
             edge = "rise" if output_rising else "fall"
             levels = {"half": middle * vdd, "low": low * vdd, "high": high * vdd}
-            control = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                       f"let supply = {_supply_expression(corner, cell)}",
-                       *[f"meas tran t{key} when v({output.lower()})={level:.6g} {edge}=1" for key, level in levels.items()],
-                       f"let tbase = {start + full:.6g}", "if thalf > tbase", "let tbase = thalf", "end",
-                       f"let tend = tbase + {ENERGY_WINDOW} * abs(thigh - tlow)",
-                       "meas tran esupply integ supply from=0 to=$&tend",
-                       "meas tran pend find supply at=$&tend",
-                       "let pstart = supply[0]", "print esupply pstart pend thalf tend"]
             sources = [_ramp_source(pin, rising, vdd, slew, start, swing), *_side_sources(cell, side, vdd)]
-            values = run(corner, folder, f"energy_{pin}_{table}_{i}",
-                         _deck(corner, cell, netlist, f"energy of {table}", sources, output, load_value, control))
-            if not {"esupply", "pstart", "pend", "tend"} <= set(values):
-                raise CheckError(f"{cell.name}: the supply energy measures printed nothing")
+            # the window ends SETTLE_POWER of the way in from the supply power's greatest distance from the static
+            # power of the new state, from an operating point at the ramp's end level, or at the nominal end
+            for attempt in range(4):
+                control = ["op", f"let pafter = {_supply_expression(corner, cell)}", 'set pafter = "$&pafter"',
+                           f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                           f"let supply = {_supply_expression(corner, cell)}",
+                           *[f"meas tran t{key} when v({output.lower()})={level:.6g} {edge}=1"
+                             for key, level in levels.items()],
+                           f"let tbase = {start + full:.6g}", "if thalf > tbase", "let tbase = thalf", "end",
+                           f"let tend = tbase + {ENERGY_WINDOW} * abs(thigh - tlow)",
+                           "let distance = abs(supply - $pafter)",
+                           "meas tran dmax max distance",
+                           f"let level = {SETTLE_POWER:g} * dmax",
+                           "meas tran tlast when distance=$&level fall=LAST",
+                           "if tlast > tend", "let tend = tlast", "end",
+                           "let dlast = distance[length(distance) - 1]",
+                           "meas tran qstart find v(qsupply) at=0",
+                           "meas tran qend find v(qsupply) at=$&tend",
+                           "let esupply = qend - qstart",
+                           "let pstart = supply[0]", "let pafter = $pafter",
+                           "print esupply pstart pafter thalf tlow thigh tend dlast level"]
+                values = run(corner, folder, f"energy_{pin}_{table}_{i}",
+                             _deck(corner, cell, netlist, f"energy of {table}", sources, output, load_value, control))
+                if not {"esupply", "pstart", "pafter", "tlow", "thigh", "tend", "dlast", "level"} <= set(values):
+                    raise CheckError(f"{cell.name}: the supply energy measures printed nothing")
+                margin = SETTLE_MARGIN * abs(values["thigh"] - values["tlow"])
+                if values["dlast"] <= values["level"] and stop - values["tend"] >= margin:
+                    break
+                stop *= 2
+            else:
+                raise CheckError(f"{cell.name}: the supply of {pin}-{output}/{table} at slew {i} has not settled "
+                                 f"by {stop / 2:.3g} s")
             supply = values["esupply"]
-            internal = supply - values["pstart"] * t_in - values["pend"] * (values["tend"] - t_in)
+            internal = supply - values["pstart"] * t_in - values["pafter"] * (values["tend"] - t_in)
             if output_rising:
                 internal -= load_value * vdd ** 2
             library = float(values_table[i][0]) * energy_unit
