@@ -96,7 +96,7 @@ class Edge:
         near = self._near(self.lags, slew, load)
         return 1.25 * self.lags[near] * max(1.0, (load + 2e-15) / (near[1] + 2e-15))
 
-    def waveform(self, slew, load, stop=None):
+    def waveform(self, slew, load, stop=None, energy=True):
         """One transient; returns the waves and the time at which the input edge starts."""
         full = slew / (self.thresholds.slew_high - self.thresholds.slew_low)
         output_edge = self._estimate(load)
@@ -105,7 +105,8 @@ class Edge:
         # a multi-stage cell switches its output well after the ramp's middle, and a window that ends
         # before the energy settles costs a second run
         stop = stop or (start + max(full, full / 2 + self._lag(slew, load))
-                        + WINDOW * max(output_edge, self._transition(slew, load)) + 10e-12 + self._late(slew, load))
+                        + WINDOW * max(output_edge, self._transition(slew, load)) + 10e-12
+                        + (self._late(slew, load) if energy else 0.0))
         self.bench.state(self.side)
         rest, target = (0.0, self.vdd) if self.rising else (self.vdd, 0.0)
         self.bench.drive(self.pin, ramp(rest, target, slew, start, self.thresholds.slew_low, self.thresholds.slew_high,
@@ -135,12 +136,15 @@ class Edge:
             return 0.0
         return 1.25 * self.late[self._near(self.late, slew, load)]
 
-    def measure(self, slew, load):
+    def measure(self, slew, load, energy=True):
+        """Delay, transition and energy at one point.  Without energy, the run ends once the output has
+        settled, and the energy is given only if the supply had settled too (NaN otherwise): a point that
+        only checks the grid's interpolation needs no energy."""
         if self.static is None:
             self.static = self.bench.static_power({**self.side, self.pin: self.rising})
         stop = None
         for _ in range(EXTENSIONS):
-            wave, start, full, stop = self.waveform(slew, load, stop)
+            wave, start, full, stop = self.waveform(slew, load, stop, energy)
             out = wave[self.output.lower()]
             final = self.vdd if self.output_rising else 0.0
             settled = abs(out[-1] - final) <= SETTLE * self.vdd
@@ -150,7 +154,7 @@ class Edge:
                 if settled:
                     raise
                 found = None
-            if settled and found and found["supply_settled"]:
+            if settled and found and (found["supply_settled"] or not energy):
                 break
 
             # the first point of a slow corner has no delay to go by (mux2_1 at sf switches 270 ps after its
@@ -168,7 +172,8 @@ class Edge:
         self.estimates[load] = max(self.estimates.get(load, 0.0), found["transition"])
         self.lags[(slew, load)] = found["delay"]
         self.transitions[(slew, load)] = found["transition"]
-        self.late[(slew, load)] = found["energy_end"] - found["energy_nominal"]
+        if found["supply_settled"]:
+            self.late[(slew, load)] = found["energy_end"] - found["energy_nominal"]
         return found
 
     def _figures(self, wave, start, slew, load):
@@ -241,23 +246,33 @@ def characterise_arc(bench, cell, pin, output, sense, sides, indices, thresholds
         edges = [Edge(bench, pin, output, side, output_rising == (cell.sense(output, pin, side) == "positive_unate"),
                       cell.sense(output, pin, side) == "positive_unate", thresholds) for side in sides]
 
-        def measure(slew, load, edges=edges):
-            return combine([edge.measure(slew, load) for edge in edges])
+        index_1, index_2 = indices[f"cell_{name}"]
+        # the kit's own points start the grid and are run to the supply's settling; the points that only
+        # check the interpolation are not, and those of them that the grid takes in are run again below
+        first = {(float(x), float(y)) for x in index_1 for y in index_2}
+
+        def measure(slew, load, edges=edges, first=first):
+            return combine([edge.measure(slew, load, (slew, load) in first) for edge in edges])
 
         judged = {f"{figure}{k}": DELAY_BOUND for k in range(len(edges)) for figure in ("delay", "transition")}
         if several:
             judged.update({"delay": DELAY_BOUND, "transition": DELAY_BOUND})
-        index_1, index_2 = indices[f"cell_{name}"]
         grid = Grid(index_1, index_2, measure, judged)
+        again = 0
         try:
             grid.refine()
+            for point in ((x, y) for x in grid.index_1 for y in grid.index_2):
+                for k, edge in enumerate(edges):
+                    if not math.isfinite(grid.points[point][f"energy{k}"]):
+                        grid.points[point][f"energy{k}"] = edge.measure(*point)["energy"]
+                        again += 1
         except (GridError, PointFailed, SimulationFailed, MeasureError) as error:
             failed.append({"what": f"{pin}-{output}/{name}", "reason": str(error)})
             print(f"{pin}-{output}/{name}: failed, {error}", flush=True)
-            return [], [], runs + grid.runs * len(edges)
-        runs += grid.runs * len(edges)
+            return [], [], runs + grid.runs * len(edges) + again
+        runs += grid.runs * len(edges) + again
         print(f"{pin}-{output}/{name}: {len(grid.index_1)} x {len(grid.index_2)} points in {len(edges)} side "
-              f"states, {grid.runs * len(edges)} runs", flush=True)
+              f"states, {grid.runs * len(edges)} runs and {again} again for the energy", flush=True)
         for k, (entry, power) in enumerate(zip(entries, powers)):
             entry[f"cell_{name}"] = _table(grid, f"delay{k}")
             entry[f"{name}_transition"] = _table(grid, f"transition{k}")

@@ -693,3 +693,17 @@ The choices made while building them are the F rows.  They change no bound of th
        repeated runs fell from 48, 52, 38 and 8 to 1, 4, 1 and 1, and the time points by 18%, 12%,
        10% and 7%.
      - ``tests/test_timing.py::test_a_slower_input_after_a_fast_one_needs_no_second_run``.
+   * - F12
+     - With every run reaching the supply's settling (F9), the timing tasks of the CI sample took
+       76 min 42 s of CPU against 62 min 39 s before (``CI=true bash .ci/run`` on cores 0 and 1,
+       d3b53b4 against b2fdbd2), mux2_1 up to 48% and xor2_1 up to 40% more at one corner, and CI
+       took 62 min 48 s, past the hard 60.  Three runs in four of a grid only check its
+       interpolation at a midpoint or a centre, and their energy is never written.
+     - serious
+     - A point that only checks the interpolation ends once its output has settled and carries no
+       energy unless its supply had settled too; the kit's own points run to the settling, and
+       every point that the grid takes in from the checks is run once more for its energy, so every
+       written energy comes from a settled run.  The timing figures are those of the first run.
+     - ``tests/test_timing.py``: ``test_a_point_without_energy_ends_once_the_output_settles``,
+       ``test_every_energy_of_a_refined_grid_comes_from_a_run_with_energy``; the second simulations
+       and ``signoff``'s ``arcs`` energies in CI.

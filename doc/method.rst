@@ -163,7 +163,12 @@ nearest point settled after its energy window's nominal end (below), the run goe
 as long again.
 
 A run is repeated, five runs at most, until the output has settled within 0.2% of the supply and
-the supply power has settled (Power, below).  A run that shows no output edge, or whose supply is
+the supply power has settled (Power, below).  Only the kit's own points of a grid are run to the
+supply's settling at once.  A point that only checks the interpolation (a midpoint or a centre)
+ends once its output has settled, and its energy is kept only if the supply had settled too; each
+such point that the grid takes in is run once more to the settling for its energy, so every written
+energy comes from a settled run, and the timing figures stay those of the first run
+(``doc/design_review.rst``, F12).  A run that shows no output edge, or whose supply is
 still away from its static power at its end, is repeated twice as long; one that stopped short of
 its energy window, or of the margin after it, is repeated to 1.1 times that, or half as long
 again if that is longer.  The first point of an edge has no delay to go by: at sf, mux2_1 switches
@@ -278,7 +283,12 @@ Second simulations
 the leakage of every state and the internal energy of both output edges at the second and the last
 slew index and the first load index, with ngspice batch runs of ``decks/second.sp`` that use ngspice's own
 ``meas`` (``integ`` of the source currents for the capacitance, ``when`` crossings, ``find`` on a
-supply charge meter like the cell deck's for the energy) and a step of at most 0.2 ps.  The energy
+supply charge meter like the cell deck's for the energy) and a step of at most 0.2 ps, or for the
+energy at a slow ramp a 2,500th of the ramp up to 1 ps.  The cell runs step through such an output
+edge at 3 ps to 12 ps.  Against a 0.2 ps step the coarser one moved no such energy by more than
+0.03% of it (sky130_fd_sc_hd__nand2_1 at hh, sg13g2_xor2_1 at tt, run by ``clinc.verify.second``
+on the sample libraries of b2fdbd2), and cut the second simulations of those two cells from 6.0 s
+and 15.9 s to 4.1 s and 9.2 s.  The energy
 window is found in the same way as in the cell runs, by ngspice's control language: an ``op``
 before the transient takes the ramp's ``dc`` value, its end level, for the new state's static
 power, and ``meas ... when distance=level fall=LAST`` finds the window's end.  A run whose supply

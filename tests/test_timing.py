@@ -30,7 +30,7 @@ class PlaneEdge:
         self.key = (tuple(sorted(side.items())), rising)
         self.positive = positive
 
-    def measure(self, slew, load):
+    def measure(self, slew, load, energy=True):
         if SLOPES.get("fail") == self.key:
             raise PointFailed("planted failure")
         base, slope = SLOPES.get(self.key, (10e-12, 0.0))
@@ -301,3 +301,50 @@ def test_a_slower_input_after_a_fast_one_needs_no_second_run():
     found = edge.measure(2.51e-9, 1e-15)
     assert len(bench.runs) == before + 1
     assert found["transition"] == pytest.approx(120e-12 * (2.51 / 1.26) ** 0.6 * math.log(4), rel=0.02)
+
+
+def test_a_point_without_energy_ends_once_the_output_settles():
+    bench = TailBench(100e-12)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    edge.measure(1e-11, 5e-16)
+    before = len(bench.runs)
+    found = edge.measure(1.2e-11, 5e-16, energy=False)
+    assert len(bench.runs) == before + 1 and math.isnan(found["energy"])
+    short = bench.runs[-1]
+    found = edge.measure(1.2e-11, 5e-16)
+    assert bench.runs[-1] > short
+    assert found["energy"] == pytest.approx(2e-6 * 300e-12 * (1 - timing.SETTLE_POWER), rel=1e-3)
+
+
+class BentEdge:
+    """A delay that bends in slew, so that the grid splits; the energy of a point run without energy is
+    NaN, as a run whose supply had not settled gives it."""
+
+    calls = []
+
+    def __init__(self, bench, pin, output, side, rising, positive, thresholds):
+        pass
+
+    def measure(self, slew, load, energy=True):
+        BentEdge.calls.append((slew, load, energy))
+        delay = 10e-12 + 2e-3 * slew + 4e7 * slew ** 2 + 1e3 * load
+        return {"delay": delay, "transition": 2 * delay, "energy": 1e-15 * (1 + slew / 1e-9) if energy else math.nan}
+
+
+def test_every_energy_of_a_refined_grid_comes_from_a_run_with_energy(monkeypatch):
+    BentEdge.calls.clear()
+    monkeypatch.setattr(timing, "Edge", BentEdge)
+    nand2 = Cell("sky130_fd_sc_hd__nand2_1", ["A", "B", "Y"], ["A", "B"], {"Y": "!(A&B)"}, {}, 1.0)
+    _, powers, _ = characterise_arc(None, nand2, "A", "Y", "negative_unate", [{"B": 1}], INDICES, Thresholds(), [])
+    table = powers[0]["rise_power"]
+    assert len(table["index_1"]) > 2
+    for i, slew in enumerate(table["index_1"]):
+        for j, load in enumerate(table["index_2"]):
+            assert table["values"][i][j] == pytest.approx(1e-15 * (1 + slew / 1e-9))
+    # the kit's corners are run with energy at once, and every other point of the grid once more with it
+    with_energy = {(slew, load) for slew, load, energy in BentEdge.calls if energy}
+    grid = {(slew, load) for slew in table["index_1"] for load in table["index_2"]}
+    assert grid <= with_energy
+    kit = {(slew, load) for slew in INDICES["cell_rise"][0] for load in INDICES["cell_rise"][1]}
+    checks = {(slew, load) for slew, load, energy in BentEdge.calls if not energy}
+    assert kit.isdisjoint(checks) and grid - kit <= checks

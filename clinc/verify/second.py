@@ -178,7 +178,9 @@ def second_cell(corner, cell, netlist, group, header, folder):
             start = 10e-12
             stop = start + full + 1.5e-9
             t_in = start + full * thresholds["input_threshold_pct_rise"]
-            step = max(min(full, 20e-12) / 100, 0.02e-12)
+            # a hundredth of the ramp up to 0.2 ps; a slow ramp, whose output edge the cell runs step through
+            # at 3 ps to 12 ps, takes a 2,500th of itself up to 1 ps
+            step = max(min(full, 20e-12) / 100, min(full / 2500, 1e-12), 0.02e-12)
             edge = "rise" if output_rising else "fall"
             levels = {"half": middle * vdd, "low": low * vdd, "high": high * vdd}
             sources = [_ramp_source(pin, rising, vdd, slew, start, swing), *_side_sources(cell, side, vdd)]
