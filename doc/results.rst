@@ -10,6 +10,55 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Nine cells are built: sky130 nand3_4, inv_1, buf_1, nand2_1 and mux2_1, and IHP nor2_1, inv_1,
 buf_1 and xor2_1.  The sections below run from the newest run to the oldest.
 
+Energy to the settled supply, d3b53b4 and 69b3957
+-------------------------------------------------
+
+The energy window now reaches on until the supply settles (``doc/method.rst``, Power; findings F9
+to F12 of ``doc/design_review.rst``).  Measured by ``CI=true bash .ci/run`` on clean clones on
+cores 0 and 1 with nothing else running, d3b53b4 (the window alone) and 69b3957 (with the checks
+of a grid run without energy), against b2fdbd2 before the change:
+
+================================  ==================  ==================  ==================
+figure                            b2fdbd2             d3b53b4             69b3957
+================================  ==================  ==================  ==================
+CI on two cores                   60 min 54 s         62 min 48 s         62 min 36 s
+sample's characterisation         41 min 50 s         47 min 48 s         48 min 7 s
+CPU of timing and power tasks     62 min 39 s         76 min 42 s         74 min 18 s
+CPU of noise tasks                19 min 39 s         17 min 56 s         20 min 52 s
+second simulations, worst         0.93% of 1%         0.42% of 1%         0.42% of 1%
+``signoff`` verdicts              sky130 FAIL, IHP    PASS, PASS          PASS, PASS
+                                  PASS
+================================  ==================  ==================  ==================
+
+The noise tasks, whose method did not change, took 16% more CPU at 69b3957 than at d3b53b4.  The
+timing tasks took 68 min 57 s of CPU on the tree of 69b3957 against 78 min 50 s on the tree of
+d3b53b4, both on six cores (``taskset -c 2-7 make sample JOBS=6`` on the working tree before each
+commit), where the two-core runs show 3%: two runs of the same work on this machine differ by a
+tenth or more.  The hard limit of 60 minutes is not met on two cores (``clinc:cost:ci``).  On two
+cores ``clinc verify`` took 461 s one kit and corner at a time (on the sample of 138570d) and 216 s
+in worker processes (on the sample of d3b53b4's tree), and the passive deck of sky130 92 s one
+corner at a time and 60 s side by side.
+
+The worst energy of each cell against ``signoff``'s ``arcs`` check (rise plus fall power at the
+first slew and load, against the supplies beyond leakage and CV², over the five corners), b2fdbd2
+and d3b53b4:
+
+=========================  ========================  ========================
+cell                       b2fdbd2                   d3b53b4
+=========================  ========================  ========================
+sky130_fd_sc_hd__inv_1     +0.20% (hh)               +0.28% (fs)
+sky130_fd_sc_hd__buf_1     -2.99% (sf)               +0.17% (fs)
+sky130_fd_sc_hd__nand2_1   -2.16% (fs)               -0.66% (fs)
+sky130_fd_sc_hd__mux2_1    -30.67% (sf)              -0.15% (tt)
+sg13g2_inv_1               +0.34% (sf)               +0.34% (sf)
+sg13g2_buf_1               +0.09% (sf)               +0.18% (fs)
+sg13g2_nor2_1              -0.69% (fs)               +0.28% (sf)
+sg13g2_xor2_1              -2.95% (tt)               -0.57% (tt)
+=========================  ========================  ========================
+
+The 460 delay and slew tables of the committed sample libraries are the same to the last printed
+digit at b2fdbd2, d3b53b4 and 69b3957, with the same indices; only power moved.
+
 Full run with mux2_1 and xor2_1, 33e5d905065c
 ---------------------------------------------
 

@@ -186,7 +186,7 @@ def second_cell(corner, cell, netlist, group, header, folder):
             sources = [_ramp_source(pin, rising, vdd, slew, start, swing), *_side_sources(cell, side, vdd)]
             # the window ends SETTLE_POWER of the way in from the supply power's greatest distance from the static
             # power of the new state, from an operating point at the ramp's end level, or at the nominal end
-            for attempt in range(4):
+            for _ in range(4):
                 control = ["op", f"let pafter = {_supply_expression(corner, cell)}", 'set pafter = "$&pafter"',
                            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                            f"let supply = {_supply_expression(corner, cell)}",
