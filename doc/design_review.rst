@@ -704,6 +704,8 @@ The choices made while building them are the F rows.  They change no bound of th
        energy unless its supply had settled too; the kit's own points run to the settling, and
        every point that the grid takes in from the checks is run once more for its energy, so every
        written energy comes from a settled run.  The timing figures are those of the first run.
+       On six cores the timing tasks fell from 78 min 50 s to 68 min 57 s of CPU; CI on two cores
+       at 69b3957 still took 62 min 36 s, and ``clinc:cost:ci`` stays open.
      - ``tests/test_timing.py``: ``test_a_point_without_energy_ends_once_the_output_settles``,
        ``test_every_energy_of_a_refined_grid_comes_from_a_run_with_energy``; the second simulations
        and ``signoff``'s ``arcs`` energies in CI.
