@@ -5,7 +5,7 @@ from string import Template
 
 from .. import cells, corners, netlists
 from ..engine import DECKS, SimulationFailed, batch, options
-from ..testbench import LEAKAGE_GMIN, source
+from ..testbench import LEAKAGE_GMIN, powered, source
 from ..timing import ENERGY_WINDOW, SETTLE_MARGIN, SETTLE_POWER
 from .rows import Row, replace_rows
 
@@ -53,8 +53,7 @@ def run(corner, folder, name, deck):
 def _deck(corner, cell, netlist, what, sources, output, load_value, control, gmin=None):
     supplies = [f"{source(port)} {port.lower()} 0 {corner.vdd if level == 'vdd' else 0}"
                 for port, level in cell.supplies.items()]
-    meter = [f"fq{port.lower()} 0 qsupply {source(port)} {-corner.vdd:g}"
-             for port, level in cell.supplies.items() if level == "vdd"]
+    meter = [f"fq{port.lower()} 0 qsupply {source(port)} {-corner.vdd:g}" for port in powered(cell)]
     return Template((DECKS / "second.sp").read_text()).substitute(
         cell=cell.name, corner=corner.name, what=what, models="\n".join(corner.model_lines), temp=f"{corner.temp:g}",
         netlist=netlist, ports=" ".join(port.lower() for port in cell.ports), supplies="\n".join(supplies),
@@ -80,8 +79,7 @@ def _side_sources(cell, state, vdd):
 
 
 def _supply_expression(corner, cell):
-    powered = [f"i({source(port)})" for port, level in cell.supplies.items() if level == "vdd"]
-    return f"-{corner.vdd:g}*({'+'.join(powered)})"
+    return f"-{corner.vdd:g}*({'+'.join(f'i({source(port)})' for port in powered(cell))})"
 
 
 def library_values(path):
