@@ -3,6 +3,7 @@ import heapq
 import itertools
 import json
 import logging
+import math
 import multiprocessing
 import multiprocessing.connection
 import os
@@ -99,11 +100,48 @@ def alter_command(name, value):
     return f"alter {name} = {value:.9g}"
 
 
+# a step that ends this many units in the last place short of the final time ends a transient (ngspice ends
+# within 100 of them)
+LAST_STEP_ULPS = 20
+
+
+class StepBound:
+    """The step bound of the transient that runs now, read by ngspice at every time point through the GetSyncData
+    callback of its shared library: the fine bound inside a window of time, and the last step stopped short of the
+    final time.
+
+    With a GetSyncData callback set, ngspice moves a step that would pass the final time to 1.1 of its least step
+    short of it, where the next step is below the least step and the run fails; the last step is therefore cut to
+    LAST_STEP_ULPS short of the final time, which ngspice takes as the end."""
+
+    def __init__(self):
+        self.window = None
+
+    def set(self, begin, end, fine, final):
+        if not all(math.isfinite(value) for value in (begin, end, fine, final)) or fine <= 0 or final <= 0:
+            raise SimulationFailed(f"step window {begin!r} to {end!r} at {fine!r} up to {final!r} is not a number")
+        self.window = (begin, end, fine, final)
+
+    def clear(self):
+        self.window = None
+
+    def __call__(self, now, delta, old, redo, ident, location, user):
+        if self.window is None:
+            return 0
+        begin, end, fine, final = self.window
+        if begin <= now < end and delta[0] > fine:
+            delta[0] = fine
+        last = final - now - LAST_STEP_ULPS * math.ulp(final)
+        if 0 < last < delta[0]:
+            delta[0] = last
+        return 0
+
+
 class Session:
     """One libngspice instance, holding one deck at a time."""
 
     def __init__(self, corner, folder):
-        from InSpice.Spice.NgSpice.Shared import NgSpiceShared
+        from InSpice.Spice.NgSpice.Shared import NgSpiceShared, ffi
 
         logging.getLogger("InSpice").setLevel(logging.CRITICAL)
         self.corner = corner
@@ -111,6 +149,13 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         os.chdir(self.folder)
         self.ngspice = NgSpiceShared.new_instance()
+        # InSpice leaves GetSyncData unset; ngspice keeps it for the process once set, so every session sets its own
+        self.bound = StepBound()
+        self._sync = ffi.callback("int (double, double *, double, int, int, int, void *)", self.bound)
+        shared = self.ngspice
+        if shared._ngspice_shared.ngSpice_Init_Sync(shared._get_vsrc_data_c, shared._get_isrc_data_c, self._sync,
+                                                    shared._ngspice_id, shared._self_c):
+            raise SimulationFailed("ngSpice_Init_Sync refused the step callback")
         self.runs = 0
         self.load_seconds = 0.0
         self.run_seconds = 0.0
@@ -177,14 +222,26 @@ class Session:
             self.command("destroy all")
             self.run_seconds += time.perf_counter() - start
 
-    def tran(self, step, stop, names, start=0.0):
-        """Transient with the step bounded; a failed run is tried again at half the step."""
+    def tran(self, step, stop, names, start=0.0, window=None):
+        """Transient with the step bounded; a failed run is tried again at half the step.
+
+        With window = (begin, end, outside), the step is bounded by step from begin to end and by outside
+        elsewhere; without it, by step throughout."""
         names = ["time", *[n for n in names if n != "time"]]
+        final = float(f"{stop:.9g}")
         for attempt in (step, step / 2):
+            if window is None:
+                begin, end, outside = 0.0, final, attempt
+            else:
+                begin, end, outside = window[0], window[1], window[2] * attempt / step
+            self.bound.set(begin, end, attempt, final)
             try:
-                return self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {attempt:.6g}", names, stop)
+                return self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {max(outside, attempt):.6g}",
+                                      names, stop)
             except SimulationFailed as error:
                 failure = error
+            finally:
+                self.bound.clear()
         raise failure
 
     def op(self, names):

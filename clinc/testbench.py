@@ -104,10 +104,10 @@ class Bench:
         for pin, value in values.items():
             self.hold(pin, value)
 
-    def transient(self, stop, step):
+    def transient(self, stop, step, window=None):
         names = [f"v({pin.lower()})" for pin in [*self.cell.inputs, *self.cell.outputs]] + ["v(qsupply)"]
         names += [f"i({source(name)})" for name in [*self.cell.supplies, *self.cell.inputs]]
-        raw = self.session.tran(step, stop, names)
+        raw = self.session.tran(step, stop, names, window=window)
         return {key.removeprefix("v(").removeprefix("i(").rstrip(")") if key != "time" else key: value
                 for key, value in raw.items()} | {"_raw": raw}
 

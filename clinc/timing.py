@@ -18,6 +18,14 @@ SETTLE_POWER = 1e-3
 SETTLE_MARGIN = 0.5
 STEPS = 20
 EXTENSIONS = 5
+# the fine step bound holds in a window from BEFORE output transitions ahead of the input's middle to AFTER past the
+# output's expected middle; outside it the bound is COARSE times the fine one and ngspice's truncation error control
+# sets the step.  A run whose output moved by WINDOW_LEVEL of the supply from its rest before the window, or was still
+# that far from its final level after it, is run again with the fine bound throughout
+COARSE = 20
+BEFORE = 4
+AFTER = 4
+WINDOW_LEVEL = 0.02
 
 
 @dataclass
@@ -63,6 +71,22 @@ def settled_end(time, power, static, nominal, margin):
     return end, bool(time[-1] - end >= margin)
 
 
+def inside_window(time, out, rest, final, level, window):
+    """Whether the output stayed within level of its rest before the window and of its final level from the
+    window's end on, so that the whole of its edge ran at the fine step bound."""
+    time, out = np.asarray(time, float), np.asarray(out, float)
+    if time.ndim != 1 or time.shape != out.shape or time.size < 2:
+        raise MeasureError("the step window needs two equal vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(out))):
+        raise MeasureError("the step window needs finite waves")
+    begin, end = float(window[0]), float(window[1])
+    if not (math.isfinite(begin) and math.isfinite(end) and begin < end and level > 0):
+        raise MeasureError(f"step window {begin!r} to {end!r} at level {level!r} is not a window")
+    early = np.abs(out[time < begin] - rest) > level
+    late = np.abs(out[time >= end] - final) > level
+    return not (early.any() or late.any())
+
+
 class Edge:
     """One input edge of one arc, measured point by point on a bench."""
 
@@ -78,6 +102,8 @@ class Edge:
         self.late = {}
         self.transitions = {}
         self.static = None
+        # runs repeated with the fine step bound throughout, because the output moved outside the window
+        self.whole = 0
 
     @staticmethod
     def _nearest(known, load):
@@ -96,8 +122,12 @@ class Edge:
         near = self._near(self.lags, slew, load)
         return 1.25 * self.lags[near] * max(1.0, (load + 2e-15) / (near[1] + 2e-15))
 
-    def waveform(self, slew, load, stop=None, energy=True):
-        """One transient; returns the waves and the time at which the input edge starts."""
+    def waveform(self, slew, load, stop=None, energy=True, whole=False):
+        """One transient; returns the waves, the time at which the input edge starts, the input's full ramp, the
+        run's end and whether the fine step bound held throughout.
+
+        Once a point has been run, the fine step bound holds only in a window around the output's expected
+        edge (unless whole); a run whose output moved outside it is run again with the fine bound throughout."""
         full = slew / (self.thresholds.slew_high - self.thresholds.slew_low)
         output_edge = self._estimate(load)
         step = max(output_edge / STEPS, 0.05e-12)
@@ -112,7 +142,20 @@ class Edge:
         self.bench.drive(self.pin, ramp(rest, target, slew, start, self.thresholds.slew_low, self.thresholds.slew_high,
                                         STEPS))
         self.bench.set_load(self.output, load)
-        return self.bench.transient(stop, step), start, full, stop
+        window = None
+        if self.lags and not whole:
+            edge = max(output_edge, self._transition(slew, load))
+            middle = start + full / 2
+            window = (middle - BEFORE * edge, middle + self._lag(slew, load) + AFTER * edge, COARSE * step)
+        wave = self.bench.transient(stop, step, window)
+        if window is not None:
+            final = self.vdd if self.output_rising else 0.0
+            if not inside_window(wave["time"], wave[self.output.lower()], self.vdd - final, final,
+                                 WINDOW_LEVEL * self.vdd, window):
+                self.whole += 1
+                wave = self.bench.transient(stop, step)
+                window = None
+        return wave, start, full, stop, window is None
 
     @staticmethod
     def _near(known, slew, load):
@@ -142,9 +185,10 @@ class Edge:
         only checks the grid's interpolation needs no energy."""
         if self.static is None:
             self.static = self.bench.static_power({**self.side, self.pin: self.rising})
-        stop = None
+        stop, whole = None, False
         for _ in range(EXTENSIONS):
-            wave, start, full, stop = self.waveform(slew, load, stop, energy)
+            # a point whose output once moved outside the step window keeps the fine bound in its longer runs
+            wave, start, full, stop, whole = self.waveform(slew, load, stop, energy, whole)
             out = wave[self.output.lower()]
             final = self.vdd if self.output_rising else 0.0
             settled = abs(out[-1] - final) <= SETTLE * self.vdd
@@ -272,7 +316,8 @@ def characterise_arc(bench, cell, pin, output, sense, sides, indices, thresholds
             return [], [], runs + grid.runs * len(edges) + again
         runs += grid.runs * len(edges) + again
         print(f"{pin}-{output}/{name}: {len(grid.index_1)} x {len(grid.index_2)} points in {len(edges)} side "
-              f"states, {grid.runs * len(edges)} runs and {again} again for the energy", flush=True)
+              f"states, {grid.runs * len(edges)} runs and {again} again for the energy; "
+              f"{sum(edge.whole for edge in edges)} runs repeated with the fine step throughout", flush=True)
         for k, (entry, power) in enumerate(zip(entries, powers)):
             entry[f"cell_{name}"] = _table(grid, f"delay{k}")
             entry[f"{name}_transition"] = _table(grid, f"transition{k}")

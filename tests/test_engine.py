@@ -262,3 +262,64 @@ def test_stepped_op_of_a_missing_vector_fails(tmp_path):
 def test_stepped_op_of_a_deck_without_an_end_fails(tmp_path):
     with pytest.raises(SimulationFailed, match="does not close with .end"):
         stepped_op(TestCorner(), tmp_path, "diode", DIODE_DECK.replace(".end\n", ""), [], ["v(out)"])
+
+
+# the step window
+
+def test_a_step_window_bounds_the_step_inside_it_only(tmp_path, monkeypatch):
+    import numpy as np
+
+    monkeypatch.chdir(tmp_path)
+    session = Session(TestCorner(), tmp_path / "session")
+    session.load(RC_DECK)
+    vectors = session.tran(10e-9, 5e-6, ["v(out)"], window=(1e-6, 2e-6, 500e-9))
+    time = vectors["time"]
+    steps, starts = np.diff(time), time[:-1]
+    inside = (starts >= 1e-6) & (starts < 2e-6)
+    assert steps[inside].max() <= 10e-9 * (1 + 1e-9)
+    assert steps[starts >= 2e-6].max() > 50e-9 and steps.max() <= 500e-9 * (1 + 1e-9)
+    assert time[-1] == pytest.approx(5e-6, rel=1e-12)
+    # the same run with the fine bound throughout keeps it everywhere
+    whole = np.diff(session.tran(10e-9, 5e-6, ["v(out)"])["time"])
+    assert whole.max() <= 10e-9 * (1 + 1e-9) and whole.size > steps.size
+
+
+@pytest.mark.parametrize("stop", [1.234567891e-6, 3.3e-6, 5e-6, 7.77777777e-6])
+def test_a_run_under_the_step_callback_ends_at_its_final_time(tmp_path, monkeypatch, stop):
+    monkeypatch.chdir(tmp_path)
+    session = Session(TestCorner(), tmp_path / "session")
+    session.load(RC_DECK)
+    for window in (None, (0.2e-6, 0.4e-6, 100e-9)):
+        time = session.tran(10e-9, stop, ["v(out)"], window=window)["time"]
+        assert time[-1] == pytest.approx(stop, rel=1e-12)
+
+
+def test_the_step_bound_caps_inside_its_window_and_stops_the_last_step_short():
+    from clinc.engine import LAST_STEP_ULPS, StepBound
+
+    bound = StepBound()
+    delta = [5e-12]
+    assert bound(1e-10, delta, 0.0, 0, 0, 0, None) == 0 and delta == [5e-12]
+    bound.set(1e-10, 2e-10, 1e-12, 1e-9)
+    for now, expected in ((1e-10, 1e-12), (1.5e-10, 1e-12), (2e-10, 5e-12), (0.5e-10, 5e-12)):
+        delta = [5e-12]
+        bound(now, delta, 0.0, 0, 0, 0, None)
+        assert delta == [expected]
+    delta = [5e-12]
+    bound(1e-9 - 3e-12, delta, 0.0, 0, 0, 0, None)
+    assert delta[0] == 1e-9 - (1e-9 - 3e-12) - LAST_STEP_ULPS * math.ulp(1e-9)
+    assert 1e-9 - 3e-12 + delta[0] < 1e-9
+    bound.clear()
+    delta = [5e-12]
+    bound(1e-9 - 3e-12, delta, 0.0, 0, 0, 0, None)
+    assert delta == [5e-12]
+
+
+@pytest.mark.parametrize("begin, end, fine, final", [
+    (float("nan"), 2e-10, 1e-12, 1e-9), (1e-10, float("inf"), 1e-12, 1e-9), (1e-10, 2e-10, 0.0, 1e-9),
+    (1e-10, 2e-10, 1e-12, -1e-9)])
+def test_a_garbled_step_window_fails(begin, end, fine, final):
+    from clinc.engine import StepBound
+
+    with pytest.raises(SimulationFailed, match="step window"):
+        StepBound().set(begin, end, fine, final)

@@ -29,6 +29,7 @@ class PlaneEdge:
     def __init__(self, bench, pin, output, side, rising, positive, thresholds):
         self.key = (tuple(sorted(side.items())), rising)
         self.positive = positive
+        self.whole = 0
 
     def measure(self, slew, load, energy=True):
         if SLOPES.get("fail") == self.key:
@@ -125,7 +126,7 @@ class LateBench:
     vdd = 1.8
 
     def __init__(self, lag, tau=20e-12):
-        self.lag, self.tau, self.runs = lag, tau, []
+        self.lag, self.tau, self.runs, self.windows = lag, tau, [], []
 
     def state(self, values):
         pass
@@ -136,10 +137,11 @@ class LateBench:
     def set_load(self, output, farads):
         pass
 
-    def transient(self, stop, step):
+    def transient(self, stop, step, window=None):
         import numpy as np
 
         self.runs.append(stop)
+        self.windows.append(window)
         time = np.arange(0.0, stop + step / 2, step)
         source = np.interp(time, self.points[0::2], self.points[1::2])
         middle = time[np.argmax(source <= self.vdd / 2)]
@@ -250,8 +252,8 @@ class TailBench(LateBench):
     """LateBench whose supply draws 2 uW that decays with 300 ps from the output's switching, like the inner
     node of mux2_1 at sf that settles long after its output; the energy beyond static is 2 uW times 300 ps."""
 
-    def transient(self, stop, step):
-        wave = super().transient(stop, step)
+    def transient(self, stop, step, window=None):
+        wave = super().transient(stop, step, window)
         self.switch = wave["time"][wave["x"] < self.vdd][0] - step
         return wave
 
@@ -323,7 +325,7 @@ class BentEdge:
     calls = []
 
     def __init__(self, bench, pin, output, side, rising, positive, thresholds):
-        pass
+        self.whole = 0
 
     def measure(self, slew, load, energy=True):
         BentEdge.calls.append((slew, load, energy))
@@ -348,3 +350,72 @@ def test_every_energy_of_a_refined_grid_comes_from_a_run_with_energy(monkeypatch
     kit = {(slew, load) for slew in INDICES["cell_rise"][0] for load in INDICES["cell_rise"][1]}
     checks = {(slew, load) for slew, load, energy in BentEdge.calls if not energy}
     assert kit.isdisjoint(checks) and grid - kit <= checks
+
+
+# the step window
+
+def _edge_wave(begin, end, level=0.02, vdd=1.8):
+    """A falling output at rest until begin and at its final level from end on, sampled every picosecond."""
+    import numpy as np
+
+    time = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
+    out = np.interp(time, [begin, end], [vdd, 0.0])
+    return time, out
+
+
+@pytest.mark.parametrize("leave, inside", [(0.5e-9 - 0.5e-12, True), (0.5e-9 - 1.5e-12, False)])
+def test_an_output_that_leaves_its_rest_before_the_window_is_outside(leave, inside):
+    import numpy as np
+
+    time, out = _edge_wave(0.6e-9, 0.8e-9)
+    # the output steps away from its rest by just under and just over the level before the window opens
+    out = np.where((time >= leave) & (time < 0.6e-9), 1.8 - 0.02 * 1.8 * (1.0001 if not inside else 0.9999), out)
+    assert timing.inside_window(time, out, 1.8, 0.0, 0.02 * 1.8, (0.5e-9, 1e-9, 1e-11)) is inside
+
+
+@pytest.mark.parametrize("settles, inside", [(1.0e-9 - 1e-12, True), (1.0e-9 + 1e-12, False)])
+def test_an_output_still_away_after_the_window_is_outside(settles, inside):
+    import numpy as np
+
+    time = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
+    # the output falls through the window and reaches the level of its final value just before or just after
+    # the window closes
+    out = np.interp(time, [0.6e-9, settles], [1.8, 0.02 * 1.8 * 0.999])
+    out = np.where(time > settles, 0.0, out)
+    assert timing.inside_window(time, out, 1.8, 0.0, 0.02 * 1.8, (0.5e-9, 1e-9, 1e-11)) is inside
+
+
+@pytest.mark.parametrize("time, out, window, level", [
+    ([0.0, 1e-9], [1.8], (0.2e-9, 0.8e-9, 1e-11), 0.036),
+    ([0.0], [1.8], (0.2e-9, 0.8e-9, 1e-11), 0.036),
+    ([0.0, 1e-9], [1.8, float("nan")], (0.2e-9, 0.8e-9, 1e-11), 0.036),
+    ([0.0, 1e-9], [1.8, 0.0], (0.8e-9, 0.2e-9, 1e-11), 0.036),
+    ([0.0, 1e-9], [1.8, 0.0], (float("nan"), 0.8e-9, 1e-11), 0.036),
+    ([0.0, 1e-9], [1.8, 0.0], (0.2e-9, 0.8e-9, 1e-11), 0.0),
+])
+def test_a_garbled_step_window_fails(time, out, window, level):
+    with pytest.raises(MeasureError):
+        timing.inside_window(time, out, 1.8, 0.0, level, window)
+
+
+def test_the_first_point_runs_fine_throughout_and_the_next_in_a_window():
+    bench = LateBench(100e-12)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    edge.measure(1e-11, 5e-16, energy=False)
+    edge.measure(2e-11, 5e-16, energy=False)
+    assert bench.windows[0] is None
+    begin, end, outside = bench.windows[-1]
+    middle = max(4 * 20e-12 / timing.STEPS, 5e-12) + 2e-11 / 0.6 / 2
+    assert begin < middle < middle + 100e-12 < end and edge.whole == 0
+
+
+def test_an_output_outside_the_window_is_run_again_with_the_fine_step_throughout():
+    bench = LateBench(100e-12)
+    edge = timing.Edge(bench, "A0", "X", {"A1": 0, "S": 0}, False, True, Thresholds())
+    edge.measure(1e-11, 5e-16, energy=False)
+    # the next point switches eight times later than the first foretells
+    first = len(bench.windows)
+    bench.lag *= 8
+    found = edge.measure(1e-11, 1e-15, energy=False)
+    assert bench.windows[first] is not None and bench.windows[first + 1] is None and edge.whole == 1
+    assert found["delay"] == pytest.approx(800e-12 + 20e-12 * math.log(2), rel=0.01)
