@@ -112,36 +112,61 @@ class StepBound:
 
     With a GetSyncData callback set, ngspice moves a step that would pass the final time to 1.1 of its least step
     short of it, where the next step is below the least step and the run fails; the last step is therefore cut to
-    LAST_STEP_ULPS short of the final time, which ngspice takes as the end."""
+    LAST_STEP_ULPS short of the final time, which ngspice takes as the end.  A step that starts ahead of the window
+    ends at its opening at the latest."""
 
     def __init__(self):
         self.window = None
+        self.error = None
 
     def set(self, begin, end, fine, final):
         if not all(math.isfinite(value) for value in (begin, end, fine, final)) or fine <= 0 or final <= 0:
             raise SimulationFailed(f"step window {begin!r} to {end!r} at {fine!r} up to {final!r} is not a number")
         self.window = (begin, end, fine, final)
+        self.error = None
 
     def clear(self):
         self.window = None
 
     def __call__(self, now, delta, old, redo, ident, location, user):
-        if self.window is None:
-            return 0
-        begin, end, fine, final = self.window
-        if begin <= now < end and delta[0] > fine:
-            delta[0] = fine
-        last = final - now - LAST_STEP_ULPS * math.ulp(final)
-        if 0 < last < delta[0]:
-            delta[0] = last
+        # an exception cannot pass back through ngspice, so it is kept for the run to fail on
+        try:
+            if self.window is None:
+                return 0
+            begin, end, fine, final = self.window
+            if now < begin:
+                delta[0] = min(delta[0], max(begin - now, fine))
+            elif now < end:
+                delta[0] = min(delta[0], fine)
+            last = final - now - LAST_STEP_ULPS * math.ulp(final)
+            if 0 < last < delta[0]:
+                delta[0] = last
+        except Exception as error:
+            self.error = error
         return 0
+
+
+# one callback for the process, because ngspice keeps the last one that was set for every later run
+BOUND = StepBound()
+_CALLBACK = []
+
+
+def _register(shared):
+    from InSpice.Spice.NgSpice.Shared import ffi
+
+    if not _CALLBACK:
+        _CALLBACK.append(ffi.callback("int (double, double *, double, int, int, int, void *)", BOUND))
+    # InSpice leaves GetSyncData unset; its own source callbacks and user data are passed on unchanged
+    if shared._ngspice_shared.ngSpice_Init_Sync(shared._get_vsrc_data_c, shared._get_isrc_data_c, _CALLBACK[0],
+                                                shared._ngspice_id, shared._self_c):
+        raise SimulationFailed("ngSpice_Init_Sync refused the step callback")
 
 
 class Session:
     """One libngspice instance, holding one deck at a time."""
 
     def __init__(self, corner, folder):
-        from InSpice.Spice.NgSpice.Shared import NgSpiceShared, ffi
+        from InSpice.Spice.NgSpice.Shared import NgSpiceShared
 
         logging.getLogger("InSpice").setLevel(logging.CRITICAL)
         self.corner = corner
@@ -149,13 +174,7 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         os.chdir(self.folder)
         self.ngspice = NgSpiceShared.new_instance()
-        # InSpice leaves GetSyncData unset; ngspice keeps it for the process once set, so every session sets its own
-        self.bound = StepBound()
-        self._sync = ffi.callback("int (double, double *, double, int, int, int, void *)", self.bound)
-        shared = self.ngspice
-        if shared._ngspice_shared.ngSpice_Init_Sync(shared._get_vsrc_data_c, shared._get_isrc_data_c, self._sync,
-                                                    shared._ngspice_id, shared._self_c):
-            raise SimulationFailed("ngSpice_Init_Sync refused the step callback")
+        _register(self.ngspice)
         self.runs = 0
         self.load_seconds = 0.0
         self.run_seconds = 0.0
@@ -234,14 +253,18 @@ class Session:
                 begin, end, outside = 0.0, final, attempt
             else:
                 begin, end, outside = window[0], window[1], window[2] * attempt / step
-            self.bound.set(begin, end, attempt, final)
+            BOUND.set(begin, end, attempt, final)
             try:
-                return self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {max(outside, attempt):.6g}",
-                                      names, stop)
+                found = self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {max(outside, attempt):.6g}",
+                                       names, stop)
             except SimulationFailed as error:
-                failure = error
+                failure, found = error, None
             finally:
-                self.bound.clear()
+                BOUND.clear()
+            if BOUND.error is not None:
+                raise SimulationFailed(f"the step callback failed: {BOUND.error!r}")
+            if found is not None:
+                return found
         raise failure
 
     def op(self, names):

@@ -18,10 +18,12 @@ SETTLE_POWER = 1e-3
 SETTLE_MARGIN = 0.5
 STEPS = 20
 EXTENSIONS = 5
-# the fine step bound holds in a window from BEFORE output transitions ahead of the input's middle to AFTER past the
-# output's expected middle; outside it the bound is COARSE times the fine one and ngspice's truncation error control
-# sets the step.  A run whose output moved by WINDOW_LEVEL of the supply from its rest before the window, or was still
-# that far from its final level after it, is run again with the fine bound throughout
+# the fine step bound holds in a window from the supply's expected first draw (and at least BEFORE output transitions)
+# ahead of the input's middle to AFTER output transitions past the output's expected middle; outside it the bound is
+# COARSE times the fine one and ngspice's truncation error control sets the step.  A run whose output moved by
+# WINDOW_LEVEL of the supply from its rest, or whose supply power moved by WINDOW_LEVEL of its greatest distance from
+# its first value, before the window, or whose output was still that far from its final level after it, is run again
+# with the fine bound throughout
 COARSE = 20
 BEFORE = 4
 AFTER = 4
@@ -71,20 +73,40 @@ def settled_end(time, power, static, nominal, margin):
     return end, bool(time[-1] - end >= margin)
 
 
-def inside_window(time, out, rest, final, level, window):
-    """Whether the output stayed within level of its rest before the window and of its final level from the
-    window's end on, so that the whole of its edge ran at the fine step bound."""
-    time, out = np.asarray(time, float), np.asarray(out, float)
-    if time.ndim != 1 or time.shape != out.shape or time.size < 2:
+def _activity(time, power):
+    time, power = np.asarray(time, float), np.asarray(power, float)
+    if time.ndim != 1 or time.shape != power.shape or time.size < 2:
         raise MeasureError("the step window needs two equal vectors of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(out))):
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(power))):
         raise MeasureError("the step window needs finite waves")
+    distance = np.abs(power - power[0])
+    return time, distance, distance.max()
+
+
+def activity_start(time, power, share):
+    """First time at which the supply power is further from its first value than share of its greatest distance
+    from it; the run's end where it never is."""
+    time, distance, peak = _activity(time, power)
+    away = np.nonzero(distance > share * peak)[0]
+    return float(time[away[0]]) if away.size and peak > 0 else float(time[-1])
+
+
+def inside_window(time, out, power, rest, final, level, share, window):
+    """Whether the output stayed within level of its rest before the window and of its final level from the
+    window's end on, and the supply power within share of its greatest distance from its first value before the
+    window, so that the output's edge and the switching of the nodes ahead of it ran at the fine step bound."""
+    time, distance, peak = _activity(time, power)
+    out = np.asarray(out, float)
+    if out.shape != time.shape or not np.all(np.isfinite(out)):
+        raise MeasureError("the step window needs an output wave as long as the run")
     begin, end = float(window[0]), float(window[1])
-    if not (math.isfinite(begin) and math.isfinite(end) and begin < end and level > 0):
-        raise MeasureError(f"step window {begin!r} to {end!r} at level {level!r} is not a window")
-    early = np.abs(out[time < begin] - rest) > level
+    if not (math.isfinite(begin) and math.isfinite(end) and begin < end and level > 0 and 0 < share < 1):
+        raise MeasureError(f"step window {begin!r} to {end!r} at level {level!r} and share {share!r} is not a window")
+    early = time < begin
+    moved = np.abs(out[early] - rest) > level
+    drawn = distance[early] > share * peak
     late = np.abs(out[time >= end] - final) > level
-    return not (early.any() or late.any())
+    return not (moved.any() or drawn.any() or late.any())
 
 
 class Edge:
@@ -102,7 +124,9 @@ class Edge:
         self.late = {}
         self.transitions = {}
         self.static = None
-        # runs repeated with the fine step bound throughout, because the output moved outside the window
+        # how long before the input's middle the supply began to draw
+        self.leads = {}
+        # runs repeated with the fine step bound throughout, because the output or the supply moved outside the window
         self.whole = 0
 
     @staticmethod
@@ -121,6 +145,12 @@ class Edge:
             return 0.0
         near = self._near(self.lags, slew, load)
         return 1.25 * self.lags[near] * max(1.0, (load + 2e-15) / (near[1] + 2e-15))
+
+    def _lead(self, slew, load):
+        """How long before the input's middle the supply begins to draw, from the nearest point run so far, with a
+        quarter in hand and grown with the slew where it is greater."""
+        near = self._near(self.leads, slew, load)
+        return 1.25 * self.leads[near] * max(1.0, slew / near[0])
 
     def waveform(self, slew, load, stop=None, energy=True, whole=False):
         """One transient; returns the waves, the time at which the input edge starts, the input's full ramp, the
@@ -143,18 +173,21 @@ class Edge:
                                         STEPS))
         self.bench.set_load(self.output, load)
         window = None
-        if self.lags and not whole:
+        middle = start + full / 2
+        if self.leads and not whole:
             edge = max(output_edge, self._transition(slew, load))
-            middle = start + full / 2
-            window = (middle - BEFORE * edge, middle + self._lag(slew, load) + AFTER * edge, COARSE * step)
+            window = (middle - max(BEFORE * edge, self._lead(slew, load)),
+                      middle + max(self._lag(slew, load), 0.0) + AFTER * edge, COARSE * step)
         wave = self.bench.transient(stop, step, window)
-        if window is not None:
-            final = self.vdd if self.output_rising else 0.0
-            if not inside_window(wave["time"], wave[self.output.lower()], self.vdd - final, final,
-                                 WINDOW_LEVEL * self.vdd, window):
-                self.whole += 1
-                wave = self.bench.transient(stop, step)
-                window = None
+        final = self.vdd if self.output_rising else 0.0
+        if window is not None and not inside_window(wave["time"], wave[self.output.lower()],
+                                                    self.bench.supply_power(wave), self.vdd - final, final,
+                                                    WINDOW_LEVEL * self.vdd, WINDOW_LEVEL, window):
+            self.whole += 1
+            wave = self.bench.transient(stop, step)
+            window = None
+        self.leads[(slew, load)] = max(middle - activity_start(wave["time"], self.bench.supply_power(wave),
+                                                               WINDOW_LEVEL), 0.0)
         return wave, start, full, stop, window is None
 
     @staticmethod
@@ -341,7 +374,7 @@ def capacitance(bench, cell, pin, side, slew, load, thresholds):
         bench.drive(pin, ramp(rest, target, slew, start, thresholds.slew_low, thresholds.slew_high))
         bench.set_load(output, load)
         wave = bench.transient(stop, max(full / 20, 0.2e-12))
-        charge = bench.input_charge(wave, pin, 0.0, stop)
+        charge = bench.input_charge(wave, pin, 0.0, wave["time"][-1])
         found["rise_capacitance" if rising else "fall_capacitance"] = abs(charge) / bench.vdd
     found["capacitance"] = (found["rise_capacitance"] + found["fall_capacitance"]) / 2
     return found

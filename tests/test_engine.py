@@ -309,6 +309,10 @@ def test_the_step_bound_caps_inside_its_window_and_stops_the_last_step_short():
     bound(1e-9 - 3e-12, delta, 0.0, 0, 0, 0, None)
     assert delta[0] == 1e-9 - (1e-9 - 3e-12) - LAST_STEP_ULPS * math.ulp(1e-9)
     assert 1e-9 - 3e-12 + delta[0] < 1e-9
+    # a coarse step that starts ahead of the window ends at its opening
+    delta = [5e-12]
+    bound(0.98e-10, delta, 0.0, 0, 0, 0, None)
+    assert delta[0] == pytest.approx(0.02e-10, rel=1e-9)
     bound.clear()
     delta = [5e-12]
     bound(1e-9 - 3e-12, delta, 0.0, 0, 0, 0, None)
@@ -323,3 +327,31 @@ def test_a_garbled_step_window_fails(begin, end, fine, final):
 
     with pytest.raises(SimulationFailed, match="step window"):
         StepBound().set(begin, end, fine, final)
+
+
+def test_a_failing_step_callback_fails_the_run(tmp_path, monkeypatch):
+    from clinc import engine
+
+    def broken(value):
+        raise ValueError("planted")
+
+    monkeypatch.chdir(tmp_path)
+    session = Session(TestCorner(), tmp_path / "session")
+    session.load(RC_DECK)
+    monkeypatch.setattr(engine.math, "ulp", broken)
+    with pytest.raises(SimulationFailed, match="step callback failed"):
+        session.tran(10e-9, 1e-6, ["v(out)"])
+
+
+def test_runs_of_many_ends_and_windows_all_end_at_their_final_time(tmp_path, monkeypatch):
+    import numpy as np
+
+    monkeypatch.chdir(tmp_path)
+    session = Session(TestCorner(), tmp_path / "session")
+    session.load(RC_DECK)
+    draw = np.random.default_rng(7)
+    for stop, begin, width, step in zip(10 ** draw.uniform(-7, -5, 200), draw.uniform(0, 1, 200),
+                                        draw.uniform(0.01, 1, 200), 10 ** draw.uniform(-3, -1.5, 200)):
+        window = (begin * stop, (begin + width) * stop, 20 * step * stop)
+        time = session.tran(step * stop, stop, ["v(out)"], window=window)["time"]
+        assert time[-1] == pytest.approx(stop, rel=1e-12)

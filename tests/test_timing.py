@@ -354,48 +354,89 @@ def test_every_energy_of_a_refined_grid_comes_from_a_run_with_energy(monkeypatch
 
 # the step window
 
-def _edge_wave(begin, end, level=0.02, vdd=1.8):
-    """A falling output at rest until begin and at its final level from end on, sampled every picosecond."""
+WINDOW = (0.5e-9, 1e-9, 1e-11)
+
+
+def _wave():
+    """A falling output at rest until 0.6 ns and at its final level from 0.8 ns, and a supply that draws 1 uW
+    from 0.55 ns to 0.85 ns, sampled every picosecond."""
     import numpy as np
 
     time = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
-    out = np.interp(time, [begin, end], [vdd, 0.0])
-    return time, out
+    out = np.interp(time, [0.6e-9, 0.8e-9], [1.8, 0.0])
+    power = 1e-9 + 1e-6 * ((time >= 0.55e-9) & (time < 0.85e-9))
+    return time, out, power
 
 
-@pytest.mark.parametrize("leave, inside", [(0.5e-9 - 0.5e-12, True), (0.5e-9 - 1.5e-12, False)])
-def test_an_output_that_leaves_its_rest_before_the_window_is_outside(leave, inside):
-    import numpy as np
+def test_a_run_inside_its_window_stands():
+    time, out, power = _wave()
+    assert timing.inside_window(time, out, power, 1.8, 0.0, 0.036, 0.02, WINDOW) is True
 
-    time, out = _edge_wave(0.6e-9, 0.8e-9)
+
+@pytest.mark.parametrize("away, inside", [(0.9999, True), (1.0001, False)])
+def test_an_output_that_leaves_its_rest_before_the_window_is_outside(away, inside):
+    time, out, power = _wave()
     # the output steps away from its rest by just under and just over the level before the window opens
-    out = np.where((time >= leave) & (time < 0.6e-9), 1.8 - 0.02 * 1.8 * (1.0001 if not inside else 0.9999), out)
-    assert timing.inside_window(time, out, 1.8, 0.0, 0.02 * 1.8, (0.5e-9, 1e-9, 1e-11)) is inside
+    out[(time >= 0.4e-9) & (time < 0.5e-9)] = 1.8 - 0.036 * away
+    assert timing.inside_window(time, out, power, 1.8, 0.0, 0.036, 0.02, WINDOW) is inside
 
 
-@pytest.mark.parametrize("settles, inside", [(1.0e-9 - 1e-12, True), (1.0e-9 + 1e-12, False)])
-def test_an_output_still_away_after_the_window_is_outside(settles, inside):
+@pytest.mark.parametrize("away, inside", [(0.9999, True), (1.0001, False)])
+def test_a_supply_that_draws_before_the_window_is_outside(away, inside):
+    time, out, power = _wave()
+    # the supply moves from its first value by just under and just over 2% of its greatest distance from it
+    power[(time >= 0.4e-9) & (time < 0.5e-9)] = 1e-9 + 0.02 * 1e-6 * away
+    assert timing.inside_window(time, out, power, 1.8, 0.0, 0.036, 0.02, WINDOW) is inside
+
+
+@pytest.mark.parametrize("away, inside", [(0.9999, True), (1.0001, False)])
+def test_an_output_still_away_after_the_window_is_outside(away, inside):
+    time, out, power = _wave()
+    out[(time >= 1e-9) & (time < 1.2e-9)] = 0.036 * away
+    assert timing.inside_window(time, out, power, 1.8, 0.0, 0.036, 0.02, WINDOW) is inside
+
+
+def test_the_supply_after_the_window_is_left_to_settle():
+    time, out, power = _wave()
+    power[time >= 1e-9] = 5e-7
+    assert timing.inside_window(time, out, power, 1.8, 0.0, 0.036, 0.02, WINDOW) is True
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_the_supply_s_first_draw_is_taken_against_its_greatest_distance_in_either_order(first, second):
     import numpy as np
 
     time = np.arange(0.0, 2e-9 + 0.5e-12, 1e-12)
-    # the output falls through the window and reaches the level of its final value just before or just after
-    # the window closes
-    out = np.interp(time, [0.6e-9, settles], [1.8, 0.02 * 1.8 * 0.999])
-    out = np.where(time > settles, 0.0, out)
-    assert timing.inside_window(time, out, 1.8, 0.0, 0.02 * 1.8, (0.5e-9, 1e-9, 1e-11)) is inside
+    # two draws in either order; the first time past 2% of the greater one is the first draw's start only where
+    # the first draw is past it
+    power = first * ((time >= 0.5e-9) & (time < 0.6e-9)) + second * ((time >= 1e-9) & (time < 1.1e-9))
+    assert timing.activity_start(time, power, 0.02) == pytest.approx(0.5e-9, abs=0.5e-12)
+    power = 0.01 * first * ((time >= 0.5e-9) & (time < 0.6e-9)) + second * ((time >= 1e-9) & (time < 1.1e-9))
+    start = 0.5e-9 if 0.01 * first > 0.02 * second else 1e-9
+    assert timing.activity_start(time, power, 0.02) == pytest.approx(start, abs=0.5e-12)
 
 
-@pytest.mark.parametrize("time, out, window, level", [
-    ([0.0, 1e-9], [1.8], (0.2e-9, 0.8e-9, 1e-11), 0.036),
-    ([0.0], [1.8], (0.2e-9, 0.8e-9, 1e-11), 0.036),
-    ([0.0, 1e-9], [1.8, float("nan")], (0.2e-9, 0.8e-9, 1e-11), 0.036),
-    ([0.0, 1e-9], [1.8, 0.0], (0.8e-9, 0.2e-9, 1e-11), 0.036),
-    ([0.0, 1e-9], [1.8, 0.0], (float("nan"), 0.8e-9, 1e-11), 0.036),
-    ([0.0, 1e-9], [1.8, 0.0], (0.2e-9, 0.8e-9, 1e-11), 0.0),
+def test_a_supply_that_never_draws_starts_at_the_run_s_end():
+    import numpy as np
+
+    time = np.arange(0.0, 1e-9, 1e-12)
+    assert timing.activity_start(time, np.full_like(time, 1e-9), 0.02) == time[-1]
+
+
+@pytest.mark.parametrize("time, out, power, window, level, share", [
+    ([0.0, 1e-9], [1.8], [0.0, 1e-6], (0.2e-9, 0.8e-9, 1e-11), 0.036, 0.02),
+    ([0.0, 1e-9], [1.8, 0.0], [0.0], (0.2e-9, 0.8e-9, 1e-11), 0.036, 0.02),
+    ([0.0], [1.8], [0.0], (0.2e-9, 0.8e-9, 1e-11), 0.036, 0.02),
+    ([0.0, 1e-9], [1.8, float("nan")], [0.0, 1e-6], (0.2e-9, 0.8e-9, 1e-11), 0.036, 0.02),
+    ([0.0, 1e-9], [1.8, 0.0], [0.0, float("inf")], (0.2e-9, 0.8e-9, 1e-11), 0.036, 0.02),
+    ([0.0, 1e-9], [1.8, 0.0], [0.0, 1e-6], (0.8e-9, 0.2e-9, 1e-11), 0.036, 0.02),
+    ([0.0, 1e-9], [1.8, 0.0], [0.0, 1e-6], (float("nan"), 0.8e-9, 1e-11), 0.036, 0.02),
+    ([0.0, 1e-9], [1.8, 0.0], [0.0, 1e-6], (0.2e-9, 0.8e-9, 1e-11), 0.0, 0.02),
+    ([0.0, 1e-9], [1.8, 0.0], [0.0, 1e-6], (0.2e-9, 0.8e-9, 1e-11), 0.036, 1.0),
 ])
-def test_a_garbled_step_window_fails(time, out, window, level):
+def test_a_garbled_step_window_fails(time, out, power, window, level, share):
     with pytest.raises(MeasureError):
-        timing.inside_window(time, out, 1.8, 0.0, level, window)
+        timing.inside_window(time, out, power, 1.8, 0.0, level, share, window)
 
 
 def test_the_first_point_runs_fine_throughout_and_the_next_in_a_window():
