@@ -39,9 +39,10 @@ report: $(INSTALLED)
 	$(PYTHON) -m clinc report --sample
 
 # date the install by a stamp file, because .venv/bin/python is a link that carries the date of the system interpreter
-$(INSTALLED): pyproject.toml
+$(INSTALLED): pyproject.toml clinc/step.c
 	test -x .venv/bin/pip || /usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check -e ".[cluster]"
+	cc -O2 -Wall -shared -fPIC -o .venv/lib/libclincstep.so clinc/step.c
 	touch $@
 
 # the two kits are signed off side by side, because their planted faults each rebuild a cell

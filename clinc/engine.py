@@ -105,59 +105,69 @@ def alter_command(name, value):
 LAST_STEP_ULPS = 20
 
 
+STEP_LIBRARY = Path(sys.prefix) / "lib" / "libclincstep.so"
+STEP_DECLARATIONS = """
+struct clinc_window { int active; double begin; double end; double fine; double final; double margin; };
+extern struct clinc_window clinc_window;
+int clinc_sync(double, double *, double, int, int, int, void *);
+"""
+
+
 class StepBound:
-    """The step bound of the transient that runs now, read by ngspice at every time point through the GetSyncData
-    callback of its shared library: the fine bound inside a window of time, and the last step stopped short of the
-    final time.
+    """The step bound of the transient that runs now, which ngspice reads at every time point through the
+    GetSyncData callback of its shared library (clinc/step.c, built into STEP_LIBRARY at install): the fine bound
+    inside a window of time, and the last step stopped LAST_STEP_ULPS short of the final time.  The callback is
+    in C because a Python one doubled the cost of a time point of a small deck."""
 
-    With a GetSyncData callback set, ngspice moves a step that would pass the final time to 1.1 of its least step
-    short of it, where the next step is below the least step and the run fails; the last step is therefore cut to
-    LAST_STEP_ULPS short of the final time, which ngspice takes as the end.  A step that starts ahead of the window
-    ends at its opening at the latest."""
+    def __init__(self, library=STEP_LIBRARY):
+        from cffi import FFI
 
-    def __init__(self):
-        self.window = None
-        self.error = None
+        self.ffi = FFI()
+        self.ffi.cdef(STEP_DECLARATIONS)
+        try:
+            self.library = self.ffi.dlopen(str(library))
+        except OSError as error:
+            raise SimulationFailed(f"the step callback library {library} is missing (make builds it): {error}") \
+                from None
+        self.window = self.library.clinc_window
+        self.window.active = 0
+
+    def address(self):
+        return int(self.ffi.cast("uintptr_t", self.ffi.addressof(self.library, "clinc_sync")))
 
     def set(self, begin, end, fine, final):
         if not all(math.isfinite(value) for value in (begin, end, fine, final)) or fine <= 0 or final <= 0:
             raise SimulationFailed(f"step window {begin!r} to {end!r} at {fine!r} up to {final!r} is not a number")
-        self.window = (begin, end, fine, final)
-        self.error = None
+        self.window.begin, self.window.end, self.window.fine, self.window.final = begin, end, fine, final
+        self.window.margin = LAST_STEP_ULPS * math.ulp(final)
+        self.window.active = 1
 
     def clear(self):
-        self.window = None
+        self.window.active = 0
 
-    def __call__(self, now, delta, old, redo, ident, location, user):
-        # an exception cannot pass back through ngspice, so it is kept for the run to fail on
-        try:
-            if self.window is None:
-                return 0
-            begin, end, fine, final = self.window
-            if now < begin:
-                delta[0] = min(delta[0], max(begin - now, fine))
-            elif now < end:
-                delta[0] = min(delta[0], fine)
-            last = final - now - LAST_STEP_ULPS * math.ulp(final)
-            if 0 < last < delta[0]:
-                delta[0] = last
-        except Exception as error:
-            self.error = error
-        return 0
+    def __call__(self, now, delta):
+        """The callback's bound on a step of delta from now, as ngspice would get it."""
+        cell = self.ffi.new("double *", delta)
+        self.library.clinc_sync(now, cell, 0.0, 0, 0, 0, self.ffi.NULL)
+        return cell[0]
 
 
 # one callback for the process, because ngspice keeps the last one that was set for every later run
-BOUND = StepBound()
-_CALLBACK = []
+_BOUND = []
+
+
+def step_bound():
+    if not _BOUND:
+        _BOUND.append(StepBound())
+    return _BOUND[0]
 
 
 def _register(shared):
     from InSpice.Spice.NgSpice.Shared import ffi
 
-    if not _CALLBACK:
-        _CALLBACK.append(ffi.callback("int (double, double *, double, int, int, int, void *)", BOUND))
+    callback = ffi.cast("GetSyncData *", step_bound().address())
     # InSpice leaves GetSyncData unset; its own source callbacks and user data are passed on unchanged
-    if shared._ngspice_shared.ngSpice_Init_Sync(shared._get_vsrc_data_c, shared._get_isrc_data_c, _CALLBACK[0],
+    if shared._ngspice_shared.ngSpice_Init_Sync(shared._get_vsrc_data_c, shared._get_isrc_data_c, callback,
                                                 shared._ngspice_id, shared._self_c):
         raise SimulationFailed("ngSpice_Init_Sync refused the step callback")
 
@@ -253,18 +263,15 @@ class Session:
                 begin, end, outside = 0.0, final, attempt
             else:
                 begin, end, outside = window[0], window[1], window[2] * attempt / step
-            BOUND.set(begin, end, attempt, final)
+            bound = step_bound()
+            bound.set(begin, end, attempt, final)
             try:
-                found = self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {max(outside, attempt):.6g}",
-                                       names, stop)
+                return self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {max(outside, attempt):.6g}",
+                                      names, stop)
             except SimulationFailed as error:
-                failure, found = error, None
+                failure = error
             finally:
-                BOUND.clear()
-            if BOUND.error is not None:
-                raise SimulationFailed(f"the step callback failed: {BOUND.error!r}")
-            if found is not None:
-                return found
+                bound.clear()
         raise failure
 
     def op(self, names):

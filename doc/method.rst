@@ -162,6 +162,22 @@ and 1 fF grew as the slew to the power 0.6 from 1.26 ns to 2.51 ns).  Where the 
 nearest point settled after its energy window's nominal end (below), the run goes on by 1.25 times
 as long again.
 
+The fine bound holds only in a window around the switching, once the edge has run its first point.
+The window opens ahead of the input's middle by the greater of four output transitions and 1.25 times
+the lead of the supply's first draw over the input's middle at the nearest point (grown with the slew
+where it is greater), and it closes four output transitions after the expected output crossing.  A
+supply draws first when its power moves from its first value by 2% of its greatest distance from it.
+Outside the window the bound is twenty times the fine one, and ngspice's truncation error control
+sets the step.  A run whose output moved by 2% of the supply from its rest, or whose supply drew,
+before the window opened, or whose output was still 2% of the supply from its final level after the
+window closed, is repeated with the fine bound throughout, and so are the longer runs of that point.
+The bound is applied through the GetSyncData callback of ngspice's shared library, which ngspice
+calls at every time point and which may lower the next step.  With that callback set, ngspice moves a
+step that would pass the final time to just short of it and then fails on a step below its least
+one, so the callback also ends the last step 20 units in the last place short of the final time,
+which ngspice takes as the end.  Runs that pass no window (noise, timed paths, capacitance) keep the
+fine bound throughout.
+
 A run is repeated, five runs at most, until the output has settled within 0.2% of the supply and
 the supply power has settled (Power, below).  Only the kit's own points of a grid are run to the
 supply's settling at once.  A point that only checks the interpolation (a midpoint or a centre)

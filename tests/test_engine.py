@@ -295,52 +295,40 @@ def test_a_run_under_the_step_callback_ends_at_its_final_time(tmp_path, monkeypa
 
 
 def test_the_step_bound_caps_inside_its_window_and_stops_the_last_step_short():
-    from clinc.engine import LAST_STEP_ULPS, StepBound
+    from clinc.engine import LAST_STEP_ULPS, step_bound
 
-    bound = StepBound()
-    delta = [5e-12]
-    assert bound(1e-10, delta, 0.0, 0, 0, 0, None) == 0 and delta == [5e-12]
-    bound.set(1e-10, 2e-10, 1e-12, 1e-9)
-    for now, expected in ((1e-10, 1e-12), (1.5e-10, 1e-12), (2e-10, 5e-12), (0.5e-10, 5e-12)):
-        delta = [5e-12]
-        bound(now, delta, 0.0, 0, 0, 0, None)
-        assert delta == [expected]
-    delta = [5e-12]
-    bound(1e-9 - 3e-12, delta, 0.0, 0, 0, 0, None)
-    assert delta[0] == 1e-9 - (1e-9 - 3e-12) - LAST_STEP_ULPS * math.ulp(1e-9)
-    assert 1e-9 - 3e-12 + delta[0] < 1e-9
-    # a coarse step that starts ahead of the window ends at its opening
-    delta = [5e-12]
-    bound(0.98e-10, delta, 0.0, 0, 0, 0, None)
-    assert delta[0] == pytest.approx(0.02e-10, rel=1e-9)
+    bound = step_bound()
     bound.clear()
-    delta = [5e-12]
-    bound(1e-9 - 3e-12, delta, 0.0, 0, 0, 0, None)
-    assert delta == [5e-12]
+    assert bound(1e-10, 5e-12) == 5e-12
+    bound.set(1e-10, 2e-10, 1e-12, 1e-9)
+    try:
+        for now, expected in ((1e-10, 1e-12), (1.5e-10, 1e-12), (2e-10, 5e-12), (0.5e-10, 5e-12)):
+            assert bound(now, 5e-12) == expected
+        # a coarse step that starts ahead of the window ends at its opening, and one a fine step away takes that
+        assert bound(0.98e-10, 5e-12) == pytest.approx(0.02e-10, rel=1e-9)
+        assert bound(0.999e-10, 5e-12) == 1e-12
+        assert bound(1e-9 - 3e-12, 5e-12) == 1e-9 - (1e-9 - 3e-12) - LAST_STEP_ULPS * math.ulp(1e-9)
+        assert bound(1e-9 - 3e-12, 1e-12) == 1e-12
+    finally:
+        bound.clear()
+    assert bound(1e-9 - 3e-12, 5e-12) == 5e-12
 
 
 @pytest.mark.parametrize("begin, end, fine, final", [
     (float("nan"), 2e-10, 1e-12, 1e-9), (1e-10, float("inf"), 1e-12, 1e-9), (1e-10, 2e-10, 0.0, 1e-9),
     (1e-10, 2e-10, 1e-12, -1e-9)])
 def test_a_garbled_step_window_fails(begin, end, fine, final):
-    from clinc.engine import StepBound
+    from clinc.engine import step_bound
 
     with pytest.raises(SimulationFailed, match="step window"):
-        StepBound().set(begin, end, fine, final)
+        step_bound().set(begin, end, fine, final)
 
 
-def test_a_failing_step_callback_fails_the_run(tmp_path, monkeypatch):
-    from clinc import engine
+def test_a_missing_step_library_fails(tmp_path):
+    from clinc.engine import StepBound
 
-    def broken(value):
-        raise ValueError("planted")
-
-    monkeypatch.chdir(tmp_path)
-    session = Session(TestCorner(), tmp_path / "session")
-    session.load(RC_DECK)
-    monkeypatch.setattr(engine.math, "ulp", broken)
-    with pytest.raises(SimulationFailed, match="step callback failed"):
-        session.tran(10e-9, 1e-6, ["v(out)"])
+    with pytest.raises(SimulationFailed, match="library .* is missing"):
+        StepBound(tmp_path / "nowhere.so")
 
 
 def test_runs_of_many_ends_and_windows_all_end_at_their_final_time(tmp_path, monkeypatch):
