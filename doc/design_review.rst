@@ -709,3 +709,93 @@ The choices made while building them are the F rows.  They change no bound of th
      - ``tests/test_timing.py``: ``test_a_point_without_energy_ends_once_the_output_settles``,
        ``test_every_energy_of_a_refined_grid_comes_from_a_run_with_energy``; the second simulations
        and ``signoff``'s ``arcs`` energies in CI.
+
+Step window of the timing runs
+------------------------------
+
+To bring CI on two cores back within its hard limit, the timing runs bound their step finely only in
+a window around the switching (``doc/method.rst``, Timing).  The plan, a window from four output
+transitions before the input's middle to four after the expected output crossing with only the
+output checked, was given with the requirements to one more reviewer, whose findings are the G
+rows.  The plan was changed where the fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - At the largest slew, mux2_1's select inverter or xor2_1's first stage switches, and draws
+       supply current, well before four output transitions ahead of the input's middle, so it runs
+       at the coarse step.  The output does not show it, and a cell whose output crosses before the
+       input's middle would be run twice at every point.
+     - serious
+     - The window opens at the greater of four output transitions and 1.25 times the lead of the
+       supply's first draw (2% of its greatest distance from its first value) over the input's
+       middle at the nearest point, grown with the slew.  A run whose supply drew before the
+       window is repeated with the fine bound throughout.  Opening at the ramp's start was not
+       taken, because it keeps most of the cost of a slow ramp.
+     - ``tests/test_timing.py``: ``test_a_supply_that_draws_before_the_window_is_outside``,
+       ``test_the_supply_s_first_draw_is_taken_against_its_greatest_distance_in_either_order``.
+       Over the kit points of sg13g2_xor2_1 A (sf), sky130_fd_sc_hd__mux2_1 S (sf),
+       sky130_fd_sc_hd__nand2_1 A (hh) and sg13g2_nor2_1 B (tt), against the fine bound
+       throughout, delays moved by at most 0.010%, slews by 0.089% and energies by 0.06% of an
+       entry, with no run repeated.
+   * - G2
+     - Only the output was checked after the run, and one late sample could miss a
+       non-monotonic output.
+     - serious
+     - The check reads every time point: the output before the window and after it, and the supply
+       before it.  The supply after the window is left to settle at the coarse step, because its
+       energy is read from the charge meter.
+     - ``tests/test_timing.py``: ``test_an_output_that_leaves_its_rest_before_the_window_is_outside``,
+       ``test_an_output_still_away_after_the_window_is_outside``,
+       ``test_the_supply_after_the_window_is_left_to_settle``.
+   * - G3
+     - The end guard needs ngspice's own final time, which it parses from the command's text.
+     - serious
+     - The stop is written with nine digits, and the guard reads the same text.  The last step ends
+       20 units in the last place short of it, and ngspice ends within 100.  The input charge of
+       the capacitance runs is read to the run's own last time.
+     - ``tests/test_engine.py::test_runs_of_many_ends_and_windows_all_end_at_their_final_time``
+       (200 drawn stops and windows), ``test_a_run_under_the_step_callback_ends_at_its_final_time``.
+   * - G4
+     - ngspice keeps the callback for the process, so a callback owned by one session outlives it,
+       an exception in a Python callback leaves the step coarse unseen, and a window left set
+       reaches later runs.
+     - serious
+     - One callback for the process, a C function (``clinc/step.c``) loaded once, with no Python
+       called from ngspice.  The window is cleared after every run, and runs that pass none (noise,
+       timed paths, capacitance) keep the fine bound throughout.
+     - ``tests/test_engine.py``: ``test_the_step_bound_caps_inside_its_window_and_stops_the_last_step_short``,
+       ``test_a_missing_step_library_fails``.  The noise tables of the sample moved only through
+       the timing tables that set their domains.
+   * - G5
+     - An energy change given as a share of the edge's largest energy can hide 1% of a small entry,
+       and the cost of the callback and of the repeated runs was not counted.
+     - serious
+     - Errors are given per entry, the repeated runs per edge in the task log, and the cost on two
+       cores in CI.  The Python callback cost 6.5 us a time point and was replaced by the C one,
+       which costs nothing measurable.
+     - ``doc/results.rst``, section "Step window"; ``CI=true bash .ci/run`` on two cores.
+   * - G6
+     - A coarse step that starts just ahead of the window lands well inside it.
+     - minor
+     - A step that starts ahead of the window ends at its opening at the latest.
+     - ``tests/test_engine.py::test_the_step_bound_caps_inside_its_window_and_stops_the_last_step_short``.
+   * - G7
+     - A negative delay pulls the window's end before the input's middle.
+     - minor
+     - The end takes the expected delay from zero up.  A wrong end costs a repeated run, never a
+       figure.
+     - ``tests/test_timing.py::test_an_output_outside_the_window_is_run_again_with_the_fine_step_throughout``.
+   * - G8
+     - Setting the sync callback could replace InSpice's source callbacks and its user data.
+     - minor
+     - InSpice's own source callbacks and user data are passed again unchanged.  No deck of the
+       project uses an external source, so this is not tested.
+     - none

@@ -172,7 +172,9 @@ sets the step.  A run whose output moved by 2% of the supply from its rest, or w
 before the window opened, or whose output was still 2% of the supply from its final level after the
 window closed, is repeated with the fine bound throughout, and so are the longer runs of that point.
 The bound is applied through the GetSyncData callback of ngspice's shared library, which ngspice
-calls at every time point and which may lower the next step.  With that callback set, ngspice moves a
+calls at every time point and which may lower the next step.  The callback is a C function
+(``clinc/step.c``, compiled into the virtual environment at install), because a Python callback
+doubled the cost of a time point of an RC deck (6.9 us to 13.4 us).  With that callback set, ngspice moves a
 step that would pass the final time to just short of it and then fails on a step below its least
 one, so the callback also ends the last step 20 units in the last place short of the final time,
 which ngspice takes as the end.  Runs that pass no window (noise, timed paths, capacitance) keep the

@@ -42,11 +42,11 @@ The libraries committed under `lib/` are the sample's, which the sample configur
 
 Rows of `signoff/pending` are keyed by configuration. A row whose name is `sky130*` or `ihp*` stands for both the full and the sample configuration of that kit, and a row named `sky130` or `ihp` for the full one alone. Rows under `clinc:` are the project's own: `clinc pending --shards` judges the `clinc:omitted:` rows of the cells that the last run built, so CI judges the sample's rows and the main command all of them, and each such row names the full run that left its table out.
 
-Both commands set up a fresh clone themselves, given the tools below on the PATH. Every make target that runs Python first creates `.venv` with `/usr/bin/python3 -m venv` and installs CLINC into it with the pinned packages of `pyproject.toml` and its `cluster` extra (`pip install -e ".[cluster]"`), which holds Dask's `distributed` for the cluster run below. The install is repeated when `pyproject.toml` is newer than it. `.ci/run` installs the system packages, checks that the tools below are on the PATH and calls `make test` with an empty HOME. The main job shows its progress as tasks done of the total; `JOBS=2 make lib` limits the worker processes. `make unit` runs the unit tests alone.
+Both commands set up a fresh clone themselves, given the tools below on the PATH. Every make target that runs Python first creates `.venv` with `/usr/bin/python3 -m venv` and installs CLINC into it with the pinned packages of `pyproject.toml` and its `cluster` extra (`pip install -e ".[cluster]"`), which holds Dask's `distributed` for the cluster run below, and compiles the time-step callback `clinc/step.c` with the C compiler (`cc`) into `.venv/lib/libclincstep.so`. The install is repeated when `pyproject.toml` or `clinc/step.c` is newer than it. `.ci/run` installs the system packages, checks that the tools below are on the PATH and calls `make test` with an empty HOME. The main job shows its progress as tasks done of the total; `JOBS=2 make lib` limits the worker processes. `make unit` runs the unit tests alone.
 
 ## Tools
 
-CLINC needs, on the PATH: ngspice with libngspice, OpenSTA (`sta`), Yosys, Magic (through `signoff extract`), and `signoff`, the sign-off command for the written Liberty (kind `models`). `signoff run signoff/<kit>.toml` (or `signoff/<kit>-sample.toml`) ends with its verdict on the last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.12 or newer is needed, because InSpice needs it; the pinned packages are in `pyproject.toml`.
+CLINC needs, on the PATH: ngspice with libngspice, a C compiler (`cc`), OpenSTA (`sta`), Yosys, Magic (through `signoff extract`), and `signoff`, the sign-off command for the written Liberty (kind `models`). `signoff run signoff/<kit>.toml` (or `signoff/<kit>-sample.toml`) ends with its verdict on the last line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.12 or newer is needed, because InSpice needs it; the pinned packages are in `pyproject.toml`.
 
 ## Running on a Dask cluster
 
@@ -67,4 +67,4 @@ The scheduler is started on one machine and the workers on each machine that com
 | `distributed.worker.daemon` | False | a task starts its ngspice session in a child process, which a daemon process can't have; such a worker stops the run |
 | `--nthreads` | 1 | a worker that dies is charged with the one task it held |
 
-Each worker machine needs the kits under `$PDK_ROOT`, ngspice with libngspice, and Python 3.12 or newer with CLINC installed with the pinned packages and the `cluster` extra, as the make targets install it. The scheduler needs the same Python and `distributed` only. The project folder must be at the same path on every machine, on a shared file system, because the tasks read the corner tables and netlists and write their shards and run folders under `build/`.
+Each worker machine needs the kits under `$PDK_ROOT`, ngspice with libngspice, and Python 3.12 or newer with CLINC installed with the pinned packages and the `cluster` extra and the step callback compiled, as the make targets install them. The scheduler needs the same Python and `distributed` only. The project folder must be at the same path on every machine, on a shared file system, because the tasks read the corner tables and netlists and write their shards and run folders under `build/`.
