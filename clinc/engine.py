@@ -1,4 +1,5 @@
 import csv
+import functools
 import heapq
 import itertools
 import json
@@ -153,13 +154,9 @@ class StepBound:
 
 
 # one callback for the process, because ngspice keeps the last one that was set for every later run
-_BOUND = []
-
-
+@functools.cache
 def step_bound():
-    if not _BOUND:
-        _BOUND.append(StepBound())
-    return _BOUND[0]
+    return StepBound()
 
 
 def _register(shared):
@@ -258,12 +255,12 @@ class Session:
         elsewhere; without it, by step throughout."""
         names = ["time", *[n for n in names if n != "time"]]
         final = float(f"{stop:.9g}")
+        bound = step_bound()
         for attempt in (step, step / 2):
             if window is None:
                 begin, end, outside = 0.0, final, attempt
             else:
                 begin, end, outside = window[0], window[1], window[2] * attempt / step
-            bound = step_bound()
             bound.set(begin, end, attempt, final)
             try:
                 return self._analysis(f"tran {attempt:.6g} {stop:.9g} {start:.6g} {max(outside, attempt):.6g}",

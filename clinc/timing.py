@@ -156,8 +156,9 @@ class Edge:
         """One transient; returns the waves, the time at which the input edge starts, the input's full ramp, the
         run's end and whether the fine step bound held throughout.
 
-        Once a point has been run, the fine step bound holds only in a window around the output's expected
-        edge (unless whole); a run whose output moved outside it is run again with the fine bound throughout."""
+        Once a point has been run, the fine step bound holds only in a window around the expected switching
+        (unless whole); a run whose output or supply moved outside it is run again with the fine bound
+        throughout."""
         full = slew / (self.thresholds.slew_high - self.thresholds.slew_low)
         output_edge = self._estimate(load)
         step = max(output_edge / STEPS, 0.05e-12)
@@ -179,15 +180,15 @@ class Edge:
             window = (middle - max(BEFORE * edge, self._lead(slew, load)),
                       middle + max(self._lag(slew, load), 0.0) + AFTER * edge, COARSE * step)
         wave = self.bench.transient(stop, step, window)
+        power = self.bench.supply_power(wave)
         final = self.vdd if self.output_rising else 0.0
-        if window is not None and not inside_window(wave["time"], wave[self.output.lower()],
-                                                    self.bench.supply_power(wave), self.vdd - final, final,
-                                                    WINDOW_LEVEL * self.vdd, WINDOW_LEVEL, window):
+        if window is not None and not inside_window(wave["time"], wave[self.output.lower()], power, self.vdd - final,
+                                                    final, WINDOW_LEVEL * self.vdd, WINDOW_LEVEL, window):
             self.whole += 1
             wave = self.bench.transient(stop, step)
+            power = self.bench.supply_power(wave)
             window = None
-        self.leads[(slew, load)] = max(middle - activity_start(wave["time"], self.bench.supply_power(wave),
-                                                               WINDOW_LEVEL), 0.0)
+        self.leads[(slew, load)] = max(middle - activity_start(wave["time"], power, WINDOW_LEVEL), 0.0)
         return wave, start, full, stop, window is None
 
     @staticmethod
