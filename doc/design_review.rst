@@ -781,7 +781,9 @@ rows.  The plan was changed where the fix column says so.
      - Errors are given per entry, the repeated runs per edge in the task log, and the cost on two
        cores in CI.  The Python callback cost 6.5 us a time point and was replaced by the C one,
        which costs nothing measurable.
-     - ``doc/results.rst``, section "Step window"; ``CI=true bash .ci/run`` on two cores.
+     - ``doc/results.rst``, section "Step window": CI on two cores took 43 min 50 s at de0f32b
+       and 66 min 14 s at 680cd32 on the same day, whose noise tasks took 40% more CPU than
+       de0f32b's with the same runs; against them the window cut the timing CPU by 16%.
    * - G6
      - A coarse step that starts just ahead of the window lands well inside it.
      - minor

@@ -10,6 +10,92 @@ figures is described in ``doc/method.rst``, ``doc/noise.rst``, ``doc/liberty.rst
 Nine cells are built: sky130 nand3_4, inv_1, buf_1, nand2_1 and mux2_1, and IHP nor2_1, inv_1,
 buf_1 and xor2_1.  The sections below run from the newest run to the oldest.
 
+Step window, b4d012a and de0f32b
+--------------------------------
+
+The timing runs bound their step finely only in a window around the switching, and ngspice's own
+error control steps outside it (``doc/method.rst``, Timing; findings G1 to G8 of
+``doc/design_review.rst``).
+
+Over the kit's own points of single inputs, each run once with the fine bound throughout (the
+method of 680cd32) and once with the window, on the working tree of 3eb549c, one core each:
+
+=================================  ================  ==========================================
+input (corner)                     Newton iterations largest change with the window
+=================================  ================  ==========================================
+sg13g2_xor2_1 A (sf)               269,030 to        delay 0.000%, slew 0.000%, energy 0.043%
+                                   190,844 (-29%)
+sky130_fd_sc_hd__mux2_1 S (sf)     314,868 to        delay 0.010%, slew 0.089%, energy 0.013%
+                                   263,853 (-16%)
+sky130_fd_sc_hd__nand2_1 A (hh)    100,754 to        delay 0.007%, slew 0.027%, energy 0.060%
+                                   84,360 (-16%)
+sg13g2_nor2_1 B (tt)               88,094 to         delay 0.000%, slew 0.000%, energy 0.012%
+                                   74,175 (-16%)
+=================================  ================  ==========================================
+
+The energy change is that of an entry.  No run was repeated with the fine bound throughout.
+Against a bound four times finer, the errors of the two methods differ by at most 0.01 of a
+percentage point (up to 0.06% delay, 0.40% slew and 0.18% of the edge's largest energy, on mux2_1
+and nand2_1).
+Over whole inputs with their checks, the iterations fell by 21% on xor2_1 A and by 15% on mux2_1 S
+(the window then opened four output transitions ahead of the input's middle).
+
+The sample on six cores (``taskset -c 2-7 make sample JOBS=6`` on clean clones) took 59 min 28 s
+of CPU in its timing tasks at b4d012a, against 68 min 57 s on the tree of 69b3957.  Its noise
+tasks, whose method and runs did not change, took 21 min 52 s against 18 min 36 s, which is the
+spread of this machine.  In the task logs at most 12 runs of an edge's grid were repeated with the
+fine bound throughout (mux2_1 A1 fall), against 390 or more runs of that grid.  The 460 delay and
+slew tables of the sample libraries kept their indices, and against those of 680cd32 the worst
+changes were: delay 0.068% (sky130_fd_sc_hd__inv_1 fall at sf), slew 0.089%
+(sky130_fd_sc_hd__mux2_1 S fall when A0 and not A1, at sf), and energy 0.070% of its table's
+largest entry (sg13g2_buf_1 rise at sf).  The noise tables moved through the timing tables that
+set their domains, by up to 7.8% of an entry of sky130_fd_sc_hd__buf_1 A at rest high at hh near its
+immunity, and ``verify noise`` judged them as before.
+
+A callback written in Python cost 6.5 us at every time point, twice the cost of a time point of an
+RC deck, and the sample's timing tasks took 63 min 49 s of CPU with it (3eb549c); the C callback
+costs nothing measurable there.
+
+``CI=true bash .ci/run`` on clean clones on cores 0 and 1, nothing else running, de0f32b (the
+window) and then 680cd32 (before it) on the same day, one right after the other:
+
+================================  ==================  ==================
+figure                            de0f32b             680cd32
+================================  ==================  ==================
+CI on two cores                   43 min 50 s         66 min 14 s
+sample's characterisation         32 min 9 s          51 min 26 s
+CPU of timing and power tasks     47 min 58 s         80 min 21 s
+CPU of noise tasks                15 min 36 s         21 min 52 s
+``signoff`` faults stage          312 s, 303 s        410 s, 388 s
+second simulations, worst         0.42% of 1%         0.42% of 1%
+``signoff`` verdicts              PASS, PASS          PASS, PASS
+================================  ==================  ==================
+
+The noise tasks ran the same method and the same runs in both, and took 40% more CPU in the second
+run, as did the faults stage by 31%: the machine was that much slower during the second run.
+Taken against the noise tasks, the window cut the timing CPU by 16%, as on six cores (14%).  The
+43 min 50 s meets the plan's 45 minutes in that one run only; at the speed of the second run the
+same commit would take about an hour.
+
+Timing and power CPU of each cell at five corners in the CI run of de0f32b, and its longest
+session (against 69b3957's CI of 62 min 36 s):
+
+=========================  ===============  ===============  ================
+cell                       CPU, five        CPU at 69b3957   longest session
+                           corners
+=========================  ===============  ===============  ================
+sky130_fd_sc_hd__inv_1     89 s             126 s            22 s
+sky130_fd_sc_hd__buf_1     64 s             83 s             14 s
+sky130_fd_sc_hd__nand2_1   188 s            267 s            42 s
+sky130_fd_sc_hd__mux2_1    653 s            957 s            137 s
+sg13g2_inv_1               133 s            214 s            28 s
+sg13g2_buf_1               127 s            228 s            31 s
+sg13g2_nor2_1              325 s            516 s            67 s
+sg13g2_xor2_1              1,300 s          2,069 s          288 s
+=========================  ===============  ===============  ================
+
+Both columns carry the spread of the machine named above.
+
 Energy to the settled supply, d3b53b4 and 69b3957
 -------------------------------------------------
 
