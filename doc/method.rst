@@ -162,7 +162,7 @@ and 1 fF grew as the slew to the power 0.6 from 1.26 ns to 2.51 ns).  Where the 
 nearest point settled after its energy window's nominal end (below), the run goes on by 1.25 times
 as long again.
 
-The fine bound holds only in a window around the switching, once the edge has run its first point.
+This fine bound holds only in a window around the switching, once the edge has run its first point.
 The window opens ahead of the input's middle by the greater of four output transitions and 1.25 times
 the lead of the supply's first draw over the input's middle at the nearest point (grown with the slew
 where it is greater), and it closes four output transitions after the expected output crossing.  A
@@ -174,11 +174,14 @@ window closed, is repeated with the fine bound throughout, and so are the longer
 The bound is applied through the GetSyncData callback of ngspice's shared library, which ngspice
 calls at every time point and which may lower the next step.  The callback is a C function
 (``clinc/step.c``, compiled into the virtual environment at install), because a Python callback
-doubled the cost of a time point of an RC deck (6.9 us to 13.4 us).  With that callback set, ngspice moves a
-step that would pass the final time to just short of it and then fails on a step below its least
-one, so the callback also ends the last step 20 units in the last place short of the final time,
-which ngspice takes as the end.  Runs that pass no window (noise, timed paths, capacitance) keep the
-fine bound throughout.
+doubled the cost of a time point (6.9 us to 13.4 us over twenty 5 us runs of the RC deck of
+``tests/test_engine.py``).  With that callback set, ngspice moves a step that would pass the final
+time to just short of it and then fails on a step below its least one, so the callback also ends
+the last step 20 units in the last place short of the final time, which ngspice takes as the end.
+Runs that pass no window (noise, timed paths, capacitance) keep the fine bound throughout.  Against
+the fine bound throughout, the window moved no delay of the sample libraries by more than 0.068%,
+no slew by more than 0.089% and no energy by more than 0.070% of its table's largest entry, and it
+cut the CPU of the timing tasks by 14% to 16% (``doc/results.rst``, section "Step window").
 
 A run is repeated, five runs at most, until the output has settled within 0.2% of the supply and
 the supply power has settled (Power, below).  Only the kit's own points of a grid are run to the
