@@ -772,8 +772,8 @@ rows.  The plan was changed where the fix column says so.
        called from ngspice.  The window is cleared after every run, and runs that pass none (noise,
        timed paths, capacitance) keep the fine bound throughout.
      - ``tests/test_engine.py``: ``test_the_step_bound_caps_inside_its_window_and_stops_the_last_step_short``,
-       ``test_a_missing_step_library_fails``.  The noise tables of the sample moved only through
-       the timing tables that set their domains.
+       ``test_a_missing_step_library_fails``.  The sample's noise tasks ran as many runs as before
+       (the same medians per kit and corner in the task logs of 69b3957 and b4d012a).
    * - G5
      - An energy change given as a share of the edge's largest energy can hide 1% of a small entry,
        and the cost of the callback and of the repeated runs was not counted.

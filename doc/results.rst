@@ -48,9 +48,10 @@ fine bound throughout (mux2_1 A1 fall), against 390 or more runs of that grid.  
 slew tables of the sample libraries kept their indices, and against those of 680cd32 the worst
 changes were: delay 0.068% (sky130_fd_sc_hd__inv_1 fall at sf), slew 0.089%
 (sky130_fd_sc_hd__mux2_1 S fall when A0 and not A1, at sf), and energy 0.070% of its table's
-largest entry (sg13g2_buf_1 rise at sf).  The noise tables moved through the timing tables that
-set their domains, by up to 7.8% of an entry of sky130_fd_sc_hd__buf_1 A at rest high at hh near its
-immunity, and ``verify noise`` judged them as before.
+largest entry (sg13g2_buf_1 rise at sf).  The noise runs pass no window, yet their tables moved by
+up to 7.8% of an entry (sky130_fd_sc_hd__buf_1 A at rest high at hh, near its immunity).  Their
+domains are read from the timing tables, which moved; the cause was not traced further.  ``verify
+noise`` passed every one of them in CI.
 
 A callback written in Python cost 6.5 us at every time point, twice the cost of a time point of an
 RC deck, and the sample's timing tasks took 63 min 49 s of CPU with it (3eb549c); the C callback
