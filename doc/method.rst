@@ -45,6 +45,8 @@ Netlists
 (capacitance only) into ``build/extracted/<cell>.spice``.  A copy per corner with the scaled
 capacitors is written to ``build/netlists/<kit>/<corner>/<cell>.sp``, which the ``signoff``
 configuration names, so the ``arcs`` check simulates exactly what was characterised.
+On IHP every device of the extracted netlist carries ``pre_layout=0``, the post-layout setting of
+the kit's models, so that the models do not count the extracted layout capacitance a second time.
 
 Cell deck
 ---------

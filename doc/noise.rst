@@ -88,14 +88,13 @@ largest load within 20 delays, the pin keeps the load cut of the architecture: t
 at the rejection width of the smallest load, the load axis ends at the last kit load at which a
 glitch of that width and twice the supply fails, and the entry carries a note.
 
-The immunity table alone goes on past four delays.  Near its trip point a cell's output
-conductance is small, so the immunity of a wide glitch reaches the DC trip level only after many
-delays (sky130 inv_1 in ``doc/results.rst``).  The widest width is therefore doubled until the
+The immunity table and the propagation tables go on past four delays.  Near its trip point a cell's
+output conductance is small, so the immunity of a wide glitch reaches the DC trip level only after
+many delays (sky130 inv_1 in ``doc/results.rst``).  The widest width is therefore doubled until the
 immunity at the smallest load moves by less than 5 mV between doublings (each searched around the
-immunity of the width before it), at most six times, and the
-immunity plane is refined again over the wider axis.  A pin whose immunity has not flattened by
-then has its noise tables left out and named in ``failed``.  The propagation tables keep the
-narrower width axis.
+immunity of the width before it), at most six times, and the immunity plane is refined again over
+the wider axis.  A pin whose immunity has not flattened by then has its noise tables left out and
+named in ``failed``.  The propagation tables share this width axis.
 
 The cut alone ends the load axis far short of the kit index (nand3_4 in ``doc/results.rst``).
 
